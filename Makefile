@@ -1,0 +1,70 @@
+# dash-thermo build and checks
+
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+CONFIG := signoff/dash_thermo.toml
+
+# CORNERS
+CORNER ?= tt_1v20_27
+CORNER_tt := tt_1v20_27
+CORNER_ss := ss_1v08_m40
+CORNER_ff := ff_1v32_85
+corner = $(or $(CORNER_$(CORNER)),$(CORNER))
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+LVS_NETLISTS := $(LEAVES:%=build/netlist/lvs/%.spice)
+
+.PHONY: all netlists sim testmode test pytest signoff pending python-deps
+
+all: netlists cosim
+
+-include mk/*.mk
+
+# XSCHEM NETLISTS
+# Runs started together can exit with no netlist unless xschem finds its
+# own folder and keeps undo in memory.
+netlists: $(NETLISTS) $(LVS_NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $(notdir $<)
+	@grep -q '^\.subckt $*\b' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+build/netlist/lvs/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
+	  -o $(abspath $(@D)) -N $(@F) $(notdir $<)
+	@grep -q '^\.subckt $*\b' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+spice/adc_core.spice: spice/make_adc_core.py
+	$(PYTHON) $< > $@
+
+# DESIGN RUNS
+sim: netlists
+	signoff sim $(CONFIG) adc_ramp --corner $(corner)
+
+testmode: netlists cosim
+	signoff sim $(CONFIG) testmode --corner $(corner)
+
+# CHECKS
+python-deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+pytest: python-deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists cosim
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+
+test: pytest signoff pending

@@ -1,0 +1,70 @@
+"""Average power from supply currents over whole clock periods."""
+
+import argparse
+import re
+import sys
+
+import numpy as np
+
+from .waves import WaveformError, crossings, read_wrdata, run_file, supply
+
+
+def mean_over(time, values, start, stop):
+    """Time average of a piecewise-linear wave between start and stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError("averaging window lies outside the simulated time")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, values)], values[inside],
+                        [np.interp(stop, time, values)]])
+    return np.trapezoid(v, t) / (stop - start)
+
+
+def supply_power_mw(time, currents, vdd, start, stop):
+    """Power drawn at vdd by the currents of sourcing voltage sources.
+
+    ngspice gives a source that delivers current a negative branch
+    current, so each mean is negated. A net inflow means a wrong node or
+    sign and is refused.
+    """
+    parts = []
+    for values in currents:
+        drawn = -mean_over(time, values, start, stop)
+        if drawn <= 0:
+            raise WaveformError("a supply source sinks current on average")
+        parts.append(drawn * vdd * 1e3)
+    return parts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table")
+    parser.add_argument("--clock", default="v(clk_pin)")
+    parser.add_argument("--supply", action="append", required=True,
+                        help="branch current of a source counted at VDD, e.g. i(vdd)")
+    parser.add_argument("--skip", type=int, default=2, help="clock edges before the window")
+    parser.add_argument("--periods", type=int, required=True)
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+
+    try:
+        vdd = supply(args.vdd)
+        waves = read_wrdata(run_file(args.table))
+        edges = crossings(waves.time, waves[args.clock], vdd / 2, rising=True)
+        if edges.size < args.skip + args.periods + 1:
+            raise WaveformError(f"{edges.size} clock edges, {args.skip + args.periods + 1} needed")
+        start, stop = edges[args.skip], edges[args.skip + args.periods]
+        parts = supply_power_mw(waves.time, [waves[name] for name in args.supply], vdd, start, stop)
+    except WaveformError as error:
+        print(f"power: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in zip(args.supply, parts):
+        label = re.sub(r"\W+", "_", re.sub(r"^i\((.*)\)$", r"\1", name)).strip("_")
+        print(f"{label}_mw = {value:.5f}")
+    print(f"power_mw = {sum(parts):.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

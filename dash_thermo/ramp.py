@@ -1,0 +1,142 @@
+"""Scoring the full-span ramp: codes, falls, missing codes and output timing."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from .waves import WaveformError, crossings, logic, read_wrdata, run_file, supply
+
+LEVELS = 16
+
+
+@dataclass
+class RampScore:
+    ramp_faults: int
+    off_by_more: int
+    falls: int
+    missing_codes: int
+    worst_code_error: int
+
+
+def codes_from_bits(bits):
+    """Codes from rows of bits, least significant first; None where a bit is undecided."""
+    codes = []
+    for row in bits:
+        if any(bit is None for bit in row):
+            codes.append(None)
+        else:
+            codes.append(sum(bit << position for position, bit in enumerate(row)))
+    return codes
+
+
+def score_ramp(codes, lead, per_code=4):
+    """Counted sample i has ideal code i // per_code.
+
+    An undecided code counts as more than one code off and as no code seen.
+    """
+    counted = list(codes[lead:])
+    if len(counted) != LEVELS * per_code:
+        raise WaveformError(f"{len(counted)} counted samples, {LEVELS * per_code} expected")
+
+    off_by_more = 0
+    worst = 0
+    falls = 0
+    previous = None
+    for index, code in enumerate(counted):
+        ideal = index // per_code
+        if code is None:
+            off_by_more += 1
+            worst = max(worst, LEVELS)
+            continue
+        error = abs(code - ideal)
+        worst = max(worst, error)
+        if error > 1:
+            off_by_more += 1
+        if previous is not None and code < previous:
+            falls += 1
+        previous = code
+
+    missing = LEVELS - len({code for code in counted if code is not None})
+    return RampScore(off_by_more + falls + missing, off_by_more, falls, missing, worst)
+
+
+def change_window(time, values, edges, vdd):
+    """Earliest and latest mid-supply crossing of a signal after each edge, in s.
+
+    Crossings are taken between one edge and the next (the last edge's
+    window runs to the end of the table). Returns (None, None) when the
+    signal never moves.
+    """
+    moments = np.sort(np.concatenate([
+        crossings(time, values, vdd / 2, rising=True),
+        crossings(time, values, vdd / 2, rising=False),
+    ]))
+    bounds = np.append(edges, time[-1])
+    earliest, latest = None, None
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = moments[(moments >= start) & (moments < stop)] - start
+        if inside.size:
+            earliest = inside.min() if earliest is None else min(earliest, inside.min())
+            latest = inside.max() if latest is None else max(latest, inside.max())
+    return earliest, latest
+
+
+def sample_edges(waves, clock, vdd, count):
+    edges = crossings(waves.time, waves[clock], vdd / 2, rising=True)
+    if edges.size < count:
+        raise WaveformError(f"{edges.size} clock edges, {count} needed")
+    return edges[:count]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table")
+    parser.add_argument("--clock", default="v(clk_pin)")
+    parser.add_argument("--bits", default="v(b0),v(b1),v(b2),v(b3)")
+    parser.add_argument("--thermometer", default="", help="T columns, for output timing only")
+    parser.add_argument("--lead", type=int, default=4)
+    parser.add_argument("--per-code", type=int, default=4)
+    parser.add_argument("--valid-ns", type=float, default=4.5, help="read B this long after the edge")
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+
+    try:
+        vdd = supply(args.vdd)
+        waves = read_wrdata(run_file(args.table))
+        bit_names = args.bits.split(",")
+        edges = sample_edges(waves, args.clock, vdd, args.lead + LEVELS * args.per_code)
+        instants = edges + args.valid_ns * 1e-9
+        columns = [logic(waves.at(name, instants), vdd) for name in bit_names]
+        codes = codes_from_bits(list(zip(*columns)))
+        score = score_ramp(codes, args.lead, args.per_code)
+    except WaveformError as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        return 1
+
+    print("codes:", " ".join("x" if code is None else str(code) for code in codes))
+    print(f"ramp_faults = {score.ramp_faults}")
+    print(f"missing_codes = {score.missing_codes}")
+    print(f"falls = {score.falls}")
+    print(f"off_by_more = {score.off_by_more}")
+    print(f"worst_code_error = {score.worst_code_error}")
+
+    groups = [("b", bit_names)]
+    if args.thermometer:
+        groups.append(("t", args.thermometer.split(",")))
+    for label, names in groups:
+        earliest, latest = None, None
+        for name in names:
+            first, last = change_window(waves.time, waves[name], edges, vdd)
+            if first is not None:
+                earliest = first if earliest is None else min(earliest, first)
+                latest = last if latest is None else max(latest, last)
+        if earliest is not None:
+            print(f"{label}_change_min_ns = {earliest * 1e9:.4f}")
+            print(f"{label}_settle_max_ns = {latest * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+"""Judging the test logic against the converter's own outputs.
+
+Each TEST window is checked twice: by the logic on the chip (PASS, MISS
+and the word on SOUT) and here, from B and T sampled at the clock edges.
+"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from .ramp import codes_from_bits
+from .waves import WaveformError, crossings, logic, read_wrdata, run_file, supply
+
+WORD_BITS = 15
+GUARD_SAMPLES = 4   # inside the tester's eight-cycle holds at either TEST edge
+
+
+@dataclass
+class Expected:
+    passed: bool
+    word: int
+
+
+@dataclass
+class Observed:
+    passed: int
+    missed: int
+    word: int
+
+
+def reference_check(codes, words):
+    """The window rules: the first sample only loads; later ones flag a fall
+    or a skip; PASS needs no flag and all sixteen codes."""
+    if not codes or len(codes) != len(words):
+        raise WaveformError("no samples in the window")
+    previous = codes[0]
+    seen = {previous}
+    captured = None
+    for code, word in zip(codes[1:], words[1:]):
+        failed = code is None or previous is None or code < previous or code > previous + 1
+        if failed and captured is None:
+            captured = word
+        if code is not None:
+            seen.add(code)
+        previous = code
+    passed = captured is None and seen >= set(range(16))
+    return Expected(passed, words[-1] if captured is None else captured)
+
+
+def word_from_bits(bits):
+    """Thermometer bits listed T15 first, as SOUT sends them."""
+    if len(bits) != WORD_BITS or any(bit is None for bit in bits):
+        raise WaveformError(f"shifted word has {len(bits)} readable bits, {WORD_BITS} expected")
+    return sum(bit << (WORD_BITS - 1 - index) for index, bit in enumerate(bits))
+
+
+def thermometer_words(columns):
+    """Word from T1..T15 columns, T15 as the top bit; None if any is undecided."""
+    words = []
+    for row in zip(*columns):
+        if any(bit is None for bit in row):
+            words.append(None)
+        else:
+            words.append(sum(bit << index for index, bit in enumerate(row)))
+    return words
+
+
+def windows(time, test, vdd):
+    rises = crossings(time, test, vdd / 2, rising=True)
+    falls = crossings(time, test, vdd / 2, rising=False)
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            raise WaveformError("TEST rises and never falls")
+        pairs.append((rise, later[0]))
+    return pairs
+
+
+def shift_out(waves, edges, falling, vdd, after, valid, sout, passed, missed):
+    """Bits on SOUT at the falling clock edges while SOUT_VALID is high,
+    starting with the first shift-out after the window closed."""
+    at_falls = [edge for edge in falling if edge > after]
+    flags = logic(waves.at(valid, at_falls), vdd) if at_falls else []
+    bits = []
+    end = None
+    for edge, flag in zip(at_falls, flags):
+        if flag == 1:
+            bits.append(logic(waves.at(sout, [edge]), vdd)[0])
+        elif bits:
+            end = edge
+            break
+    if end is None:
+        raise WaveformError("no complete shift-out after the window")
+    verdict = logic(waves.at(passed, [end]), vdd)[0], logic(waves.at(missed, [end]), vdd)[0]
+    return word_from_bits(bits), verdict, end
+
+
+def judge(expected, observed, want_pass):
+    return (expected.passed == want_pass and observed.passed == int(want_pass)
+            and observed.missed == int(not want_pass) and observed.word == expected.word)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table")
+    parser.add_argument("--clock", default="v(clk_pin)")
+    parser.add_argument("--test", default="v(test)")
+    parser.add_argument("--bits", default="v(b0),v(b1),v(b2),v(b3)")
+    parser.add_argument("--thermometer", default=",".join(f"v(t{k})" for k in range(1, 16)))
+    parser.add_argument("--sout", default="v(sout)")
+    parser.add_argument("--valid", default="v(sout_valid)")
+    parser.add_argument("--pass-pin", default="v(pass)")
+    parser.add_argument("--miss-pin", default="v(miss)")
+    parser.add_argument("--valid-ns", type=float, default=4.5)
+    parser.add_argument("--expect", default="pass,miss", help="wanted verdict of each window")
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+
+    wanted = [item == "pass" for item in args.expect.split(",")]
+    try:
+        vdd = supply(args.vdd)
+        waves = read_wrdata(run_file(args.table))
+        clock = waves[args.clock]
+        edges = crossings(waves.time, clock, vdd / 2, rising=True)
+        falling = crossings(waves.time, clock, vdd / 2, rising=False)
+        period = float(np.median(np.diff(edges)))
+        pairs = windows(waves.time, waves[args.test], vdd)
+        if len(pairs) != len(wanted):
+            raise WaveformError(f"{len(pairs)} TEST windows, {len(wanted)} expected")
+
+        results = []
+        for number, ((rise, fall), want_pass) in enumerate(zip(pairs, wanted), start=1):
+            inside = edges[(edges > rise + GUARD_SAMPLES * period)
+                           & (edges < fall - GUARD_SAMPLES * period)]
+            instants = inside + args.valid_ns * 1e-9
+            bits = [logic(waves.at(name, instants), vdd) for name in args.bits.split(",")]
+            therm = [logic(waves.at(name, instants), vdd) for name in args.thermometer.split(",")]
+            expected = reference_check(codes_from_bits(list(zip(*bits))), thermometer_words(therm))
+            word, (passed, missed), end = shift_out(waves, edges, falling, vdd, fall, args.valid,
+                                                    args.sout, args.pass_pin, args.miss_pin)
+            if number < len(pairs) and end > pairs[number][0]:
+                raise WaveformError(f"window {number + 1} opened before shift-out {number} ended")
+            observed = Observed(passed, missed, word)
+            results.append(judge(expected, observed, want_pass))
+            print(f"window{number}_samples = {inside.size}")
+            print(f"window{number}_expected_pass = {int(expected.passed)}")
+            print(f"window{number}_pass = {passed}")
+            print(f"window{number}_miss = {missed}")
+            print(f"window{number}_expected_word = {expected.word}")
+            print(f"window{number}_word = {word}")
+    except WaveformError as error:
+        print(f"testmode: {error}", file=sys.stderr)
+        return 1
+
+    print(f"verdict = {int(all(results))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
