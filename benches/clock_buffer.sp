@@ -1,0 +1,180 @@
+Clock buffer testbench, fifteen slices on the array line
+
+.csparam supply = {vdd}
+
+VDD vdd 0 {vdd}
+VSLICES vdd_slices 0 {vdd}  $ comparators on their own supply, so power_uw is the buffer alone
+VSS vss 0 0
+
+* CLK PIN
+vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+rclk clk_source clk_pin 100
+
+xdut clk_pin clk_0 clkb_0 vdd vss clock_buffer
+
+* ARRAY LINE
+* Metal3, 2 um wide, 1.03 ohm per 20 um slice pitch. Its capacitance is a
+* wire load in the clock buffer. The buffer sits at the slice 1 end.
+rclk1 clk_0 clk_1 1.03
+rclk2 clk_1 clk_2 1.03
+rclk3 clk_2 clk_3 1.03
+rclk4 clk_3 clk_4 1.03
+rclk5 clk_4 clk_5 1.03
+rclk6 clk_5 clk_6 1.03
+rclk7 clk_6 clk_7 1.03
+rclk8 clk_7 clk_8 1.03
+rclk9 clk_8 clk_9 1.03
+rclk10 clk_9 clk_10 1.03
+rclk11 clk_10 clk_11 1.03
+rclk12 clk_11 clk_12 1.03
+rclk13 clk_12 clk_13 1.03
+rclk14 clk_13 clk_14 1.03
+rclk15 clk_14 clk_15 1.03
+
+rclkb1 clkb_0 clkb_1 1.03
+rclkb2 clkb_1 clkb_2 1.03
+rclkb3 clkb_2 clkb_3 1.03
+rclkb4 clkb_3 clkb_4 1.03
+rclkb5 clkb_4 clkb_5 1.03
+rclkb6 clkb_5 clkb_6 1.03
+rclkb7 clkb_6 clkb_7 1.03
+rclkb8 clkb_7 clkb_8 1.03
+rclkb9 clkb_8 clkb_9 1.03
+rclkb10 clkb_9 clkb_10 1.03
+rclkb11 clkb_10 clkb_11 1.03
+rclkb12 clkb_11 clkb_12 1.03
+rclkb13 clkb_12 clkb_13 1.03
+rclkb14 clkb_13 clkb_14 1.03
+rclkb15 clkb_14 clkb_15 1.03
+
+* SLICES
+* Real comparators load the line. VIN sits half an LSB above tap 8, so the
+* slices decide both ways, and each output carries 3 fF for the SR latch.
+vin vin 0 {vrefn + 8.5*(vrefp - vrefn)/16}
+vtap1 tap1 0 {vrefn + 1*(vrefp - vrefn)/16}
+vtap2 tap2 0 {vrefn + 2*(vrefp - vrefn)/16}
+vtap3 tap3 0 {vrefn + 3*(vrefp - vrefn)/16}
+vtap4 tap4 0 {vrefn + 4*(vrefp - vrefn)/16}
+vtap5 tap5 0 {vrefn + 5*(vrefp - vrefn)/16}
+vtap6 tap6 0 {vrefn + 6*(vrefp - vrefn)/16}
+vtap7 tap7 0 {vrefn + 7*(vrefp - vrefn)/16}
+vtap8 tap8 0 {vrefn + 8*(vrefp - vrefn)/16}
+vtap9 tap9 0 {vrefn + 9*(vrefp - vrefn)/16}
+vtap10 tap10 0 {vrefn + 10*(vrefp - vrefn)/16}
+vtap11 tap11 0 {vrefn + 11*(vrefp - vrefn)/16}
+vtap12 tap12 0 {vrefn + 12*(vrefp - vrefn)/16}
+vtap13 tap13 0 {vrefn + 13*(vrefp - vrefn)/16}
+vtap14 tap14 0 {vrefn + 14*(vrefp - vrefn)/16}
+vtap15 tap15 0 {vrefn + 15*(vrefp - vrefn)/16}
+xslice1 vin tap1 clk_1 clkb_1 outp1 outn1 vdd_slices vss comparator
+xslice2 vin tap2 clk_2 clkb_2 outp2 outn2 vdd_slices vss comparator
+xslice3 vin tap3 clk_3 clkb_3 outp3 outn3 vdd_slices vss comparator
+xslice4 vin tap4 clk_4 clkb_4 outp4 outn4 vdd_slices vss comparator
+xslice5 vin tap5 clk_5 clkb_5 outp5 outn5 vdd_slices vss comparator
+xslice6 vin tap6 clk_6 clkb_6 outp6 outn6 vdd_slices vss comparator
+xslice7 vin tap7 clk_7 clkb_7 outp7 outn7 vdd_slices vss comparator
+xslice8 vin tap8 clk_8 clkb_8 outp8 outn8 vdd_slices vss comparator
+xslice9 vin tap9 clk_9 clkb_9 outp9 outn9 vdd_slices vss comparator
+xslice10 vin tap10 clk_10 clkb_10 outp10 outn10 vdd_slices vss comparator
+xslice11 vin tap11 clk_11 clkb_11 outp11 outn11 vdd_slices vss comparator
+xslice12 vin tap12 clk_12 clkb_12 outp12 outn12 vdd_slices vss comparator
+xslice13 vin tap13 clk_13 clkb_13 outp13 outn13 vdd_slices vss comparator
+xslice14 vin tap14 clk_14 clkb_14 outp14 outn14 vdd_slices vss comparator
+xslice15 vin tap15 clk_15 clkb_15 outp15 outn15 vdd_slices vss comparator
+coutp1 outp1 0 3f
+coutn1 outn1 0 3f
+coutp2 outp2 0 3f
+coutn2 outn2 0 3f
+coutp3 outp3 0 3f
+coutn3 outn3 0 3f
+coutp4 outp4 0 3f
+coutn4 outn4 0 3f
+coutp5 outp5 0 3f
+coutn5 outn5 0 3f
+coutp6 outp6 0 3f
+coutn6 outn6 0 3f
+coutp7 outp7 0 3f
+coutn7 outn7 0 3f
+coutp8 outp8 0 3f
+coutn8 outn8 0 3f
+coutp9 outp9 0 3f
+coutn9 outn9 0 3f
+coutp10 outp10 0 3f
+coutn10 outn10 0 3f
+coutp11 outp11 0 3f
+coutn11 outn11 0 3f
+coutp12 outp12 0 3f
+coutn12 outn12 0 3f
+coutp13 outp13 0 3f
+coutn13 outn13 0 3f
+coutp14 outp14 0 3f
+coutn14 outn14 0 3f
+coutp15 outp15 0 3f
+coutn15 outn15 0 3f
+
+.control
+save clk_pin clk_1 clk_15 clkb_1 clkb_15 i(VDD)
+tran 5p 31n 0 20p
+
+* EDGE TIMES IN THE THIRD CYCLE
+* First crossing of 10, 50 and 90% in each direction, from 21 to 31 ns
+let window_start = 20n
+let window_end = 30n
+let n = length(time)
+let time_left = time[0,n-2]
+let time_right = time[1,n-1]
+let late = time_left ge window_start
+let early = time_right lt window_end
+foreach signal clk_pin clk_1 clk_15 clkb_1 clkb_15
+  let left = v($signal)[0,n-2]
+  let right = v($signal)[1,n-1]
+  foreach percent 10 50 90
+    let level = supply*$percent/100
+    let crossing = time_left + (level - left)*(time_right - time_left)/(right - left + (right eq left))
+    let rising = late and early and (left lt level) and (right ge level)
+    let falling = late and early and (left gt level) and (right le level)
+    let rise_{$signal}_{$percent} = vecmin(rising*crossing + (1 - rising)*1)
+    let fall_{$signal}_{$percent} = vecmin(falling*crossing + (1 - falling)*1)
+  end
+end
+
+* FIGURES
+let edges = vector(4)
+let edges[0] = rise_clk_15_90 - rise_clk_15_10
+let edges[1] = fall_clk_15_10 - fall_clk_15_90
+let edges[2] = rise_clkb_15_90 - rise_clkb_15_10
+let edges[3] = fall_clkb_15_10 - fall_clkb_15_90
+let edge = vecmax(edges)*1e12
+
+let skews = vector(4)
+let skews[0] = abs(rise_clk_15_50 - rise_clk_1_50)
+let skews[1] = abs(fall_clk_15_50 - fall_clk_1_50)
+let skews[2] = abs(rise_clkb_15_50 - rise_clkb_1_50)
+let skews[3] = abs(fall_clkb_15_50 - fall_clkb_1_50)
+let skew = vecmax(skews)*1e12
+
+let delays = vector(2)
+let delays[0] = rise_clk_15_50 - rise_clk_pin_50
+let delays[1] = fall_clk_15_50 - fall_clk_pin_50
+let delay = vecmax(delays)*1e9
+
+* clkb falls as clk rises and the other way round
+let offsets = vector(2)
+let offsets[0] = abs(fall_clkb_15_50 - rise_clk_15_50)
+let offsets[1] = abs(rise_clkb_15_50 - fall_clk_15_50)
+let offset = vecmax(offsets)*1e12
+
+let current_left = i(VDD)[0,n-2]
+let current_right = i(VDD)[1,n-1]
+let cycle = late and early
+let charge = mean(cycle*(current_left + current_right)/2*(time_right - time_left))*(n - 1)
+let power = -supply*charge/(window_end - window_start)*1e6
+
+echo "edge_ps = $&edge"
+echo "skew_ps = $&skew"
+echo "delay_ns = $&delay"
+echo "power_uw = $&power"
+echo "clk_clkb_offset_ps = $&offset"
+.endc
+
+.end

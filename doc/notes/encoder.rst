@@ -1,0 +1,118 @@
+Encoder and clock buffer
+========================
+
+The encoder forms the Gray code from seven transmission-gate 2:1 muxes (tg_mux) whose selects
+take T and TB straight from the SR latches, with the equations of "Design of 4-bit Flash ADC
+using double tail comparator in 130nm technology" (section III.C). G3 is T8 itself. G0 passes
+through up to four muxes in series and G1 through two, so both are buffered (out_buffer) before
+the XOR chain. Three static XORs (xor2) give B2, B1 and B0, and four out_buffer cells drive the
+B pins and the test logic. A bubble is not corrected.
+
+The clock buffer is an inverter chain from the CLK pin. clk takes four inversions and clkb
+three, from a shared first stage. The final stages are sized for fifteen real comparators and
+the clk and clkb lines along the array, whose capacitance (75 fF each) is a wire load in the
+leaf. clkb leads clk by 20 to 40 ps, so the second stage is enabled before the first evaluates
+and disabled before the first resets.
+
+Testbenches
+-----------
+
+``benches/encoder.sp`` drives 48 words. The first sixteen visit every count of ones with steps
+of 15 down to 1, and the last 32 are a sine at 15/32 of the sample rate, which moves the code
+about ten steps a sample. Words are 10 ns apart. Each T and TB comes from an inverter of the
+latch's output strength on its own supply, each T carries 10 fF for the test logic, and each
+B carries 10 fF for the test logic and 10 fF for the pin. The delay runs from the first T to
+cross mid-supply to the last B crossing in the same word, glitches included. Power is the
+encoder's VDD over the 32 sine words.
+
+``benches/clock_buffer.sp`` loads the buffer with fifteen comparators (VIN half an LSB above
+tap 8) on two lines of fifteen 1.03 ohm sections (2 um Metal3, 20 um slice pitch). Edges,
+skew and delay are taken in the third cycle at slices 1 and 15. The figure
+``clk_clkb_offset_ps`` is printed for information only.
+
+============== ===================================================================
+Figure         Meaning
+============== ===================================================================
+code_errors    words whose B differs from the count of ones
+delay_ns       worst T-to-B delay over the 47 word changes
+power_uw       encoder VDD power on the sine, 100 MS/s
+edge_ps        worst 10 to 90% rise or fall of clk and clkb at slice 15
+skew_ps        worst 50% difference between slice 1 and slice 15, both lines
+delay_ns       CLK pin 50% to clk 50% at slice 15, worse edge
+power_uw       buffer VDD power at 100 MHz, clock charge of the comparators included
+============== ===================================================================
+
+Results
+-------
+
+Schematic runs with ``signoff sim`` on the private configuration, one run per corner. The
+clock figures depend on the comparator schematic that was current at the time of the run.
+
+=================== ============= ============= =============
+Figure              tt_1v20_27    ss_1v08_m40   ff_1v32_85
+=================== ============= ============= =============
+encoder.code_errors 0             0             0
+encoder.delay_ns    0.65          1.12          0.43
+encoder.power_uw    12.9          10.3          16.7
+clock.edge_ps       86            119           73
+clock.skew_ps       1.6           1.5           1.6
+clock.delay_ns      0.186         0.274         0.139
+clock.power_uw      104.7         82.1          132.1
+=================== ============= ============= =============
+
+The clock power at typical is 4.7 uW above the 100 uW budget. Of it, about 45 uW is the
+comparators' clock charge (19 fC per slice on clk and 6 fC on clkb each cycle) and 22 uW is
+the two array lines.
+
+Design failures
+---------------
+
+G0 reached the XOR with a slow edge
+   The first encoder had no buffer between the mux chains and the XORs. At ss_1v08_m40 G0
+   rose in 0.74 ns (10 to 90%), because four passive gates in series load the latch output.
+   The XOR then conducts through both networks for most of that time. An out_buffer on G0 and
+   G1 brought the edge at the XOR input to 82 ps. The worst delay stayed near 1.05 ns.
+
+The T drivers were too strong
+   The first bench drove T and TB from ideal sources through 2 kohm. The latch's output is
+   weaker than that (0.5 um nMOS, two 2 um pMOS in series), so the bench now uses an inverter
+   of that strength. The slow-corner delay rose from 1.02 to 1.12 ns.
+
+alter did not find the PWL sources
+   ``alter @vt$&k[pwl] = wave`` failed with "no such device". ngspice reads the bracket
+   after the substituted variable as an index. The form ``alter vt$&k pwl = wave`` works.
+
+meas lines printed figures
+   Sampling B and T with ``meas ... find ... at=`` printed a value under a name for every
+   call, and signoff read each one as a figure. The benches now sample, find crossings and
+   integrate current with vector expressions, and print only their figures.
+
+Clock edges too slow on the estimated load
+   Against the estimated 40 fF on clk and 10 fF on clkb per slice, a 28 um / 14 um final clk
+   stage gave 180 ps edges at typical. Doubling it gave 102 ps, because the final stage was
+   load-limited while the stage before it switched in 60 ps. At 72 um / 32 um the edges were
+   83 ps, but the pin-to-slice delay was 0.317 ns at the slow corner. Larger first and second
+   stages cost little, because the 100 ohm source charges them in a few picoseconds, and cut
+   the delay to 0.258 ns.
+
+Clock buffer oversized for the real comparator
+   The real comparator draws 19 fC on clk and 6 fC on clkb per cycle, less than half the
+   estimate. With it the buffer burned 141 uW at typical with 64 ps edges. Two resizing steps
+   (final clk 40 um / 18 um, then 32 um / 14 um, clkb 16 um / 7 um) gave 110 uW and then
+   96 uW. A later comparator schematic raised the figure to 104.7 uW and the clkb fall to
+   86 ps with the same buffer.
+
+Results from another run
+   The private configuration first had the default name, so its runs shared
+   ``build/signoff/dev.sim.*`` with other configurations of the same name. Copies taken from
+   there for debugging did not match the deck that was run. The configuration now has its own
+   name. Two corners of one bench cannot run at once in one configuration, so they run in
+   sequence.
+
+Not done
+--------
+
+- The crossings of the corners (slow and cold, fast and hot at 1.08 V, passives against
+  transistors) were not run.
+- The clock line model assumes a 20 um slice pitch and the buffer at one end of the array.
+  The array layout does not exist yet.

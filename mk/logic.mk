@@ -1,0 +1,32 @@
+# TEST LOGIC
+LOGIC_RTL := rtl/test_logic.sv rtl/clock_gate.sv
+LOGIC_TB := rtl/tb/test_logic_tb.sv
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+
+.PHONY: cosim logic-check logic-lint
+
+# D_COSIM LIBRARY
+# vlnggen names its output after the first argument that ends in .v, so the
+# wrapper is linked in under that name. No -march flags reach the compiler.
+cosim: build/cosim/test_logic_cosim.so
+
+build/cosim/test_logic_cosim.so: cosim/test_logic_cosim.sv $(LOGIC_RTL) mk/logic.mk
+	@mkdir -p $(@D)
+	rm -rf $@ build/cosim/test_logic_cosim_obj_dir
+	ln -sfn ../../cosim/test_logic_cosim.sv build/cosim/test_logic_cosim.v
+	cd build/cosim && ngspice -- $(VLNGGEN) -Wall --top-module test_logic_cosim \
+	  test_logic_cosim.v $(abspath $(LOGIC_RTL)) > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+# SELF-CHECKING BENCH
+logic-lint:
+	verilator --lint-only -Wall --top-module test_logic $(LOGIC_RTL)
+
+build/logic/test_logic_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(LOGIC_RTL) $(LOGIC_TB)
+
+logic-check: logic-lint build/logic/test_logic_tb.vvp
+	cd build/logic && vvp -n test_logic_tb.vvp | tee test_logic_tb.log
+	@grep -q '^failures = 0$$' build/logic/test_logic_tb.log
