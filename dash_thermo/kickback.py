@@ -1,11 +1,10 @@
 """Ladder-tap and input disturbance caused by the comparators' clocking."""
 
-import argparse
 import sys
 
 import numpy as np
 
-from .waves import WaveformError, crossings, read_wrdata, run_file, supply
+from .waves import WaveformError, bench_arguments, load_run
 
 QUIET_MARGIN = 0.2e-9
 
@@ -40,19 +39,14 @@ def input_peak_mv(time, node, source, edges):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table")
-    parser.add_argument("--clock", default="v(clk_pin)")
+    parser = bench_arguments(__doc__)
     parser.add_argument("--taps", required=True, help="comma-separated tap columns")
     parser.add_argument("--vin", default="v(vin)")
     parser.add_argument("--source", default="v(vin_src)")
-    parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
     try:
-        vdd = supply(args.vdd)
-        waves = read_wrdata(run_file(args.table))
-        edges = crossings(waves.time, waves[args.clock], vdd / 2, rising=True)
+        _, waves, edges = load_run(args)
         if edges.size < 2:
             raise WaveformError("fewer than two clock edges")
         quiet_at = edges[0] - QUIET_MARGIN

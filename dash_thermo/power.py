@@ -1,12 +1,11 @@
 """Average power from supply currents over whole clock periods."""
 
-import argparse
 import re
 import sys
 
 import numpy as np
 
-from .waves import WaveformError, crossings, read_wrdata, run_file, supply
+from .waves import WaveformError, bench_arguments, load_run
 
 
 def mean_over(time, values, start, stop):
@@ -37,20 +36,15 @@ def supply_power_mw(time, currents, vdd, start, stop):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table")
-    parser.add_argument("--clock", default="v(clk_pin)")
+    parser = bench_arguments(__doc__)
     parser.add_argument("--supply", action="append", required=True,
                         help="branch current of a source counted at VDD, e.g. i(vdd)")
     parser.add_argument("--skip", type=int, default=2, help="clock edges before the window")
     parser.add_argument("--periods", type=int, required=True)
-    parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
     try:
-        vdd = supply(args.vdd)
-        waves = read_wrdata(run_file(args.table))
-        edges = crossings(waves.time, waves[args.clock], vdd / 2, rising=True)
+        vdd, waves, edges = load_run(args)
         if edges.size < args.skip + args.periods + 1:
             raise WaveformError(f"{edges.size} clock edges, {args.skip + args.periods + 1} needed")
         start, stop = edges[args.skip], edges[args.skip + args.periods]

@@ -1,12 +1,11 @@
 """Scoring the full-span ramp: codes, falls, missing codes and output timing."""
 
-import argparse
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from .waves import WaveformError, crossings, logic, read_wrdata, run_file, supply
+from .waves import WaveformError, bench_arguments, crossings, load_run, logic
 
 LEVELS = 16
 
@@ -83,30 +82,25 @@ def change_window(time, values, edges, vdd):
     return earliest, latest
 
 
-def sample_edges(waves, clock, vdd, count):
-    edges = crossings(waves.time, waves[clock], vdd / 2, rising=True)
+def first_edges(edges, count):
     if edges.size < count:
         raise WaveformError(f"{edges.size} clock edges, {count} needed")
     return edges[:count]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table")
-    parser.add_argument("--clock", default="v(clk_pin)")
+    parser = bench_arguments(__doc__)
     parser.add_argument("--bits", default="v(b0),v(b1),v(b2),v(b3)")
     parser.add_argument("--thermometer", default="", help="T columns, for output timing only")
     parser.add_argument("--lead", type=int, default=4)
     parser.add_argument("--per-code", type=int, default=4)
     parser.add_argument("--valid-ns", type=float, default=4.5, help="read B this long after the edge")
-    parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
     try:
-        vdd = supply(args.vdd)
-        waves = read_wrdata(run_file(args.table))
+        vdd, waves, edges = load_run(args)
         bit_names = args.bits.split(",")
-        edges = sample_edges(waves, args.clock, vdd, args.lead + LEVELS * args.per_code)
+        edges = first_edges(edges, args.lead + LEVELS * args.per_code)
         instants = edges + args.valid_ns * 1e-9
         columns = [logic(waves.at(name, instants), vdd) for name in bit_names]
         codes = codes_from_bits(list(zip(*columns)))

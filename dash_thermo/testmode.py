@@ -4,14 +4,13 @@ Each TEST window is checked twice: by the logic on the chip (PASS, MISS
 and the word on SOUT) and here, from B and T sampled at the clock edges.
 """
 
-import argparse
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
 from .ramp import codes_from_bits
-from .waves import WaveformError, crossings, logic, read_wrdata, run_file, supply
+from .waves import WaveformError, bench_arguments, crossings, load_run, logic
 
 WORD_BITS = 15
 GUARD_SAMPLES = 4   # inside the tester's eight-cycle holds at either TEST edge
@@ -104,9 +103,7 @@ def judge(expected, observed, want_pass):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table")
-    parser.add_argument("--clock", default="v(clk_pin)")
+    parser = bench_arguments(__doc__)
     parser.add_argument("--test", default="v(test)")
     parser.add_argument("--bits", default="v(b0),v(b1),v(b2),v(b3)")
     parser.add_argument("--thermometer", default=",".join(f"v(t{k})" for k in range(1, 16)))
@@ -116,16 +113,12 @@ def main(argv=None):
     parser.add_argument("--miss-pin", default="v(miss)")
     parser.add_argument("--valid-ns", type=float, default=4.5)
     parser.add_argument("--expect", default="pass,miss", help="wanted verdict of each window")
-    parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
     wanted = [item == "pass" for item in args.expect.split(",")]
     try:
-        vdd = supply(args.vdd)
-        waves = read_wrdata(run_file(args.table))
-        clock = waves[args.clock]
-        edges = crossings(waves.time, clock, vdd / 2, rising=True)
-        falling = crossings(waves.time, clock, vdd / 2, rising=False)
+        vdd, waves, edges = load_run(args)
+        falling = crossings(waves.time, waves[args.clock], vdd / 2, rising=False)
         period = float(np.median(np.diff(edges)))
         pairs = windows(waves.time, waves[args.test], vdd)
         if len(pairs) != len(wanted):

@@ -1,5 +1,6 @@
 """Reading ngspice wrdata tables and turning analog waves into logic."""
 
+import argparse
 import os
 from pathlib import Path
 
@@ -106,3 +107,20 @@ def run_file(name):
     if not path.is_absolute() and folder:
         path = Path(folder) / path
     return path
+
+
+def bench_arguments(description):
+    """Command line shared by the post scripts: the table, the clock column and VDD."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("table")
+    parser.add_argument("--clock", default="v(clk_pin)")
+    parser.add_argument("--vdd", type=float)
+    return parser
+
+
+def load_run(args):
+    """Supply, table and rising clock edges of one bench run."""
+    vdd = supply(args.vdd)
+    waves = read_wrdata(run_file(args.table))
+    edges = crossings(waves.time, waves[args.clock], vdd / 2, rising=True)
+    return vdd, waves, edges

@@ -14,8 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from dash_thermo.ramp import codes_from_bits, sample_edges  # noqa: E402
-from dash_thermo.waves import logic, read_wrdata  # noqa: E402
+from dash_thermo.ramp import codes_from_bits, first_edges  # noqa: E402
+from dash_thermo.waves import crossings, logic, read_wrdata  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 VDD = 1.2
@@ -25,7 +25,8 @@ COUNTED = 64
 
 def ramp_plot(table, out):
     waves = read_wrdata(table)
-    edges = sample_edges(waves, "v(clk_pin)", VDD, LEAD + COUNTED)
+    edges = crossings(waves.time, waves["v(clk_pin)"], VDD / 2, rising=True)
+    edges = first_edges(edges, LEAD + COUNTED)
     instants = edges + 4.5e-9
     bits = [logic(waves.at(f"v(b{bit})", instants), VDD) for bit in range(4)]
     codes = codes_from_bits(list(zip(*bits)))
