@@ -1,0 +1,107 @@
+dash-thermo slice offset trim search
+
+.include $ROOT/spice/slice.spice
+.option method=gear reltol=1e-4
+
+* SUPPLIES
+vdd VDD 0 {vdd}
+vss VSS 0 0
+
+* CLOCK
+* One slice draws 17 to 18 fC from clk on a rising edge and 5.7 fC from clkb (tt, taps 1 and 15,
+* dummies included), so 15 fF and 4.8 fF at 1.2 V. The other fourteen slices are 210 fF and 67 fF.
+vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+rclk clk_src clk_pin 100
+xclock clk_pin clk clkb VDD VSS clock_buffer
+cclk clk VSS 210f
+cclkb clkb VSS 67f
+
+* LADDER
+* Only taps 1 and 15 are wired. Any other tap leaves no node tap, so the run stops.
+.param tap_index = {tap}
+vrefp refp_src 0 {vrefp}
+rrefp refp_src l16 10
+vrefn refn_src 0 {vrefn}
+rrefn refn_src l0 10
+xs16 l15 l16 VSS segment
+.if (tap_index == 1)
+xdut vin l0 l1 clk clkb t tb VDD VSS slice
+xs2 l1 l2 VSS segment
+xs3 l2 l3 VSS segment
+xs4 l3 l4 VSS segment
+xs5 l4 l5 VSS segment
+xs6 l5 l6 VSS segment
+xs7 l6 l7 VSS segment
+xs8 l7 l8 VSS segment
+xs9 l8 l9 VSS segment
+xs10 l9 l10 VSS segment
+xs11 l10 l11 VSS segment
+xs12 l11 l12 VSS segment
+xs13 l12 l13 VSS segment
+xs14 l13 l14 VSS segment
+xs15 l14 l15 VSS segment
+vtap tap l1 0
+.elseif (tap_index == 15)
+xs1 l0 l1 VSS segment
+xs2 l1 l2 VSS segment
+xs3 l2 l3 VSS segment
+xs4 l3 l4 VSS segment
+xs5 l4 l5 VSS segment
+xs6 l5 l6 VSS segment
+xs7 l6 l7 VSS segment
+xs8 l7 l8 VSS segment
+xs9 l8 l9 VSS segment
+xs10 l9 l10 VSS segment
+xs11 l10 l11 VSS segment
+xs12 l11 l12 VSS segment
+xs13 l12 l13 VSS segment
+xs14 l13 l14 VSS segment
+xdut vin l14 l15 clk clkb t tb VDD VSS slice
+vtap tap l15 0
+.endif
+
+* INPUT
+vbase vbase 0 0.85
+vtrim vin_src vbase 0
+rin vin_src vin 1.5k
+
+* OUTPUT LOADS
+ct t VSS 10f
+ctb tb VSS 10f
+
+.control
+op
+let vtap = v(tap)
+alter vbase dc = $&vtap
+save t tb
+
+* BISECTION
+* Each step runs three conversions at the trial input and reads the last, so the floating
+* source nodes of the input pair start from their steady state as in the running converter.
+* The search keeps its bounds in the const plot, which outlives every transient.
+setplot const
+let low = -50m
+let high = 50m
+let step = 0
+while step < 11
+  let middle = (low + high) / 2
+  alter vtrim dc = $&middle
+  tran 50p 26n
+  meas tran level_t find v(t) at=26n
+  meas tran level_tb find v(tb) at=26n
+  set level_t = $&level_t
+  set level_tb = $&level_tb
+  destroy all
+  setplot const
+  if $level_t > $level_tb
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let offset = (low + high) / 2 * 1e3
+echo "offset_mv = $&offset"
+.endc
+
+.end
