@@ -126,7 +126,9 @@ Second reading
        so test_mode cannot see it.
      - Tester rule: ramp at 5 to 6.25 mV a sample (four to five samples a
        code). The testmode bench ramps at 6.25 mV a sample.
-     - tester rules in the test logic's description; testmode bench
+     - tester rules in the test logic's description; the testmode bench
+       ramps at 6.25 mV a sample. No noise is simulated, so no bench can
+       show the case itself
    * - S2
      - serious
      - With all fifteen slices kicking one ladder, the kick on tap k grows
@@ -136,8 +138,9 @@ Second reading
      - The yield model will add each tap's systematic offset, found at
        the slow corner with all fifteen slices on one ladder, to every
        offset draw.
-     - dnl_inl_yield (*pending*, no model yet); kickback bench prints the
-       tap disturbance of the whole array
+     - the case holds: the typical ramp's transitions sit up to three
+       samples (about 19 mV) low in mid-scale and four at ff and -40 C;
+       dnl_inl_yield (*pending*, no model yet)
    * - S3
      - serious
      - Hold repair of the test logic rests on B staying valid 0.2 ns after
@@ -147,8 +150,9 @@ Second reading
        constraints. The ramp bench prints the earliest change and the
        latest settling of B and of T after each clock edge, at every
        corner.
-     - adc_ramp figures b_change_min_ns and t_change_min_ns; a row that
-       holds them to the flow's input delays (*pending*, no flow yet)
+     - adc_ramp figures b_change_min_ns and t_change_min_ns (at ff and
+       -40 C, T first changes 0.83 ns and B 1.20 ns after the edge); a row
+       that holds them to the flow's input delays (*pending*, no flow yet)
    * - S4
      - minor
      - A TEST rise during shift-out has two readings: if the level counts,

@@ -34,7 +34,7 @@ def ramp_plot(table, out):
     vin = 0.65 + (index + 0.5) * 0.025 / 4
     fig, axis = plt.subplots(figsize=(6, 3.6))
     axis.step(vin * 1e3, codes[LEAD:], where="mid", label="B at 4.5 ns")
-    axis.plot(vin * 1e3, index // 4, "k:", label="ideal")
+    axis.step(vin * 1e3, index // 4, "k:", where="mid", label="ideal")
     axis.set_xlabel("VIN at the sampling edge (mV)")
     axis.set_ylabel("code")
     axis.set_yticks(range(0, 16, 3))
