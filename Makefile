@@ -49,6 +49,8 @@ spice/adc_core.spice: spice/make_adc_core.py
 # DESIGN RUNS
 sim: netlists
 	signoff sim $(CONFIG) adc_ramp --corner $(corner)
+	@for run in build/signoff/dash_thermo.sim.adc_ramp/spec/adc_ramp/$(corner)*; do \
+	  echo "$$(basename $$run) $$(grep '^codes:' $$run/post.log)"; done
 
 testmode: netlists cosim
 	signoff sim $(CONFIG) testmode --corner $(corner)
