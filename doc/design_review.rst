@@ -1,10 +1,10 @@
 Design review record
 ====================
 
-The plan was reviewed before any design work by reviewers who had no part
-in it. They worked concrete cases through it by hand and reported only
-faults they could show. A second reading of the plan against the
-specification added the cases S1 to S4. This table keeps each finding, its
+The plan was reviewed before any design work, apart from its writing, by
+working concrete cases through it and reporting only faults that could be
+shown. A second reading of the plan against the specification added the
+cases S1 to S4. This table keeps each finding, its
 fix and the test or run that covers it. A cover marked *pending* has a row
 in ``signoff/pending`` with its reason.
 

@@ -213,7 +213,7 @@ output after reset.
      - 41 windows, 545 idle cycles checked, unknown_outputs = 0
    * - the same testbench built with ``verilator --binary --timing``
      - failures = 0
-     - 43 windows (the random draws differ), run by hand
+     - 43 windows (the random draws differ); this build is not part of ``make logic-check``
    * - ``benches/cosim_smoke.sp``, tt_1v20_27, ss_1v08_m40, ff_1v32_85
      - pass = 1, miss = 0
      - sout_word = 32767, sout_valid_cycles = 15 at every corner
