@@ -63,7 +63,8 @@ Other measured figures, from the same run:
   takes 6.4 s of wall time at tt, tap 15, including the tool's start-up,
   within its budget of 20 CPU seconds. The test-mode run takes about 11 CPU
   minutes, above the plan's estimate of 10.
-- The whole CI run took CI_WALL on the machine CI ran on.
+- `bash .ci/run` in a fresh clone of commit 0974d26, with an empty HOME and
+  only the shared folder beside it, passed in 15 min 6 s on 8 cores.
 
 ![Codes of the typical ramp](doc/plots/ramp_tt.png)
 
