@@ -8,13 +8,14 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * CLOCK
-* One slice draws 17 to 18 fC from clk on a rising edge and 5.7 fC from clkb (tt, taps 1 and 15,
-* dummies included), so 15 fF and 4.8 fF at 1.2 V. The other fourteen slices are 210 fF and 67 fF.
+* One slice draws 26 fC from clk over a rising edge and its evaluation, and 2.2 fC from clkb (tt,
+* taps 1 and 15, dummies included), so 22 fF and 1.9 fF at 1.2 V. The other fourteen slices are
+* 300 fF and 26 fF.
 vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rclk clk_src clk_pin 100
 xclock clk_pin clk clkb VDD VSS clock_buffer
-cclk clk VSS 210f
-cclkb clkb VSS 67f
+cclk clk VSS 300f
+cclkb clkb VSS 26f
 
 * LADDER
 * Only taps 1 and 15 are wired. Any other tap leaves no node tap, so the run stops.
