@@ -174,7 +174,7 @@ T {pair dW 4 nm and dL 2 nm per instance: 0.06 / 0.06 mV and 0.14 / 0.14 mV} 0 1
 T {switches M9, M10: 3.9 mV um / sqrt(0.52 um2) = 5.4 mV each, gain to input 0.3 / 2.4: 2.3 / 18.4 mV} 0 2040 0 0 0.25 0.25 {}
 T {control pair M14, M15: 3.3 mV each, gain to input below 0.05: under 0.3 mV at both taps} 0 2100 0 0 0.25 0.25 {}
 T {intermediate and latch devices: gain to input below 0.05, under 0.5 mV at both taps} 0 2160 0 0 0.25 0.25 {}
-T {total: 3.4 / 18.6 mV (30 draws measured 3.56 / 23.4 mV)} 0 2220 0 0 0.25 0.25 {}
+T {total: 3.4 / 18.6 mV (30 draws measured 3.56 / 23.2 mV)} 0 2220 0 0 0.25 0.25 {}
 T {gains measured with a 5 mV gate source on one device, nominal offset search behind 1.5 kohm} 0 2280 0 0 0.25 0.25 {}
 T {equalizer M25: no mismatch term, it is off during evaluation} 0 2340 0 0 0.25 0.25 {}
 T {dummies M23, M24: 3 um / 0.13 um, the smallest that keeps the top codes of the ff, -40 C ramp within one code; 0.6 um2 broke the lone-slice decision at ss tap 15} 0 2400 0 0 0.25 0.25 {}

@@ -56,7 +56,7 @@ NOTES = [
     "switches M9, M10: 3.9 mV um / sqrt(0.52 um2) = 5.4 mV each, gain to input 0.3 / 2.4: 2.3 / 18.4 mV",
     "control pair M14, M15: 3.3 mV each, gain to input below 0.05: under 0.3 mV at both taps",
     "intermediate and latch devices: gain to input below 0.05, under 0.5 mV at both taps",
-    "total: 3.4 / 18.6 mV (30 draws measured 3.56 / 23.4 mV)",
+    "total: 3.4 / 18.6 mV (30 draws measured 3.56 / 23.2 mV)",
     "gains measured with a 5 mV gate source on one device, nominal offset search behind 1.5 kohm",
     "equalizer M25: no mismatch term, it is off during evaluation",
     "dummies M23, M24: 3 um / 0.13 um, the smallest that keeps the top codes of the ff, -40 C ramp within one code; 0.6 um2 broke the lone-slice decision at ss tap 15",

@@ -28,14 +28,17 @@ Results
 Every figure below is from the schematic (no layout is drawn yet), at
 transistor level in ngspice, from the `signoff run signoff/dash_thermo.toml`
 of 2026-12-25 on commit a5cfed3 (SIGNOFF OPEN, 14 min 52 s
-on 8 cores), unless another run is named.
+on 8 cores), unless another run is named. The decision and offset figures
+come from `signoff sim signoff/dash_thermo.toml decision` and `offset` on
+commit 48aa8b6, which loads those benches with the clock charge of the final
+comparator.
 
 | Figure | Limit | Measured | Status | From |
 |---|---|---|---|---|
 | Ramp, typical: ramp_faults | 0 | 0 (worst code error 1) | met | schematic, `adc_ramp` at tt_1v20_27 |
 | Ramp, every corner and temperature end: ramp_faults | 0 | 0 at tt, ss and ff, each at -40 and 85 C | met | schematic, `adc_ramp` |
-| Decision time at 12.5 mV, taps 1 and 15 | 2.5 ns | 1.78 ns worst (ss_1v08_m40, tap 15) | met on the schematic, extracted slice not drawn | schematic, `decision` |
-| Offset sigma, 30 draws, tt | 4 mV | 3.56 mV at tap 1, 23.4 mV at tap 15 | unmet, open | schematic, `offset` |
+| Decision time at 12.5 mV, taps 1 and 15 | 2.5 ns | 1.90 ns worst (ss_1v08_m40, tap 15) | met on the schematic, extracted slice not drawn | schematic, `decision`, commit 48aa8b6 |
+| Offset sigma, 30 draws, tt | 4 mV | 3.56 mV at tap 1, 23.2 mV at tap 15 | unmet, open | schematic, `offset`, commit 48aa8b6 |
 | Power at 1.2 V, 27 C, 100 MS/s | 1 mW | 0.692 mW (0.395 VDD, 0.297 ladder) | met | schematic, `power` at tt_1v20_27 |
 | Test mode, both windows | verdict 1 | 1 at tt, ss and ff | met | schematic with RTL through d_cosim, `testmode` |
 | Test logic bench failures | 0 | 0 | met | RTL, Icarus, `make logic-check` |

@@ -43,8 +43,8 @@ Characteristics
 | Parameter | Condition | Value |
 |---|---|---|
 | Codes on a full-span ramp, four samples a code | tt, ss, ff, each at -40 and 85 C | 0 to 15 in order, no missing code, at most one code from ideal |
-| Decision time, 12.5 mV overdrive | taps 1 and 15, every corner | 1.48 to 1.78 ns |
-| Input-referred offset sigma | tt, 30 draws, tap 1 / tap 15 | 3.56 mV / 23.4 mV |
+| Decision time, 12.5 mV overdrive | taps 1 and 15, every corner | 1.53 to 1.90 ns |
+| Input-referred offset sigma | tt, 30 draws, tap 1 / tap 15 | 3.56 mV / 23.2 mV |
 | Power | 1.2 V, 27 C, near-Nyquist sine | 0.692 mW, of which 0.297 mW ladder |
 | Ladder current | tt | 247 uA |
 | B settled after CLK | tt / worst at ss and -40 C | 2.75 ns / 5.91 ns |
