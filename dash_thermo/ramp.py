@@ -30,6 +30,12 @@ def codes_from_bits(bits):
     return codes
 
 
+def codes_at(waves, bit_names, instants, vdd):
+    """Codes read from the bit columns (least significant first) at the instants."""
+    columns = [logic(waves.at(name, instants), vdd) for name in bit_names]
+    return codes_from_bits(list(zip(*columns)))
+
+
 def score_ramp(codes, lead, per_code=4):
     """Counted sample i has ideal code i // per_code.
 
@@ -101,9 +107,7 @@ def main(argv=None):
         vdd, waves, edges = load_run(args)
         bit_names = args.bits.split(",")
         edges = first_edges(edges, args.lead + LEVELS * args.per_code)
-        instants = edges + args.valid_ns * 1e-9
-        columns = [logic(waves.at(name, instants), vdd) for name in bit_names]
-        codes = codes_from_bits(list(zip(*columns)))
+        codes = codes_at(waves, bit_names, edges + args.valid_ns * 1e-9, vdd)
         score = score_ramp(codes, args.lead, args.per_code)
     except WaveformError as error:
         print(f"ramp: {error}", file=sys.stderr)

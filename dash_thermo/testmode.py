@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .ramp import codes_from_bits
+from .ramp import codes_at
 from .waves import WaveformError, bench_arguments, crossings, load_run, logic
 
 WORD_BITS = 15
@@ -129,9 +129,9 @@ def main(argv=None):
             inside = edges[(edges > rise + GUARD_SAMPLES * period)
                            & (edges < fall - GUARD_SAMPLES * period)]
             instants = inside + args.valid_ns * 1e-9
-            bits = [logic(waves.at(name, instants), vdd) for name in args.bits.split(",")]
+            codes = codes_at(waves, args.bits.split(","), instants, vdd)
             therm = [logic(waves.at(name, instants), vdd) for name in args.thermometer.split(",")]
-            expected = reference_check(codes_from_bits(list(zip(*bits))), thermometer_words(therm))
+            expected = reference_check(codes, thermometer_words(therm))
             word, (passed, missed), end = shift_out(waves, edges, falling, vdd, fall, args.valid,
                                                     args.sout, args.pass_pin, args.miss_pin)
             if number < len(pairs) and end > pairs[number][0]:

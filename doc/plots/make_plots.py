@@ -14,8 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from dash_thermo.ramp import codes_from_bits, first_edges  # noqa: E402
-from dash_thermo.waves import crossings, logic, read_wrdata  # noqa: E402
+from dash_thermo.ramp import codes_at, first_edges  # noqa: E402
+from dash_thermo.waves import crossings, read_wrdata  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 VDD = 1.2
@@ -27,9 +27,7 @@ def ramp_plot(table, out):
     waves = read_wrdata(table)
     edges = crossings(waves.time, waves["v(clk_pin)"], VDD / 2, rising=True)
     edges = first_edges(edges, LEAD + COUNTED)
-    instants = edges + 4.5e-9
-    bits = [logic(waves.at(f"v(b{bit})", instants), VDD) for bit in range(4)]
-    codes = codes_from_bits(list(zip(*bits)))
+    codes = codes_at(waves, [f"v(b{bit})" for bit in range(4)], edges + 4.5e-9, VDD)
     index = np.arange(COUNTED)
     vin = 0.65 + (index + 0.5) * 0.025 / 4
     fig, axis = plt.subplots(figsize=(6, 3.6))
