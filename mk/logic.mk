@@ -23,10 +23,14 @@ build/cosim/test_logic_cosim.so: cosim/test_logic_cosim.sv $(LOGIC_RTL) mk/logic
 logic-lint:
 	verilator --lint-only -Wall --top-module test_logic $(LOGIC_RTL)
 
-build/logic/test_logic_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+# Each sign-off run passes its own LOGIC_DIR, because two runs that share one
+# folder overwrite each other's compiled bench.
+LOGIC_DIR ?= build/logic
+
+$(LOGIC_DIR)/test_logic_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $(LOGIC_RTL) $(LOGIC_TB)
 
-logic-check: logic-lint build/logic/test_logic_tb.vvp
-	cd build/logic && vvp -n test_logic_tb.vvp | tee test_logic_tb.log
-	@grep -q '^failures = 0$$' build/logic/test_logic_tb.log
+logic-check: logic-lint $(LOGIC_DIR)/test_logic_tb.vvp
+	cd $(LOGIC_DIR) && vvp -n test_logic_tb.vvp | tee test_logic_tb.log
+	@grep -q '^failures = 0$$' $(LOGIC_DIR)/test_logic_tb.log

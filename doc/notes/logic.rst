@@ -81,3 +81,16 @@ at the first failure, mask not cleared at the opening). The eighth, dropping
 ``test_seen`` from the sample-take condition, is not a fault: the only extra
 sample that it admits is taken at the closing edge, after the verdict and the
 shift register have been loaded.
+
+Two sign-off runs shared one compiled bench
+-------------------------------------------
+
+In one CI run the logic_bench and logic_reset rows both gave no value.
+The two rows run ``make logic-check`` at the same time, and both compiled
+``build/logic/test_logic_tb.vvp`` into the same file, so vvp read a file
+that the other run was still writing ("Program not runnable, 913 errors").
+Earlier runs had passed only because the two compiles did not overlap.
+
+Fix: ``make logic-check`` takes ``LOGIC_DIR`` (default ``build/logic``),
+and each sign-off run passes its own run folder, so no two runs share a
+compiled bench.
