@@ -1,60 +1,82 @@
-dash-thermo slice decision time
+dash-thermo decision time, slice under test inside the whole converter
 
+* Edges every 10 ns from 5 ns. Two samples at the low end of the range, then
+* tap + 12.5 mV (edge 3, T rises); two at the high end, then tap - 12.5 mV
+* (edge 6, T falls). The presets are the full-scale ends, so each decision
+* follows the opposite one with the largest input step the converter sees.
+.param period=10n first_edge=5n
 .param tap_index = {tap}
-.include $ROOT/benches/common/slice.spice
+.param overdrive = 12.5m
+.param vtap = {vrefn + tap_index*(vrefp - vrefn)/16}
+.param vlow = {vrefn} vhigh = {vrefp}
+vin vin_src 0 pwl(0 {vlow} 20n {vlow} 20.1n {vtap + overdrive} 30n {vtap + overdrive}
++ 30.1n {vhigh} 50n {vhigh} 50.1n {vtap - overdrive})
 
-* INPUT STEPS
-vstep vin_src vbase pwl(0 -100m 8n -100m 8.1n 12.5m 18n 12.5m 18.1n 100m 28n 100m 28.1n -12.5m)
+.include $ROOT/benches/common/converter.spice
+
+* SLICE UNDER TEST
+* A zero-volt source names the output of the slice under test.
+.if (tap_index == 1)
+vprobe t1 t_dut 0
+.elseif (tap_index == 2)
+vprobe t2 t_dut 0
+.elseif (tap_index == 3)
+vprobe t3 t_dut 0
+.elseif (tap_index == 4)
+vprobe t4 t_dut 0
+.elseif (tap_index == 5)
+vprobe t5 t_dut 0
+.elseif (tap_index == 6)
+vprobe t6 t_dut 0
+.elseif (tap_index == 7)
+vprobe t7 t_dut 0
+.elseif (tap_index == 8)
+vprobe t8 t_dut 0
+.elseif (tap_index == 9)
+vprobe t9 t_dut 0
+.elseif (tap_index == 10)
+vprobe t10 t_dut 0
+.elseif (tap_index == 11)
+vprobe t11 t_dut 0
+.elseif (tap_index == 12)
+vprobe t12 t_dut 0
+.elseif (tap_index == 13)
+vprobe t13 t_dut 0
+.elseif (tap_index == 14)
+vprobe t14 t_dut 0
+.elseif (tap_index == 15)
+vprobe t15 t_dut 0
+.endif
+
+.csparam supply = {vdd}
 
 .control
-op
-let vhalf = v(vdd) / 2
+save v(xdut.clk) v(t_dut)
+tran 20p 60n
+let vhalf = supply / 2
 set half = "$&vhalf"
-let vtap = v(tap)
-alter vbase dc = $&vtap
-
-save clk t vin tap
-tran 20p 37n
 
 * DECISIONS
-meas tran clk_up when v(clk)=$half rise=2
-meas tran clk_down when v(clk)=$half rise=4
+meas tran clk_up when v(xdut.clk)=$half rise=3
+meas tran clk_down when v(xdut.clk)=$half rise=6
+meas tran level_before_up find v(t_dut) at=24n
+meas tran level_before_down find v(t_dut) at=54n
 
-* A decision that is still open when clk falls is lost, so it counts as the whole 5 ns phase.
+* A decision still open when clk falls is lost, so it counts as the whole 5 ns phase.
 let t_up = clk_up + 5n
 let t_down = clk_down + 5n
-meas tran t_up when v(t)=$half rise=1 td=12n
-meas tran t_down when v(t)=$half fall=1 td=32n
+meas tran t_up when v(t_dut)=$half rise=1 td=24n
+meas tran t_down when v(t_dut)=$half fall=1 td=54n
+if level_before_up > vhalf
+  echo "decision: T was high before the rising decision, the preset failed"
+  let t_up = clk_up + 5n
+end
+if level_before_down < vhalf
+  echo "decision: T was low before the falling decision, the preset failed"
+  let t_down = clk_down + 5n
+end
 let delay = min(max(t_up - clk_up, t_down - clk_down), 5n) * 1e9
 echo "delay_ns = $&delay"
-
-* KICKBACK
-meas tran vin_a find v(vin) at=11.9n
-meas tran vin_a_max max v(vin) from=12n to=17n
-meas tran vin_a_min min v(vin) from=12n to=17n
-meas tran vin_b find v(vin) at=31.9n
-meas tran vin_b_max max v(vin) from=32n to=37n
-meas tran vin_b_min min v(vin) from=32n to=37n
-meas tran tap_a find v(tap) at=11.9n
-meas tran tap_a_max max v(tap) from=12n to=17n
-meas tran tap_a_min min v(tap) from=12n to=17n
-meas tran tap_b find v(tap) at=31.9n
-meas tran tap_b_max max v(tap) from=32n to=37n
-meas tran tap_b_min min v(tap) from=32n to=37n
-let vin_up = max(vin_a_max - vin_a, vin_b_max - vin_b) * 1e3
-let vin_down = min(vin_a_min - vin_a, vin_b_min - vin_b) * 1e3
-let tap_up = max(tap_a_max - tap_a, tap_b_max - tap_b) * 1e3
-let tap_down = min(tap_a_min - tap_a, tap_b_min - tap_b) * 1e3
-let kick_vin = vin_down
-if abs(vin_up) > abs(vin_down)
-  let kick_vin = vin_up
-end
-let kick_tap = tap_down
-if abs(tap_up) > abs(tap_down)
-  let kick_tap = tap_up
-end
-echo "kick_vin_mv = $&kick_vin"
-echo "kick_tap_mv = $&kick_tap"
 .endc
 
 .end
