@@ -19,30 +19,13 @@ cclk clk VSS 300f
 cclkb clkb VSS 26f
 
 * LADDER
-* Only taps 1 and 15 are wired. Any other tap leaves no node tap, so the run stops.
+* Sixteen segments set the taps. The slice under test sits on the selected
+* tap with its own segment shorted, so the device lines stay the same at
+* every tap and a seed draws the same mismatch wherever it is placed.
 vrefp refp_src 0 {vrefp}
 rrefp refp_src l16 10
 vrefn refn_src 0 {vrefn}
 rrefn refn_src l0 10
-xs16 l15 l16 VSS segment
-.if (tap_index == 1)
-xdut vin l0 l1 clk clkb t tb VDD VSS slice
-xs2 l1 l2 VSS segment
-xs3 l2 l3 VSS segment
-xs4 l3 l4 VSS segment
-xs5 l4 l5 VSS segment
-xs6 l5 l6 VSS segment
-xs7 l6 l7 VSS segment
-xs8 l7 l8 VSS segment
-xs9 l8 l9 VSS segment
-xs10 l9 l10 VSS segment
-xs11 l10 l11 VSS segment
-xs12 l11 l12 VSS segment
-xs13 l12 l13 VSS segment
-xs14 l13 l14 VSS segment
-xs15 l14 l15 VSS segment
-vtap tap l1 0
-.elseif (tap_index == 15)
 xs1 l0 l1 VSS segment
 xs2 l1 l2 VSS segment
 xs3 l2 l3 VSS segment
@@ -57,8 +40,41 @@ xs11 l10 l11 VSS segment
 xs12 l11 l12 VSS segment
 xs13 l12 l13 VSS segment
 xs14 l13 l14 VSS segment
-xdut vin l14 l15 clk clkb t tb VDD VSS slice
-vtap tap l15 0
+xs15 l14 l15 VSS segment
+xs16 l15 l16 VSS segment
+xdut vin tap tap clk clkb t tb VDD VSS slice
+
+* TAP SELECTION
+.if (tap_index == 1)
+vtap l1 tap 0
+.elseif (tap_index == 2)
+vtap l2 tap 0
+.elseif (tap_index == 3)
+vtap l3 tap 0
+.elseif (tap_index == 4)
+vtap l4 tap 0
+.elseif (tap_index == 5)
+vtap l5 tap 0
+.elseif (tap_index == 6)
+vtap l6 tap 0
+.elseif (tap_index == 7)
+vtap l7 tap 0
+.elseif (tap_index == 8)
+vtap l8 tap 0
+.elseif (tap_index == 9)
+vtap l9 tap 0
+.elseif (tap_index == 10)
+vtap l10 tap 0
+.elseif (tap_index == 11)
+vtap l11 tap 0
+.elseif (tap_index == 12)
+vtap l12 tap 0
+.elseif (tap_index == 13)
+vtap l13 tap 0
+.elseif (tap_index == 14)
+vtap l14 tap 0
+.elseif (tap_index == 15)
+vtap l15 tap 0
 .endif
 
 * INPUT
