@@ -67,6 +67,21 @@ def score_ramp(codes, lead, per_code=4):
     return RampScore(off_by_more + falls + missing, off_by_more, falls, missing, worst)
 
 
+def transition_error(codes, lead, per_code=4):
+    """Largest distance, in samples, of a transition from its ideal sample.
+
+    Transition k is the first counted sample whose code reaches k; its ideal
+    sample is k * per_code. A code never reached counts as the whole ramp.
+    """
+    counted = list(codes[lead:])
+    worst = 0
+    for level in range(1, LEVELS):
+        reached = [index for index, code in enumerate(counted) if code is not None and code >= level]
+        distance = abs(reached[0] - level * per_code) if reached else len(counted)
+        worst = max(worst, distance)
+    return worst
+
+
 def change_window(time, values, edges, vdd):
     """Earliest and latest mid-supply crossing of a signal after each edge, in s.
 
@@ -109,6 +124,7 @@ def main(argv=None):
         edges = first_edges(edges, args.lead + LEVELS * args.per_code)
         codes = codes_at(waves, bit_names, edges + args.valid_ns * 1e-9, vdd)
         score = score_ramp(codes, args.lead, args.per_code)
+        distance = transition_error(codes, args.lead, args.per_code)
     except WaveformError as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1
@@ -119,6 +135,7 @@ def main(argv=None):
     print(f"falls = {score.falls}")
     print(f"off_by_more = {score.off_by_more}")
     print(f"worst_code_error = {score.worst_code_error}")
+    print(f"transition_error_samples = {distance}")
 
     groups = [("b", bit_names)]
     if args.thermometer:

@@ -111,3 +111,28 @@ def test_main_reads_at_the_valid_time(tmp_path, vdd, capsys):
 def test_main_fails_on_short_run(tmp_path, vdd):
     converter_table(tmp_path / "ramp.dat", IDEAL[:40])
     assert ramp.main([str(tmp_path / "ramp.dat")]) == 1
+
+
+def test_ideal_ramp_transitions_on_their_samples():
+    assert ramp.transition_error(IDEAL, lead=4) == 0
+
+
+@pytest.mark.parametrize("early,late", [(1, 3), (3, 1)])
+def test_transition_error_takes_the_farther(early, late):
+    codes = list(IDEAL)
+    for index in range(4 + 20 - early, 4 + 20):   # transition 5 early
+        codes[index] = 5
+    for index in range(4 + 40, 4 + 40 + late):    # transition 10 late
+        codes[index] = 9
+    assert ramp.transition_error(codes, lead=4) == max(early, late)
+
+
+def test_transition_never_reached_counts_the_whole_ramp():
+    codes = [min(code, 14) for code in IDEAL]
+    assert ramp.transition_error(codes, lead=4) == 64
+
+
+def test_undecided_sample_does_not_make_a_transition():
+    codes = list(IDEAL)
+    codes[4 + 8] = None                           # first sample of code 2
+    assert ramp.transition_error(codes, lead=4) == 1
