@@ -57,3 +57,31 @@ def test_main_needs_quiet_time(tmp_path, vdd):
     write_table(tmp_path / "k.dat", time, {"v(clk_pin)": clock_wave(time), "v(tap1)": 0 * time,
                                            "v(vin)": 0 * time, "v(vin_src)": 0 * time})
     assert kickback.main([str(tmp_path / "k.dat"), "--taps", "v(tap1)"]) == 1
+
+
+@pytest.mark.parametrize("settles", [(0.5e-9, 5e-9), (5e-9, 0.5e-9)])
+def test_main_takes_the_slowest_tap(tmp_path, vdd, capsys, settles):
+    time = np.arange(0, FIRST_EDGE + 4 * PERIOD, STEP)
+    source = np.full(time.shape, 0.85)
+    write_table(tmp_path / "k.dat", time, {
+        "v(clk_pin)": clock_wave(time),
+        "v(tap1)": 0.675 + kicked(time, 5e-3, settle=settles[0]),
+        "v(tap2)": 0.700 + kicked(time, 5e-3, settle=settles[1]),
+        "v(vin)": source,
+        "v(vin_src)": source,
+    })
+    assert kickback.main([str(tmp_path / "k.dat"), "--taps", "v(tap1),v(tap2)"]) == 0
+    out = capsys.readouterr().out
+    expected = 5.0 * np.exp(-(PERIOD - 0.2e-9) / 5e-9)
+    assert float(out.split("settle_mv = ")[1].split()[0]) == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("sizes", [(2e-3, 6e-3), (6e-3, 2e-3)])
+def test_input_kick_takes_the_largest_period(sizes):
+    time = np.arange(0, 40e-9, STEP)
+    edges = FIRST_EDGE + PERIOD * np.arange(3)
+    source = np.full(time.shape, 0.85)
+    starts = edges + 0.5e-9 - 1e-13                   # just before a time step
+    node = (source + kicked(time, sizes[0], settle=1e-9, at=starts[0])
+            + kicked(time, sizes[1], settle=1e-9, at=starts[1]))
+    assert kickback.input_peak_mv(time, node, source, edges) == pytest.approx(6.0, rel=0.02)

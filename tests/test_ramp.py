@@ -136,3 +136,20 @@ def test_undecided_sample_does_not_make_a_transition():
     codes = list(IDEAL)
     codes[4 + 8] = None                           # first sample of code 2
     assert ramp.transition_error(codes, lead=4) == 1
+
+
+@pytest.mark.parametrize("delays", [(1.5e-9, 3.0e-9), (3.0e-9, 1.5e-9)])
+def test_main_takes_earliest_and_latest_over_the_thermometer(tmp_path, vdd, capsys, delays):
+    codes = IDEAL
+    time = np.arange(0, FIRST_EDGE + len(codes) * PERIOD + 2e-9, STEP)
+    columns = {"v(clk_pin)": clock_wave(time)}
+    for bit in range(4):
+        columns[f"v(b{bit})"] = sampled_wave(time, [(code >> bit) & 1 for code in codes], 2e-9)
+    toggling = [index % 2 for index in range(len(codes))]
+    columns["v(t1)"] = sampled_wave(time, toggling, delays[0])
+    columns["v(t2)"] = sampled_wave(time, toggling, delays[1])
+    write_table(tmp_path / "ramp.dat", time, columns)
+    assert ramp.main([str(tmp_path / "ramp.dat"), "--thermometer", "v(t1),v(t2)"]) == 0
+    out = capsys.readouterr().out
+    assert "t_change_min_ns = 1.5" in out
+    assert "t_settle_max_ns = 3.0" in out
