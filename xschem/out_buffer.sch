@@ -4,33 +4,47 @@ K {}
 V {}
 S {}
 E {}
-T {small input, so a mux chain or the XOR chain sees little load} 40 -130 0 0 0.2 0.2 {}
-T {3x the first stage for the test-logic input, its wire and the pin} 290 -130 0 0 0.2 0.2 {}
-T {local output wire, the pin and its load are outside} 540 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=a}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=mid}
-C {lab_pin.sym} 20 -60 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l5 lab=mid}
-C {lab_pin.sym} -20 60 0 0 {name=l6 lab=a}
-C {lab_pin.sym} 20 90 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 60 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -60 0 0 {name=MP2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 -90 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 230 -60 0 0 {name=l10 lab=mid}
-C {lab_pin.sym} 270 -30 0 0 {name=l11 lab=y}
-C {lab_pin.sym} 270 -60 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 60 0 0 {name=MN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 30 0 0 {name=l13 lab=y}
-C {lab_pin.sym} 230 60 0 0 {name=l14 lab=mid}
-C {lab_pin.sym} 270 90 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 270 60 0 0 {name=l16 lab=VSS}
-C {capa.sym} 560 60 0 0 {name=C1 m=1 value=1f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 560 30 0 0 {name=l17 lab=y}
-C {lab_pin.sym} 560 90 0 0 {name=l18 lab=VSS}
-C {ipin.sym} -250 0 0 0 {name=p1 lab=a}
-C {opin.sym} 700 0 0 0 {name=p2 lab=y}
-C {iopin.sym} 700 50 0 0 {name=p3 lab=VDD}
-C {iopin.sym} 700 100 0 0 {name=p4 lab=VSS}
+T {1u / 0.5u, a small input, so a mux chain
+or the XOR chain sees little load} 100 -300 0 0 0.25 0.25 {}
+T {3u / 1.5u, three times the first stage, for
+the test-logic input, its wire and the pin} 420 -300 0 0 0.25 0.25 {}
+T {output wire, estimated,
+left out of LVS} 670 70 0 0 0.2 0.2 {}
+N 100 -200 590 -200 {lab=VDD}
+N 100 200 650 200 {lab=VSS}
+N 220 -200 220 -130 {lab=VDD}
+N 220 -100 290 -100 {lab=VDD}
+N 290 -100 290 -200 {lab=VDD}
+N 220 200 220 130 {lab=VSS}
+N 220 100 290 100 {lab=VSS}
+N 290 100 290 200 {lab=VSS}
+N 180 -100 180 0 {lab=a}
+N 180 0 180 100 {lab=a}
+N 0 0 180 0 {lab=a}
+N 220 -70 220 0 {lab=mid}
+N 220 0 220 70 {lab=mid}
+N 220 0 350 0 {lab=mid}
+N 350 0 480 0 {lab=mid}
+N 520 -200 520 -130 {lab=VDD}
+N 520 -100 590 -100 {lab=VDD}
+N 590 -100 590 -200 {lab=VDD}
+N 520 200 520 130 {lab=VSS}
+N 520 100 590 100 {lab=VSS}
+N 590 100 590 200 {lab=VSS}
+N 480 -100 480 0 {lab=mid}
+N 480 0 480 100 {lab=mid}
+N 520 -70 520 0 {lab=y}
+N 520 0 520 70 {lab=y}
+N 520 0 650 0 {lab=y}
+N 650 0 800 0 {lab=y}
+N 650 60 650 200 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MP2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} 650 30 0 0 {name=C1 m=1 value=1f device="wire load" lvs_ignore=open}
+C {lab_wire.sym} 350 0 0 0 {name=l1 lab=mid}
+C {ipin.sym} 0 0 0 0 {name=p1 lab=a}
+C {opin.sym} 800 0 0 0 {name=p2 lab=y}
+C {iopin.sym} 100 -200 2 0 {name=p3 lab=VDD}
+C {iopin.sym} 100 200 2 0 {name=p4 lab=VSS}
