@@ -111,3 +111,45 @@ def test_main_reads_at_the_valid_time(tmp_path, vdd, capsys):
 def test_main_fails_on_short_run(tmp_path, vdd):
     converter_table(tmp_path / "ramp.dat", IDEAL[:40])
     assert ramp.main([str(tmp_path / "ramp.dat")]) == 1
+
+
+def test_ideal_ramp_transitions_on_their_samples():
+    assert ramp.transition_error(IDEAL, lead=4) == 0
+
+
+@pytest.mark.parametrize("early,late", [(1, 3), (3, 1)])
+def test_transition_error_takes_the_farther(early, late):
+    codes = list(IDEAL)
+    for index in range(4 + 20 - early, 4 + 20):   # transition 5 early
+        codes[index] = 5
+    for index in range(4 + 40, 4 + 40 + late):    # transition 10 late
+        codes[index] = 9
+    assert ramp.transition_error(codes, lead=4) == max(early, late)
+
+
+def test_transition_never_reached_counts_the_whole_ramp():
+    codes = [min(code, 14) for code in IDEAL]
+    assert ramp.transition_error(codes, lead=4) == 64
+
+
+def test_undecided_sample_does_not_make_a_transition():
+    codes = list(IDEAL)
+    codes[4 + 8] = None                           # first sample of code 2
+    assert ramp.transition_error(codes, lead=4) == 1
+
+
+@pytest.mark.parametrize("delays", [(1.5e-9, 3.0e-9), (3.0e-9, 1.5e-9)])
+def test_main_takes_earliest_and_latest_over_the_thermometer(tmp_path, vdd, capsys, delays):
+    codes = IDEAL
+    time = np.arange(0, FIRST_EDGE + len(codes) * PERIOD + 2e-9, STEP)
+    columns = {"v(clk_pin)": clock_wave(time)}
+    for bit in range(4):
+        columns[f"v(b{bit})"] = sampled_wave(time, [(code >> bit) & 1 for code in codes], 2e-9)
+    toggling = [index % 2 for index in range(len(codes))]
+    columns["v(t1)"] = sampled_wave(time, toggling, delays[0])
+    columns["v(t2)"] = sampled_wave(time, toggling, delays[1])
+    write_table(tmp_path / "ramp.dat", time, columns)
+    assert ramp.main([str(tmp_path / "ramp.dat"), "--thermometer", "v(t1),v(t2)"]) == 0
+    out = capsys.readouterr().out
+    assert "t_change_min_ns = 1.5" in out
+    assert "t_settle_max_ns = 3.0" in out
