@@ -16,7 +16,7 @@ T {32u / 14u, about 80 ps edges at typical
 on fifteen comparators (about 17 fF each)
 and the 75 fF line} 980 -470 0 0 0.2 0.2 {}
 T {CLKB PATH, THREE INVERSIONS} 380 450 0 0 0.3 0.3 {}
-T {One stage shorter than the clk path, so clkb leads clk by 20 to 40 ps
+T {One stage shorter than the clk path, so clkb leads clk by 33 to 65 ps
 and the second stage is enabled before the first evaluates.
 4u / 2u drives the final clkb stage at a fanout of four.} 380 490 0 0 0.2 0.2 {}
 T {16u / 7u for fifteen comparators

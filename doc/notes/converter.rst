@@ -43,3 +43,59 @@ largest excursion is on the falling clk edge, when the pair's channels
 return their charge and fn and fp are pulled back to VDD, and it settles to
 0.54 mV before the next rising edge, inside the 1 mV settling budget. The
 peak figure belongs to the stretch row and is recorded as measured.
+
+Corner crossings
+----------------
+
+The specification's supply, temperature and passive ranges allow corners that the three
+sign-off corners do not cover. We ran the converter's and the slice's shortest benches once at
+four crossings with ``make crossings`` on commit 983ad13, on the schematics and the first-cut
+comparator of the slice notes. The target runs ``signoff sim signoff/crossings.toml BENCH
+--corner CROSSING`` for every bench and crossing. That configuration holds only these
+corners, the leaf cells and the benches. It includes nothing locked and holds no rows, so the
+figures were compared with the rows by hand.
+
+================= =========== ====== =========== ============================
+Crossing          Transistors Supply Temperature rppd and MIM
+================= =========== ====== =========== ============================
+ss_1v08_m40       ss          1.08 V -40 C       worst case (the slow corner)
+ff_1v08_85        ff          1.08 V 85 C        best case
+ss_1v08_m40_bcs   ss          1.08 V -40 C       best case
+ff_1v32_85_wcs    ff          1.32 V 85 C        worst case
+================= =========== ====== =========== ============================
+
+adc_ramp is judged against ramp_corners (no fault) and decision against decision_time (at
+most 2.5 ns, taps 1 and 15, decision inside the whole converter).
+
+================= =========== ========== ========== ========= ========= ========
+Crossing          ramp_faults worst code B settles  delay_ns  delay_ns  Result
+                              error      (ns)       tap 1     tap 15
+================= =========== ========== ========== ========= ========= ========
+ss_1v08_m40       0           1          5.91       1.46      1.73      pass
+ff_1v08_85        1           2          3.49       1.60      5         **fail**
+ss_1v08_m40_bcs   0           1          4.65       1.47      1.78      pass
+ff_1v32_85_wcs    0           1          2.34       1.42      1.55      pass
+================= =========== ========== ========== ========= ========= ========
+
+Slow and cold is the slow corner itself and repeats what CI runs, including the late B
+settling that stands on the open list (b_valid).
+
+The converter fails with fast transistors at 1.08 V and 85 C. On the ramp, code 15 appears
+two samples early, so one sample reads two codes high (ramp_faults = 1). The transitions show
+tap 15 tripping 28 to 34 mV below its tap and tap 14 16 to 22 mV below, where the other taps
+sit within 10 mV. At tap 15 the decision bench's -12.5 mV step never turns T low, so
+delay_ns is the whole 5 ns phase (tap 1 decides in 1.60 ns). Both are the supply dependence
+of the top comparator's trip point. The same benches with fast transistors at 1.32 V pass.
+
+Both cases are kept as rows of the project's configuration, ramp_ff_low_supply and
+decision_ff_low_supply, which run ff_1v32_85 at 1.08 V and 85 C. ``signoff sim
+signoff/dash_thermo.toml decision --corner ff_1v32_85`` gave the same 1.60 and 5 ns through
+the row. They stand on the open list until the comparator is redesigned. The slice is being
+redesigned, so these runs are a first record, and ``make crossings`` repeats them on the final
+comparator.
+
+Top comparator trips early at fast transistors and low supply
+   Cause: the trip point of the first-cut comparator at tap 15 follows the supply, and at
+   1.08 V with fast transistors it lies about 30 mV below the tap. Fix: none yet. The
+   comparator's redesign must hold the top taps' trip point over the supply range, and the two
+   crossing rows check it.

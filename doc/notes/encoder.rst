@@ -11,8 +11,12 @@ B pins and the test logic. A bubble is not corrected.
 The clock buffer is an inverter chain from the CLK pin. clk takes four inversions and clkb
 three, from a shared first stage. The final stages are sized for fifteen real comparators and
 the clk and clkb lines along the array, whose capacitance (75 fF each) is a wire load in the
-leaf. clkb leads clk by 20 to 40 ps, so the second stage is enabled before the first evaluates
-and disabled before the first resets.
+leaf. clkb leads clk by 33 ps (ff_1v32_85) to 65 ps (ss_1v08_m40), so the second stage is
+enabled before the first evaluates and disabled before the first resets.
+
+The four leaf schematics (tg_mux, xor2, out_buffer and clock_buffer) give the reason for
+each size beside its device. Their estimated wire loads carry lvs_ignore, so the LVS netlist
+has none.
 
 Testbenches
 -----------
@@ -45,24 +49,55 @@ power_uw       buffer VDD power at 100 MHz, clock charge of the comparators incl
 Results
 -------
 
-Schematic runs with ``signoff sim`` on the private configuration, one run per corner. The
-clock figures depend on the comparator schematic that was current at the time of the run.
+Schematic runs with ``signoff sim signoff/dash_thermo.toml encoder clock_edges --corner CORNER``,
+one run per corner, on commit ba1a2f3. The clock figures depend on the comparator schematic
+that loads the buffer, here the first-cut comparator of the slice notes.
 
 =================== ============= ============= =============
 Figure              tt_1v20_27    ss_1v08_m40   ff_1v32_85
 =================== ============= ============= =============
 encoder.code_errors 0             0             0
 encoder.delay_ns    0.65          1.12          0.43
-encoder.power_uw    12.9          10.3          16.7
-clock.edge_ps       86            119           73
-clock.skew_ps       1.6           1.5           1.6
-clock.delay_ns      0.186         0.274         0.139
-clock.power_uw      104.7         82.1          132.1
+encoder.power_uw    13.0          10.3          16.7
+clock.edge_ps       98            136           84
+clock.skew_ps       2.3           2.2           2.5
+clock.delay_ns      0.198         0.291         0.148
+clock.power_uw      113.4         89.1          143.2
 =================== ============= ============= =============
 
-The clock power at typical is 4.7 uW above the 100 uW budget. Of it, about 45 uW is the
-comparators' clock charge (19 fC per slice on clk and 6 fC on clkb each cycle) and 22 uW is
-the two array lines.
+The clock power at typical is 13.4 uW above the 100 uW budget, and the edges at typical are
+2 ps inside their 100 ps budget. Both moved with the comparator's clock charge: the same buffer
+gave 104.7 uW and 86 ps on an earlier comparator schematic. The pin-to-slice delay at the slow
+corner is 9 ps inside the 0.3 ns of the timing budget.
+
+Corner crossings
+----------------
+
+We ran both benches once at the crossings of the specification's ranges with
+``make crossings`` (commit 983ad13), which runs ``signoff sim signoff/crossings.toml BENCH
+--corner CROSSING``. The crossings are listed in the converter design notes (Corner crossings). Neither bench nor block
+contains a kit resistor or capacitor, so the passive crossings give the figures of their
+transistor corner, and slow and cold is the slow corner itself.
+
+=================== ============= ============= ================ ================
+Figure              ss_1v08_m40   ff_1v08_85    ss_1v08_m40_bcs  ff_1v32_85_wcs
+=================== ============= ============= ================ ================
+encoder.code_errors 0             0             0                0
+encoder.delay_ns    1.12          0.62          1.12             0.43
+encoder.power_uw    10.3          10.9          10.3             16.7
+clock.edge_ps       136           111           136              84
+clock.skew_ps       2.2           2.5           2.2              2.5
+clock.delay_ns      0.291         0.198         0.291            0.148
+clock.power_uw      89.1          95.2          89.1             143.2
+=================== ============= ============= ================ ================
+
+The encoder decodes every word at every crossing, with at most 1.12 ns against the 1.5 ns
+that the timing budget allows at the slow corner. The clock buffer keeps its skew under 2.5 ps
+(budget 20 ps) and its slow-corner delay under 0.3 ns. With fast transistors at 1.08 V and
+85 C its edges are 111 ps. That is inside the 200 ps allowed at the slow corner but above the
+100 ps of typical, because the supply is the slow corner's. Neither block has a row, so these
+are compared with the budgets of the dash-thermo architecture (Blocks, Timing budget) only,
+and nothing failed.
 
 Design failures
 ---------------
@@ -112,7 +147,5 @@ Results from another run
 Not done
 --------
 
-- The crossings of the corners (slow and cold, fast and hot at 1.08 V, passives against
-  transistors) were not run.
 - The clock line model assumes a 20 um slice pitch and the buffer at one end of the array.
   The array layout does not exist yet.

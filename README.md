@@ -98,8 +98,12 @@ it needs on first use:
 | `make sim` | the whole converter on the full-span ramp at the typical corner, printing every code; `make sim CORNER=ss_1v08_m40` or `CORNER=ss` for another corner |
 | `make test` | what CI runs: unit tests, the d_cosim library, the netlists and the whole `signoff run` |
 
-`make testmode CORNER=ff` runs the test-mode bench at a corner. The short
-corner names are tt, ss and ff. One bench at one corner runs with
+`make testmode CORNER=ff` runs the test-mode bench at a corner. `make mc
+CORNER=ss` runs the offset search on 30 fixed seeds at every tap, writes
+`build/mc/offsets_CORNER.csv` and prints each tap's mean, sigma and range.
+`make crossings` runs the block benches at the crossings of the supply,
+temperature and passive ranges (`signoff/crossings.toml`, outside CI). The
+short corner names are tt, ss and ff. One bench at one corner runs with
 `signoff sim signoff/dash_thermo.toml BENCH --corner CORNER`.
 
 Layout of the repository
