@@ -6,13 +6,13 @@ S {}
 E {}
 T {INPUT STAGE} -40 -260 0 0 0.3 0.3 {}
 T {4u / 2u, a strong start that keeps the
-pin-to-slice delay short; the 100 ohm
+pin-to-slice delay short. The 100 ohm
 source still charges its gates (about
-10 fF) in a few ps} -40 -220 0 0 0.2 0.2 {}
+10 fF) in a few ps.} -40 -220 0 0 0.2 0.2 {}
 T {CLK PATH, FOUR INVERSIONS} 380 -520 0 0 0.3 0.3 {}
 T {6u / 3u and 12u / 5u, a fanout of
 about 2.5 a stage toward the final driver} 380 -470 0 0 0.2 0.2 {}
-T {32u / 14u, about 80 ps edges at typical
+T {32u / 14u, edges under 100 ps at typical
 on fifteen comparators (about 17 fF each)
 and the 75 fF line} 980 -470 0 0 0.2 0.2 {}
 T {CLKB PATH, THREE INVERSIONS} 380 450 0 0 0.3 0.3 {}
@@ -21,9 +21,9 @@ and the second stage is enabled before the first evaluates.
 4u / 2u drives the final clkb stage at a fanout of four.} 380 490 0 0 0.2 0.2 {}
 T {16u / 7u for fifteen comparators
 (about 5 fF each) and the 75 fF line} 900 450 0 0 0.2 0.2 {}
-T {Wire loads, estimated and left out of LVS: 2 to 3 fF of local wire
-between stages, 75 fF for each line along the array
-(300 um of 2 um Metal3 at 0.25 fF/um)} 980 -20 0 0 0.2 0.2 {}
+T {Estimated wire loads, left out of LVS. 2 to 3 fF of local wire
+between stages and 75 fF for each line along the array
+(300 um of 2 um Metal3 at 0.25 fF/um).} 980 -20 0 0 0.2 0.2 {}
 N -100 25 80 25 {lab=clk_in}
 N 80 -45 80 25 {lab=clk_in}
 N 80 25 80 95 {lab=clk_in}

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {s high: a1 passes} 120 -310 0 0 0.3 0.3 {}
-T {s low: a0 passes} 120 280 0 0 0.3 0.3 {}
+T {a1 passes while s is high} 120 -310 0 0 0.3 0.3 {}
+T {a0 passes while s is low} 120 280 0 0 0.3 0.3 {}
 T {0.5u nMOS keeps the load
 on the latch output small} 20 -110 0 0 0.2 0.2 {}
 T {1u pMOS, about as strong as the
