@@ -38,6 +38,7 @@ comparator.
 | Ramp, typical: ramp_faults | 0 | 0 (worst code error 1) | met | schematic, `adc_ramp` at tt_1v20_27 |
 | Ramp, every corner and temperature end: ramp_faults | 0 | 0 at tt, ss and ff, each at -40 and 85 C | met | schematic, `adc_ramp` |
 | Decision time at 12.5 mV, taps 1 and 15 | 2.5 ns | 1.90 ns worst (ss_1v08_m40, tap 15) | met on the schematic, extracted slice not drawn | schematic, `decision`, commit 48aa8b6 |
+| Ramp and decision time, ff transistors at 1.08 V and 85 C (project rows ramp_ff_low_supply, decision_ff_low_supply) | 0 faults, 2.5 ns | 1 fault (one sample two codes high), 5 ns at tap 15 (undecided), 1.60 ns at tap 1 | unmet, open | schematic, `make crossings`, commit 983ad13 |
 | Offset sigma, 30 draws, tt | 4 mV | 3.56 mV at tap 1, 23.2 mV at tap 15 | unmet, open | schematic, `offset`, commit 48aa8b6 |
 | Power at 1.2 V, 27 C, 100 MS/s | 1 mW | 0.692 mW (0.395 VDD, 0.297 ladder) | met | schematic, `power` at tt_1v20_27 |
 | Test mode, both windows | verdict 1 | 1 at tt, ss and ff | met | schematic with RTL through d_cosim, `testmode` |
