@@ -163,3 +163,131 @@ Second reading
        progress. Tester rule: once lowered, TEST stays low until
        SOUT_VALID has risen and fallen again.
      - logic self-checking bench case; tester rules
+
+Review of the first cut
+-----------------------
+
+The first cut was read as at a design review (netlists, benches, measurement
+code, logic and sign-off configuration) and a trial comparator was reviewed on
+its own by reading, hand calculation and two single-slice runs. The findings
+below changed the plan's Blocks, Accuracy budget and Benches sections. The
+cover column names the bench, row or test that now covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - Offset sigma was 23.2 mV at tap 15 (3.56 mV at tap 1). At the top
+       tap the pair's common source sits near 0.55 V, the switches under
+       the pair leave triode long before the second stage fires, and their
+       mismatch reaches the input 2.4 times. The nominal trip point at tap
+       15 also moves with the supply (lone slice, ff, 85 C: -32.7 mV at
+       1.08 V, +7.8 mV at 1.32 V).
+     - The second stage fires earlier, steered through pMOS devices gated
+       by fn and fp, and the switches are driven from inverted opposite
+       outputs so that they stay in triode (slice notes, Design).
+     - offset_sigma at taps 1 and 15 at every corner; decision_time;
+       power; make mc at every tap
+   * - F2
+     - serious
+     - The kick of all fifteen slices adds up through the ladder, so the
+       transitions bowed up to 19 mV low in mid-scale, and with fast
+       transistors at 1.08 V and 85 C tap 15 tripped about 30 mV low and
+       one ramp sample read two codes high.
+     - Dummies balanced at both clock edges cut the charge at its source,
+       and a cap_cmim on each tap keeps what remains local.
+     - ramp_corners; ramp_ff_low_supply; alternating;
+       transition_error_samples of adc_ramp; dnl_inl_yield (*pending*,
+       no model yet)
+   * - F3
+     - serious
+     - Tap capacitors slow the ladder, so the kick at the falling edge can
+       leave a tap millivolts off at the next rising edge and make each
+       threshold depend on the previous code.
+     - The tap capacitance is sized against the falling-edge case at ss
+       and ff, after the charge was cut.
+     - alternating bench with the project's row alternating_settling
+       (1 mV at every corner)
+   * - F4
+     - serious
+     - A lone slice behind 1.5 kohm does not stand for the array (trip
+       point +10.2 mV at tap 1 against under 3 mV in the converter), so
+       a decision at 12.5 mV could rest on under 1 mV of real overdrive.
+     - The decision bench places the slice under test in the whole
+       converter, 12.5 mV past the ideal tap after an opposite preset.
+       The trip bench finds the converter's own trip point.
+     - decision_time; trip; slice notes, Lone slice and converter
+   * - F5
+     - serious
+     - The offset search printed a bound for a draw outside it or for a
+       dead slice, so sigma was understated.
+     - Both ends of the range are converted first, the bracket widens until
+       they decide differently, and no figure is printed otherwise.
+     - offset bench; offset_sigma
+   * - F6
+     - serious
+     - A yield model fed from a slow-corner ramp would rerun that ramp in
+       every seed, and at typical the same ramp would be both the input and
+       the reference of model_agreement.
+     - The model takes its systematic offset from block data, and the 2 mV
+       ramp at typical is only the reference side of model_agreement.
+     - model_agreement (*pending*, no model yet)
+   * - F7
+     - serious
+     - The leaf schematics were typed out by a script as grids of devices
+       joined by labels, so no reader could follow the topology.
+     - Every leaf is drawn in xschem with wires, and the script is
+       retired.
+     - reading the schematics in xschem
+   * - F8
+     - minor
+     - No measurement test picked a worst from unequal values in both
+       orders, so code that kept the first or last value would pass.
+     - Tests with unequal bits, taps and periods in both orders.
+     - pytest (ramp, kickback, alternating, trip)
+   * - F9
+     - minor
+     - The open list claimed three recorded attempts for offset_sigma where
+       the notes held one, and CI checked for Verilator but not Icarus.
+     - The open list says what was tried. CI checks for and installs every
+       tool it runs.
+     - signoff/pending; CI tool checks
+   * - F10
+     - serious
+     - The pMOS-steered second stage of the trial fired only 1.6 ns after
+       the edge at ss, 1.08 V, -40 C and tap 15, so T moved at 3.50 ns.
+     - Steering nodes reset, less capacitance on fn and fp, a sharper SR
+       latch input (slice notes, Design).
+     - decision_time at ss; offset_sigma at ss
+   * - F11
+     - serious
+     - The trial's ss ramp faults were B read mid-ripple: T settled at 3.65
+       to 4.37 ns and the XOR ripple adds about 0.9 ns.
+     - As F10, so that every decision settles by about 3.6 ns.
+     - ramp_corners
+   * - F12
+     - serious
+     - The steering nodes xn and xp were never reset, so the comparator
+       leaned toward its last decision by up to 29 mV for 0.5 ns.
+     - xn and xp are reset and equalised while clk is low. The offset
+       search approaches the trip point from below and from above.
+     - offset bench (hysteresis_mv)
+   * - F13
+     - serious
+     - The trial's slices drew 243 to 297 fC a cycle, mostly the wide
+       switch and control gates toggled every cycle.
+     - Smaller switches and control devices.
+     - power
+   * - F14
+     - serious
+     - The kick at the second stage's split moved VIN by 18 to 35 mV,
+       inside the decisions of slower slices.
+     - Cut at the split itself (slice notes, Design).
+     - ramp_corners; alternating; model_agreement (*pending*)
