@@ -213,7 +213,7 @@ cover column names the bench, row or test that now covers each case.
        threshold depend on the previous code.
      - The tap capacitance is sized against the falling-edge case at ss
        and ff, after the charge was cut.
-     - alternating bench with the project's row alternating_settling
+     - alternating bench with the project's row tap_settling
        (1 mV at every corner)
    * - F4
      - serious
