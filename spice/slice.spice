@@ -9,4 +9,5 @@ xr1 a b VSS rppd w=4e-6 l=1.27e-6 m=1 b=0
 xcomparator vin tap clk clkb outp outn VDD VSS comparator
 xlatch outp outn t tb VDD VSS sr_latch
 xsegment tap_lo tap VSS segment
+xcap tap VSS tap_cap
 .ends

@@ -4,177 +4,228 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/tools/comparator_spec.py from its device table: edit the table, not this file} 0 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=fn}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=sn}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {input pair, 4 x 1.25 um2 per side: 1.74 mV Vt sigma per side} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=fn}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=inp}
-C {lab_pin.sym} 420 30 0 1 {name=l7 lab=sn}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=fn}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=inp}
-C {lab_pin.sym} 820 30 0 1 {name=l11 lab=sn}
-C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=fn}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=inp}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=sn}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M5 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=fp}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=inn}
-C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=sp}
-C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
-T {matches M1 to M4, common centroid in layout} 1640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M6 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=fp}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=inn}
-C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=sp}
-C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M7 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l25 lab=fp}
-C {lab_pin.sym} -20 300 0 0 {name=l26 lab=inn}
-C {lab_pin.sym} 20 330 0 1 {name=l27 lab=sp}
-C {lab_pin.sym} 20 300 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M8 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 1 {name=l29 lab=fp}
-C {lab_pin.sym} 380 300 0 0 {name=l30 lab=inn}
-C {lab_pin.sym} 420 330 0 1 {name=l31 lab=sp}
-C {lab_pin.sym} 420 300 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M9 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l33 lab=sn}
-C {lab_pin.sym} 780 300 0 0 {name=l34 lab=fp}
-C {lab_pin.sym} 820 330 0 1 {name=l35 lab=tail}
-C {lab_pin.sym} 820 300 0 1 {name=l36 lab=VSS}
-T {switch stops static current after the decision, near tap 15 its Vt mismatch sets the offset} 840 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M10 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=sp}
-C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=fn}
-C {lab_pin.sym} 1220 330 0 1 {name=l39 lab=tail}
-C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M11 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l41 lab=tail}
-C {lab_pin.sym} 1580 300 0 0 {name=l42 lab=clk}
-C {lab_pin.sym} 1620 330 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 1620 300 0 1 {name=l44 lab=VSS}
-T {weak tail: integration must outlast the VIN kick (about 0.3 ns behind 1.5 kohm)} 1640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=clk}
-C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=fn}
-C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l49 lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l50 lab=clk}
-C {lab_pin.sym} 20 630 0 1 {name=l51 lab=fp}
-C {lab_pin.sym} 20 600 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M14 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} 380 600 0 0 {name=l54 lab=fp}
-C {lab_pin.sym} 420 630 0 1 {name=l55 lab=fn}
-C {lab_pin.sym} 420 600 0 1 {name=l56 lab=VDD}
-T {control pair, L 0.3 um keeps its 3.3 mV Vt sigma small after first-stage gain} 440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M15 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 780 600 0 0 {name=l58 lab=fn}
-C {lab_pin.sym} 820 630 0 1 {name=l59 lab=fp}
-C {lab_pin.sym} 820 600 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M16 l=0.3u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l61 lab=VDD}
-C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=clkb}
-C {lab_pin.sym} 1220 630 0 1 {name=l63 lab=lt}
-C {lab_pin.sym} 1220 600 0 1 {name=l64 lab=VDD}
-T {weak latch tail: the second stage must fire only after the first stage has resolved} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M17 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 1 {name=l65 lab=lt}
-C {lab_pin.sym} 1580 600 0 0 {name=l66 lab=outn}
-C {lab_pin.sym} 1620 630 0 1 {name=l67 lab=outp}
-C {lab_pin.sym} 1620 600 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=M18 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 1 {name=l69 lab=lt}
-C {lab_pin.sym} 1980 600 0 0 {name=l70 lab=outp}
-C {lab_pin.sym} 2020 630 0 1 {name=l71 lab=outn}
-C {lab_pin.sym} 2020 600 0 1 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=l73 lab=outp}
-C {lab_pin.sym} -20 900 0 0 {name=l74 lab=outn}
-C {lab_pin.sym} 20 930 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 20 900 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 870 0 1 {name=l77 lab=outn}
-C {lab_pin.sym} 380 900 0 0 {name=l78 lab=outp}
-C {lab_pin.sym} 420 930 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 420 900 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=M21 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 870 0 1 {name=l81 lab=outp}
-C {lab_pin.sym} 780 900 0 0 {name=l82 lab=fn}
-C {lab_pin.sym} 820 930 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 820 900 0 1 {name=l84 lab=VSS}
-T {intermediate device, holds outp low in reset and until fn falls to about 0.6 V} 840 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=M22 l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=l85 lab=outn}
-C {lab_pin.sym} 1180 900 0 0 {name=l86 lab=fp}
-C {lab_pin.sym} 1220 930 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 1220 900 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=M23 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 870 0 1 {name=l89 lab=clk}
-C {lab_pin.sym} 1580 900 0 0 {name=l90 lab=inp}
-C {lab_pin.sym} 1620 930 0 1 {name=l91 lab=clk}
-C {lab_pin.sym} 1620 900 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=M24 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 870 0 1 {name=l93 lab=clk}
-C {lab_pin.sym} 1980 900 0 0 {name=l94 lab=inn}
-C {lab_pin.sym} 2020 930 0 1 {name=l95 lab=clk}
-C {lab_pin.sym} 2020 900 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l97 lab=sp}
-C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=clk}
-C {lab_pin.sym} 20 1230 0 1 {name=l99 lab=sn}
-C {lab_pin.sym} 20 1200 0 1 {name=l100 lab=VDD}
-T {equalizes sn and sp in reset: near tap 15 they rise within a Vt of VDD and the switches open} 40 1140 0 0 0.2 0.2 {}
-C {capa.sym} 0 1600 0 0 {name=C1 m=1 value=2f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 0 1570 0 0 {name=l101 lab=fn}
-C {lab_pin.sym} 0 1630 0 0 {name=l102 lab=VSS}
-C {capa.sym} 200 1600 0 0 {name=C2 m=1 value=2f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 200 1570 0 0 {name=l103 lab=fp}
-C {lab_pin.sym} 200 1630 0 0 {name=l104 lab=VSS}
-C {capa.sym} 400 1600 0 0 {name=C3 m=1 value=1.5f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 400 1570 0 0 {name=l105 lab=outp}
-C {lab_pin.sym} 400 1630 0 0 {name=l106 lab=VSS}
-C {capa.sym} 600 1600 0 0 {name=C4 m=1 value=1.5f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 600 1570 0 0 {name=l107 lab=outn}
-C {lab_pin.sym} 600 1630 0 0 {name=l108 lab=VSS}
-C {capa.sym} 800 1600 0 0 {name=C5 m=1 value=2f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 800 1570 0 0 {name=l109 lab=inp}
-C {lab_pin.sym} 800 1630 0 0 {name=l110 lab=VSS}
-C {capa.sym} 1000 1600 0 0 {name=C6 m=1 value=2f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 1000 1570 0 0 {name=l111 lab=inn}
-C {lab_pin.sym} 1000 1630 0 0 {name=l112 lab=VSS}
-C {capa.sym} 1200 1600 0 0 {name=C7 m=1 value=1f device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 1200 1570 0 0 {name=l113 lab=tail}
-C {lab_pin.sym} 1200 1630 0 0 {name=l114 lab=VSS}
-C {ipin.sym} -400 1800 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 1850 0 0 {name=p2 lab=inn}
-C {ipin.sym} -400 1900 0 0 {name=p3 lab=clk}
-C {ipin.sym} -400 1950 0 0 {name=p4 lab=clkb}
-C {opin.sym} -400 2000 0 0 {name=p5 lab=outp}
-C {opin.sym} -400 2050 0 0 {name=p6 lab=outn}
-C {iopin.sym} -400 2100 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -400 2150 0 0 {name=p8 lab=VSS}
-T {OFFSET SUM, sigma input-referred, kit mismatch terms, tt, tap 1 / tap 15} 0 1800 0 0 0.25 0.25 {}
-T {pair Vt: 3.9 mV um / sqrt(1.25 um2) per instance, 4 instances per side, two sides: 2.47 / 2.47 mV} 0 1860 0 0 0.25 0.25 {}
-T {pair mobility 0.5% um: 0.32% x Id/gm (about 50 mV): 0.16 / 0.16 mV} 0 1920 0 0 0.25 0.25 {}
-T {pair dW 4 nm and dL 2 nm per instance: 0.06 / 0.06 mV and 0.14 / 0.14 mV} 0 1980 0 0 0.25 0.25 {}
-T {switches M9, M10: 3.9 mV um / sqrt(0.52 um2) = 5.4 mV each, gain to input 0.3 / 2.4: 2.3 / 18.4 mV} 0 2040 0 0 0.25 0.25 {}
-T {control pair M14, M15: 3.3 mV each, gain to input below 0.05: under 0.3 mV at both taps} 0 2100 0 0 0.25 0.25 {}
-T {intermediate and latch devices: gain to input below 0.05, under 0.5 mV at both taps} 0 2160 0 0 0.25 0.25 {}
-T {total: 3.4 / 18.6 mV (30 draws measured 3.56 / 23.2 mV)} 0 2220 0 0 0.25 0.25 {}
-T {gains measured with a 5 mV gate source on one device, nominal offset search behind 1.5 kohm} 0 2280 0 0 0.25 0.25 {}
-T {equalizer M25: no mismatch term, it is off during evaluation} 0 2340 0 0 0.25 0.25 {}
-T {dummies M23, M24: 3 um / 0.13 um, the smallest that keeps the top codes of the ff, -40 C ramp within one code; 0.6 um2 broke the lone-slice decision at ss tap 15} 0 2400 0 0 0.25 0.25 {}
+T {FIRST STAGE} 40 -760 0 0 0.3 0.3 {}
+T {SECOND STAGE} 1500 -760 0 0 0.3 0.3 {}
+T {SWITCH DRIVER} 2440 -760 0 0 0.3 0.3 {}
+N -40 -620 2900 -620 {lab=VDD}
+N 120 -550 120 -620 {lab=VDD}
+N 120 -520 170 -520 {lab=VDD}
+N 170 -520 170 -620 {lab=VDD}
+N 320 -550 320 -620 {lab=VDD}
+N 320 -520 370 -520 {lab=VDD}
+N 370 -520 370 -620 {lab=VDD}
+N 880 -550 880 -620 {lab=VDD}
+N 880 -520 830 -520 {lab=VDD}
+N 830 -520 830 -620 {lab=VDD}
+N 1080 -550 1080 -620 {lab=VDD}
+N 1080 -520 1030 -520 {lab=VDD}
+N 1030 -520 1030 -620 {lab=VDD}
+N 1820 -550 1820 -620 {lab=VDD}
+N 1820 -520 1870 -520 {lab=VDD}
+N 1870 -520 1870 -620 {lab=VDD}
+N 2520 -550 2520 -620 {lab=VDD}
+N 40 -420 520 -420 {lab=fn}
+N 120 -490 120 -420 {lab=fn}
+N 320 -490 320 -420 {lab=fn}
+N 80 -330 80 -420 {lab=fn}
+N 200 -330 200 -420 {lab=fn}
+N 320 -330 320 -420 {lab=fn}
+N 440 -330 440 -420 {lab=fn}
+N 520 -420 520 -460 {lab=fn}
+N 520 -460 1560 -460 {lab=fn}
+N 920 -520 920 -460 {lab=fn}
+N 1560 -460 1560 -380 {lab=fn}
+N 1560 -380 1580 -380 {lab=fn}
+N 280 -520 240 -520 {lab=fp}
+N 240 -520 240 -470 {lab=fp}
+N 240 -470 680 -470 {lab=fp}
+N 680 -470 680 -420 {lab=fp}
+N 680 -420 1180 -420 {lab=fp}
+N 880 -490 880 -420 {lab=fp}
+N 1080 -490 1080 -420 {lab=fp}
+N 720 -330 720 -420 {lab=fp}
+N 840 -330 840 -420 {lab=fp}
+N 960 -330 960 -420 {lab=fp}
+N 1080 -330 1080 -420 {lab=fp}
+N 1180 -420 1180 -580 {lab=fp}
+N 1180 -580 2260 -580 {lab=fp}
+N 2260 -580 2260 -380 {lab=fp}
+N 2260 -380 2060 -380 {lab=fp}
+N -200 -240 400 -240 {lab=vin}
+N 40 -300 40 -240 {lab=vin}
+N 160 -300 160 -240 {lab=vin}
+N 280 -300 280 -240 {lab=vin}
+N 400 -300 400 -240 {lab=vin}
+N -60 -300 -60 -240 {lab=vin}
+N -200 -120 620 -120 {lab=tap}
+N 620 -120 620 -240 {lab=tap}
+N 540 -240 1040 -240 {lab=tap}
+N 540 -300 540 -240 {lab=tap}
+N 680 -300 680 -240 {lab=tap}
+N 800 -300 800 -240 {lab=tap}
+N 920 -300 920 -240 {lab=tap}
+N 1040 -300 1040 -240 {lab=tap}
+N 80 -200 580 -200 {lab=sn}
+N 80 -270 80 -200 {lab=sn}
+N 200 -270 200 -200 {lab=sn}
+N 320 -270 320 -200 {lab=sn}
+N 440 -270 440 -200 {lab=sn}
+N 280 -90 280 -200 {lab=sn}
+N 580 -140 660 -140 {lab=sp}
+N 660 -140 660 -200 {lab=sp}
+N 660 -200 1080 -200 {lab=sp}
+N 720 -270 720 -200 {lab=sp}
+N 840 -270 840 -200 {lab=sp}
+N 960 -270 960 -200 {lab=sp}
+N 1080 -270 1080 -200 {lab=sp}
+N 860 -90 860 -200 {lab=sp}
+N 280 -30 280 20 {lab=tail}
+N 860 -30 860 20 {lab=tail}
+N 280 20 860 20 {lab=tail}
+N 560 50 560 20 {lab=tail}
+N 1820 -490 1820 -440 {lab=lt}
+N 1620 -440 2020 -440 {lab=lt}
+N 1620 -440 1620 -410 {lab=lt}
+N 2020 -440 2020 -410 {lab=lt}
+N 1620 -350 1620 -270 {lab=xn}
+N 1520 -350 1620 -350 {lab=xn}
+N 2020 -350 2020 -270 {lab=xp}
+N 2020 -350 2120 -350 {lab=xp}
+N 1620 -210 1620 -130 {lab=outp}
+N 2020 -210 2020 -130 {lab=outn}
+N 1580 -240 1580 -100 {lab=outn}
+N 2060 -240 2060 -100 {lab=outp}
+N 1620 -170 2060 -170 {lab=outp}
+N 2060 -170 2800 -170 {lab=outp}
+N 1580 -150 2020 -150 {lab=outn}
+N 2020 -150 2700 -150 {lab=outn}
+N 2700 -150 2700 -100 {lab=outn}
+N 2700 -100 2800 -100 {lab=outn}
+N 1720 -70 1720 -170 {lab=outp}
+N 1920 -70 1920 -150 {lab=outn}
+N 2520 -490 2520 -470 {lab=swq}
+N 2520 -410 2520 -370 {lab=sw}
+N 2520 -390 2620 -390 {lab=sw}
+N 2620 -390 2620 -370 {lab=sw}
+N 2620 -390 2720 -390 {lab=sw}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -520 0 0 {name=MRSTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -520 0 0 {name=MCTN l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -520 0 1 {name=MCTP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -520 0 1 {name=MRSTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -300 0 0 {name=MINP1 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -300 0 0 {name=MINP2 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MINP3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -300 0 0 {name=MINP4 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MINN1 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -300 0 0 {name=MINN2 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -300 0 0 {name=MINN3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -300 0 0 {name=MINN4 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 -300 0 0 {name=MDUMP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MDUMN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -170 0 0 {name=MEQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -60 0 0 {name=MSWN l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MSWP l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 80 0 0 {name=MTAIL l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -520 0 0 {name=MLT l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -380 0 0 {name=MSTN l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -380 0 1 {name=MSTP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -320 0 0 {name=MRXN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -320 0 1 {name=MRXP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -240 0 0 {name=MLPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -240 0 1 {name=MLPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=MLNP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -100 0 1 {name=MLNN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -40 0 0 {name=MROP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -40 0 1 {name=MRON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -520 0 0 {name=MSWDP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -440 0 0 {name=MSWDP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -340 0 0 {name=MSWDN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -340 0 1 {name=MSWDN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} 40 -390 0 0 {name=C1 m=1 value=6f device="wire load" lvs_ignore=open}
+C {capa.sym} 1140 -390 0 0 {name=C2 m=1 value=6f device="wire load" lvs_ignore=open}
+C {capa.sym} 2400 -200 2 0 {name=C3 m=1 value=4f device="wire load" lvs_ignore=open}
+C {capa.sym} 2500 -120 0 0 {name=C4 m=1 value=4f device="wire load" lvs_ignore=open}
+C {capa.sym} -100 -210 0 0 {name=C5 m=1 value=2f device="wire load" lvs_ignore=open}
+C {capa.sym} -100 -90 0 0 {name=C6 m=1 value=2f device="wire load" lvs_ignore=open}
+C {capa.sym} 700 50 0 0 {name=C7 m=1 value=1f device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 80 -520 0 0 {name=l1 lab=clk}
+C {lab_pin.sym} 1120 -520 0 1 {name=l2 lab=clk}
+C {lab_pin.sym} 80 -300 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 200 -300 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 320 -300 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 440 -300 0 1 {name=l6 lab=VSS}
+C {lab_pin.sym} 720 -300 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 840 -300 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 960 -300 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 1080 -300 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} -20 -330 0 1 {name=l11 lab=clk}
+C {lab_pin.sym} -20 -270 0 1 {name=l12 lab=clk}
+C {lab_pin.sym} -20 -300 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 580 -330 0 1 {name=l14 lab=clk}
+C {lab_pin.sym} 580 -270 0 1 {name=l15 lab=clk}
+C {lab_pin.sym} 580 -300 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 540 -170 0 0 {name=l17 lab=clk}
+C {lab_pin.sym} 580 -170 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 240 -60 0 0 {name=l19 lab=sw}
+C {lab_pin.sym} 280 -60 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 820 -60 0 0 {name=l21 lab=sw}
+C {lab_pin.sym} 860 -60 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 520 80 0 0 {name=l23 lab=clk}
+C {lab_pin.sym} 560 110 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 560 80 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 700 80 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} 40 -360 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 1140 -360 0 1 {name=l28 lab=VSS}
+C {lab_pin.sym} -100 -180 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} -100 -60 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 1780 -520 0 0 {name=l31 lab=clkb}
+C {lab_pin.sym} 1620 -380 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} 2020 -380 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 1480 -320 0 0 {name=l34 lab=clkb}
+C {lab_pin.sym} 1520 -290 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1520 -320 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 2160 -320 0 1 {name=l37 lab=clkb}
+C {lab_pin.sym} 2120 -290 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 2120 -320 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 1620 -240 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 2020 -240 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 1620 -70 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 1620 -100 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 2020 -70 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 2020 -100 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 1680 -40 0 0 {name=l46 lab=clkb}
+C {lab_pin.sym} 1720 -10 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 1720 -40 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 1960 -40 0 1 {name=l49 lab=clkb}
+C {lab_pin.sym} 1920 -10 0 0 {name=l50 lab=VSS}
+C {lab_pin.sym} 1920 -40 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 2400 -230 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 2500 -90 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 2480 -520 0 0 {name=l54 lab=outp}
+C {lab_pin.sym} 2520 -520 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 2480 -440 0 0 {name=l56 lab=outn}
+C {lab_pin.sym} 2520 -440 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 2480 -340 0 0 {name=l58 lab=outp}
+C {lab_pin.sym} 2520 -310 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 2520 -340 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 2660 -340 0 1 {name=l61 lab=outn}
+C {lab_pin.sym} 2620 -310 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 2620 -340 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 2720 -390 0 1 {name=l64 lab=sw}
+C {lab_wire.sym} 250 -420 0 0 {name=l65 lab=fn}
+C {lab_wire.sym} 1000 -420 0 0 {name=l66 lab=fp}
+C {lab_wire.sym} 150 -200 0 0 {name=l67 lab=sn}
+C {lab_wire.sym} 760 -200 0 0 {name=l68 lab=sp}
+C {lab_wire.sym} 400 20 0 0 {name=l69 lab=tail}
+C {lab_wire.sym} 1720 -440 0 0 {name=l70 lab=lt}
+C {lab_wire.sym} 1620 -300 0 0 {name=l71 lab=xn}
+C {lab_wire.sym} 2020 -300 0 0 {name=l72 lab=xp}
+C {lab_wire.sym} 2520 -480 0 0 {name=l73 lab=swq}
+C {ipin.sym} -200 -240 0 0 {name=p1 lab=vin}
+C {ipin.sym} -200 -120 0 0 {name=p2 lab=tap}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=clk}
+C {ipin.sym} -200 130 0 0 {name=p4 lab=clkb}
+C {opin.sym} 2800 -170 0 0 {name=p5 lab=outp}
+C {opin.sym} 2800 -100 0 0 {name=p6 lab=outn}
+C {iopin.sym} -40 -620 2 0 {name=p7 lab=VDD}
+C {iopin.sym} -200 180 0 0 {name=p8 lab=VSS}
