@@ -7,6 +7,56 @@ E {}
 T {FIRST STAGE} 40 -760 0 0 0.3 0.3 {}
 T {SECOND STAGE} 1500 -760 0 0 0.3 0.3 {}
 T {SWITCH DRIVER} 2440 -760 0 0 0.3 0.3 {}
+T {reset to VDD while clk is low,
+1u / 0.13u restores fn and fp
+well inside the 5 ns phase} -40 -700 0 0 0.2 0.2 {}
+T {control pair, 0.5u / 0.3u: small gates
+on fn and fp keep the first stage fast;
+they pull the losing side back to VDD} 280 -700 0 0 0.2 0.2 {}
+T {input pair, four 2.5u / 0.5u instances
+a side (5 um2), 1.74 mV Vt sigma a side} 60 -400 0 0 0.2 0.2 {}
+T {kickback dummies, 6u / 0.5u, source
+and drain on clk: their channel returns
+the charge that the pair draws at the
+rising edge. Sized on the whole-converter
+decision at tap 15, tt and ss} -260 -460 0 0 0.2 0.2 {}
+T {equaliser, joins sn and sp in reset
+so that neither side starts ahead} 600 -140 0 0 0.2 0.2 {}
+T {switches, 2u / 0.3u, gates at VDD
+until an output rises, so they stay in
+triode while the pair integrates} 120 30 0 0 0.2 0.2 {}
+T {tail, 0.5u / 1u: a weak tail makes
+the integration outlast the VIN kick
+of fifteen slices behind 100 ohm} 620 110 0 0 0.2 0.2 {}
+T {latch tail, 6u / 0.13u, three fingers} 1900 -540 0 0 0.2 0.2 {}
+T {steering, 8u / 0.13u, two fingers: the second
+stage fires once fn or fp is one threshold below
+VDD, before the pair leaves saturation at tap 15} 1640 -520 0 0 0.2 0.2 {}
+T {xn and xp reset to VSS, so no side
+leads into the next decision} 2180 -300 0 0 0.2 0.2 {}
+T {latch pMOS 2u / 0.13u, latch nMOS 1u / 0.3u} 1640 -10 0 0 0.2 0.2 {}
+T {outp and outn held low in reset, 0.3u} 1640 20 0 0 0.2 0.2 {}
+T {NOR of the outputs: both switches open once
+the second stage has decided, so no static
+current flows and fn and fp stop falling} 2440 -280 0 0 0.2 0.2 {}
+T {wire loads, removed once the slice is extracted:
+6 fF on fn and fp, 4 fF on outp and outn,
+2 fF on vin and tap, 1 fF on tail} 2380 -60 0 0 0.2 0.2 {}
+T {OFFSET SUM, sigma referred to the input, tt, taps 1 / 8 / 15} -200 300 0 0 0.3 0.3 {}
+T {Kit terms per instance: Vt 3.9 mV um (nMOS) and 2.2 mV um (pMOS), mobility 0.5% um, dW 4 nm, dL 2 nm.
+Gains to the input come from a 10 mV source in series with one gate, lone comparator behind 1.5 kohm.
+
+input pair, Vt: 3.49 mV per instance, four a side, two sides          2.47 / 2.47 / 2.47 mV
+input pair, mobility, dW, dL at Id/gm near 70 mV                        0.22, 0.08, 0.20 mV
+switches MSWN, MSWP: 7.1 mV for the pair, gain 0.03 / 0.15 / 0.56       0.21 / 1.07 / 3.99 mV
+steering MSTN, MSTP: 3.05 mV for the pair, gain 0.15 / 0.18 / 0.45     0.46 / 0.55 / 1.37 mV
+latch pMOS MLPP, MLPN: 6.1 mV for the pair, gain 0.04 / 0.05 / 0.09    0.24 / 0.31 / 0.55 mV
+latch nMOS MLNP, MLNN: 10.1 mV for the pair, gain 0.02 / 0.01 / 0.03   0.20 / 0.10 / 0.30 mV
+control MCTN, MCTP: 8.0 mV for the pair, gain 0.01 / 0.02 / 0.03       0.08 / 0.16 / 0.24 mV
+reset, equaliser, dummies and driver devices are off or saturated while the pair integrates
+
+total                                                                   2.56 / 2.79 / 4.94 mV
+second stage alone (steering and latch)                                  0.56 / 0.64 / 1.50 mV} -200 350 0 0 0.2 0.2 {}
 N -40 -620 2900 -620 {lab=VDD}
 N 120 -550 120 -620 {lab=VDD}
 N 120 -520 170 -520 {lab=VDD}
@@ -120,19 +170,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MINN1 l=0.5u w=2.5u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -300 0 0 {name=MINN2 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -300 0 0 {name=MINN3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -300 0 0 {name=MINN4 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 -300 0 0 {name=MDUMP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MDUMN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 -300 0 0 {name=MDUMP l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MDUMN l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -170 0 0 {name=MEQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -60 0 0 {name=MSWN l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MSWP l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 80 0 0 {name=MTAIL l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -520 0 0 {name=MLT l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 80 0 0 {name=MTAIL l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -520 0 0 {name=MLT l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -380 0 0 {name=MSTN l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -380 0 1 {name=MSTP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -320 0 0 {name=MRXN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -320 0 1 {name=MRXP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -240 0 0 {name=MLPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -240 0 1 {name=MLPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -240 0 0 {name=MLPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -240 0 1 {name=MLPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=MLNP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -100 0 1 {name=MLNN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -40 0 0 {name=MROP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
