@@ -15,11 +15,14 @@ on fn and fp keep the first stage fast;
 they pull the losing side back to VDD} 280 -700 0 0 0.2 0.2 {}
 T {input pair, four 2.5u / 0.5u instances
 a side (5 um2), 1.74 mV Vt sigma a side} 60 -400 0 0 0.2 0.2 {}
-T {kickback dummies, 6u / 0.5u, source
-and drain on clk: their channel returns
-the charge that the pair draws at the
-rising edge. Sized on the whole-converter
-decision at tap 15, tt and ss} -260 -460 0 0 0.2 0.2 {}
+T {kickback dummies, source and drain on clk:
+their channel returns the charge that the pair
+draws at the rising edge. VIN carries fifteen
+slices behind 100 ohm, so MDUMP is 6u / 0.5u.
+The tap is held by the ladder and its capacitor,
+so MDUMN (3u / 0.13u) only offsets its own pair;
+a 6u / 0.5u MDUMN lifted the mid taps by 20 to
+30 mV during the integration at ss} -260 -460 0 0 0.2 0.2 {}
 T {equaliser, joins sn and sp in reset
 so that neither side starts ahead} 600 -140 0 0 0.2 0.2 {}
 T {switches, 2u / 0.3u, gates at VDD
@@ -171,7 +174,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 820 -300 0 0 {name=MINN2 l=0.5u w=2.5u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -300 0 0 {name=MINN3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -300 0 0 {name=MINN4 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 -300 0 0 {name=MDUMP l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MDUMN l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MDUMN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -170 0 0 {name=MEQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -60 0 0 {name=MSWN l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MSWP l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -6,6 +6,15 @@ S {}
 E {}
 T {NOR, q = not (r or qb)} 60 -520 0 0 0.3 0.3 {}
 T {NOR, qb = not (s or q)} 660 -520 0 0 0.3 0.3 {}
+T {2u pMOS in series, a balanced rise
+for the 10 fF of a T or TB load} 300 -380 0 0 0.2 0.2 {}
+T {1u nMOS: a rising outp or outn must
+pull its side down against the pull-up
+quickly, so the decision reaches T soon} 420 80 0 0 0.2 0.2 {}
+T {Both inputs are low in reset, so the
+latch holds the last decision} 0 -620 0 0 0.2 0.2 {}
+T {output wires, estimated,
+left out of LVS} 1000 80 0 0 0.2 0.2 {}
 N 0 -400 1100 -400 {lab=VDD}
 N 0 200 1100 200 {lab=VSS}
 N 220 -330 220 -400 {lab=VDD}
