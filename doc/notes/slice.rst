@@ -171,9 +171,9 @@ for them:
 - Driving the NOR from xn and xp instead of outp and outn cut the first stage as soon as the
   second stage started, before fn and fp had separated, and slowed the decision at ss.
 - Wider switches (4u / 0.13u, 4u / 0.3u, 6u / 0.3u) to cut their gain at tap 15. The
-  0.13 um switches had a larger gain. The 0.3 um ones lowered it to 0.40 and 0.32, but they
-  moved the kick balance so that the +12.5 mV decision at tap 15 no longer resolved inside
-  the converter at tt and ss.
+  0.13 um switches had a larger gain than the 2u / 0.3u ones. The 0.3 um ones lowered it, but
+  they moved the kick balance so that the +12.5 mV decision at tap 15 no longer resolved
+  inside the converter at tt and ss.
 - Larger VIN-side dummies (7u and 8u / 0.5u) with the 4u switches did not bring that decision
   back.
 
@@ -183,9 +183,10 @@ Design failures
 - VIN kick during the integration (attempt 1). With a strong tail the first stage integrates
   in about 0.4 ns at tt, and the input devices of fifteen slices draw gate charge from VIN
   while fn falls (overlap capacitance in saturation, then the channel as the pair nears
-  triode at the top taps). VIN sat 20 to 35 mV low while the slice decided, so the +12.5 mV
-  decision at tap 15 failed. The dummies release their charge at the clock edge, before the
-  pair draws its own, so larger dummies alone only add a spike. We weakened the tail to
+  triode at the top taps). VIN sat 20 to 35 mV low while the slice decided (scratch
+  converter deck, tt, tap 15), so the +12.5 mV decision at tap 15 failed. The dummies
+  release their charge at the clock edge, before the pair draws its own, so larger dummies
+  alone only add a spike. We weakened the tail to
   0.5u / 1u, so the integration outlasts the kick, and sized the VIN-side dummy (6u / 0.5u)
   so that its release at the edge balances the draw over the integration window.
 - Tap-side dummy as large as the VIN-side one (attempt 2). Each tap carries only its own
@@ -197,9 +198,9 @@ Design failures
   input with a gain of 0.56. They are the largest term of the offset sum there. Not fixed:
   wider switches either raised the gain (short L) or upset the kick balance (see Attempts).
 - Low supply at tap 15. At 1.08 V and 85 C (tt transistors) the -12.5 mV decision at tap 15
-  never resolved (attempt 2, decision bench, run for the row decision_ff_low_supply at the
-  tt corner). At 1.08 V the second stage fires near 0.7 V, where the pair at tap 15 already
-  nears triode, so the kick balance shifts with the supply.
+  never resolved (attempts 2 and 3, decision bench, run for the row decision_ff_low_supply at
+  the tt corner). We have not analysed it. At 1.08 V the second stage fires near 0.7 V, close
+  to where the pair at tap 15 leaves saturation, which is the likely cause. Not fixed.
 
 Warnings from the ladder segments
 ---------------------------------
