@@ -132,7 +132,8 @@ offset, tt_1v20_27, 30 draws    sigma of offset_mv 3.46 mV at tap 15 (mean +3.3 
 power, tt_1v20_27               power_mw 0.715 mW (VDD 0.418 mW, ladder 0.297 mW)
 adc_ramp, ss_1v08_m40, -40 C    ramp_faults 0, transition_error_samples 1, B settled 3.54 ns
                                 after the edge
-adc_ramp, tt_1v20_27, 27 C      running at this commit
+adc_ramp, tt_1v20_27, 27 C      ramp_faults 0, transition_error_samples 1, B settled 2.32 ns
+                                after the edge; at 1.08 V: ramp_faults 0, 2 samples
 =============================== =================================================================
 
 Decision runs also print the row decision_ff_low_supply (1.08 V, 85 C) at the corner asked
