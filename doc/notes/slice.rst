@@ -130,7 +130,7 @@ decision, ss_1v08_m40           delay_ns 1.97 ns at tap 1, 2.15 ns at tap 15
 decision, ff_1v32_85            delay_ns 1.02 ns at tap 15; at 1.08 V and 85 C 5 ns (the -12.5 mV
                                 decision does not resolve)
 offset, tt_1v20_27, 30 draws    sigma of offset_mv 3.46 mV at tap 15 (mean +3.3 mV, hysteresis
-                                -0.24 to -0.44 mV); tap 1 not run yet
+                                -0.24 to -0.44 mV); 2.17 mV at tap 1 (hysteresis -0.10 to -0.24 mV)
 power, tt_1v20_27               power_mw 0.715 mW (VDD 0.418 mW, ladder 0.297 mW)
 adc_ramp, ss_1v08_m40, -40 C    ramp_faults 0, transition_error_samples 1, B settled 3.54 ns
                                 after the edge
