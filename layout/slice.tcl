@@ -1,5 +1,5 @@
-# Draws the comparator slice and the end segment cell, then writes both as
-# .mag and GDS into $LAYOUT_DIR. Run with
+# Draws the comparator slice and the end segment cell with the kit's device
+# generators and writes both as .mag and GDS into $LAYOUT_DIR. Run with
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/slice.tcl
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -7,25 +7,24 @@ file mkdir $out
 cd $out
 
 # DEVICES
-# Each row is drawn left to right. Terminal nets are {drain gate source} for one
-# finger and {outer gate middle} for two, where the outer strips are joined.
-# Devices whose nets are all VSS are matching dummies.
+# Rows from bottom to top. Each row is centred on the cell's axis and the
+# devices right of it are mirrored, so the two halves of the comparator are
+# images of each other. Nets are {drain gate source} for one finger and
+# {outer gate middle} for two. Devices with all nets on VSS are dummies.
+# The input pair is one common-centroid row, ABBA BAAB, which the mirror maps
+# onto itself with A and B exchanged.
 set rows {
-  pair_a nmos {
-    {xda1 2.5 0.5 1 {VSS VSS VSS}}
+  pair nmos {
+    {xd1  2.5 0.5 1 {VSS VSS VSS}}
     {xc1  2.5 0.5 1 {fn inp sn}}
     {xc5  2.5 0.5 1 {fp inn sp}}
     {xc6  2.5 0.5 1 {fp inn sp}}
     {xc2  2.5 0.5 1 {fn inp sn}}
-    {xda2 2.5 0.5 1 {VSS VSS VSS}}
-  }
-  pair_b nmos {
-    {xdb1 2.5 0.5 1 {VSS VSS VSS}}
     {xc7  2.5 0.5 1 {fp inn sp}}
     {xc3  2.5 0.5 1 {fn inp sn}}
     {xc4  2.5 0.5 1 {fn inp sn}}
     {xc8  2.5 0.5 1 {fp inn sp}}
-    {xdb2 2.5 0.5 1 {VSS VSS VSS}}
+    {xd2  2.5 0.5 1 {VSS VSS VSS}}
   }
   first_stage nmos {
     {xc23 3.0 0.13 1 {clk inp clk}}
@@ -35,14 +34,14 @@ set rows {
     {xc24 3.0 0.13 1 {clk inn clk}}
   }
   second_stage nmos {
+    {xl7  0.5 0.13 1 {qb outp VSS}}
+    {xl8  0.5 0.13 1 {qb q VSS}}
     {xc21 1.2 0.25 1 {outp fn VSS}}
     {xc19 0.6 0.13 1 {outp outn VSS}}
     {xc20 0.6 0.13 1 {outn outp VSS}}
     {xc22 1.2 0.25 1 {outn fp VSS}}
-    {xl3  0.5 0.13 1 {q outn VSS}}
     {xl4  0.5 0.13 1 {q qb VSS}}
-    {xl8  0.5 0.13 1 {qb q VSS}}
-    {xl7  0.5 0.13 1 {qb outp VSS}}
+    {xl3  0.5 0.13 1 {q outn VSS}}
   }
   first_load pmos {
     {xc12 1.0 0.13 1 {fn clk VDD}}
@@ -50,34 +49,46 @@ set rows {
     {xc25 0.5 0.13 1 {sn clk sp}}
     {xc15 1.5 0.3  1 {fp fn VDD}}
     {xc13 1.0 0.13 1 {fp clk VDD}}
-    {xc16 0.3 0.3  2 {VDD clkb lt}}
   }
   second_load pmos {
-    {xc17 1.5 0.13 1 {outp outn lt}}
-    {xc18 1.5 0.13 1 {outn outp lt}}
-    {xl1  2.0 0.13 1 {xq outn VDD}}
-    {xl2  2.0 0.13 1 {q qb xq}}
-    {xl6  2.0 0.13 1 {qb q xqb}}
     {xl5  2.0 0.13 1 {xqb outp VDD}}
+    {xl6  2.0 0.13 1 {qb q xqb}}
+    {xc17 1.5 0.13 1 {outp outn lt}}
+    {xc16 0.3 0.3  2 {VDD clkb lt}}
+    {xc18 1.5 0.13 1 {outn outp lt}}
+    {xl2  2.0 0.13 1 {q qb xq}}
+    {xl1  2.0 0.13 1 {xq outn VDD}}
   }
 }
 
-# Nets that run along the array, and the ties drawn in the channel below each row
-set global_nets {VSS VDD inp clk clkb}
-set ties {pair_a ptap first_stage ptap second_stage ptap second_load ntap top ntap}
+# NETS
+# Order of spines from left to right and of tracks within a channel half.
+# Each net of a pair sits at the mirror place of its partner.
+set net_order {inp sn fn outp qb xqb VDD VSS clk clkb lt tail xq q outn fp sp inn}
+set pairs {inp inn sn sp fn fp outp outn qb q xqb xq}
+
+# Nets that run along the array on full-width tracks. The input has one such
+# line of its own below the pair, so that its tracks among the comparator's
+# nets stay as short as those of its partner, the tap.
+set global_nets {VSS VDD clk clkb}
+set array_lines {inp}
+
+# Substrate and well ties, in the channel below the named row
+set ties {pair ptap first_stage ptap second_stage ptap second_load ntap top ntap}
 
 # Ports and the nets they sit on
 set ports {vin inp tap_lo tap_lo tap inn clk clk clkb clkb t q tb qb VDD VDD VSS VSS}
 
 # GEOMETRY, in um
-set margin 1.2           ;# left edge to the first device
+set margin 1.2           ;# cell edge to the widest row, room for the supply stacks
 set device_gap 0.6
 set pitch 0.55           ;# track pitch in a channel
 set track_width 0.3
-set spine_pitch 0.6
+set spine_pitch 1.0
 set row_clearance 0.45   ;# device box to the nearest track centre
 set nwell_overlap 0.6    ;# nwell beyond the pMOS boxes
 set gate_via_rise 0.45   ;# gate contact to its Via1, clear of the drain and source pads
+set band_top 2.9         ;# top of the ladder segment's band
 
 # DRAWING HELPERS
 proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
@@ -86,6 +97,16 @@ proc rect {layer x1 y1 x2 y2} {
   box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
              [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
   paint $layer
+}
+
+proc hline {layer x1 x2 y width} {
+  set h [expr {$width / 2.0}]
+  rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vline {layer x y1 y2 width} {
+  set h [expr {$width / 2.0}]
+  rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
 
 # Vias are painted last, each on pads of both metals, because Magic's via
@@ -111,33 +132,47 @@ proc paint_vias {} {
   set ::vias {}
 }
 
-proc hline {layer x1 x2 y width} {
-  set h [expr {$width / 2.0}]
-  rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+proc fresh_cell {name} {
+  # Start from an empty cell, not from the one that an earlier run saved
+  file delete -force $name.mag
+  load $name
+  box values 0 0 0 0
 }
 
-proc vline {layer x y1 y2 width} {
-  set h [expr {$width / 2.0}]
-  rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+proc order_nets {nets} {
+  set keyed {}
+  foreach net $nets {
+    set index [lsearch -exact $::net_order $net]
+    if {$index < 0} { error "net $net is missing from net_order" }
+    lappend keyed [list $index $net]
+  }
+  set sorted {}
+  foreach entry [lsort -integer -index 0 $keyed] { lappend sorted [lindex $entry 1] }
+  return $sorted
 }
 
-# Generates a device cell and returns its name, box and terminal points
-# (relative to its origin). The cell is centred on its origin.
+proc add_net {listname net} {
+  upvar $listname nets
+  if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+}
+
+proc is_pair {net} { return [expr {[lsearch -exact $::pairs $net] >= 0}] }
+
+proc partner {net} {
+  set index [lsearch -exact $::pairs $net]
+  return [lindex $::pairs [expr {$index ^ 1}]]
+}
+
+# DEVICE CELLS
+# Generates a device and returns its cell, box and terminal points, relative
+# to its origin, on which the generator centres it.
 proc make_device {model w l nf} {
   set params [list w $w l $l nf $nf guard 0 topc 1 botc 0 viagate 0 conn_gates 1]
-  if {$model eq "nmos"} {
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos {*}$params]
-  } else {
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_pmos {*}$params]
-  }
+  set cell [magic::gencell_makecell sg13g2::sg13_lv_$model {*}$params]
   load $cell
   select top cell
   set bbox [box values]
-  if {$nf == 1} {
-    set labels {D G S}
-  } else {
-    set labels {D0 G S1}
-  }
+  set labels [expr {$nf == 1 ? {D G S} : {D0 G S1}}]
   set points {}
   foreach label $labels {
     findlabel $label
@@ -146,11 +181,12 @@ proc make_device {model w l nf} {
   return [list $cell $bbox $points]
 }
 
-# Terminal stubs: {net x y kind}, kind sd (drawn down) or gate (drawn up)
-proc device_terminals {nets nf points x y} {
+# Terminals of a placed device as {net x y kind}, kind sd or gate
+proc device_terminals {nets nf points x y flip} {
+  set sign [expr {$flip ? -1 : 1}]
   set xy {}
   dict for {label point} $points {
-    dict set xy $label [list [expr {$x + [lindex $point 0]}] [expr {$y + [lindex $point 1]}]]
+    dict set xy $label [list [expr {$x + $sign * [lindex $point 0]}] [expr {$y + [lindex $point 1]}]]
   }
   lassign $nets outer gate inner
   if {$nf == 1} {
@@ -166,17 +202,11 @@ proc device_terminals {nets nf points x y} {
                [list $gate {*}[dict get $xy G] gate]]
 }
 
-# Adds net to a list once
-proc add_net {listname net} {
-  upvar $listname nets
-  if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
-}
-
-# RESISTOR BAND
-# The segment is drawn vertically: tap_lo enters on the left edge at the
-# height of the lower head and tap leaves on the right edge at the same height,
-# so that neighbouring slices join on one line.
-proc draw_segment {x_center y_bottom width_cell} {
+# LADDER SEGMENT
+# The rppd is drawn upright: tap_lo enters on the left edge at the height of
+# the lower head, and tap leaves on the right edge at the same height, so
+# that neighbouring cells join on one line.
+proc draw_segment {x_center y_bottom width} {
   set cell [magic::gencell_makecell sg13g2::rppd w 4 l 1.27 bar 0 guard 0]
   load $cell
   select top cell
@@ -190,32 +220,34 @@ proc draw_segment {x_center y_bottom width_cell} {
   set half [expr {($rx2 - $rx1) / 2.0 - 0.07}]
   set low [expr {$y_center - 0.875}]
   set high [expr {$y_center + 0.875}]
-  set jog [expr {$width_cell - 0.7}]
+  set jog [expr {$width - 0.7}]
   foreach y [list $low $high] {
     foreach dx {-1.2 0 1.2} { via via2 [expr {$x_center + $dx}] $y }
   }
   hline metal3 0 [expr {$x_center + $half}] $low 0.37
   hline metal3 [expr {$x_center - $half}] [expr {$jog + 0.15}] $high 0.37
   vline metal3 $jog $low $high 0.3
-  hline metal3 [expr {$jog - 0.15}] $width_cell $low 0.37
-  return [list $low $high [expr {$y_bottom + $ry2 - $ry1}]]
+  hline metal3 [expr {$jog - 0.15}] $width $low 0.37
+  return [list $low $high]
 }
 
-# Tie strip: diffusion, contacts and Metal1 across the whole cell, joined to
-# the supply track above by a via stack in the left margin.
-proc draw_tie {kind y width_cell supply_y} {
+# TIES
+# Diffusion, contacts and Metal1 across the cell, joined to a supply track by
+# a via stack in the left margin.
+proc draw_tie {kind y width supply_y} {
   if {$kind eq "ptap"} {
     set diff psd
     set contact psc
+    set inset 0
   } else {
+    # N+ taps stay inside the cell so that the well encloses them
     set diff nsd
     set contact nsc
+    set inset 0.25
   }
-  # N+ taps stay 0.25 um inside the cell edges so that the well encloses them
-  set inset [expr {$kind eq "ptap" ? 0 : 0.25}]
-  rect $diff $inset [expr {$y - 0.2}] [expr {$width_cell - $inset}] [expr {$y + 0.2}]
-  rect $contact 0.4 [expr {$y - 0.09}] [expr {$width_cell - 0.4}] [expr {$y + 0.09}]
-  hline metal1 0 $width_cell $y 0.3
+  rect $diff $inset [expr {$y - 0.2}] [expr {$width - $inset}] [expr {$y + 0.2}]
+  rect $contact 0.4 [expr {$y - 0.09}] [expr {$width - 0.4}] [expr {$y + 0.09}]
+  hline metal1 0 $width $y 0.3
   via via1 0.45 $y
   vline metal2 0.45 $y $supply_y 0.3
   via via2 0.45 $supply_y
@@ -223,57 +255,69 @@ proc draw_tie {kind y width_cell supply_y} {
 
 # SLICE
 proc draw_slice {name} {
-  global rows ties global_nets ports margin device_gap pitch track_width \
-         spine_pitch row_clearance nwell_overlap gate_via_rise
+  global rows ties global_nets array_lines ports margin device_gap pitch track_width \
+         spine_pitch row_clearance nwell_overlap gate_via_rise band_top
   set ::current $name
-  load $name
-  box values 0 0 0 0
 
   # Device cells
   set row_names {}
   set devices {}
   foreach {row model list} $rows {
     lappend row_names $row
+    set row_model($row) $model
     set row_devices($row) $list
     foreach device $list {
       lassign $device inst w l nf nets
-      set made [make_device $model $w $l $nf]
-      dict set devices $inst [list $row $model $nf $nets {*}$made]
+      dict set devices $inst [list $nf $nets {*}[make_device $model $w $l $nf]]
     }
   }
-  load $name
+  fresh_cell $name
 
-  # Channels: channel k lies below row k and holds the gates of row k-1 in
-  # its lower half and the sources and drains of row k in its upper half.
+  # Channel k lies below row k. Its lower half takes the gates of row k-1,
+  # its upper half the sources and drains of row k. A half that carries a
+  # pair is fenced by supply tracks at both ends.
   set channel_count [expr {[llength $row_names] + 1}]
   for {set k 0} {$k < $channel_count} {incr k} {
     set lower($k) {}
     set upper($k) {}
     set tie($k) ""
   }
-  dict for {inst info} $devices {
-    lassign $info row model nf nets
-    set k [lsearch -exact $row_names $row]
-    lassign $nets outer gate inner
-    add_net upper($k) $outer
-    add_net upper($k) $inner
-    add_net lower([expr {$k + 1}]) $gate
+  for {set k 0} {$k < $channel_count - 1} {incr k} {
+    set row [lindex $row_names $k]
+    foreach device $row_devices($row) {
+      lassign [lindex $device 4] outer gate inner
+      add_net upper($k) $outer
+      add_net upper($k) $inner
+      add_net lower([expr {$k + 1}]) $gate
+    }
   }
+  foreach net $array_lines { lappend lower(0) $net }
   dict for {row kind} $ties {
     set k [expr {$row eq "top" ? $channel_count - 1 : [lsearch -exact $row_names $row]}]
     set tie($k) $kind
-    set supply [expr {$kind eq "ptap" ? "VSS" : "VDD"}]
-    if {[lsearch -exact $lower($k) $supply] < 0 && [lsearch -exact $upper($k) $supply] < 0} {
-      lappend upper($k) $supply
+  }
+  for {set k 0} {$k < $channel_count} {incr k} {
+    foreach half {lower upper} {
+      set owner [lindex $row_names [expr {$half eq "lower" ? $k - 1 : $k}]]
+      set supply [expr {$owner ne "" && $row_model($owner) eq "pmos" ? "VDD" : "VSS"}]
+      set nets [order_nets [set ${half}($k)]]
+      set fenced 0
+      foreach net $nets { if {[is_pair $net]} { set fenced 1 } }
+      if {$fenced} { set nets [list $supply {*}$nets $supply] }
+      set ${half}($k) $nets
+    }
+    if {$tie($k) ne ""} {
+      set supply [expr {$tie($k) eq "ptap" ? "VSS" : "VDD"}]
+      if {[lsearch -exact "$lower($k) $upper($k)" $supply] < 0} { lappend upper($k) $supply }
     }
   }
 
-  # Row and track heights
-  set segment_top 2.9
-  set y $segment_top
+  # Heights of tracks and rows
+  set y $band_top
   for {set k 0} {$k < $channel_count} {incr k} {
+    set tracks($k) {}
     set y [expr {$y + $row_clearance}]
-    foreach net [lsort $lower($k)] {
+    foreach net $lower($k) {
       lappend tracks($k) [list $net $y gate]
       set y [expr {$y + $pitch}]
     }
@@ -281,7 +325,7 @@ proc draw_slice {name} {
       set tie_y($k) [expr {$y + 0.1}]
       set y [expr {$y + $pitch + 0.2}]
     }
-    foreach net [lsort $upper($k)] {
+    foreach net $upper($k) {
       lappend tracks($k) [list $net $y sd]
       set y [expr {$y + $pitch}]
     }
@@ -290,101 +334,126 @@ proc draw_slice {name} {
 
     set row [lindex $row_names $k]
     set height 0
-    dict for {inst info} $devices {
-      lassign $info r model nf nets cell bbox
-      if {$r eq $row} {
-        set height [expr {max($height, [lindex $bbox 3] - [lindex $bbox 1])}]
-      }
+    foreach device $row_devices($row) {
+      set bbox [lindex [dict get $devices [lindex $device 0]] 3]
+      set height [expr {max($height, [lindex $bbox 3] - [lindex $bbox 1])}]
     }
     set row_y($k) $y
-    puts "row $row at y = $y um"
+    puts "row $row at y = [format %.2f $y] um"
     set y [expr {$y + $height}]
   }
-  set cell_height [snap [expr {$y + 0.4}]]
+  set height [snap [expr {$y + 0.4}]]
 
-  # Place devices and collect terminals
+  # Spines on Metal4 join the tracks of a net across channels
+  for {set k 0} {$k < $channel_count} {incr k} {
+    foreach track $tracks($k) {
+      lassign $track net ty
+      lappend track_ys($net) $ty
+    }
+  }
+  set spine_nets {}
+  foreach net [order_nets [array names track_ys]] {
+    if {[llength $track_ys($net)] > 1 || $net eq "inn"} { lappend spine_nets $net }
+  }
+
+  # Width and axis
+  set half_width [expr {([llength $spine_nets] - 1) * $spine_pitch / 2.0 + 0.15}]
+  foreach row $row_names {
+    set row_width($row) [expr {-$device_gap}]
+    foreach device $row_devices($row) {
+      set bbox [lindex [dict get $devices [lindex $device 0]] 3]
+      set row_width($row) [expr {$row_width($row) + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
+    }
+    set half_width [expr {max($half_width, $row_width($row) / 2.0)}]
+  }
+  set width [snap [expr {2 * ($half_width + $margin)}]]
+  set axis [expr {$width / 2.0}]
+  set x [expr {$axis - ([llength $spine_nets] - 1) * $spine_pitch / 2.0}]
+  foreach net $spine_nets {
+    set spine($net) [snap $x]
+    set x [expr {$x + $spine_pitch}]
+  }
+
+  # Devices
   set terminals {}
-  set width 0
-  set nwell_bottom $cell_height
+  set nwell_bottom $height
   for {set k 0} {$k < $channel_count - 1} {incr k} {
     set row [lindex $row_names $k]
-    set x $margin
+    set x [expr {$axis - $row_width($row) / 2.0}]
     foreach device $row_devices($row) {
       set inst [lindex $device 0]
-      lassign [dict get $devices $inst] r model nf nets cell bbox points
+      lassign [dict get $devices $inst] nf nets cell bbox points
       lassign $bbox bx1 by1 bx2 by2
       set ox [snap [expr {$x - $bx1}]]
       set oy [snap [expr {$row_y($k) - $by1}]]
+      set flip [expr {$ox > $axis + 0.01}]
       box position 0 0
-      getcell $cell child 0 0 parent $ox $oy
+      if {$flip} {
+        getcell $cell h child 0 0 parent $ox $oy
+      } else {
+        getcell $cell child 0 0 parent $ox $oy
+      }
       identify $inst
-      foreach t [device_terminals $nets $nf $points $ox $oy] {
+      foreach t [device_terminals $nets $nf $points $ox $oy $flip] {
         lappend terminals [list $k {*}$t]
       }
-      if {$model eq "pmos"} {
+      if {$row_model($row) eq "pmos"} {
         set nwell_bottom [expr {min($nwell_bottom, $row_y($k) - $nwell_overlap)}]
       }
       set x [expr {$x + $bx2 - $bx1 + $device_gap}]
     }
-    set width [expr {max($width, $x)}]
   }
 
-  # Spines on Metal4 join the tracks of a net across channels
-  set spine_nets {}
-  for {set k 0} {$k < $channel_count} {incr k} {
-    if {![info exists tracks($k)]} { set tracks($k) {} }
-    foreach track $tracks($k) {
-      lassign $track net ty
-      lappend track_list($net) [list $k $ty]
-    }
-  }
-  foreach net [lsort [array names track_list]] {
-    if {[llength $track_list($net)] > 1 || $net eq "inn"} { lappend spine_nets $net }
-  }
-  set x [expr {$margin + 0.3}]
-  foreach net $spine_nets {
-    set spine($net) $x
-    set x [expr {$x + $spine_pitch}]
-  }
-  set width [snap [expr {max($width, $x, $margin + 6.0) + 0.2}]]
-
-  # Ladder segment
+  # Ladder segment, its tap joined to the inn spine
   lassign [draw_segment [expr {$margin + 2.1}] 0.4 $width] tap_lo_y tap_y
-  set spine_bottom(inn) $tap_y
+  set ::segment_rows [list $tap_lo_y $tap_y]
   via via3 $spine(inn) $tap_y
-  hline metal3 $spine(inn) [expr {$margin + 2.1}] $tap_y 0.37
+  hline metal3 [expr {$margin + 2.1}] [expr {$spine(inn) + 0.15}] $tap_y 0.37
+  lappend track_ys(inn) $tap_y
 
-  # Tracks on Metal3
+  # Stubs on Metal2 and tracks on Metal3. The stub of a pair net runs across
+  # its whole half, so that it crosses the same tracks as its mirror image.
   for {set k 0} {$k < $channel_count} {incr k} {
+    set far(gate) -1e9
+    set far(sd) 1e9
+    foreach track $tracks($k) {
+      lassign $track net ty half
+      if {$half eq "gate"} { set far(gate) [expr {max($far(gate), $ty)}] }
+      if {$half eq "sd"} { set far(sd) [expr {min($far(sd), $ty)}] }
+    }
     foreach track $tracks($k) {
       lassign $track net ty half
       set xs {}
       foreach t $terminals {
         lassign $t tk tnet tx tty kind
-        set here [expr {$kind eq $half && (($kind eq "sd" && $tk == $k) || ($kind eq "gate" && $tk == $k - 1))}]
-        if {$here && $tnet eq $net} {
-          lappend xs $tx
-          if {$kind eq "gate"} {
-            set tty [expr {$tty + $gate_via_rise}]
-            vline metal1 $tx [expr {$tty - $gate_via_rise}] $tty 0.2
-            via via1 $tx $tty
-          }
-          if {$kind eq "sd"} {
-            vline metal1 $tx [expr {$tty - 0.3}] $tty 0.2
-          }
+        if {$tnet ne $net || $kind ne $half} { continue }
+        if {!(($kind eq "sd" && $tk == $k) || ($kind eq "gate" && $tk == $k - 1))} { continue }
+        lappend xs $tx
+        if {$kind eq "gate"} {
+          vline metal1 $tx $tty [expr {$tty + $gate_via_rise}] 0.2
+          set tty [expr {$tty + $gate_via_rise}]
+          via via1 $tx $tty
+        } else {
+          vline metal1 $tx [expr {$tty - 0.3}] $tty 0.2
+        }
+        if {[is_pair $net]} {
+          vline metal2 $tx $tty $far($kind) 0.2
+        } else {
           vline metal2 $tx $tty $ty 0.2
           if {abs($ty - $tty) < 0.4} {
             vline metal2 $tx [expr {($ty + $tty) / 2.0 - 0.3}] [expr {($ty + $tty) / 2.0 + 0.3}] 0.3
           }
-          via via2 $tx $ty
         }
+        via via2 $tx $ty
       }
       if {[info exists spine($net)]} {
         lappend xs $spine($net)
         via via3 $spine($net) $ty
       }
-      if {[lsearch -exact $global_nets $net] >= 0} {
-        lappend xs 0 $width
+      set line [expr {$k == 0 && $half eq "gate" && [lsearch -exact $array_lines $net] >= 0}]
+      if {$line || [lsearch -exact $global_nets $net] >= 0} {
+        hline metal3 0 $width $ty $track_width
+        continue
       }
       set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
       set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
@@ -392,53 +461,80 @@ proc draw_slice {name} {
         set x1 [expr {($x1 + $x2) / 2.0 - 0.3}]
         set x2 [expr {$x1 + 0.6}]
       }
-      hline metal3 [expr {max(0, $x1)}] [expr {min($width, $x2)}] $ty $track_width
+      hline metal3 $x1 $x2 $ty $track_width
     }
     if {$tie($k) ne ""} {
       set supply [expr {$tie($k) eq "ptap" ? "VSS" : "VDD"}]
+      set best 1e9
       foreach track $tracks($k) {
-        if {[lindex $track 0] eq $supply} { set supply_y [lindex $track 1] }
+        lassign $track net ty
+        if {$net eq $supply && abs($ty - $tie_y($k)) < $best} {
+          set best [expr {abs($ty - $tie_y($k))}]
+          set supply_y $ty
+        }
       }
       draw_tie $tie($k) $tie_y($k) $width $supply_y
+      if {$k == 0} { set ::first_tie [list $tie_y(0) $supply_y] }
     }
   }
+
+  # Spines, a pair's two spanning the same height
   foreach net $spine_nets {
-    set ys {}
-    foreach entry $track_list($net) { lappend ys [lindex $entry 1] }
-    if {[info exists spine_bottom($net)]} { lappend ys $spine_bottom($net) }
+    set ys $track_ys($net)
+    if {[is_pair $net]} { lappend ys {*}$track_ys([partner $net]) }
     vline metal4 $spine($net) [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$ys] + 0.15}] 0.3
   }
-
   paint_vias
 
-  # Wells
-  rect nwell 0 $nwell_bottom $width $cell_height
+  rect nwell 0 $nwell_bottom $width $height
 
   # Ports
   set index 1
   foreach {port net} $ports {
+    set layer metal3
     switch $net {
-      tap_lo { set px 0.3; set py $tap_lo_y; set layer metal3 }
-      inn { set px [expr {$width - 0.3}]; set py $tap_lo_y; set layer metal3 }
-      q - qb { set px $spine($net); set py [lindex [lindex $track_list($net) end] 1]; set layer metal4 }
-      default {
-        set px 0.3
-        set py [lindex [lindex $track_list($net) 0] 1]
-        set layer metal3
-      }
+      tap_lo { set px 0.3; set py $tap_lo_y }
+      inn { set px [expr {$width - 0.3}]; set py $tap_lo_y }
+      q - qb { set px $spine($net); set py [tcl::mathfunc::max {*}$track_ys($net)]; set layer metal4 }
+      default { set px 0.3; set py [lindex $track_ys($net) 0] }
     }
     box values [snap $px] [snap $py] [snap $px] [snap $py]
     label $port c $layer
     port make $index
     incr index
   }
-  box values 0 0 $width $cell_height
-  puts "slice $name: $width um x $cell_height um"
-  return [list $width $cell_height]
+  puts "cell $name: [format %.2f $width] um x [format %.2f $height] um"
+  return [list $width $height]
 }
 
-draw_slice slice
+# END CELL
+# Segment 16 with the slice's band and first tie, so that every segment of the
+# ladder has the same surroundings.
+proc draw_end {name width} {
+  global margin band_top
+  set ::current $name
+  fresh_cell $name
+  lassign [draw_segment [expr {$margin + 2.1}] 0.4 $width] low high
+  lassign $::first_tie tie_y supply_y
+  hline metal3 0 $width $supply_y 0.3
+  draw_tie ptap $tie_y $width $supply_y
+  paint_vias
+  set index 1
+  foreach {port x y} [list a 0.3 $low b [expr {$width - 0.3}] $low VSS 0.3 $supply_y] {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $port c metal3
+    port make $index
+    incr index
+  }
+  puts "cell $name: [format %.2f $width] um x [format %.2f [expr {$supply_y + 0.6}]] um"
+}
+
+lassign [draw_slice slice] slice_width slice_height
+draw_end slice_end $slice_width
 writeall force
-gds write slice.gds
+foreach cell {slice slice_end} {
+  load $cell
+  gds write $cell.gds
+}
 quit -noprompt

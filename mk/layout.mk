@@ -15,6 +15,7 @@ $(LAYOUT_DIR)/slice.gds: layout/slice.tcl layout/add_extblock.py
 	  || { tail -20 $(LAYOUT_DIR)/slice.log; exit 1; }
 	@test -f $@ || { tail -20 $(LAYOUT_DIR)/slice.log; echo "magic wrote no $@"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
+	$(KLAYOUT_PYTHON) layout/add_extblock.py $(LAYOUT_DIR)/slice_end.gds
 
 # LVS schematic: the leaves' netlists without wire loads, and the slice itself
 $(LAYOUT_DIR)/slice_lvs.spice: build/netlist/lvs/comparator.spice build/netlist/lvs/sr_latch.spice spice/slice.spice
