@@ -491,6 +491,7 @@ proc draw_slice {name} {
 
   # Ports
   set index 1
+  set points {}
   foreach {port net} $ports {
     set layer metal3
     switch $net {
@@ -502,8 +503,12 @@ proc draw_slice {name} {
     box values [snap $px] [snap $py] [snap $px] [snap $py]
     label $port c $layer
     port make $index
+    lappend points $port [snap $px] [snap $py] $layer
     incr index
   }
+  # The array reads its tile pitch and port places from here
+  property pitch $width
+  property port_points $points
   puts "cell $name: [format %.2f $width] um x [format %.2f $height] um"
   return [list $width $height]
 }
@@ -521,12 +526,15 @@ proc draw_end {name width} {
   draw_tie ptap $tie_y $width $supply_y
   paint_vias
   set index 1
+  set points {}
   foreach {port x y} [list a 0.3 $low b [expr {$width - 0.3}] $low VSS 0.3 $supply_y] {
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     label $port c metal3
     port make $index
+    lappend points $port [snap $x] [snap $y] metal3
     incr index
   }
+  property port_points $points
   puts "cell $name: [format %.2f $width] um x [format %.2f [expr {$supply_y + 0.6}]] um"
 }
 

@@ -3,21 +3,33 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_DIR := build/layout
+LAYOUT_GDS := $(LAYOUT_DIR)/slice.gds $(LAYOUT_DIR)/slice_array.gds
+LAYOUT_LVS := $(LAYOUT_DIR)/slice_lvs.spice $(LAYOUT_DIR)/slice_array_lvs.spice
 
 .PHONY: layout layout-rules layout-png
 
-layout: $(LAYOUT_DIR)/slice.gds $(LAYOUT_DIR)/slice_lvs.spice
+layout: $(LAYOUT_GDS) $(LAYOUT_LVS)
 
 # Magic writes rppd without EXTBlock, so each GDS gets it afterwards.
 $(LAYOUT_DIR)/slice.gds: layout/slice.tcl layout/add_extblock.py
 	@mkdir -p $(@D)
 	LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) layout/slice.tcl > $(LAYOUT_DIR)/slice.log 2>&1 \
 	  || { tail -20 $(LAYOUT_DIR)/slice.log; exit 1; }
-	@test -f $@ || { tail -20 $(LAYOUT_DIR)/slice.log; echo "magic wrote no $@"; exit 1; }
+	@test -f $@ -a -f $(LAYOUT_DIR)/slice_end.gds || { tail -20 $(LAYOUT_DIR)/slice.log; echo "magic wrote no $@"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $(LAYOUT_DIR)/slice_end.gds
 
-# LVS schematic: the leaves' netlists without wire loads, and the slice itself
+$(LAYOUT_DIR)/slice_array.gds: layout/array.tcl $(LAYOUT_DIR)/slice.gds
+	rm -f $@
+	LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) layout/array.tcl > $(LAYOUT_DIR)/array.log 2>&1 \
+	  || { tail -20 $(LAYOUT_DIR)/array.log; exit 1; }
+	@test -f $@ || { tail -20 $(LAYOUT_DIR)/array.log; echo "magic wrote no $@"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
+
+# LVS schematics: the leaves' netlists without wire loads, and the levels above
 $(LAYOUT_DIR)/slice_lvs.spice: build/netlist/lvs/comparator.spice build/netlist/lvs/sr_latch.spice spice/slice.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
+
+$(LAYOUT_DIR)/slice_array_lvs.spice: $(LAYOUT_DIR)/slice_lvs.spice layout/array_netlist.py
+	{ cat $<; $(PYTHON) layout/array_netlist.py; } > $@
