@@ -33,3 +33,16 @@ $(LAYOUT_DIR)/slice_lvs.spice: build/netlist/lvs/comparator.spice build/netlist/
 
 $(LAYOUT_DIR)/slice_array_lvs.spice: $(LAYOUT_DIR)/slice_lvs.spice layout/array_netlist.py
 	{ cat $<; $(PYTHON) layout/array_netlist.py; } > $@
+
+# OWN RULE CHECKS: LU.b and the space beside wide metal
+layout-rules: $(LAYOUT_GDS)
+	$(PYTHON) -m dash_thermo.layout_rules $(LAYOUT_GDS)
+
+# PICTURE FOR THE NOTES
+layout-png: $(LAYOUT_DIR)/slice.gds
+	klayout -zz -rd gds=$< -rd png=doc/plots/slice_layout.png -rd width=360 -r doc/plots/layout_png.py
+
+# The converter's benches simulate the extracted slice, and CI checks the rules.
+all: layout
+signoff: layout
+test: layout-rules
