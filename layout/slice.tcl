@@ -82,7 +82,7 @@ set ports {vin inp tap_lo tap_lo tap inn clk clk clkb clkb t q tb qb VDD VDD VSS
 # GEOMETRY, in um
 set margin 1.2           ;# cell edge to the widest row, room for the supply stacks
 set device_gap 0.6
-set pitch 0.55           ;# track pitch in a channel
+set pitch 0.65           ;# track pitch in a channel
 set track_width 0.3
 set spine_pitch 1.0
 set row_clearance 0.45   ;# device box to the nearest track centre
@@ -274,8 +274,7 @@ proc draw_slice {name} {
   fresh_cell $name
 
   # Channel k lies below row k. Its lower half takes the gates of row k-1,
-  # its upper half the sources and drains of row k. A half that carries a
-  # pair is fenced by supply tracks at both ends.
+  # its upper half the sources and drains of row k.
   set channel_count [expr {[llength $row_names] + 1}]
   for {set k 0} {$k < $channel_count} {incr k} {
     set lower($k) {}
@@ -297,15 +296,8 @@ proc draw_slice {name} {
     set tie($k) $kind
   }
   for {set k 0} {$k < $channel_count} {incr k} {
-    foreach half {lower upper} {
-      set owner [lindex $row_names [expr {$half eq "lower" ? $k - 1 : $k}]]
-      set supply [expr {$owner ne "" && $row_model($owner) eq "pmos" ? "VDD" : "VSS"}]
-      set nets [order_nets [set ${half}($k)]]
-      set fenced 0
-      foreach net $nets { if {[is_pair $net]} { set fenced 1 } }
-      if {$fenced} { set nets [list $supply {*}$nets $supply] }
-      set ${half}($k) $nets
-    }
+    set lower($k) [order_nets $lower($k)]
+    set upper($k) [order_nets $upper($k)]
     if {$tie($k) ne ""} {
       set supply [expr {$tie($k) eq "ptap" ? "VSS" : "VDD"}]
       if {[lsearch -exact "$lower($k) $upper($k)" $supply] < 0} { lappend upper($k) $supply }
