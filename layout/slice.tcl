@@ -76,6 +76,11 @@ set array_lines {inp}
 # Substrate and well ties, in the channel below the named row
 set ties {pair ptap first_stage ptap second_stage ptap second_load ntap top ntap}
 
+# Tap capacitor from tap to VSS over the slice, {w l} of its cap_cmim in um,
+# or empty while the comparator's netlist has none. Its width must leave
+# 0.6 um between the bottom plates of neighbouring slices.
+set tap_cap {}
+
 # Ports and the nets they sit on
 set ports {vin inp tap_lo tap_lo tap inn clk clk clkb clkb t q tb qb VDD VDD VSS VSS}
 
@@ -112,7 +117,7 @@ proc vline {layer x y1 y2 width} {
 # Vias are painted last, each on pads of both metals, because Magic's via
 # area is the cut plus 5 nm and both metals must reach 50 nm past the cut.
 set vias {}
-set via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
+set via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
 
 proc via {type x y} {
   lappend ::vias [list $type $x $y]
@@ -253,9 +258,39 @@ proc draw_tie {kind y width supply_y} {
   via via2 0.45 $supply_y
 }
 
+# TAP CAPACITOR
+# The MIM sits over the comparator on Metal5 and TopMetal1. Its bottom plate
+# reaches VSS through a tab over the VSS spine, and its top plate comes down
+# in TopMetal1 to a Metal5 island over the tap spine. Both vias keep 0.81 um
+# from the MIM. Returns the heights where the two spines must reach.
+proc draw_tap_cap {size axis x_vss x_tap band_top height} {
+  lassign $size w l
+  set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+  set island_y [expr {$band_top + 2.0}]
+  set mim_bottom [expr {$island_y + 2.1}]
+  if {$mim_bottom + $l + 1.0 > $height} { error "tap capacitor of $l um does not fit the slice" }
+  set y_center [expr {$mim_bottom + $l / 2.0}]
+  box position 0 0
+  getcell $cell child 0 0 parent $axis $y_center
+  identify xctap
+
+  # Bottom plate tab and its via to VSS
+  set plate_bottom [expr {$mim_bottom - 0.6}]
+  set vss_y [expr {$plate_bottom - 0.6}]
+  rect metal5 [expr {$x_vss - 0.5}] [expr {$vss_y - 0.3}] [expr {$x_vss + 0.5}] $plate_bottom
+  via via4 $x_vss $vss_y
+
+  # Top plate strap, island and its vias to the tap
+  rect metal5 [expr {$x_tap - 0.7}] [expr {$island_y - 0.8}] [expr {$x_tap + 0.7}] [expr {$island_y + 0.7}]
+  via via4 $x_tap [expr {$island_y - 0.45}]
+  rect metal6 [expr {$x_tap - 0.9}] [expr {$island_y - 0.8}] [expr {$x_tap + 0.9}] [expr {$mim_bottom + 2.0}]
+  rect via5 [expr {$x_tap - 0.31}] [expr {$island_y - 0.11}] [expr {$x_tap + 0.31}] [expr {$island_y + 0.51}]
+  return [list $vss_y [expr {$island_y - 0.45}]]
+}
+
 # SLICE
 proc draw_slice {name} {
-  global rows ties global_nets array_lines ports margin device_gap pitch track_width \
+  global rows ties global_nets array_lines tap_cap ports margin device_gap pitch track_width \
          spine_pitch row_clearance nwell_overlap gate_via_rise band_top
   set ::current $name
 
@@ -468,6 +503,12 @@ proc draw_slice {name} {
       draw_tie $tie($k) $tie_y($k) $width $supply_y
       if {$k == 0} { set ::first_tie [list $tie_y(0) $supply_y] }
     }
+  }
+
+  if {[llength $tap_cap] == 2} {
+    lassign [draw_tap_cap $tap_cap $axis $spine(VSS) $spine(inn) $band_top $height] vss_y tap_cap_y
+    lappend track_ys(VSS) $vss_y
+    lappend track_ys(inn) $tap_cap_y
   }
 
   # Spines, a pair's two spanning the same height
