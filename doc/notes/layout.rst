@@ -75,8 +75,8 @@ fp and 1.5 fF on outp and outn, about a tenth of the drawn wiring.
 Checks
 ------
 
-All on commit b8c0d50. The rule script and the fault run are the project's own, the rest is
-signoff's.
+All on commit b8c0d50. ``make layout-rules`` runs the project's own script
+(dash_thermo/layout_rules.py), and the rest are signoff's checks.
 
 =============================================== ============================================
 Command                                         Result
@@ -95,8 +95,8 @@ signoff sim signoff/dash_thermo_slice.toml      see below
 decision --corner CORNER
 =============================================== ============================================
 
-Decision time at 12.5 mV, the worse sign, on the extracted slice and on its LVS schematic
-(no wire loads):
+Decision time at 12.5 mV, the worse sign, on the extracted slice and, with ``--schematic``,
+on its LVS schematic (no wire loads):
 
 =============== ============= ============== ============== ===============
 Corner          Tap 1         Tap 15         Tap 1, sch.    Tap 15, sch.
