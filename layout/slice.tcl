@@ -433,7 +433,6 @@ proc draw_slice {name} {
 
   # Ladder segment, its tap joined to the inn spine
   lassign [draw_segment [expr {$margin + 2.1}] 0.4 $width] tap_lo_y tap_y
-  set ::segment_rows [list $tap_lo_y $tap_y]
   via via3 $spine(inn) $tap_y
   hline metal3 [expr {$margin + 2.1}] [expr {$spine(inn) + 0.15}] $tap_y 0.37
   lappend track_ys(inn) $tap_y
@@ -550,7 +549,7 @@ proc draw_slice {name} {
 # Segment 16 with the slice's band and first tie, so that every segment of the
 # ladder has the same surroundings.
 proc draw_end {name width} {
-  global margin band_top
+  global margin
   set ::current $name
   fresh_cell $name
   lassign [draw_segment [expr {$margin + 2.1}] 0.4 $width] low high
