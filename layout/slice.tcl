@@ -7,14 +7,23 @@ file mkdir $out
 cd $out
 
 # DEVICES
-# Rows from bottom to top. Each row is centred on the cell's axis and the
-# devices right of it are mirrored, so the two halves of the comparator are
-# images of each other. Nets are {drain gate source} for one finger and
-# {outer gate middle} for two. Devices with all nets on VSS are dummies.
-# The input pair is one common-centroid row, ABBA BAAB, which the mirror maps
-# onto itself with A and B exchanged.
+# Rows from bottom to top, each as {name model gates terminals} and its
+# devices. gates and terminals say whether the gate contacts and the source
+# and drain stubs go to the channel below the row or above it. The rows that
+# meet at fn and fp (input pair, switches, first-stage loads and the second
+# stage's inputs) face one channel each, so those nets stay local.
+# Each row is centred on the cell's axis and the devices right of it are
+# mirrored, so the two halves of the comparator are images of each other.
+# Nets are {drain gate source} for one finger and {outer gate middle} for two.
+# Devices with all nets on VSS are dummies. The input pair is one
+# common-centroid row, ABBA BAAB, which the mirror maps onto itself with A
+# and B exchanged.
 set rows {
-  pair nmos {
+  {kick nmos above below below} {
+    {xc23 3.0 0.13 1 {clk inp clk}}
+    {xc24 3.0 0.13 1 {clk inn clk}}
+  }
+  {pair nmos below above below} {
     {xd1  2.5 0.5 1 {VSS VSS VSS}}
     {xc1  2.5 0.5 1 {fn inp sn}}
     {xc5  2.5 0.5 1 {fp inn sp}}
@@ -26,14 +35,19 @@ set rows {
     {xc8  2.5 0.5 1 {fp inn sp}}
     {xd2  2.5 0.5 1 {VSS VSS VSS}}
   }
-  first_stage nmos {
-    {xc23 3.0 0.13 1 {clk inp clk}}
+  {switches nmos below above above} {
     {xc9  2.0 0.13 2 {sn fp tail}}
     {xc11 0.5 1.0  1 {tail clk VSS}}
     {xc10 2.0 0.13 2 {sp fn tail}}
-    {xc24 3.0 0.13 1 {clk inn clk}}
   }
-  second_stage nmos {
+  {first_load pmos above below below} {
+    {xc12 1.0 0.13 1 {fn clk VDD}}
+    {xc14 1.5 0.3  1 {fn fp VDD}}
+    {xc25 0.5 0.13 1 {sn clk sp}}
+    {xc15 1.5 0.3  1 {fp fn VDD}}
+    {xc13 1.0 0.13 1 {fp clk VDD}}
+  }
+  {second_stage nmos below above above} {
     {xl7  0.5 0.13 1 {qb outp VSS}}
     {xl8  0.5 0.13 1 {qb q VSS}}
     {xc21 1.2 0.25 1 {outp fn VSS}}
@@ -43,14 +57,7 @@ set rows {
     {xl4  0.5 0.13 1 {q qb VSS}}
     {xl3  0.5 0.13 1 {q outn VSS}}
   }
-  first_load pmos {
-    {xc12 1.0 0.13 1 {fn clk VDD}}
-    {xc14 1.5 0.3  1 {fn fp VDD}}
-    {xc25 0.5 0.13 1 {sn clk sp}}
-    {xc15 1.5 0.3  1 {fp fn VDD}}
-    {xc13 1.0 0.13 1 {fp clk VDD}}
-  }
-  second_load pmos {
+  {second_load pmos above below below} {
     {xl5  2.0 0.13 1 {xqb outp VDD}}
     {xl6  2.0 0.13 1 {qb q xqb}}
     {xc17 1.5 0.13 1 {outp outn lt}}
@@ -62,23 +69,27 @@ set rows {
 }
 
 # NETS
-# Order of spines from left to right and of tracks within a channel half.
+# Order of spines from left to right and of tracks within a channel group.
 # Each net of a pair sits at the mirror place of its partner.
-set net_order {inp sn fn outp qb xqb VDD VSS clk clkb lt tail xq q outn fp sp inn}
+set net_order {inp sn fn outp qb xqb VDD clk VSS clkb lt tail xq q outn fp sp inn}
 set pairs {inp inn sn sp fn fp outp outn qb q xqb xq}
 
 # Nets that run along the array on full-width tracks. The input has one such
-# line of its own below the pair, so that its tracks among the comparator's
-# nets stay as short as those of its partner, the tap.
+# line of its own below the first row, so that its tracks among the
+# comparator's nets stay as short as those of its partner, the tap.
 set global_nets {VSS VDD clk clkb}
+
+# The supplies climb the cell's edges, VSS on the left and VDD on the right,
+# so that the spines beside fn and fp are pairs or the clock alone.
+set supply_spines {VSS VDD}
 set array_lines {inp}
 
-# Substrate and well ties, in the channel below the named row
-set ties {pair ptap first_stage ptap second_stage ptap second_load ntap top ntap}
+# Substrate and well ties, by channel (0 below the first row)
+set ties {0 ptap 1 ptap 4 ntap 5 ptap 6 ntap}
 
-# Tap capacitor from tap to VSS over the slice, {w l} of its cap_cmim in um,
-# or empty while the comparator's netlist has none. Its width must leave
-# 0.6 um between the bottom plates of neighbouring slices.
+# Tap capacitor from tap to VSS over the slice: {} while the comparator's
+# netlist has none, {w l} of its cap_cmim in um, or max for the largest
+# that the slice holds with 0.6 um between the plates of neighbouring slices.
 set tap_cap {}
 
 # Ports and the nets they sit on
@@ -171,8 +182,9 @@ proc partner {net} {
 # DEVICE CELLS
 # Generates a device and returns its cell, box and terminal points, relative
 # to its origin, on which the generator centres it.
-proc make_device {model w l nf} {
-  set params [list w $w l $l nf $nf guard 0 topc 1 botc 0 viagate 0 conn_gates 1]
+proc make_device {model w l nf gate_side} {
+  set top [expr {$gate_side eq "above"}]
+  set params [list w $w l $l nf $nf guard 0 topc $top botc [expr {!$top}] viagate 0 conn_gates 1]
   set cell [magic::gencell_makecell sg13g2::sg13_lv_$model {*}$params]
   load $cell
   select top cell
@@ -186,7 +198,7 @@ proc make_device {model w l nf} {
   return [list $cell $bbox $points]
 }
 
-# Terminals of a placed device as {net x y kind}, kind sd or gate
+# Terminals of a placed device as {net x y kind}, kind drain, source or gate
 proc device_terminals {nets nf points x y flip} {
   set sign [expr {$flip ? -1 : 1}]
   set xy {}
@@ -195,15 +207,15 @@ proc device_terminals {nets nf points x y flip} {
   }
   lassign $nets outer gate inner
   if {$nf == 1} {
-    return [list [list $outer {*}[dict get $xy D] sd] \
-                 [list $inner {*}[dict get $xy S] sd] \
+    return [list [list $outer {*}[dict get $xy D] drain] \
+                 [list $inner {*}[dict get $xy S] source] \
                  [list $gate {*}[dict get $xy G] gate]]
   }
   lassign [dict get $xy D0] xd yd
   lassign [dict get $xy S1] xs ys
-  return [list [list $outer $xd $yd sd] \
-               [list $outer [expr {2 * $xs - $xd}] $yd sd] \
-               [list $inner $xs $ys sd] \
+  return [list [list $outer $xd $yd drain] \
+               [list $outer [expr {2 * $xs - $xd}] $yd drain] \
+               [list $inner $xs $ys source] \
                [list $gate {*}[dict get $xy G] gate]]
 }
 
@@ -290,49 +302,70 @@ proc draw_tap_cap {size axis x_vss x_tap band_top height} {
 
 # SLICE
 proc draw_slice {name} {
-  global rows ties global_nets array_lines tap_cap ports margin device_gap pitch track_width \
+  global rows ties global_nets supply_spines array_lines tap_cap ports margin device_gap pitch track_width \
          spine_pitch row_clearance nwell_overlap gate_via_rise band_top
   set ::current $name
 
   # Device cells
   set row_names {}
   set devices {}
-  foreach {row model list} $rows {
+  foreach {header list} $rows {
+    lassign $header row model gate_side drain_side source_side gap
     lappend row_names $row
+    set row_gap($row) [expr {$gap eq "" ? $device_gap : $gap}]
     set row_model($row) $model
+    set side($row,gate) $gate_side
+    set side($row,drain) $drain_side
+    set side($row,source) $source_side
+    set long_gates($row) [expr {$gate_side in [list $drain_side $source_side]}]
     set row_devices($row) $list
     foreach device $list {
       lassign $device inst w l nf nets
-      dict set devices $inst [list $nf $nets {*}[make_device $model $w $l $nf]]
+      dict set devices $inst [list $nf $nets {*}[make_device $model $w $l $nf $gate_side]]
     }
   }
   fresh_cell $name
 
-  # Channel k lies below row k. Its lower half takes the gates of row k-1,
-  # its upper half the sources and drains of row k.
-  set channel_count [expr {[llength $row_names] + 1}]
+  # Channel k lies below row k. Its lower half takes the nets of the row
+  # below, its upper half those of the row above, so that no stub from one
+  # side crosses a stub from the other.
+  set row_count [llength $row_names]
+  set channel_count [expr {$row_count + 1}]
   for {set k 0} {$k < $channel_count} {incr k} {
     set lower($k) {}
     set upper($k) {}
     set tie($k) ""
   }
-  for {set k 0} {$k < $channel_count - 1} {incr k} {
+  for {set k 0} {$k < $row_count} {incr k} {
     set row [lindex $row_names $k]
+    foreach half {below above} {
+      set sd_nets($half) {}
+      set gate_nets($half) {}
+    }
     foreach device $row_devices($row) {
-      lassign [lindex $device 4] outer gate inner
-      add_net upper($k) $outer
-      add_net upper($k) $inner
-      add_net lower([expr {$k + 1}]) $gate
+      lassign [lindex $device 4] drain gate source
+      add_net sd_nets($side($row,drain)) $drain
+      add_net sd_nets($side($row,source)) $source
+      add_net gate_nets($side($row,gate)) $gate
+    }
+    # Source and drain tracks lie next to the row, gate tracks beyond them
+    foreach half {below above} {
+      set far {}
+      foreach net $gate_nets($half) {
+        if {$net ni $sd_nets($half)} { lappend far $net }
+      }
+      set near [order_nets $sd_nets($half)]
+      set far [order_nets $far]
+      if {$half eq "above"} {
+        set lower([expr {$k + 1}]) [concat $near $far]
+      } else {
+        set upper($k) [concat $far $near]
+      }
     }
   }
-  foreach net $array_lines { lappend lower(0) $net }
-  dict for {row kind} $ties {
-    set k [expr {$row eq "top" ? $channel_count - 1 : [lsearch -exact $row_names $row]}]
-    set tie($k) $kind
-  }
+  set lower(0) [concat $array_lines $lower(0)]
+  dict for {k kind} $ties { set tie($k) $kind }
   for {set k 0} {$k < $channel_count} {incr k} {
-    set lower($k) [order_nets $lower($k)]
-    set upper($k) [order_nets $upper($k)]
     if {$tie($k) ne ""} {
       set supply [expr {$tie($k) eq "ptap" ? "VSS" : "VDD"}]
       if {[lsearch -exact "$lower($k) $upper($k)" $supply] < 0} { lappend upper($k) $supply }
@@ -345,7 +378,7 @@ proc draw_slice {name} {
     set tracks($k) {}
     set y [expr {$y + $row_clearance}]
     foreach net $lower($k) {
-      lappend tracks($k) [list $net $y gate]
+      lappend tracks($k) [list $net $y 1]
       set y [expr {$y + $pitch}]
     }
     if {$tie($k) ne ""} {
@@ -353,11 +386,11 @@ proc draw_slice {name} {
       set y [expr {$y + $pitch + 0.2}]
     }
     foreach net $upper($k) {
-      lappend tracks($k) [list $net $y sd]
+      lappend tracks($k) [list $net $y -1]
       set y [expr {$y + $pitch}]
     }
     set y [expr {$y - $pitch + $row_clearance}]
-    if {$k == $channel_count - 1} { break }
+    if {$k == $row_count} { break }
 
     set row [lindex $row_names $k]
     set height 0
@@ -366,45 +399,53 @@ proc draw_slice {name} {
       set height [expr {max($height, [lindex $bbox 3] - [lindex $bbox 1])}]
     }
     set row_y($k) $y
+    set row_top($k) [expr {$y + $height}]
     puts "row $row at y = [format %.2f $y] um"
-    set y [expr {$y + $height}]
+    set y $row_top($k)
   }
   set height [snap [expr {$y + 0.4}]]
 
   # Spines on Metal4 join the tracks of a net across channels
   for {set k 0} {$k < $channel_count} {incr k} {
     foreach track $tracks($k) {
-      lassign $track net ty
+      lassign $track net ty dir
       lappend track_ys($net) $ty
+      set track_at($k,$dir,$net) $ty
     }
   }
   set spine_nets {}
+  set centre_nets {}
   foreach net [order_nets [array names track_ys]] {
-    if {[llength $track_ys($net)] > 1 || $net eq "inn"} { lappend spine_nets $net }
+    if {[llength $track_ys($net)] > 1 || $net eq "inn"} {
+      lappend spine_nets $net
+      if {$net ni $supply_spines} { lappend centre_nets $net }
+    }
   }
 
   # Width and axis
-  set half_width [expr {([llength $spine_nets] - 1) * $spine_pitch / 2.0 + 0.15}]
+  set half_width [expr {([llength $centre_nets] - 1) * $spine_pitch / 2.0 + 0.15}]
   foreach row $row_names {
-    set row_width($row) [expr {-$device_gap}]
+    set row_width($row) [expr {-$row_gap($row)}]
     foreach device $row_devices($row) {
       set bbox [lindex [dict get $devices [lindex $device 0]] 3]
-      set row_width($row) [expr {$row_width($row) + [lindex $bbox 2] - [lindex $bbox 0] + $device_gap}]
+      set row_width($row) [expr {$row_width($row) + [lindex $bbox 2] - [lindex $bbox 0] + $row_gap($row)}]
     }
     set half_width [expr {max($half_width, $row_width($row) / 2.0)}]
   }
   set width [snap [expr {2 * ($half_width + $margin)}]]
   set axis [expr {$width / 2.0}]
-  set x [expr {$axis - ([llength $spine_nets] - 1) * $spine_pitch / 2.0}]
-  foreach net $spine_nets {
+  set x [expr {$axis - ([llength $centre_nets] - 1) * $spine_pitch / 2.0}]
+  foreach net $centre_nets {
     set spine($net) [snap $x]
     set x [expr {$x + $spine_pitch}]
   }
+  set spine(VSS) [expr {$margin / 2.0}]
+  set spine(VDD) [expr {$width - $margin / 2.0}]
 
-  # Devices
+  # Devices. Each terminal is kept as {channel net x y direction}, with the
+  # direction +1 where its stub rises to the channel above.
   set terminals {}
-  set nwell_bottom $height
-  for {set k 0} {$k < $channel_count - 1} {incr k} {
+  for {set k 0} {$k < $row_count} {incr k} {
     set row [lindex $row_names $k]
     set x [expr {$axis - $row_width($row) / 2.0}]
     foreach device $row_devices($row) {
@@ -422,12 +463,12 @@ proc draw_slice {name} {
       }
       identify $inst
       foreach t [device_terminals $nets $nf $points $ox $oy $flip] {
-        lappend terminals [list $k {*}$t]
+        lassign $t net tx ty kind
+        set up [expr {$side($row,$kind) eq "above"}]
+        if {$kind eq "gate" && $long_gates($row)} { set kind long_gate }
+        lappend terminals [list [expr {$k + $up}] $net $tx $ty [expr {$up ? 1 : -1}] $kind]
       }
-      if {$row_model($row) eq "pmos"} {
-        set nwell_bottom [expr {min($nwell_bottom, $row_y($k) - $nwell_overlap)}]
-      }
-      set x [expr {$x + $bx2 - $bx1 + $device_gap}]
+      set x [expr {$x + $bx2 - $bx1 + $row_gap($row)}]
     }
   }
 
@@ -437,36 +478,53 @@ proc draw_slice {name} {
   hline metal3 [expr {$margin + 2.1}] [expr {$spine(inn) + 0.15}] $tap_y 0.37
   lappend track_ys(inn) $tap_y
 
-  # Stubs on Metal2 and tracks on Metal3. The stub of a pair net runs across
-  # its whole half, so that it crosses the same tracks as its mirror image.
+  # Stubs on Metal2 and tracks on Metal3. The stub of a pair net reaches as
+  # far as its partner's track, so that it crosses the same tracks as its
+  # mirror image.
   for {set k 0} {$k < $channel_count} {incr k} {
-    set far(gate) -1e9
-    set far(sd) 1e9
-    foreach track $tracks($k) {
-      lassign $track net ty half
-      if {$half eq "gate"} { set far(gate) [expr {max($far(gate), $ty)}] }
-      if {$half eq "sd"} { set far(sd) [expr {min($far(sd), $ty)}] }
-    }
     foreach track $tracks($k) {
       lassign $track net ty half
       set xs {}
       foreach t $terminals {
-        lassign $t tk tnet tx tty kind
-        if {$tnet ne $net || $kind ne $half} { continue }
-        if {!(($kind eq "sd" && $tk == $k) || ($kind eq "gate" && $tk == $k - 1))} { continue }
+        lassign $t tk tnet tx tty dir kind
+        if {$tk != $k || $tnet ne $net || $dir != $half} { continue }
         lappend xs $tx
+        if {$kind eq "long_gate"} {
+          # Metal1 passes under the source and drain tracks of its own row
+          vline metal1 $tx $tty $ty 0.2
+          via via1 $tx $ty
+          via via2 $tx $ty
+          # The stacked pad is too small for Metal2 alone, so it grows away
+          # from the row, or joins a neighbouring stub of its own net.
+          set joined 0
+          foreach u $terminals {
+            lassign $u uk unet ux uy udir
+            if {$uk == $k && $udir == $dir && $unet eq $net && $ux != $tx && abs($ux - $tx) < 1.0} {
+              hline metal2 $tx $ux $ty 0.3
+              set joined 1
+            }
+          }
+          if {!$joined} { vline metal2 $tx [expr {$ty - $dir * 0.15}] [expr {$ty + $dir * 0.6}] 0.2 }
+          continue
+        }
         if {$kind eq "gate"} {
-          vline metal1 $tx $tty [expr {$tty + $gate_via_rise}] 0.2
-          set tty [expr {$tty + $gate_via_rise}]
+          set rise [expr {$dir * $gate_via_rise}]
+          vline metal1 $tx $tty [expr {$tty + $rise}] 0.2
+          set tty [expr {$tty + $rise}]
           via via1 $tx $tty
         } else {
-          vline metal1 $tx [expr {$tty - 0.3}] $tty 0.2
+          vline metal1 $tx $tty [expr {$tty + $dir * 0.3}] 0.2
         }
-        if {[is_pair $net]} {
-          vline metal2 $tx $tty $far($kind) 0.2
+        set end $ty
+        if {[is_pair $net] && [info exists track_at($k,$dir,[partner $net])]} {
+          set other $track_at($k,$dir,[partner $net])
+          set end [expr {$dir > 0 ? max($ty, $other) : min($ty, $other)}]
+          vline metal2 $tx $tty $end 0.2
+          lappend stubs($k) [list $net $tx [expr {min($tty, $end)}] [expr {max($tty, $end)}]]
         } else {
+          lappend stubs($k) [list $net $tx [expr {min($tty, $ty)}] [expr {max($tty, $ty)}]]
           vline metal2 $tx $tty $ty 0.2
-          if {abs($ty - $tty) < 0.4} {
+          if {abs($ty - $tty) < 0.6} {
             vline metal2 $tx [expr {($ty + $tty) / 2.0 - 0.3}] [expr {($ty + $tty) / 2.0 + 0.3}] 0.3
           }
         }
@@ -476,7 +534,7 @@ proc draw_slice {name} {
         lappend xs $spine($net)
         via via3 $spine($net) $ty
       }
-      set line [expr {$k == 0 && $half eq "gate" && [lsearch -exact $array_lines $net] >= 0}]
+      set line [expr {$k == 0 && [lsearch -exact $array_lines $net] >= 0}]
       if {$line || [lsearch -exact $global_nets $net] >= 0} {
         hline metal3 0 $width $ty $track_width
         continue
@@ -489,23 +547,28 @@ proc draw_slice {name} {
       }
       hline metal3 $x1 $x2 $ty $track_width
     }
-    if {$tie($k) ne ""} {
-      set supply [expr {$tie($k) eq "ptap" ? "VSS" : "VDD"}]
-      set best 1e9
-      foreach track $tracks($k) {
-        lassign $track net ty
-        if {$net eq $supply && abs($ty - $tie_y($k)) < $best} {
-          set best [expr {abs($ty - $tie_y($k))}]
-          set supply_y $ty
+    # Stubs of two nets that meet from both sides of a channel must keep
+    # apart, which the table's order and the device gap have to ensure.
+    set stubs_k [expr {[info exists stubs($k)] ? $stubs($k) : {}}]
+    foreach a $stubs_k {
+      foreach b $stubs_k {
+        lassign $a net_a xa a1 a2
+        lassign $b net_b xb b1 b2
+        if {$net_a ne $net_b && abs($xa - $xb) < 0.41 && $a1 < $b2 + 0.21 && $b1 < $a2 + 0.21} {
+          lappend ::collisions "$k $net_a [format %.2f $xa] $net_b [format %.2f $xb]"
         }
       }
+    }
+    if {$tie($k) ne ""} {
+      set supply [expr {$tie($k) eq "ptap" ? "VSS" : "VDD"}]
+      set supply_y [expr {[info exists track_at($k,-1,$supply)] ? $track_at($k,-1,$supply) : $track_at($k,1,$supply)}]
       draw_tie $tie($k) $tie_y($k) $width $supply_y
       if {$k == 0} { set ::first_tie [list $tie_y(0) $supply_y] }
     }
   }
 
-  if {[llength $tap_cap] == 2} {
-    lassign [draw_tap_cap $tap_cap $axis $spine(VSS) $spine(inn) $band_top $height] vss_y tap_cap_y
+  if {$tap_cap ne ""} {
+    lassign [draw_tap_cap $tap_cap $width $axis $spine(VSS) $spine(inn) $band_top $height] vss_y tap_cap_y
     lappend track_ys(VSS) $vss_y
     lappend track_ys(inn) $tap_cap_y
   }
@@ -518,8 +581,21 @@ proc draw_slice {name} {
         [expr {[tcl::mathfunc::max {*}$ys] + 0.15}] 0.3
   }
   paint_vias
+  if {[info exists ::collisions]} { error "stubs collide: [join $::collisions {, }]" }
 
-  rect nwell 0 $nwell_bottom $width $height
+  # Wells, one for each pMOS row with the N+ ties of its channels
+  for {set k 0} {$k < $row_count} {incr k} {
+    if {$row_model([lindex $row_names $k]) ne "pmos"} { continue }
+    set bottom [expr {$row_y($k) - $nwell_overlap}]
+    set top [expr {$row_top($k) + $nwell_overlap}]
+    foreach c [list $k [expr {$k + 1}]] {
+      if {$tie($c) eq "ntap"} {
+        set bottom [expr {min($bottom, $tie_y($c) - 0.2 - $nwell_overlap)}]
+        set top [expr {max($top, $tie_y($c) + 0.2 + $nwell_overlap)}]
+      }
+    }
+    rect nwell 0 $bottom $width [expr {min($top, $height)}]
+  }
 
   # Ports
   set index 1

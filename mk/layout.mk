@@ -13,6 +13,7 @@ layout: $(LAYOUT_GDS) $(LAYOUT_LVS)
 # Magic writes rppd without EXTBlock, so each GDS gets it afterwards.
 $(LAYOUT_DIR)/slice.gds: layout/slice.tcl layout/add_extblock.py
 	@mkdir -p $(@D)
+	rm -f $@ $(LAYOUT_DIR)/slice_end.gds
 	LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) layout/slice.tcl > $(LAYOUT_DIR)/slice.log 2>&1 \
 	  || { tail -20 $(LAYOUT_DIR)/slice.log; exit 1; }
 	@test -f $@ -a -f $(LAYOUT_DIR)/slice_end.gds || { tail -20 $(LAYOUT_DIR)/slice.log; echo "magic wrote no $@"; exit 1; }
