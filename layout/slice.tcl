@@ -7,11 +7,12 @@ file mkdir $out
 cd $out
 
 # DEVICES
-# Rows from bottom to top, each as {name model gates terminals} and its
-# devices. gates and terminals say whether the gate contacts and the source
-# and drain stubs go to the channel below the row or above it. The rows that
-# meet at fn and fp (input pair, switches, first-stage loads and the second
-# stage's inputs) face one channel each, so those nets stay local.
+# Rows from bottom to top, each as {name model gate drain source gap} and its
+# devices. gate, drain and source say whether those contacts and stubs go to
+# the channel below the row or above it, and a device may give its own three
+# after its nets. gap is one space for the row or one for each pair of
+# neighbours. The rows that meet at fn and fp (input pair and first-stage
+# loads) face one channel from either side, so those nets stay local.
 # Each row is centred on the cell's axis and the devices right of it are
 # mirrored, so the two halves of the comparator are images of each other.
 # Nets are {drain gate source} for one finger and {outer gate middle} for two.
@@ -19,12 +20,15 @@ cd $out
 # common-centroid row, ABBA BAAB, which the mirror maps onto itself with A
 # and B exchanged.
 set rows {
-  {kick nmos above below below} {
-    {xc23 3.0 0.13 1 {clk inp clk}}
-    {xc24 3.0 0.13 1 {clk inn clk}}
+  {switches nmos above above below 1.4} {
+    {xc9  2.0 0.13 2 {sn fp tail}}
+    {xc23 3.0 0.13 1 {clk inp clk} {above below below}}
+    {xc11 0.5 1.0  1 {tail clk VSS} {below below below}}
+    {xc24 3.0 0.13 1 {clk inn clk} {above below below}}
+    {xc10 2.0 0.13 2 {sp fn tail}}
   }
   {pair nmos below above below} {
-    {xd1  2.5 0.5 1 {VSS VSS VSS}}
+    {xd1  2.5 0.5 1 {VSS VSS VSS} {below below below}}
     {xc1  2.5 0.5 1 {fn inp sn}}
     {xc5  2.5 0.5 1 {fp inn sp}}
     {xc6  2.5 0.5 1 {fp inn sp}}
@@ -33,19 +37,14 @@ set rows {
     {xc3  2.5 0.5 1 {fn inp sn}}
     {xc4  2.5 0.5 1 {fn inp sn}}
     {xc8  2.5 0.5 1 {fp inn sp}}
-    {xd2  2.5 0.5 1 {VSS VSS VSS}}
+    {xd2  2.5 0.5 1 {VSS VSS VSS} {below below below}}
   }
-  {switches nmos below above above} {
-    {xc9  2.0 0.13 2 {sn fp tail}}
-    {xc11 0.5 1.0  1 {tail clk VSS}}
-    {xc10 2.0 0.13 2 {sp fn tail}}
-  }
-  {first_load pmos above below below} {
-    {xc12 1.0 0.13 1 {fn clk VDD}}
+  {first_load pmos below below above {0.3 0.7 0.7 0.3}} {
+    {xc12 1.0 0.13 1 {fn clk VDD} {above below above}}
     {xc14 1.5 0.3  1 {fn fp VDD}}
-    {xc25 0.5 0.13 1 {sn clk sp}}
+    {xc25 0.5 0.13 1 {sn clk sp} {above above above}}
     {xc15 1.5 0.3  1 {fp fn VDD}}
-    {xc13 1.0 0.13 1 {fp clk VDD}}
+    {xc13 1.0 0.13 1 {fp clk VDD} {above below above}}
   }
   {second_stage nmos below above above} {
     {xl7  0.5 0.13 1 {qb outp VSS}}
@@ -84,8 +83,11 @@ set global_nets {VSS VDD clk clkb}
 set supply_spines {VSS VDD}
 set array_lines {inp}
 
+# Channels whose nets of both rows share tracks, where few nets meet
+set shared_channels {2}
+
 # Substrate and well ties, by channel (0 below the first row)
-set ties {0 ptap 1 ptap 4 ntap 5 ptap 6 ntap}
+set ties {0 ptap 1 ptap 3 ntap 4 ptap 5 ntap}
 
 # Tap capacitor from tap to VSS over the slice: {} while the comparator's
 # netlist has none, {w l} of its cap_cmim in um, or max for the largest
@@ -302,7 +304,7 @@ proc draw_tap_cap {size axis x_vss x_tap band_top height} {
 
 # SLICE
 proc draw_slice {name} {
-  global rows ties global_nets supply_spines array_lines tap_cap ports margin device_gap pitch track_width \
+  global rows ties shared_channels global_nets supply_spines array_lines tap_cap ports margin device_gap pitch track_width \
          spine_pitch row_clearance nwell_overlap gate_via_rise band_top
   set ::current $name
 
@@ -314,14 +316,13 @@ proc draw_slice {name} {
     lappend row_names $row
     set row_gap($row) [expr {$gap eq "" ? $device_gap : $gap}]
     set row_model($row) $model
-    set side($row,gate) $gate_side
-    set side($row,drain) $drain_side
-    set side($row,source) $source_side
-    set long_gates($row) [expr {$gate_side in [list $drain_side $source_side]}]
     set row_devices($row) $list
     foreach device $list {
-      lassign $device inst w l nf nets
-      dict set devices $inst [list $nf $nets {*}[make_device $model $w $l $nf $gate_side]]
+      lassign $device inst w l nf nets sides
+      if {$sides eq ""} { set sides [list $gate_side $drain_side $source_side] }
+      lassign $sides side($inst,gate) side($inst,drain) side($inst,source)
+      set long_gate($inst) [expr {$side($inst,gate) in [list $side($inst,drain) $side($inst,source)]}]
+      dict set devices $inst [list $nf $nets {*}[make_device $model $w $l $nf $side($inst,gate)]]
     }
   }
   fresh_cell $name
@@ -343,10 +344,11 @@ proc draw_slice {name} {
       set gate_nets($half) {}
     }
     foreach device $row_devices($row) {
+      set inst [lindex $device 0]
       lassign [lindex $device 4] drain gate source
-      add_net sd_nets($side($row,drain)) $drain
-      add_net sd_nets($side($row,source)) $source
-      add_net gate_nets($side($row,gate)) $gate
+      add_net sd_nets($side($inst,drain)) $drain
+      add_net sd_nets($side($inst,source)) $source
+      add_net gate_nets($side($inst,gate)) $gate
     }
     # Source and drain tracks lie next to the row, gate tracks beyond them
     foreach half {below above} {
@@ -372,6 +374,18 @@ proc draw_slice {name} {
     }
   }
 
+  # In the channels listed in shared_channels, a net that both rows reach
+  # gets one track between the halves, which stubs from either side share.
+  for {set k 0} {$k < $channel_count} {incr k} {
+    set shared($k) {}
+    foreach net $lower($k) {
+      if {$k in $shared_channels && $net in $upper($k)} { lappend shared($k) $net }
+    }
+    set lower($k) [lmap net $lower($k) { expr {$net in $shared($k) ? [continue] : $net} }]
+    set upper($k) [lmap net $upper($k) { expr {$net in $shared($k) ? [continue] : $net} }]
+    set shared($k) [order_nets $shared($k)]
+  }
+
   # Heights of tracks and rows
   set y $band_top
   for {set k 0} {$k < $channel_count} {incr k} {
@@ -384,6 +398,10 @@ proc draw_slice {name} {
     if {$tie($k) ne ""} {
       set tie_y($k) [expr {$y + 0.1}]
       set y [expr {$y + $pitch + 0.2}]
+    }
+    foreach net $shared($k) {
+      lappend tracks($k) [list $net $y 0]
+      set y [expr {$y + $pitch}]
     }
     foreach net $upper($k) {
       lappend tracks($k) [list $net $y -1]
@@ -410,7 +428,7 @@ proc draw_slice {name} {
     foreach track $tracks($k) {
       lassign $track net ty dir
       lappend track_ys($net) $ty
-      set track_at($k,$dir,$net) $ty
+      foreach d [expr {$dir == 0 ? {1 -1} : $dir}] { set track_at($k,$d,$net) $ty }
     }
   }
   set spine_nets {}
@@ -425,10 +443,14 @@ proc draw_slice {name} {
   # Width and axis
   set half_width [expr {([llength $centre_nets] - 1) * $spine_pitch / 2.0 + 0.15}]
   foreach row $row_names {
-    set row_width($row) [expr {-$row_gap($row)}]
-    foreach device $row_devices($row) {
+    # A row's gap is one value, or one for each space between its devices
+    set count [llength $row_devices($row)]
+    if {[llength $row_gap($row)] == 1} { set row_gap($row) [lrepeat [expr {$count - 1}] $row_gap($row)] }
+    lappend row_gap($row) 0
+    set row_width($row) 0
+    foreach device $row_devices($row) gap $row_gap($row) {
       set bbox [lindex [dict get $devices [lindex $device 0]] 3]
-      set row_width($row) [expr {$row_width($row) + [lindex $bbox 2] - [lindex $bbox 0] + $row_gap($row)}]
+      set row_width($row) [expr {$row_width($row) + [lindex $bbox 2] - [lindex $bbox 0] + $gap}]
     }
     set half_width [expr {max($half_width, $row_width($row) / 2.0)}]
   }
@@ -462,15 +484,42 @@ proc draw_slice {name} {
         getcell $cell child 0 0 parent $ox $oy
       }
       identify $inst
-      foreach t [device_terminals $nets $nf $points $ox $oy $flip] {
+      set placed [device_terminals $nets $nf $points $ox $oy $flip]
+      foreach t $placed {
         lassign $t net tx ty kind
-        set up [expr {$side($row,$kind) eq "above"}]
-        if {$kind eq "gate" && $long_gates($row)} { set kind long_gate }
-        lappend terminals [list [expr {$k + $up}] $net $tx $ty [expr {$up ? 1 : -1}] $kind]
+        set up [expr {$side($inst,$kind) eq "above"}]
+        set jog $tx
+        if {$kind eq "gate" && $long_gate($inst)} { set kind long_gate }
+        set beside_gate [expr {$side($inst,[lindex $t 3]) eq $side($inst,gate)}]
+        lappend terminals [list [expr {$k + $up}] $net $tx $ty [expr {$up ? 1 : -1}] $kind $jog $beside_gate]
       }
-      set x [expr {$x + $bx2 - $bx1 + $row_gap($row)}]
+      set x [expr {$x + $bx2 - $bx1 + [lindex $row_gap($row) [lsearch -exact -index 0 $row_devices($row) $inst]]}]
     }
   }
+
+  # In a shared channel the stubs of the other side cross a long gate's
+  # track, so its via steps sideways to the first place, mirrored on the
+  # right half, that keeps clear of every stub of another net.
+  set stepped {}
+  foreach t $terminals {
+    lassign $t tk tnet tx tty dir kind
+    if {$kind eq "long_gate" && $tk in $shared_channels} {
+      set outward [expr {$tx > $axis ? 1 : -1}]
+      foreach step {0 0.45 -0.45 0.6 -0.6 0.75 -0.75 0.9 -0.9} {
+        set candidate [expr {$tx + $outward * $step}]
+        set clear 1
+        foreach u $terminals {
+          lassign $u uk unet ux
+          if {$uk == $tk && $unet ne $tnet && abs($ux - $candidate) < 0.47} { set clear 0 }
+        }
+        if {$clear} { break }
+      }
+      if {!$clear} { error "no place for the gate via of $tnet at [format %.2f $tx]" }
+      lset t 6 $candidate
+    }
+    lappend stepped $t
+  }
+  set terminals $stepped
 
   # Ladder segment, its tap joined to the inn spine
   lassign [draw_segment [expr {$margin + 2.1}] 0.4 $width] tap_lo_y tap_y
@@ -487,10 +536,19 @@ proc draw_slice {name} {
       set xs {}
       foreach t $terminals {
         lassign $t tk tnet tx tty dir kind
-        if {$tk != $k || $tnet ne $net || $dir != $half} { continue }
+        if {$tk != $k || $tnet ne $net || ($half != 0 && $dir != $half)} { continue }
         lappend xs $tx
         if {$kind eq "long_gate"} {
           # Metal1 passes under the source and drain tracks of its own row
+          set jog [lindex $t 6]
+          if {$jog != $tx} {
+            set bend [expr {$tty + $dir * 0.55}]
+            vline metal1 $tx $tty $bend 0.2
+            hline metal1 [expr {min($tx, $jog) - 0.1}] [expr {max($tx, $jog) + 0.1}] $bend 0.2
+            set tx $jog
+            set tty $bend
+            lappend xs $tx
+          }
           vline metal1 $tx $tty $ty 0.2
           via via1 $tx $ty
           via via2 $tx $ty
@@ -499,12 +557,18 @@ proc draw_slice {name} {
           set joined 0
           foreach u $terminals {
             lassign $u uk unet ux uy udir
-            if {$uk == $k && $udir == $dir && $unet eq $net && $ux != $tx && abs($ux - $tx) < 1.0} {
+            if {$uk == $k && $udir == $dir && $k ni $::shared_channels && $unet eq $net && $ux != $tx && abs($ux - $tx) < 1.0} {
               hline metal2 $tx $ux $ty 0.3
               set joined 1
             }
           }
-          if {!$joined} { vline metal2 $tx [expr {$ty - $dir * 0.15}] [expr {$ty + $dir * 0.6}] 0.2 }
+          if {!$joined} {
+            set grown [expr {$ty + $dir * 0.6}]
+            vline metal2 $tx [expr {$ty - $dir * 0.15}] $grown 0.2
+            lappend stubs($k) [list $net $tx [expr {min($ty, $grown) - 0.15}] [expr {max($ty, $grown) + 0.15}]]
+          } else {
+            lappend stubs($k) [list $net $tx [expr {$ty - 0.15}] [expr {$ty + 0.15}]]
+          }
           continue
         }
         if {$kind eq "gate"} {
@@ -512,7 +576,8 @@ proc draw_slice {name} {
           vline metal1 $tx $tty [expr {$tty + $rise}] 0.2
           set tty [expr {$tty + $rise}]
           via via1 $tx $tty
-        } else {
+        } elseif {![lindex $t 7]} {
+          # Not beside a gate contact, which it would come too close to
           vline metal1 $tx $tty [expr {$tty + $dir * 0.3}] 0.2
         }
         set end $ty
@@ -554,7 +619,7 @@ proc draw_slice {name} {
       foreach b $stubs_k {
         lassign $a net_a xa a1 a2
         lassign $b net_b xb b1 b2
-        if {$net_a ne $net_b && abs($xa - $xb) < 0.41 && $a1 < $b2 + 0.21 && $b1 < $a2 + 0.21} {
+        if {$net_a ne $net_b && abs($xa - $xb) < 0.47 && $a1 < $b2 + 0.21 && $b1 < $a2 + 0.21} {
           lappend ::collisions "$k $net_a [format %.2f $xa] $net_b [format %.2f $xb]"
         }
       }
