@@ -101,6 +101,7 @@ set ports {vin inp tap_lo tap_lo tap inn clk clk clkb clkb t q tb qb VDD VDD VSS
 set margin 1.2           ;# cell edge to the widest row, room for the supply stacks
 set device_gap 0.6
 set pitch 0.65           ;# track pitch in a channel
+set pair_space 0.35      ;# added between a pair's neighbouring tracks
 set track_width 0.3
 set spine_pitch 1.0
 set row_clearance 0.45   ;# device box to the nearest track centre
@@ -304,7 +305,7 @@ proc draw_tap_cap {size axis x_vss x_tap band_top height} {
 
 # SLICE
 proc draw_slice {name} {
-  global rows ties shared_channels global_nets supply_spines array_lines tap_cap ports margin device_gap pitch track_width \
+  global rows ties shared_channels pair_space global_nets supply_spines array_lines tap_cap ports margin device_gap pitch track_width \
          spine_pitch row_clearance nwell_overlap gate_via_rise band_top
   set ::current $name
 
@@ -391,21 +392,25 @@ proc draw_slice {name} {
   for {set k 0} {$k < $channel_count} {incr k} {
     set tracks($k) {}
     set y [expr {$y + $row_clearance}]
-    foreach net $lower($k) {
-      lappend tracks($k) [list $net $y 1]
-      set y [expr {$y + $pitch}]
-    }
-    if {$tie($k) ne ""} {
-      set tie_y($k) [expr {$y + 0.1}]
-      set y [expr {$y + $pitch + 0.2}]
-    }
-    foreach net $shared($k) {
-      lappend tracks($k) [list $net $y 0]
-      set y [expr {$y + $pitch}]
-    }
-    foreach net $upper($k) {
-      lappend tracks($k) [list $net $y -1]
-      set y [expr {$y + $pitch}]
+    set previous ""
+    foreach {group dir} [list lower 1 tie 0 shared 0 upper -1] {
+      if {$group eq "tie"} {
+        if {$tie($k) ne ""} {
+          set tie_y($k) [expr {$y + 0.1}]
+          set y [expr {$y + $pitch + 0.2}]
+          set previous ""
+        }
+        continue
+      }
+      foreach net [set ${group}($k)] {
+        # The two nets of a pair keep further apart where they run side by side
+        if {$previous ne "" && [is_pair $net] && [partner $net] eq $previous} {
+          set y [expr {$y + $pair_space}]
+        }
+        lappend tracks($k) [list $net $y $dir]
+        set y [expr {$y + $pitch}]
+        set previous $net
+      }
     }
     set y [expr {$y - $pitch + $row_clearance}]
     if {$k == $row_count} { break }
