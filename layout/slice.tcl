@@ -21,57 +21,65 @@ cd $out
 # and B exchanged.
 set rows {
   {switches nmos above above below 1.4} {
-    {xc9  2.0 0.13 2 {sn fp tail}}
-    {xc23 3.0 0.13 1 {clk inp clk} {above below below}}
-    {xc11 0.5 1.0  1 {tail clk VSS} {below below below}}
-    {xc24 3.0 0.13 1 {clk inn clk} {above below below}}
-    {xc10 2.0 0.13 2 {sp fn tail}}
+    {xmswn  2.0 0.3  1 {sn sw tail}}
+    {xmdump 3.0 0.13 1 {clk vin clk} {above below below}}
+    {xmtail 1.0 1.0  1 {tail clk VSS} {below below below}}
+    {xmdumn 3.0 0.13 1 {clk tap clk} {above below below}}
+    {xmswp  2.0 0.3  1 {sp sw tail}}
   }
   {pair nmos below above below} {
-    {xd1  2.5 0.5 1 {VSS VSS VSS} {below below below}}
-    {xc1  2.5 0.5 1 {fn inp sn}}
-    {xc5  2.5 0.5 1 {fp inn sp}}
-    {xc6  2.5 0.5 1 {fp inn sp}}
-    {xc2  2.5 0.5 1 {fn inp sn}}
-    {xc7  2.5 0.5 1 {fp inn sp}}
-    {xc3  2.5 0.5 1 {fn inp sn}}
-    {xc4  2.5 0.5 1 {fn inp sn}}
-    {xc8  2.5 0.5 1 {fp inn sp}}
-    {xd2  2.5 0.5 1 {VSS VSS VSS} {below below below}}
+    {xd1    2.5 0.5 1 {VSS VSS VSS} {below below below}}
+    {xminp1 2.5 0.5 1 {fn vin sn}}
+    {xminn1 2.5 0.5 1 {fp tap sp}}
+    {xminn2 2.5 0.5 1 {fp tap sp}}
+    {xminp2 2.5 0.5 1 {fn vin sn}}
+    {xminn3 2.5 0.5 1 {fp tap sp}}
+    {xminp3 2.5 0.5 1 {fn vin sn}}
+    {xminp4 2.5 0.5 1 {fn vin sn}}
+    {xminn4 2.5 0.5 1 {fp tap sp}}
+    {xd2    2.5 0.5 1 {VSS VSS VSS} {below below below}}
   }
-  {first_load pmos below below above {0.3 0.7 0.7 0.3}} {
-    {xc12 1.0 0.13 1 {fn clk VDD} {above below above}}
-    {xc14 1.5 0.3  1 {fn fp VDD}}
-    {xc25 0.5 0.13 1 {sn clk sp} {above above above}}
-    {xc15 1.5 0.3  1 {fp fn VDD}}
-    {xc13 1.0 0.13 1 {fp clk VDD} {above below above}}
+  {first_load pmos below below above {0.3 1.1 0.6 0.6 1.1 0.3}} {
+    {xmrstn 1.0 0.13 1 {fn clk VDD} {above below above}}
+    {xmctn  0.5 0.3  1 {fn fp VDD}}
+    {xmstn  4.0 0.13 2 {xn fn lt} {below above above}}
+    {xmeq   0.5 0.13 1 {sp clk sn} {above above above}}
+    {xmstp  4.0 0.13 2 {xp fp lt} {below above above}}
+    {xmctp  0.5 0.3  1 {fp fn VDD}}
+    {xmrstp 1.0 0.13 1 {fp clk VDD} {above below above}}
   }
-  {second_stage nmos below above above} {
-    {xl7  0.5 0.13 1 {qb outp VSS}}
-    {xl8  0.5 0.13 1 {qb q VSS}}
-    {xc21 1.2 0.25 1 {outp fn VSS}}
-    {xc19 0.6 0.13 1 {outp outn VSS}}
-    {xc20 0.6 0.13 1 {outn outp VSS}}
-    {xc22 1.2 0.25 1 {outn fp VSS}}
-    {xl4  0.5 0.13 1 {q qb VSS}}
-    {xl3  0.5 0.13 1 {q outn VSS}}
+  {second_load pmos above above below {0.3 0.45 0.7 0.3 0.3 0.7 0.45 0.3}} {
+    {xmqbp1 2.0 0.13 1 {xqb outp VDD} {above below below}}
+    {xmqbp2 2.0 0.13 1 {qb q xqb}}
+    {xmswdp1 1.0 0.13 1 {swq outp VDD} {above below below}}
+    {xmlpp  1.0 0.13 1 {outp outn xn}}
+    {xmlt   2.0 0.13 2 {lt clkb VDD} {above below below}}
+    {xmlpn  1.0 0.13 1 {outn outp xp}}
+    {xmswdp2 1.0 0.13 1 {sw outn swq}}
+    {xmqp2  2.0 0.13 1 {q qb xq}}
+    {xmqp1  2.0 0.13 1 {xq outn VDD} {above below below}}
   }
-  {second_load pmos above below below} {
-    {xl5  2.0 0.13 1 {xqb outp VDD}}
-    {xl6  2.0 0.13 1 {qb q xqb}}
-    {xc17 1.5 0.13 1 {outp outn lt}}
-    {xc16 0.3 0.3  2 {VDD clkb lt}}
-    {xc18 1.5 0.13 1 {outn outp lt}}
-    {xl2  2.0 0.13 1 {q qb xq}}
-    {xl1  2.0 0.13 1 {xq outn VDD}}
+  {second_stage nmos above below above} {
+    {xmqbn1 1.0 0.13 1 {qb outp VSS}}
+    {xmqbn2 1.0 0.13 1 {qb q VSS}}
+    {xmlnp  1.0 0.3  1 {outp outn VSS}}
+    {xmrop  0.3 0.13 1 {outp clkb VSS}}
+    {xmrxn  0.3 0.13 1 {xn clkb VSS}}
+    {xmswdn1 0.5 0.13 1 {sw outp VSS}}
+    {xmswdn2 0.5 0.13 1 {sw outn VSS}}
+    {xmrxp  0.3 0.13 1 {xp clkb VSS}}
+    {xmron  0.3 0.13 1 {outn clkb VSS}}
+    {xmlnn  1.0 0.3  1 {outn outp VSS}}
+    {xmqn2  1.0 0.13 1 {q qb VSS}}
+    {xmqn1  1.0 0.13 1 {q outn VSS}}
   }
 }
 
 # NETS
 # Order of spines from left to right and of tracks within a channel group.
 # Each net of a pair sits at the mirror place of its partner.
-set net_order {inp sn fn outp qb xqb VDD clk VSS clkb lt tail xq q outn fp sp inn}
-set pairs {inp inn sn sp fn fp outp outn qb q xqb xq}
+set net_order {vin sn fn xn outp qb xqb VDD clk swq VSS sw clkb lt tail xq q outn xp fp sp tap}
+set pairs {vin tap sn sp fn fp xn xp outp outn qb q xqb xq}
 
 # Nets that run along the array on full-width tracks. The input has one such
 # line of its own below the first row, so that its tracks among the
@@ -81,21 +89,20 @@ set global_nets {VSS VDD clk clkb}
 # The supplies climb the cell's edges, VSS on the left and VDD on the right,
 # so that the spines beside fn and fp are pairs or the clock alone.
 set supply_spines {VSS VDD}
-set array_lines {inp}
+set array_lines {vin}
 
 # Channels whose nets of both rows share tracks, where few nets meet
-set shared_channels {2}
+set shared_channels {2 3}
 
 # Substrate and well ties, by channel (0 below the first row)
-set ties {0 ptap 1 ptap 3 ntap 4 ptap 5 ntap}
+set ties {0 ptap 1 ptap 4 ntap 5 ptap}
 
-# Tap capacitor from tap to VSS over the slice: {} while the comparator's
-# netlist has none, {w l} of its cap_cmim in um, or max for the largest
-# that the slice holds with 0.6 um between the plates of neighbouring slices.
-set tap_cap {}
+# Tap capacitor from tap to VSS over the slice, {w l} in um of the tap_cap
+# leaf's cap_cmim, which LVS holds to the schematic, or {} for none
+set tap_cap {14 14}
 
 # Ports and the nets they sit on
-set ports {vin inp tap_lo tap_lo tap inn clk clk clkb clkb t q tb qb VDD VDD VSS VSS}
+set ports {vin vin tap_lo tap_lo tap tap clk clk clkb clkb t q tb qb VDD VDD VSS VSS}
 
 # GEOMETRY, in um
 set margin 1.2           ;# cell edge to the widest row, room for the supply stacks
@@ -128,9 +135,25 @@ proc vline {layer x y1 y2 width} {
   rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
 
+# Metal2 of a channel's stubs, kept by net for the spacing check
+proc m2 {net x1 y1 x2 y2} {
+  rect metal2 $x1 $y1 $x2 $y2
+  lappend ::m2_shapes [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc m2_line {net x y1 y2 width} {
+  set h [expr {$width / 2.0}]
+  m2 $net [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc m2_pad {net x y} {
+  m2 $net [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
 # Vias are painted last, each on pads of both metals, because Magic's via
 # area is the cut plus 5 nm and both metals must reach 50 nm past the cut.
 set vias {}
+set m2_shapes {}
 set via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
 
 proc via {type x y} {
@@ -269,7 +292,9 @@ proc draw_tie {kind y width supply_y} {
   rect $contact 0.4 [expr {$y - 0.09}] [expr {$width - 0.4}] [expr {$y + 0.09}]
   hline metal1 0 $width $y 0.3
   via via1 0.45 $y
-  vline metal2 0.45 $y $supply_y 0.3
+  set supply [expr {$kind eq "ptap" ? "VSS" : "VDD"}]
+  m2_line $supply 0.45 $y $supply_y 0.3
+  m2_pad $supply 0.45 $supply_y
   via via2 0.45 $supply_y
 }
 
@@ -292,7 +317,7 @@ proc draw_tap_cap {size axis x_vss x_tap band_top height} {
   # Bottom plate tab and its via to VSS
   set plate_bottom [expr {$mim_bottom - 0.6}]
   set vss_y [expr {$plate_bottom - 0.6}]
-  rect metal5 [expr {$x_vss - 0.5}] [expr {$vss_y - 0.3}] [expr {$x_vss + 0.5}] $plate_bottom
+  rect metal5 [expr {$x_vss - 0.5}] [expr {$vss_y - 0.3}] $axis $plate_bottom
   via via4 $x_vss $vss_y
 
   # Top plate strap, island and its vias to the tap
@@ -391,6 +416,7 @@ proc draw_slice {name} {
   set y $band_top
   for {set k 0} {$k < $channel_count} {incr k} {
     set tracks($k) {}
+    set channel_low($k) $y
     set y [expr {$y + $row_clearance}]
     set previous ""
     foreach {group dir} [list lower 1 tie 0 shared 0 upper -1] {
@@ -413,6 +439,7 @@ proc draw_slice {name} {
       }
     }
     set y [expr {$y - $pitch + $row_clearance}]
+    set channel_high($k) $y
     if {$k == $row_count} { break }
 
     set row [lindex $row_names $k]
@@ -439,7 +466,7 @@ proc draw_slice {name} {
   set spine_nets {}
   set centre_nets {}
   foreach net [order_nets [array names track_ys]] {
-    if {[llength $track_ys($net)] > 1 || $net eq "inn"} {
+    if {[llength $track_ys($net)] > 1 || $net eq "tap"} {
       lappend spine_nets $net
       if {$net ni $supply_spines} { lappend centre_nets $net }
     }
@@ -502,20 +529,38 @@ proc draw_slice {name} {
     }
   }
 
-  # In a shared channel the stubs of the other side cross a long gate's
-  # track, so its via steps sideways to the first place, mirrored on the
-  # right half, that keeps clear of every stub of another net.
+  # Stubs that cross a long gate's track (its own device's, a pair net's
+  # reaching its partner, those of a shared channel) would touch its via, so
+  # the via steps sideways to the first place, mirrored on the right half,
+  # that keeps clear of every such stub of another net.
   set stepped {}
   foreach t $terminals {
     lassign $t tk tnet tx tty dir kind
-    if {$kind eq "long_gate" && $tk in $shared_channels} {
+    if {$kind eq "long_gate"} {
       set outward [expr {$tx > $axis ? 1 : -1}]
-      foreach step {0 0.45 -0.45 0.6 -0.6 0.75 -0.75 0.9 -0.9} {
-        set candidate [expr {$tx + $outward * $step}]
-        set clear 1
+      set pad_y $track_at($tk,$dir,$tnet)
+      # A stub of its own net close by takes the via, else the nearest clear step
+      set candidates {}
+      foreach u $terminals {
+        lassign $u uk unet ux uy udir
+        if {$uk == $tk && $udir == $dir && $unet eq $tnet && abs($ux - $tx) < 1.0} { lappend candidates $ux }
+      }
+      foreach step {0 0.45 -0.45 0.6 -0.6 0.75 -0.75 0.9 -0.9 1.05 -1.05 1.2 -1.2} {
+        lappend candidates [expr {$tx + $outward * $step}]
+      }
+      foreach candidate $candidates {
+        set clear [expr {$candidate > 1.0 && $candidate < $width - 1.0}]
         foreach u $terminals {
-          lassign $u uk unet ux
-          if {$uk == $tk && $unet ne $tnet && abs($ux - $candidate) < 0.47} { set clear 0 }
+          lassign $u uk unet ux uy udir
+          if {$uk != $tk || abs($ux - $candidate) >= 0.52 || ($unet eq $tnet && abs($ux - $candidate) < 0.01)} { continue }
+          set end $track_at($uk,$udir,$unet)
+          if {[is_pair $unet] && [info exists track_at($uk,$udir,[partner $unet])]} {
+            set other $track_at($uk,$udir,[partner $unet])
+            set end [expr {$udir > 0 ? max($end, $other) : min($end, $other)}]
+          }
+          set pad_low [expr {$pad_y - ($dir > 0 ? 0.15 : 0.75)}]
+          set pad_high [expr {$pad_y + ($dir > 0 ? 0.75 : 0.15)}]
+          if {min($uy, $end) < $pad_high + 0.21 && max($uy, $end) > $pad_low - 0.21} { set clear 0 }
         }
         if {$clear} { break }
       }
@@ -526,11 +571,11 @@ proc draw_slice {name} {
   }
   set terminals $stepped
 
-  # Ladder segment, its tap joined to the inn spine
+  # Ladder segment, its tap joined to the tap spine
   lassign [draw_segment [expr {$margin + 2.1}] 0.4 $width] tap_lo_y tap_y
-  via via3 $spine(inn) $tap_y
-  hline metal3 [expr {$margin + 2.1}] [expr {$spine(inn) + 0.15}] $tap_y 0.37
-  lappend track_ys(inn) $tap_y
+  via via3 $spine(tap) $tap_y
+  hline metal3 [expr {$margin + 2.1}] [expr {$spine(tap) + 0.15}] $tap_y 0.37
+  lappend track_ys(tap) $tap_y
 
   # Stubs on Metal2 and tracks on Metal3. The stub of a pair net reaches as
   # far as its partner's track, so that it crosses the same tracks as its
@@ -558,22 +603,13 @@ proc draw_slice {name} {
           via via1 $tx $ty
           via via2 $tx $ty
           # The stacked pad is too small for Metal2 alone, so it grows away
-          # from the row, or joins a neighbouring stub of its own net.
-          set joined 0
-          foreach u $terminals {
-            lassign $u uk unet ux uy udir
-            if {$uk == $k && $udir == $dir && $k ni $::shared_channels && $unet eq $net && $ux != $tx && abs($ux - $tx) < 1.0} {
-              hline metal2 $tx $ux $ty 0.3
-              set joined 1
-            }
-          }
-          if {!$joined} {
-            set grown [expr {$ty + $dir * 0.6}]
-            vline metal2 $tx [expr {$ty - $dir * 0.15}] $grown 0.2
-            lappend stubs($k) [list $net $tx [expr {min($ty, $grown) - 0.15}] [expr {max($ty, $grown) + 0.15}]]
-          } else {
-            lappend stubs($k) [list $net $tx [expr {$ty - 0.15}] [expr {$ty + 0.15}]]
-          }
+          # from the row.
+          # It stays inside the channel, clear of the devices' own Metal2.
+          m2_pad $net $tx $ty
+          set grown [expr {$ty + $dir * 0.6}]
+          set grown [expr {min(max($grown, $channel_low($k) + 0.3), $channel_high($k) - 0.3)}]
+          set short [expr {0.6 - abs($grown - $ty)}]
+          m2_line $net $tx [expr {$ty - $dir * (0.15 + $short)}] $grown 0.2
           continue
         }
         if {$kind eq "gate"} {
@@ -581,24 +617,26 @@ proc draw_slice {name} {
           vline metal1 $tx $tty [expr {$tty + $rise}] 0.2
           set tty [expr {$tty + $rise}]
           via via1 $tx $tty
-        } elseif {![lindex $t 7]} {
-          # Not beside a gate contact, which it would come too close to
-          vline metal1 $tx $tty [expr {$tty + $dir * 0.3}] 0.2
+          m2_pad $net $tx $tty
+        } else {
+          # Metal1 for the pad's area, turned away from a gate contact on the
+          # stub's side
+          set reach [expr {[lindex $t 7] ? -0.3 : 0.3}]
+          vline metal1 $tx $tty [expr {$tty + $dir * $reach}] 0.2
         }
         set end $ty
         if {[is_pair $net] && [info exists track_at($k,$dir,[partner $net])]} {
           set other $track_at($k,$dir,[partner $net])
           set end [expr {$dir > 0 ? max($ty, $other) : min($ty, $other)}]
-          vline metal2 $tx $tty $end 0.2
-          lappend stubs($k) [list $net $tx [expr {min($tty, $end)}] [expr {max($tty, $end)}]]
+          m2_line $net $tx $tty $end 0.2
         } else {
-          lappend stubs($k) [list $net $tx [expr {min($tty, $ty)}] [expr {max($tty, $ty)}]]
-          vline metal2 $tx $tty $ty 0.2
+          m2_line $net $tx $tty $ty 0.2
           if {abs($ty - $tty) < 0.6} {
-            vline metal2 $tx [expr {($ty + $tty) / 2.0 - 0.3}] [expr {($ty + $tty) / 2.0 + 0.3}] 0.3
+            m2_line $net $tx [expr {($ty + $tty) / 2.0 - 0.3}] [expr {($ty + $tty) / 2.0 + 0.3}] 0.3
           }
         }
         via via2 $tx $ty
+        m2_pad $net $tx $ty
       }
       if {[info exists spine($net)]} {
         lappend xs $spine($net)
@@ -617,30 +655,33 @@ proc draw_slice {name} {
       }
       hline metal3 $x1 $x2 $ty $track_width
     }
-    # Stubs of two nets that meet from both sides of a channel must keep
-    # apart, which the table's order and the device gap have to ensure.
-    set stubs_k [expr {[info exists stubs($k)] ? $stubs($k) : {}}]
-    foreach a $stubs_k {
-      foreach b $stubs_k {
-        lassign $a net_a xa a1 a2
-        lassign $b net_b xb b1 b2
-        if {$net_a ne $net_b && abs($xa - $xb) < 0.47 && $a1 < $b2 + 0.21 && $b1 < $a2 + 0.21} {
-          lappend ::collisions "$k $net_a [format %.2f $xa] $net_b [format %.2f $xb]"
-        }
-      }
-    }
     if {$tie($k) ne ""} {
       set supply [expr {$tie($k) eq "ptap" ? "VSS" : "VDD"}]
       set supply_y [expr {[info exists track_at($k,-1,$supply)] ? $track_at($k,-1,$supply) : $track_at($k,1,$supply)}]
       draw_tie $tie($k) $tie_y($k) $width $supply_y
       if {$k == 0} { set ::first_tie [list $tie_y(0) $supply_y] }
     }
+    # Stubs of two nets must keep apart, which the table's order and the
+    # device gaps have to ensure.
+    foreach a $::m2_shapes {
+      foreach b $::m2_shapes {
+        lassign $a net_a ax1 ay1 ax2 ay2
+        lassign $b net_b bx1 by1 bx2 by2
+        set x_gap [expr {max($ax1, $bx1) - min($ax2, $bx2)}]
+        set y_gap [expr {max($ay1, $by1) - min($ay2, $by2)}]
+        set notch [expr {$net_a eq $net_b && (($x_gap > 0.001 && $x_gap < 0.205 && $y_gap < 0) || ($y_gap > 0.001 && $y_gap < 0.205 && $x_gap < 0))}]
+        if {($net_a ne $net_b && $x_gap < 0.21 && $y_gap < 0.21) || $notch} {
+          lappend ::collisions "$k $net_a [format %.2f $ax1] $net_b [format %.2f $bx1]"
+        }
+      }
+    }
+    set ::m2_shapes {}
   }
 
   if {$tap_cap ne ""} {
-    lassign [draw_tap_cap $tap_cap $width $axis $spine(VSS) $spine(inn) $band_top $height] vss_y tap_cap_y
+    lassign [draw_tap_cap $tap_cap $axis $spine(VSS) $spine(tap) $band_top $height] vss_y tap_cap_y
     lappend track_ys(VSS) $vss_y
-    lappend track_ys(inn) $tap_cap_y
+    lappend track_ys(tap) $tap_cap_y
   }
 
   # Spines, a pair's two spanning the same height
@@ -653,18 +694,20 @@ proc draw_slice {name} {
   paint_vias
   if {[info exists ::collisions]} { error "stubs collide: [join $::collisions {, }]" }
 
-  # Wells, one for each pMOS row with the N+ ties of its channels
+  # Wells, one for each run of pMOS rows with the N+ ties of its channels
+  set bottom ""
   for {set k 0} {$k < $row_count} {incr k} {
     if {$row_model([lindex $row_names $k]) ne "pmos"} { continue }
-    set bottom [expr {$row_y($k) - $nwell_overlap}]
-    set top [expr {$row_top($k) + $nwell_overlap}]
-    foreach c [list $k [expr {$k + 1}]] {
-      if {$tie($c) eq "ntap"} {
-        set bottom [expr {min($bottom, $tie_y($c) - 0.2 - $nwell_overlap)}]
-        set top [expr {max($top, $tie_y($c) + 0.2 + $nwell_overlap)}]
-      }
+    if {$bottom eq ""} {
+      set bottom [expr {$row_y($k) - $nwell_overlap}]
+      if {$tie($k) eq "ntap"} { set bottom [expr {min($bottom, $tie_y($k) - 0.2 - $nwell_overlap)}] }
     }
+    set next [expr {$k + 1}]
+    if {$next < $row_count && $row_model([lindex $row_names $next]) eq "pmos"} { continue }
+    set top [expr {$row_top($k) + $nwell_overlap}]
+    if {$tie($next) eq "ntap"} { set top [expr {max($top, $tie_y($next) + 0.2 + $nwell_overlap)}] }
     rect nwell 0 $bottom $width [expr {min($top, $height)}]
+    set bottom ""
   }
 
   # Ports
@@ -674,7 +717,7 @@ proc draw_slice {name} {
     set layer metal3
     switch $net {
       tap_lo { set px 0.3; set py $tap_lo_y }
-      inn { set px [expr {$width - 0.3}]; set py $tap_lo_y }
+      tap { set px [expr {$width - 0.3}]; set py $tap_lo_y }
       q - qb { set px $spine($net); set py [tcl::mathfunc::max {*}$track_ys($net)]; set layer metal4 }
       default { set px 0.3; set py [lindex $track_ys($net) 0] }
     }

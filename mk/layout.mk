@@ -28,7 +28,8 @@ $(LAYOUT_DIR)/slice_array.gds: layout/array.tcl $(LAYOUT_DIR)/slice.gds
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
 
 # LVS schematics: the leaves' netlists without wire loads, and the levels above
-$(LAYOUT_DIR)/slice_lvs.spice: build/netlist/lvs/comparator.spice build/netlist/lvs/sr_latch.spice spice/slice.spice
+$(LAYOUT_DIR)/slice_lvs.spice: build/netlist/lvs/comparator.spice build/netlist/lvs/sr_latch.spice \
+    build/netlist/lvs/tap_cap.spice spice/slice.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 
