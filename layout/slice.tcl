@@ -210,7 +210,9 @@ proc partner {net} {
 # to its origin, on which the generator centres it.
 proc make_device {model w l nf gate_side} {
   set top [expr {$gate_side eq "above"}]
-  set params [list w $w l $l nf $nf guard 0 topc $top botc [expr {!$top}] viagate 0 conn_gates 1]
+  # Vias on a fifth of each source and drain, around the stub's start,
+  # keep Metal2 off the rest of the finger and its coupling to the neighbours
+  set params [list w $w l $l nf $nf guard 0 topc $top botc [expr {!$top}] viagate 0 conn_gates 1 viasrc 20 viadrn 20]
   set cell [magic::gencell_makecell sg13g2::sg13_lv_$model {*}$params]
   load $cell
   select top cell
