@@ -378,18 +378,14 @@ proc draw_slice {name} {
       add_net sd_nets($side($inst,source)) $source
       add_net gate_nets($side($inst,gate)) $gate
     }
-    # Source and drain tracks lie next to the row, gate tracks beyond them
+    # Tracks follow net_order, so that the two nets of a pair have mirrored
+    # neighbours and no single net runs beside only one of them.
     foreach half {below above} {
-      set far {}
-      foreach net $gate_nets($half) {
-        if {$net ni $sd_nets($half)} { lappend far $net }
-      }
-      set near [order_nets $sd_nets($half)]
-      set far [order_nets $far]
+      set nets [order_nets [lsort -unique [concat $sd_nets($half) $gate_nets($half)]]]
       if {$half eq "above"} {
-        set lower([expr {$k + 1}]) [concat $near $far]
+        set lower([expr {$k + 1}]) $nets
       } else {
-        set upper($k) [concat $far $near]
+        set upper($k) $nets
       }
     }
   }
@@ -525,7 +521,7 @@ proc draw_slice {name} {
         set jog $tx
         if {$kind eq "gate" && $long_gate($inst)} { set kind long_gate }
         set beside_gate [expr {$side($inst,[lindex $t 3]) eq $side($inst,gate)}]
-        lappend terminals [list [expr {$k + $up}] $net $tx $ty [expr {$up ? 1 : -1}] $kind $jog $beside_gate]
+        lappend terminals [list [expr {$k + $up}] $net $tx $ty [expr {$up ? 1 : -1}] $kind $jog $beside_gate $inst]
       }
       set x [expr {$x + $bx2 - $bx1 + [lindex $row_gap($row) [lsearch -exact -index 0 $row_devices($row) $inst]]}]
     }
@@ -541,20 +537,24 @@ proc draw_slice {name} {
     if {$kind eq "long_gate"} {
       set outward [expr {$tx > $axis ? 1 : -1}]
       set pad_y $track_at($tk,$dir,$tnet)
-      # A stub of its own net close by takes the via, else the nearest clear step
+      # A stub of its own net on the same device takes the via, else the
+      # nearest clear step
       set candidates {}
       foreach u $terminals {
-        lassign $u uk unet ux uy udir
-        if {$uk == $tk && $udir == $dir && $unet eq $tnet && abs($ux - $tx) < 1.0} { lappend candidates $ux }
+        lassign $u uk unet ux uy udir ukind ujog ubeside uinst
+        if {$uinst eq [lindex $t 8] && $udir == $dir && $unet eq $tnet && $ukind ne "long_gate"} { lappend candidates $ux }
       }
+      # The outer one first, so that the jog turns away from the neighbours
+      set candidates [lsort -real [expr {$outward > 0 ? "-decreasing" : "-increasing"}] $candidates]
       foreach step {0 0.45 -0.45 0.6 -0.6 0.75 -0.75 0.9 -0.9 1.05 -1.05 1.2 -1.2} {
         lappend candidates [expr {$tx + $outward * $step}]
       }
       foreach candidate $candidates {
         set clear [expr {$candidate > 1.0 && $candidate < $width - 1.0}]
         foreach u $terminals {
-          lassign $u uk unet ux uy udir
+          lassign $u uk unet ux uy udir ukind ujog ubeside uinst
           if {$uk != $tk || abs($ux - $candidate) >= 0.52 || ($unet eq $tnet && abs($ux - $candidate) < 0.01)} { continue }
+          if {$uinst eq [lindex $t 8] && $ukind eq "long_gate"} { continue }
           set end $track_at($uk,$udir,$unet)
           if {[is_pair $unet] && [info exists track_at($uk,$udir,[partner $unet])]} {
             set other $track_at($uk,$udir,[partner $unet])
