@@ -5,7 +5,8 @@ The slice is drawn by layout/slice.tcl in Magic with the kit's device generators
 layout/array.tcl tiles fifteen slices and the end cell into the slice array. Both are short
 scripts of placements and wires: a device table, rows placed by function, and one track per
 net in each routing channel. ``make layout`` writes the GDS and the LVS netlists into
-build/layout.
+build/layout. The drawn comparator is the steered one of helper-comparator (0ae34de), with its
+first-trial sizes and the 14 um x 14 um tap capacitor.
 
 .. image:: ../plots/slice_layout.png
    :width: 240
@@ -13,8 +14,8 @@ build/layout.
 Floorplan
 ---------
 
-The slice is 19.60 um wide and 56.06 um tall (1098 um2). The array is 313.6 um by 55.7 um,
-sixteen tiles at a pitch of 19.60 um. From the bottom up the slice holds:
+The slice is 19.60 um wide and 53.96 um tall, and the array is 313.6 um long, sixteen tiles at
+the slice pitch. From the bottom up the slice holds:
 
 ================ ===================================================================
 Band             Contents
@@ -22,26 +23,40 @@ Band             Contents
 Ladder segment   rppd, w 4 um, l 1.27 um, bar 0, drawn upright. tap_lo enters on the
                  left edge at the height of the lower head, and tap leaves on the right
                  edge at the same height, so neighbouring tiles join on one Metal3 line.
+switches         MSWN and MSWP, the kickback dummies MDUMP and MDUMN, the tail MTAIL
 pair             the input pair, one row of ten: dummy, ABBA BAAB, dummy
-first_stage      kickback dummies, switches M9 and M10, tail M11
-second_stage     M19 to M22 and the SR latch nMOS
-first_load       reset and control pMOS M12 to M15, equalizer M25 (nwell from here up)
-second_load      latch pMOS M17 and M18, tail M16, SR latch pMOS
+first_load       reset MRSTN/P, control MCTN/P, steering MSTN/P, equaliser MEQ (nwell
+                 from here up)
+second_load      latch pMOS MLPP/N, latch tail MLT, NOR pMOS MSWDP1/2, SR latch pMOS
+second_stage     latch nMOS MLNP/N, output reset MROP/N, steering-node reset MRXN/P,
+                 NOR nMOS MSWDN1/2, SR latch nMOS
+Tap capacitor    cap_cmim 14 um x 14 um on Metal5 and TopMetal1, from y = 7 um to 21 um,
+                 over the switch and pair rows
 ================ ===================================================================
 
-Each row has a routing channel below it. The channel's lower half takes the gates of the row
-below and its upper half the sources and drains of the row above, one Metal3 track per net.
-Metal2 stubs drop from the device pads to the tracks, and Metal4 spines join the tracks of a
-net across channels. Substrate ties run across the cell in three channels and N+ well ties
-in two, each tied to its supply track by a via stack in the left margin. VSS, VDD, clk, clkb and
-the vin line run the full width, so that the tiles join them by abutment. T and TB are the
-Metal4 spines of q and qb.
+Each row has a routing channel below it, with one Metal3 track per net. Metal2 stubs drop
+from the device pads to the tracks, and Metal4 spines join the tracks of a net across
+channels. In most channels the lower half takes the nets of the row below and the upper half
+those of the row above, so that no stub from one side crosses a stub from the other. Two
+channels are shared: the one between the pair and the first-stage loads holds only fn and fp,
+and both rows reach the same two tracks, and the one between the two pMOS rows shares xn, xp,
+lt and VDD. fn and fp therefore have no spine at all. The steering pMOS sit in the
+first-stage row for this reason, their gates facing the pair.
 
-The tap capacitor is not drawn yet, because the comparator's netlist has none. Setting
-``tap_cap`` to the cap_cmim's w and l draws it over the comparator on Metal5 and TopMetal1,
-its top plate on tap and its bottom plate on VSS. This was checked on a copy with
-``tap_cap {17 28}`` (714 fF) and a schematic with that capacitor added: KLayout DRC and LVS
-passed, and the plate added 2.8 fF to fn and to fp.
+Where a device's gate contact and one of its source or drain stubs face the same channel (a
+long gate), the gate runs under the tracks in Metal1 and its via steps sideways to the first
+place clear of every Metal2 stub that crosses its track. The script checks the spacing of all
+Metal2 it draws in a channel and stops on a conflict, so the device gaps in the row table are
+set where every channel is clear.
+
+Substrate ties run across the cell in three channels and an N+ well tie in one, each joined to
+its supply track by a via stack in the left margin. VSS, VDD, clk, clkb and the vin line run
+the full width, so that the tiles join them by abutment. T and TB are the Metal4 spines of q and
+qb.
+
+The tap capacitor's bottom plate reaches the VSS spine on the left edge through a Metal5 tab,
+and its top plate comes down in TopMetal1 to a Metal5 island over the tap spine. Its size is
+set by ``tap_cap`` in the script and must follow the tap_cap leaf, which LVS checks.
 
 Matching
 --------
@@ -49,34 +64,38 @@ Matching
 - The four instances of each input device sit in one row as ABBA BAAB between two dummies,
   so both sides share one centroid.
 - Every row is centred on the cell's axis and the devices right of it are mirrored. The rows
-  are listed so that the mirror maps each device onto its partner (M9 onto M10, M21 onto
-  M22, the SR latch's set side onto its reset side), and the pair row onto itself with A and
-  B exchanged.
-- The spines and the tracks within a channel half follow one order in which each net of a
-  pair (fn and fp, sn and sp, outp and outn, q and qb, xq and xqb, vin and tap) sits at the
-  mirror place of its partner. The stub of a pair net runs across its whole half, so that it
-  crosses the same tracks as its mirror image, and the two spines of a pair span the same
-  height.
-- vin runs along the array on a line of its own below the pair, and its tracks among the
-  comparator's nets are only as long as those of the tap.
+  are listed so that the mirror maps each device onto its partner (MSWN onto MSWP, MSTN onto
+  MSTP, the SR latch's set side onto its reset side), and the pair row onto itself with A and
+  B exchanged. The NOR's pMOS stack (MSWDP1 in series with MSWDP2) is the one place where the
+  mirror maps a device onto one of other nets.
+- Spines and the tracks of each channel half follow one net order in which each net of a pair
+  (vin and tap, sn and sp, fn and fp, xn and xp, outp and outn, qb and q, xqb and xq) sits at
+  the mirror place of its partner. The stub of a pair net runs as far as its partner's track,
+  so that it crosses the same tracks as its mirror image.
+- The supply spines climb the cell edges, VSS on the left and VDD on the right, which is the
+  main remaining difference between the two sides (fn carries 0.29 fF more than fp, and
+  more of it to VSS).
 
 Extracted wiring capacitance (``signoff extract signoff/dash_thermo_slice.toml slice``,
-commit b8c0d50, summed over build/extracted/slice.spice):
+commit 6bbb51d, summed over build/extracted/slice.spice):
 
 ========= ========= ========= ========= ========= ========= ========= =========
-fn        fp        sn        sp        outp      outn      t         tb
+fn        fp        sn        sp        xn        xp        outp      outn
 ========= ========= ========= ========= ========= ========= ========= =========
-20.89 fF  20.97 fF  17.19 fF  16.98 fF  13.02 fF  13.20 fF  13.40 fF  13.43 fF
+7.25 fF   6.96 fF   12.67 fF  12.91 fF  8.52 fF   8.38 fF   11.92 fF  12.93 fF
 ========= ========= ========= ========= ========= ========= ========= =========
 
-vin carries 10.23 fF and tap 11.50 fF, clk 16.89 fF. The schematics estimate 2 fF on fn and
-fp and 1.5 fF on outp and outn, about a tenth of the drawn wiring.
+fn and fp couple to each other by 2.26 fF, most of it inside the first-stage rows rather than
+between the tracks: raising the extra space between the two tracks from 0.35 um to 0.8 um, or
+the clearance between rows and tracks from 0.45 um to 0.6 um, changed it by under 0.1 fF
+(commit 92b18fa). outn carries 1 fF more than outp, of which 0.23 fF is the NOR's gate stack (MSWDP2's
+drain is sw).
 
 Checks
 ------
 
-All on commit b8c0d50. ``make layout-rules`` runs the project's own script
-(dash_thermo/layout_rules.py), and the rest are signoff's checks.
+``make layout-rules`` runs the project's own script (dash_thermo/layout_rules.py), and the rest
+are signoff's checks.
 
 =============================================== ============================================
 Command                                         Result
@@ -84,52 +103,74 @@ Command                                         Result
 signoff run signoff/dash_thermo_slice.toml      pass: no violation in slice and slice_array
 --only drc                                      (kit KLayout deck; density and antenna rules
                                                 not run)
-signoff run ... --only lvs                      pass: slice and slice_array match
+signoff run ... --only lvs                      pass: slice and slice_array match, the tap
+                                                capacitor included
 signoff run ... --only pex                      pass (capacitance only)
 signoff run ... --only faults                   pass: slice_reset_gate_on_outp caught by
                                                 lvs:slice
-make layout-rules                               LU.b 5.37 um largest distance (limit 20 um);
+make layout-rules                               LU.b 6.47 um largest distance (limit 20 um);
                                                 no line wide enough for the wide-metal
                                                 rules, 0 violations
 signoff sim signoff/dash_thermo_slice.toml      see below
-decision --corner CORNER
+decision --corner CORNER --at tap=K
 =============================================== ============================================
 
-Decision time at 12.5 mV, the worse sign, on the extracted slice and, with ``--schematic``,
-on its LVS schematic (no wire loads):
+Decision time at 12.5 mV, the worse sign, with every slice of the converter extracted (commit
+6bbb51d), and at tap 15 with ``--schematic`` for comparison:
 
-=============== ============= ============== ============== ===============
-Corner          Tap 1         Tap 15         Tap 1, sch.    Tap 15, sch.
-=============== ============= ============== ============== ===============
-tt_1v20_27      2.34 ns       2.08 ns        1.54 ns        3.38 ns
-ss_1v08_m40     2.64 ns       5 ns (none)    1.56 ns        5 ns (none)
-ff_1v32_85      2.36 ns       2.38 ns        1.64 ns        1.42 ns
-=============== ============= ============== ============== ===============
+=============== ============= ============== ===================
+Corner          Tap 1         Tap 15         Tap 15, schematic
+=============== ============= ============== ===================
+tt_1v20_27      1.34 ns       5 ns (none)    5 ns (none)
+ss_1v08_m40     1.76 ns       1.99 ns        1.65 ns
+ff_1v32_85      1.12 ns       5 ns (none)    5 ns (none)
+=============== ============= ============== ===================
 
-decision_time is unmet on the extracted slice (best 2.08 ns, worst: no decision at ss, tap
-15) and stands in signoff/pending. The first-cut comparator already misses it on its
-schematic at tap 15, and the drawn wiring on fn and fp adds about 0.8 ns at tap 1.
+At tt and ff, tap 15, the +12.5 mV decision is not made: T rises only at the next sample, and
+the -12.5 mV one takes 1.03 ns (tt) and 0.79 ns (ff). The schematic of the first-trial sizes
+does the same, and at ff it makes neither decision, so the miss belongs to the comparator's
+sizing at the top tap, not to the drawing. decision_time stays in signoff/pending.
 
 Design failures
 ---------------
 
-- **Routing that was not mirrored.** The first slice placed every row from the left and
-  ordered tracks and spines alphabetically. fn carried 5.1 fF to clk where fp carried 0.4 fF,
-  and fp ran beside the tap spine. The extracted slice then never decided at 12.5 mV (5 ns
-  at tt, tap 1), while the same netlist without its wiring capacitors decided in 1.30 ns.
-  Fix: mirrored rows, one pair row, the mirrored net order, stubs across their half and
-  spines of equal height. fn and fp now differ by 0.08 fF.
-- **Supply fences.** A VSS or VDD track at both ends of every half that carried a pair net
-  kept sn and sp within 0.2 fF, but put 27 fF on fn and fp (2.67 ns at tt, tap 1). We
-  removed them and widened the track pitch from 0.55 um to 0.65 um, which gave 21 fF and
-  2.34 ns with fn and fp still matched.
-- **Wiring capacitance.** Even so fn and fp carry ten times the schematic's estimate, so tap 1
-  decides about 0.8 ns later than on the schematic. Not fixed: it needs a denser first
-  stage than the channel scheme gives, and it is left until the comparator is resized.
+- **clkb beside outn only.** The first drawing of the steered comparator put the gate tracks
+  of a channel beyond its source and drain tracks, so clkb ran next to outn and not outp
+  (1.98 fF against 0.73 fF, commit 92b18fa). The extracted slice at ss_1v08_m40, tap 15, then
+  never made the -12.5 mV decision (5 ns, commit e8e84d8) while its schematic decided in
+  1.65 ns. Fix: every channel half is ordered by the mirrored net order, which gave 0.83 fF
+  against 0.53 fF and 1.99 ns (commit 6bbb51d).
+- **Long-gate vias on other nets.** Sharing a channel between two rows let stubs from both
+  sides cross a long gate's track. The via stacks were not in the stub check, and the first
+  shared layout shorted vin, tap, sn, sp and tail. A load device's own drain stub also passed
+  0.34 um from its gate via. Fix: the vias step sideways to a clear place, and every piece of
+  Metal2 in a channel, pads and the well-tie stacks included, is checked for spacing and
+  notches.
+- **A stepped via beyond its track.** The first stepped vias sat outside the Metal3 track,
+  whose ends were taken from the unstepped gates, and four pair gates floated in LVS. The track
+  now spans the stepped vias.
+- **Joins across other nets.** A gate pad joined a neighbouring stub of its own net with a
+  Metal2 bar, which crossed an fn stub and shorted fn to fp once the vias stepped. Joins were
+  dropped and every pad grows along its own stub, inside its channel.
+- **A dummy's jog.** A dummy's gate via stepped past its own stubs and its Metal1 jog touched
+  the neighbouring pair gate's via, shorting tap to VSS. Its own stubs now take the via, the
+  outer one first.
+- **Separate wells.** Two neighbouring pMOS rows had a well each, and the lower one had no tie
+  (LVS found a floating well, DRC broke LU.a). Neighbouring pMOS rows now share one well.
+- **Tap capacitor tab.** The VSS tab under the bottom plate was sized for a 17 um plate and did
+  not reach the 14 um one. It now runs from the VSS spine to the cell's axis. The call to the
+  capacitor's drawing procedure also passed one argument too many, so the first pass's trial
+  with ``tap_cap {17 28}`` cannot have been made with the committed script.
+- **Wiring capacitance of the first pass.** With the first-cut comparator, fn and fp ran in
+  three channels joined by spines and carried 21 fF. Sharing one channel between the pair and
+  its loads took that to 12.6 fF (decision 1.85 ns at tt_1v20_27 and 2.13 ns at ss_1v08_m40,
+  tap 1, commit c31e869); the steered comparator no longer needs fn and fp anywhere else, and
+  vias on a fifth of each source and drain took another 1 fF off.
 - **Small devices from the generator.** Devices of 0.5 um and under with the gate via failed
   Magic's DRC (Metal2 and Via1 spacing), and two-finger devices had two gate contacts too
   close together. We draw them without the gate via and with joined gates, and raise the
-  gate's Via1 0.45 um above the contact.
+  gate's Via1 0.45 um above the contact. A source or drain stub beside a gate contact turns
+  its Metal1 away from the contact.
 - **A rerun drew over the last cell.** Magic loaded the saved slice.mag and placed every
   device a second time. Each cell is now deleted before it is drawn.
 - **EXTBlock.** Magic's GDS has no EXTBlock over the rppd, and its pSD was not always inside
@@ -140,10 +181,10 @@ Design failures
 Open points
 -----------
 
-- The redesigned comparator (steering pMOS between the latch tail and M17 and M18, the reset
-  devices of the nodes between them) and the tap capacitor are not drawn. New devices go into
-  the device table, new net pairs into net_order and pairs, and the planted fault's patch
-  must be remade if its lines move.
+- The comparator's sizes are a first trial. A new size enters the device table, and LVS
+  fails until it does. A new row width may need new gaps in the table, which the script's
+  stub check finds.
 - Slice 1 has no segment on its left, so segment 1 sees other surroundings than segments 2
   to 16.
-- The decision bench still runs a lone slice. The array's own environment is not extracted.
+- The decision bench runs every slice extracted, but the array's own environment (the
+  neighbours' wiring across the tile edges) is not extracted.
