@@ -308,7 +308,7 @@ proc draw_tie {kind y width supply_y} {
 proc draw_tap_cap {size axis x_vss x_tap band_top height} {
   lassign $size w l
   set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
-  set island_y [expr {$band_top + 2.0}]
+  set island_y [expr {$band_top + 1.0}]
   set mim_bottom [expr {$island_y + 2.1}]
   if {$mim_bottom + $l + 1.0 > $height} { error "tap capacitor of $l um does not fit the slice" }
   set y_center [expr {$mim_bottom + $l / 2.0}]
@@ -394,7 +394,7 @@ proc draw_slice {name} {
   for {set k 0} {$k < $channel_count} {incr k} {
     if {$tie($k) ne ""} {
       set supply [expr {$tie($k) eq "ptap" ? "VSS" : "VDD"}]
-      if {[lsearch -exact "$lower($k) $upper($k)" $supply] < 0} { lappend upper($k) $supply }
+      if {[lsearch -exact "$lower($k) $upper($k)" $supply] < 0} { set upper($k) [order_nets [concat $upper($k) $supply]] }
     }
   }
 
