@@ -109,6 +109,7 @@ set margin 1.2           ;# cell edge to the widest row, room for the supply sta
 set device_gap 0.6
 set pitch 0.65           ;# track pitch in a channel
 set pair_space 0.35      ;# added between a pair's neighbouring tracks
+set tie_space 0.4        ;# added on both sides of a tie
 set track_width 0.3
 set spine_pitch 1.0
 set row_clearance 0.45   ;# device box to the nearest track centre
@@ -332,7 +333,7 @@ proc draw_tap_cap {size axis x_vss x_tap band_top height} {
 
 # SLICE
 proc draw_slice {name} {
-  global rows ties shared_channels pair_space global_nets supply_spines array_lines tap_cap ports margin device_gap pitch track_width \
+  global rows ties shared_channels pair_space tie_space global_nets supply_spines array_lines tap_cap ports margin device_gap pitch track_width \
          spine_pitch row_clearance nwell_overlap gate_via_rise band_top
   set ::current $name
 
@@ -420,8 +421,8 @@ proc draw_slice {name} {
     foreach {group dir} [list lower 1 tie 0 shared 0 upper -1] {
       if {$group eq "tie"} {
         if {$tie($k) ne ""} {
-          set tie_y($k) [expr {$y + 0.1}]
-          set y [expr {$y + $pitch + 0.2}]
+          set tie_y($k) [expr {$y + 0.1 + $tie_space}]
+          set y [expr {$y + $pitch + 0.2 + 2 * $tie_space}]
           set previous ""
         }
         continue
