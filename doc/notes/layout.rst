@@ -14,7 +14,7 @@ first-trial sizes and the 14 um x 14 um tap capacitor.
 Floorplan
 ---------
 
-The slice is 19.60 um wide and 53.96 um tall, and the array is 313.6 um long, sixteen tiles at
+The slice is 19.60 um wide and 57.16 um tall, and the array is 313.6 um long, sixteen tiles at
 the slice pitch. From the bottom up the slice holds:
 
 ================ ===================================================================
@@ -30,7 +30,7 @@ first_load       reset MRSTN/P, control MCTN/P, steering MSTN/P, equaliser MEQ (
 second_load      latch pMOS MLPP/N, latch tail MLT, NOR pMOS MSWDP1/2, SR latch pMOS
 second_stage     latch nMOS MLNP/N, output reset MROP/N, steering-node reset MRXN/P,
                  NOR nMOS MSWDN1/2, SR latch nMOS
-Tap capacitor    cap_cmim 14 um x 14 um on Metal5 and TopMetal1, from y = 7 um to 21 um,
+Tap capacitor    cap_cmim 14 um x 14 um on Metal5 and TopMetal1, from y = 6 um to 20 um,
                  over the switch and pair rows
 ================ ===================================================================
 
@@ -72,24 +72,30 @@ Matching
   (vin and tap, sn and sp, fn and fp, xn and xp, outp and outn, qb and q, xqb and xq) sits at
   the mirror place of its partner. The stub of a pair net runs as far as its partner's track,
   so that it crosses the same tracks as its mirror image.
-- The supply spines climb the cell edges, VSS on the left and VDD on the right, which is the
-  main remaining difference between the two sides (fn carries 0.29 fF more than fp, and
-  more of it to VSS).
+- The supply spines climb the cell edges, VSS on the left and VDD on the right. A trial with
+  both supplies on both edges changed no figure below by more than 0.02 fF, so it was not
+  kept. fn still carries 0.14 fF more than fp, because in their shared channel fn's track lies
+  on the pair's side and fp's on the well's, so fn couples more to VSS and fp more to VDD.
 
 Extracted wiring capacitance (``signoff extract signoff/dash_thermo_slice.toml slice``,
-commit 6bbb51d, summed over build/extracted/slice.spice):
+commit 0227bee, summed over build/extracted/slice.spice):
 
 ========= ========= ========= ========= ========= ========= ========= =========
 fn        fp        sn        sp        xn        xp        outp      outn
 ========= ========= ========= ========= ========= ========= ========= =========
-7.25 fF   6.96 fF   12.67 fF  12.91 fF  8.52 fF   8.38 fF   11.92 fF  12.93 fF
+6.93 fF   6.79 fF   12.53 fF  12.77 fF  8.66 fF   8.38 fF   12.00 fF  12.98 fF
 ========= ========= ========= ========= ========= ========= ========= =========
+
+T and TB carry 12.24 fF and 11.69 fF, vin 11.51 fF, clk 15.39 fF and tap 15.78 fF of wiring
+beside its 294 fF capacitor.
 
 fn and fp couple to each other by 2.26 fF, most of it inside the first-stage rows rather than
 between the tracks: raising the extra space between the two tracks from 0.35 um to 0.8 um, or
 the clearance between rows and tracks from 0.45 um to 0.6 um, changed it by under 0.1 fF
-(commit 92b18fa). outn carries 1 fF more than outp, of which 0.23 fF is the NOR's gate stack (MSWDP2's
-drain is sw).
+(commit 92b18fa). outn carries 1 fF more than outp, 0.19 fF of it from the NOR's gate stack
+(MSWDP2's drain is sw) and the rest to the supplies and clkb. T couples 3.70 fF to clkb and TB
+0.66 fF, because the q spine runs beside the clkb spine in the top channels while the qb spine
+has only the clk spine, which ends lower, beside it.
 
 Checks
 ------
@@ -101,29 +107,30 @@ are signoff's checks.
 Command                                         Result
 =============================================== ============================================
 signoff run signoff/dash_thermo_slice.toml      pass: no violation in slice and slice_array
---only drc                                      (kit KLayout deck; density and antenna rules
-                                                not run)
+--only drc                                      (kit KLayout deck, without the density and
+                                                antenna rules)
 signoff run ... --only lvs                      pass: slice and slice_array match, the tap
                                                 capacitor included
 signoff run ... --only pex                      pass (capacitance only)
 signoff run ... --only faults                   pass: slice_reset_gate_on_outp caught by
                                                 lvs:slice
-make layout-rules                               LU.b 6.47 um largest distance (limit 20 um);
-                                                no line wide enough for the wide-metal
-                                                rules, 0 violations
+make layout-rules                               LU.b 6.87 um largest distance (limit 20 um),
+                                                and no line wide enough for the wide-metal
+                                                rules (0 violations)
 signoff sim signoff/dash_thermo_slice.toml      see below
 decision --corner CORNER --at tap=K
 =============================================== ============================================
 
 Decision time at 12.5 mV, the worse sign, with every slice of the converter extracted (commit
-6bbb51d), and at tap 15 with ``--schematic`` for comparison:
+0227bee), and at tap 15 with ``--schematic`` on the same comparator (helper-comparator
+0ae34de) for comparison:
 
 =============== ============= ============== ===================
 Corner          Tap 1         Tap 15         Tap 15, schematic
 =============== ============= ============== ===================
-tt_1v20_27      1.34 ns       5 ns (none)    5 ns (none)
-ss_1v08_m40     1.76 ns       1.99 ns        1.65 ns
-ff_1v32_85      1.12 ns       5 ns (none)    5 ns (none)
+tt_1v20_27      1.33 ns       5 ns (none)    5 ns (none)
+ss_1v08_m40     1.75 ns       2.05 ns        1.65 ns
+ff_1v32_85      1.11 ns       5 ns (none)    5 ns (none)
 =============== ============= ============== ===================
 
 At tt and ff, tap 15, the +12.5 mV decision is not made: T rises only at the next sample, and
@@ -164,8 +171,9 @@ Design failures
 - **Wiring capacitance of the first pass.** With the first-cut comparator, fn and fp ran in
   three channels joined by spines and carried 21 fF. Sharing one channel between the pair and
   its loads took that to 12.6 fF (decision 1.85 ns at tt_1v20_27 and 2.13 ns at ss_1v08_m40,
-  tap 1, commit c31e869); the steered comparator no longer needs fn and fp anywhere else, and
-  vias on a fifth of each source and drain took another 1 fF off.
+  tap 1, commit c31e869). The steered comparator no longer needs fn and fp anywhere else, and
+  vias on a fifth of each source and drain took another 1 fF off, and ties kept 0.4 um
+  further from their neighbouring tracks 0.2 fF more.
 - **Small devices from the generator.** Devices of 0.5 um and under with the gate via failed
   Magic's DRC (Metal2 and Via1 spacing), and two-finger devices had two gate contacts too
   close together. We draw them without the gate via and with joined gates, and raise the
