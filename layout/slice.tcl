@@ -411,12 +411,6 @@ proc draw_slice {name} {
     set shared($k) [order_nets $shared($k)]
   }
 
-  # Every other channel takes its groups in reverse, so that neither net of a
-  # pair always lies on the same side of its partner.
-  for {set k 1} {$k < $channel_count} {incr k 2} {
-    foreach group {lower shared upper} { set ${group}($k) [lreverse [set ${group}($k)]] }
-  }
-
   # Heights of tracks and rows
   set y $band_top
   for {set k 0} {$k < $channel_count} {incr k} {
