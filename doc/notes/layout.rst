@@ -93,7 +93,10 @@ fn and fp couple to each other by 2.26 fF, most of it inside the first-stage row
 between the tracks: raising the extra space between the two tracks from 0.35 um to 0.8 um, or
 the clearance between rows and tracks from 0.45 um to 0.6 um, changed it by under 0.1 fF
 (commit 92b18fa). outn carries 1 fF more than outp, 0.19 fF of it from the NOR's gate stack
-(MSWDP2's drain is sw) and the rest to the supplies and clkb. T couples 3.70 fF to clkb and TB
+(MSWDP2's drain is sw) and the rest to the supplies and clkb, because outn's tracks lie next
+to the ties in the two channels above the second-stage pMOS row and outp's next to the
+devices. Reversing the track order there balances the totals but slows the decisions (see
+Design failures), so the order was kept. T couples 3.70 fF to clkb and TB
 0.66 fF, because the q spine runs beside the clkb spine in the top channels while the qb spine
 has only the clk spine, which ends lower, beside it.
 
@@ -147,6 +150,13 @@ Design failures
   never made the -12.5 mV decision (5 ns, commit e8e84d8) while its schematic decided in
   1.65 ns. Fix: every channel half is ordered by the mirrored net order, which gave 0.83 fF
   against 0.53 fF and 1.99 ns (commit 6bbb51d).
+- **Reversed channels.** Taking every other channel's tracks in reverse cut the difference
+  between outn and outp from 0.98 fF to 0.34 fF (commit 13676fb), but it also put more of vin
+  than of tap onto sn and fn (2.77 fF against 2.54 fF), and the +12.5 mV decision at
+  ff_1v32_85, tap 1, came a sample late. Reversing only the channel above the second stage
+  kept the input side as before but took ss_1v08_m40, tap 15, from 2.05 ns to 2.18 ns (a trial
+  on top of 13676fb that was not committed). Both
+  were taken back (commit f63eb00): matched totals are not enough where the neighbours differ.
 - **Long-gate vias on other nets.** Sharing a channel between two rows let stubs from both
   sides cross a long gate's track. The via stacks were not in the stub check, and the first
   shared layout shorted vin, tap, sn, sp and tail. A load device's own drain stub also passed
