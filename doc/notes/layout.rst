@@ -155,8 +155,8 @@ Design failures
   than of tap onto sn and fn (2.77 fF against 2.54 fF), and the +12.5 mV decision at
   ff_1v32_85, tap 1, came a sample late. Reversing only the channel above the second stage
   kept the input side as before but took ss_1v08_m40, tap 15, from 2.05 ns to 2.18 ns (a trial
-  on top of 13676fb that was not committed). Both
-  were taken back (commit f63eb00): matched totals are not enough where the neighbours differ.
+  on top of 13676fb that was not committed). Both were taken back (commit f63eb00), because
+  matched totals are not enough where the neighbours differ.
 - **Long-gate vias on other nets.** Sharing a channel between two rows let stubs from both
   sides cross a long gate's track. The via stacks were not in the stub check, and the first
   shared layout shorted vin, tap, sn, sp and tail. A load device's own drain stub also passed
