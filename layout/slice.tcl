@@ -22,9 +22,9 @@ cd $out
 set rows {
   {switches nmos above above below 1.4} {
     {xmswn  2.0 0.3  1 {sn sw tail}}
-    {xmdump 3.0 0.13 1 {clk vin clk} {above below below}}
-    {xmtail 1.0 1.0  1 {tail clk VSS} {below below below}}
-    {xmdumn 3.0 0.13 1 {clk tap clk} {above below below}}
+    {xmdump 3.0 0.5  2 {clk vin clk} {above below below}}
+    {xmtail 0.5 1.0  1 {tail clk VSS} {below below below}}
+    {xmdumn 3.0 0.5  2 {clk tap clk} {above below below}}
     {xmswp  2.0 0.3  1 {sp sw tail}}
   }
   {pair nmos below above below} {
@@ -52,9 +52,9 @@ set rows {
     {xmqbp1 2.0 0.13 1 {xqb outp VDD} {above below below}}
     {xmqbp2 2.0 0.13 1 {qb q xqb}}
     {xmswdp1 1.0 0.13 1 {swq outp VDD} {above below below}}
-    {xmlpp  1.0 0.13 1 {outp outn xn}}
-    {xmlt   2.0 0.13 2 {lt clkb VDD} {above below below}}
-    {xmlpn  1.0 0.13 1 {outn outp xp}}
+    {xmlpp  2.0 0.13 1 {outp outn xn}}
+    {xmlt   3.0 0.13 2 {lt clkb VDD} {above below below}}
+    {xmlpn  2.0 0.13 1 {outn outp xp}}
     {xmswdp2 1.0 0.13 1 {sw outn swq}}
     {xmqp2  2.0 0.13 1 {q qb xq}}
     {xmqp1  2.0 0.13 1 {xq outn VDD} {above below below}}
