@@ -5,8 +5,8 @@ The slice is drawn by layout/slice.tcl in Magic with the kit's device generators
 layout/array.tcl tiles fifteen slices and the end cell into the slice array. Both are short
 scripts of placements and wires: a device table, rows placed by function, and one track per
 net in each routing channel. ``make layout`` writes the GDS and the LVS netlists into
-build/layout. The drawn comparator is the steered one of helper-comparator (0ae34de), with its
-first-trial sizes and the 14 um x 14 um tap capacitor.
+build/layout. The drawn comparator is the steered one of helper-comparator (79e4e87), with the
+14 um x 14 um tap capacitor.
 
 .. image:: ../plots/slice_layout.png
    :width: 240
@@ -14,7 +14,7 @@ first-trial sizes and the 14 um x 14 um tap capacitor.
 Floorplan
 ---------
 
-The slice is 19.60 um wide and 57.16 um tall, and the array is 313.6 um long, sixteen tiles at
+The slice is 19.60 um wide and 58.16 um tall, and the array is 313.6 um long, sixteen tiles at
 the slice pitch. From the bottom up the slice holds:
 
 ================ ===================================================================
@@ -58,6 +58,11 @@ The tap capacitor's bottom plate reaches the VSS spine on the left edge through 
 and its top plate comes down in TopMetal1 to a Metal5 island over the tap spine. Its size is
 set by ``tap_cap`` in the script and must follow the tap_cap leaf, which LVS checks.
 
+Two devices are drawn with other fingers than their schematic, which LVS accepts because it
+compares the total width: the kick dummies (6 um / 0.5 um, one finger in the schematic) as two
+fingers of 3 um, so that they fit the switch row, and the latch tail MLT (three fingers of
+2 um) as two fingers of 3 um, because the script draws one or two fingers.
+
 Matching
 --------
 
@@ -78,27 +83,27 @@ Matching
   on the pair's side and fp's on the well's, so fn couples more to VSS and fp more to VDD.
 
 Extracted wiring capacitance (``signoff extract signoff/dash_thermo_slice.toml slice``,
-commit 0227bee, summed over build/extracted/slice.spice):
+commit b5fdd47, summed over build/extracted/slice.spice):
 
 ========= ========= ========= ========= ========= ========= ========= =========
 fn        fp        sn        sp        xn        xp        outp      outn
 ========= ========= ========= ========= ========= ========= ========= =========
-6.93 fF   6.79 fF   12.53 fF  12.77 fF  8.66 fF   8.38 fF   12.00 fF  12.98 fF
+6.93 fF   6.79 fF   12.81 fF  13.06 fF  9.00 fF   8.73 fF   12.39 fF  13.44 fF
 ========= ========= ========= ========= ========= ========= ========= =========
 
-T and TB carry 12.24 fF and 11.69 fF, vin 11.51 fF, clk 15.39 fF and tap 15.78 fF of wiring
+T and TB carry 12.43 fF and 11.90 fF, vin 12.29 fF, clk 16.22 fF and tap 16.57 fF of wiring
 beside its 294 fF capacitor.
 
 fn and fp couple to each other by 2.26 fF, most of it inside the first-stage rows rather than
-between the tracks: raising the extra space between the two tracks from 0.35 um to 0.8 um, or
+between the tracks. Raising the extra space between the two tracks from 0.35 um to 0.8 um, or
 the clearance between rows and tracks from 0.45 um to 0.6 um, changed it by under 0.1 fF
-(commit 92b18fa). outn carries 1 fF more than outp, 0.19 fF of it from the NOR's gate stack
+(commit 92b18fa). outn carries 1.05 fF more than outp, 0.22 fF of it from the NOR's gate stack
 (MSWDP2's drain is sw) and the rest to the supplies and clkb, because outn's tracks lie next
 to the ties in the two channels above the second-stage pMOS row and outp's next to the
 devices. Reversing the track order there balances the totals but slows the decisions (see
-Design failures), so the order was kept. T couples 3.70 fF to clkb and TB
-0.66 fF, because the q spine runs beside the clkb spine in the top channels while the qb spine
-has only the clk spine, which ends lower, beside it.
+Design failures), so the order was kept. T couples 3.70 fF to clkb and TB 0.65 fF, because
+the q spine runs beside the clkb spine in the top channels while the qb spine has only the clk
+spine, which ends lower, beside it.
 
 Checks
 ------
@@ -125,21 +130,20 @@ decision --corner CORNER --at tap=K
 =============================================== ============================================
 
 Decision time at 12.5 mV, the worse sign, with every slice of the converter extracted (commit
-0227bee), and at tap 15 with ``--schematic`` on the same comparator (helper-comparator
-0ae34de) for comparison:
+b5fdd47), and with ``--schematic`` on the same comparator (helper-comparator 79e4e87):
 
-=============== ============= ============== ===================
-Corner          Tap 1         Tap 15         Tap 15, schematic
-=============== ============= ============== ===================
-tt_1v20_27      1.33 ns       5 ns (none)    5 ns (none)
-ss_1v08_m40     1.75 ns       2.05 ns        1.65 ns
-ff_1v32_85      1.11 ns       5 ns (none)    5 ns (none)
-=============== ============= ============== ===================
+=============== ============= ============== ============== ===============
+Corner          Tap 1         Tap 15         Tap 1, sch.    Tap 15, sch.
+=============== ============= ============== ============== ===============
+tt_1v20_27      1.66 ns       1.55 ns                       1.21 ns
+ss_1v08_m40     2.16 ns       2.41 ns        1.76 ns        1.88 ns
+ff_1v32_85      1.36 ns       1.16 ns                       0.90 ns
+=============== ============= ============== ============== ===============
 
-At tt and ff, tap 15, the +12.5 mV decision is not made: T rises only at the next sample, and
-the -12.5 mV one takes 1.03 ns (tt) and 0.79 ns (ff). The schematic of the first-trial sizes
-does the same, and at ff it makes neither decision, so the miss belongs to the comparator's
-sizing at the top tap, not to the drawing. decision_time stays in signoff/pending.
+decision_time is met at every corner and both taps, with 0.09 ns to spare at ss_1v08_m40,
+tap 15. The drawn wiring adds 0.3 ns to 0.5 ns to the schematic's figures. With the
+comparator's first-trial sizes (helper-comparator 0ae34de) the +12.5 mV decision at tap 15 came
+a sample late at tt and ff on the extracted slice and on the schematic alike (commit 0227bee).
 
 Design failures
 ---------------
