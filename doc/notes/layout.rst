@@ -61,7 +61,8 @@ set by ``tap_cap`` in the script and must follow the tap_cap leaf, which LVS che
 Two devices are drawn with other fingers than their schematic, which LVS accepts because it
 compares the total width: the kick dummies (6 um / 0.5 um, one finger in the schematic) as two
 fingers of 3 um, so that they fit the switch row, and the latch tail MLT (three fingers of
-2 um) as two fingers of 3 um, because the script draws one or two fingers.
+2 um) as two fingers of 3 um, which keep lt on the outer strips and the device symmetric about
+the cell's axis, where three fingers would put lt on one side only.
 
 Matching
 --------
