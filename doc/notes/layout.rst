@@ -62,7 +62,7 @@ Two devices are drawn with other fingers than their schematic, which LVS accepts
 compares the total width: the kick dummies (6 um / 0.5 um, one finger in the schematic) as two
 fingers of 3 um, so that they fit the switch row, and the latch tail MLT (three fingers of
 2 um) as two fingers of 3 um, which keep lt on the outer strips and the device symmetric about
-the cell's axis, where three fingers would put lt on one side only.
+the cell's axis. Three fingers would give the strips lt, VDD, lt, VDD from left to right.
 
 Matching
 --------
