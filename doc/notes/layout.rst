@@ -79,7 +79,7 @@ Matching
   the mirror place of its partner. The stub of a pair net runs as far as its partner's track,
   so that it crosses the same tracks as its mirror image.
 - The supply spines climb the cell edges, VSS on the left and VDD on the right. A trial with
-  both supplies on both edges changed no figure below by more than 0.02 fF, so it was not
+  both supplies on both edges changed no figure below by more than 0.06 fF, so it was not
   kept. fn still carries 0.14 fF more than fp, because in their shared channel fn's track lies
   on the pair's side and fp's on the well's, so fn couples more to VSS and fp more to VDD.
 
@@ -110,7 +110,8 @@ Checks
 ------
 
 ``make layout-rules`` runs the project's own script (dash_thermo/layout_rules.py), and the rest
-are signoff's checks.
+are signoff's checks. With the layout of commit b5fdd47 and the comparator of helper-comparator
+79e4e87, ``signoff run signoff/dash_thermo_slice.toml`` passes in full (SIGNOFF PASS).
 
 =============================================== ============================================
 Command                                         Result
@@ -136,13 +137,13 @@ b5fdd47), and with ``--schematic`` on the same comparator (helper-comparator 79e
 =============== ============= ============== ============== ===============
 Corner          Tap 1         Tap 15         Tap 1, sch.    Tap 15, sch.
 =============== ============= ============== ============== ===============
-tt_1v20_27      1.66 ns       1.55 ns                       1.21 ns
+tt_1v20_27      1.66 ns       1.55 ns        not run        1.21 ns
 ss_1v08_m40     2.16 ns       2.41 ns        1.76 ns        1.88 ns
-ff_1v32_85      1.36 ns       1.16 ns                       0.90 ns
+ff_1v32_85      1.36 ns       1.16 ns        not run        0.90 ns
 =============== ============= ============== ============== ===============
 
 decision_time is met at every corner and both taps, with 0.09 ns to spare at ss_1v08_m40,
-tap 15. The drawn wiring adds 0.3 ns to 0.5 ns to the schematic's figures. With the
+tap 15. The drawn wiring adds 0.26 ns to 0.53 ns to the schematic's figures. With the
 comparator's first-trial sizes (helper-comparator 0ae34de) the +12.5 mV decision at tap 15 came
 a sample late at tt and ff on the extracted slice and on the schematic alike (commit 0227bee).
 
@@ -181,14 +182,14 @@ Design failures
   (LVS found a floating well, DRC broke LU.a). Neighbouring pMOS rows now share one well.
 - **Tap capacitor tab.** The VSS tab under the bottom plate was sized for a 17 um plate and did
   not reach the 14 um one. It now runs from the VSS spine to the cell's axis. The call to the
-  capacitor's drawing procedure also passed one argument too many, so the first pass's trial
-  with ``tap_cap {17 28}`` cannot have been made with the committed script.
+  capacitor's drawing procedure also passed one argument too many, so the committed script
+  stopped whenever ``tap_cap`` was set.
 - **Wiring capacitance of the first pass.** With the first-cut comparator, fn and fp ran in
   three channels joined by spines and carried 21 fF. Sharing one channel between the pair and
   its loads took that to 12.6 fF (decision 1.85 ns at tt_1v20_27 and 2.13 ns at ss_1v08_m40,
-  tap 1, commit c31e869). The steered comparator no longer needs fn and fp anywhere else, and
-  vias on a fifth of each source and drain took another 1 fF off, and ties kept 0.4 um
-  further from their neighbouring tracks 0.2 fF more.
+  tap 1, commit c31e869). The steered comparator no longer needs fn and fp anywhere else.
+  Vias on a fifth of each source and drain took another 1 fF off, and ties kept 0.4 um
+  further from their neighbouring tracks 0.2 fF more (6.93 fF, commit 0227bee).
 - **Small devices from the generator.** Devices of 0.5 um and under with the gate via failed
   Magic's DRC (Metal2 and Via1 spacing), and two-finger devices had two gate contacts too
   close together. We draw them without the gate via and with joined gates, and raise the
@@ -204,7 +205,7 @@ Design failures
 Open points
 -----------
 
-- The comparator's sizes are a first trial. A new size enters the device table, and LVS
+- The comparator's sizes may still change. A new size enters the device table, and LVS
   fails until it does. A new row width may need new gaps in the table, which the script's
   stub check finds.
 - Slice 1 has no segment on its left, so segment 1 sees other surroundings than segments 2
