@@ -104,7 +104,8 @@ to the ties in the two channels above the second-stage pMOS row and outp's next 
 devices. Reversing the track order there balances the totals but slows the decisions (see
 Design failures), so the order was kept. T couples 3.70 fF to clkb and TB 0.65 fF, because
 the q spine runs beside the clkb spine in the top channels while the qb spine has only the clk
-spine, which ends lower, beside it.
+spine, which ends lower, beside it. A trial with the clkb spine on the axis (not committed) gave
+1.81 fF against 2.15 fF but left ss_1v08_m40, tap 15, at 2.42 ns, so it was not kept.
 
 Checks
 ------
