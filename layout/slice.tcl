@@ -87,7 +87,7 @@ set pairs {vin tap sn sp fn fp xn xp outp outn qb q xqb xq}
 set global_nets {VSS VDD clk clkb}
 
 # The supplies climb the cell's edges, VSS on the left and VDD on the right,
-# so that the spines beside fn and fp are pairs or the clock alone.
+# clear of the comparator's spines.
 set supply_spines {VSS VDD}
 set array_lines {vin}
 
