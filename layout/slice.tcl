@@ -20,11 +20,11 @@ cd $out
 # common-centroid row, ABBA BAAB, which the mirror maps onto itself with A
 # and B exchanged.
 set rows {
-  {switches nmos above above below 1.4} {
+  {switches nmos above above below {1.4 1.4 2.025 2.025}} {
     {xmswn  2.0 0.3  1 {sn sw tail}}
     {xmdump 3.0 0.5  2 {clk vin clk} {above below below}}
     {xmtail 0.5 1.0  1 {tail clk VSS} {below below below}}
-    {xmdumn 3.0 0.5  2 {clk tap clk} {above below below}}
+    {xmdumn 3.0 0.13 1 {clk tap clk} {above below below}}
     {xmswp  2.0 0.3  1 {sp sw tail}}
   }
   {pair nmos below above below} {
