@@ -5,7 +5,7 @@ The slice is drawn by layout/slice.tcl in Magic with the kit's device generators
 layout/array.tcl tiles fifteen slices and the end cell into the slice array. Both are short
 scripts of placements and wires: a device table, rows placed by function, and one track per
 net in each routing channel. ``make layout`` writes the GDS and the LVS netlists into
-build/layout. The drawn comparator is the steered one of helper-comparator (79e4e87), with the
+build/layout. The drawn comparator is the steered one of helper-comparator (f0fa271), with the
 14 um x 14 um tap capacitor.
 
 .. image:: ../plots/slice_layout.png
@@ -59,10 +59,12 @@ and its top plate comes down in TopMetal1 to a Metal5 island over the tap spine.
 set by ``tap_cap`` in the script and must follow the tap_cap leaf, which LVS checks.
 
 Two devices are drawn with other fingers than their schematic, which LVS accepts because it
-compares the total width: the kick dummies (6 um / 0.5 um, one finger in the schematic) as two
-fingers of 3 um, so that they fit the switch row, and the latch tail MLT (three fingers of
+compares the total width: the VIN-side kick dummy MDUMP (6 um / 0.5 um, one finger in the
+schematic) as two fingers of 3 um, so that it fits the switch row, and the latch tail MLT (three fingers of
 2 um) as two fingers of 3 um, which keep lt on the outer strips and the device symmetric about
-the cell's axis. Three fingers would give the strips lt, VDD, lt, VDD from left to right.
+the cell's axis. Three fingers would give the strips lt, VDD, lt, VDD from left to right. The
+tap-side dummy MDUMN (3 um / 0.13 um) is narrower than MDUMP, so the switch row's gaps place
+its centre at the mirror place of MDUMP's and keep MSWN and MSWP mirrored.
 
 Matching
 --------
@@ -84,7 +86,7 @@ Matching
   on the pair's side and fp's on the well's, so fn couples more to VSS and fp more to VDD.
 
 Extracted wiring capacitance (``signoff extract signoff/dash_thermo_slice.toml slice``,
-commit b5fdd47, summed over build/extracted/slice.spice):
+commit 3d249c8, summed over build/extracted/slice.spice):
 
 ========= ========= ========= ========= ========= ========= ========= =========
 fn        fp        sn        sp        xn        xp        outp      outn
@@ -92,7 +94,7 @@ fn        fp        sn        sp        xn        xp        outp      outn
 6.93 fF   6.79 fF   12.81 fF  13.06 fF  9.00 fF   8.73 fF   12.39 fF  13.44 fF
 ========= ========= ========= ========= ========= ========= ========= =========
 
-T and TB carry 12.43 fF and 11.90 fF, vin 12.29 fF, clk 16.22 fF and tap 16.57 fF of wiring
+T and TB carry 12.43 fF and 11.90 fF, vin 12.29 fF, clk 15.76 fF and tap 15.85 fF of wiring
 beside its 294 fF capacitor.
 
 fn and fp couple to each other by 2.26 fF, most of it inside the first-stage rows rather than
@@ -111,8 +113,8 @@ Checks
 ------
 
 ``make layout-rules`` runs the project's own script (dash_thermo/layout_rules.py), and the rest
-are signoff's checks. With the layout of commit b5fdd47 and the comparator of helper-comparator
-79e4e87, ``signoff run signoff/dash_thermo_slice.toml`` passes in full (SIGNOFF PASS).
+are signoff's checks. With the layout of commit 3d249c8 and the comparator of helper-comparator
+f0fa271, ``signoff run signoff/dash_thermo_slice.toml`` passes in full (SIGNOFF PASS).
 
 =============================================== ============================================
 Command                                         Result
@@ -133,20 +135,22 @@ decision --corner CORNER --at tap=K
 =============================================== ============================================
 
 Decision time at 12.5 mV, the worse sign, with every slice of the converter extracted (commit
-b5fdd47), and with ``--schematic`` on the same comparator (helper-comparator 79e4e87):
+3d249c8), and with ``--schematic`` on the same comparator (helper-comparator f0fa271):
 
 =============== ============= ============== ============== ===============
 Corner          Tap 1         Tap 15         Tap 1, sch.    Tap 15, sch.
 =============== ============= ============== ============== ===============
-tt_1v20_27      1.66 ns       1.55 ns        not run        1.21 ns
-ss_1v08_m40     2.16 ns       2.41 ns        1.76 ns        1.88 ns
-ff_1v32_85      1.36 ns       1.16 ns        not run        0.90 ns
+tt_1v20_27      1.61 ns       1.49 ns        not run        1.14 ns
+ss_1v08_m40     2.11 ns       2.40 ns        1.71 ns        1.83 ns
+ff_1v32_85      1.33 ns       1.13 ns        not run        0.88 ns
 =============== ============= ============== ============== ===============
 
-decision_time is met at every corner and both taps, with 0.09 ns to spare at ss_1v08_m40,
-tap 15. The drawn wiring adds 0.26 ns to 0.53 ns to the schematic's figures. With the
-comparator's first-trial sizes (helper-comparator 0ae34de) the +12.5 mV decision at tap 15 came
-a sample late at tt and ff on the extracted slice and on the schematic alike (commit 0227bee).
+decision_time is met at every corner and both taps, with 0.10 ns to spare at ss_1v08_m40,
+tap 15. The drawn wiring adds 0.25 ns to 0.57 ns to the schematic's figures. With the sizes of
+helper-comparator 79e4e87 (commit b5fdd47) the extracted figures were within 0.06 ns of
+these. With the comparator's first-trial sizes (helper-comparator 0ae34de) the +12.5 mV
+decision at tap 15 came a sample late at tt and ff on the extracted slice and on the schematic
+alike (commit 0227bee).
 
 Design failures
 ---------------
