@@ -1,0 +1,219 @@
+Slice layout
+============
+
+The slice is drawn by layout/slice.tcl in Magic with the kit's device generators, and
+layout/array.tcl tiles fifteen slices and the end cell into the slice array. Both are short
+scripts of placements and wires: a device table, rows placed by function, and one track per
+net in each routing channel. ``make layout`` writes the GDS and the LVS netlists into
+build/layout. The drawn comparator is the steered one of helper-comparator (f0fa271), with the
+14 um x 14 um tap capacitor.
+
+.. image:: ../plots/slice_layout.png
+   :width: 240
+
+Floorplan
+---------
+
+The slice is 19.60 um wide and 58.16 um tall, and the array is 313.6 um long, sixteen tiles at
+the slice pitch. From the bottom up the slice holds:
+
+================ ===================================================================
+Band             Contents
+================ ===================================================================
+Ladder segment   rppd, w 4 um, l 1.27 um, bar 0, drawn upright. tap_lo enters on the
+                 left edge at the height of the lower head, and tap leaves on the right
+                 edge at the same height, so neighbouring tiles join on one Metal3 line.
+switches         MSWN and MSWP, the kickback dummies MDUMP and MDUMN, the tail MTAIL
+pair             the input pair, one row of ten: dummy, ABBA BAAB, dummy
+first_load       reset MRSTN/P, control MCTN/P, steering MSTN/P, equaliser MEQ (nwell
+                 from here up)
+second_load      latch pMOS MLPP/N, latch tail MLT, NOR pMOS MSWDP1/2, SR latch pMOS
+second_stage     latch nMOS MLNP/N, output reset MROP/N, steering-node reset MRXN/P,
+                 NOR nMOS MSWDN1/2, SR latch nMOS
+Tap capacitor    cap_cmim 14 um x 14 um on Metal5 and TopMetal1, from y = 6 um to 20 um,
+                 over the switch and pair rows
+================ ===================================================================
+
+Each row has a routing channel below it, with one Metal3 track per net. Metal2 stubs drop
+from the device pads to the tracks, and Metal4 spines join the tracks of a net across
+channels. In most channels the lower half takes the nets of the row below and the upper half
+those of the row above, so that no stub from one side crosses a stub from the other. Two
+channels are shared: the one between the pair and the first-stage loads holds only fn and fp,
+and both rows reach the same two tracks, and the one between the two pMOS rows shares xn, xp,
+lt and VDD. fn and fp therefore have no spine at all. The steering pMOS sit in the
+first-stage row for this reason, their gates facing the pair.
+
+Where a device's gate contact and one of its source or drain stubs face the same channel (a
+long gate), the gate runs under the tracks in Metal1 and its via steps sideways to the first
+place clear of every Metal2 stub that crosses its track. The script checks the spacing of all
+Metal2 it draws in a channel and stops on a conflict, so the device gaps in the row table are
+set where every channel is clear.
+
+Substrate ties run across the cell in three channels and an N+ well tie in one, each joined to
+its supply track by a via stack in the left margin. VSS, VDD, clk, clkb and the vin line run
+the full width, so that the tiles join them by abutment. T and TB are the Metal4 spines of q and
+qb.
+
+The tap capacitor's bottom plate reaches the VSS spine on the left edge through a Metal5 tab,
+and its top plate comes down in TopMetal1 to a Metal5 island over the tap spine. Its size is
+set by ``tap_cap`` in the script and must follow the tap_cap leaf, which LVS checks.
+
+Two devices are drawn with other fingers than their schematic, which LVS accepts because it
+compares the total width: the VIN-side kick dummy MDUMP (6 um / 0.5 um, one finger in the
+schematic) as two fingers of 3 um, so that it fits the switch row, and the latch tail MLT (three fingers of
+2 um) as two fingers of 3 um, which keep lt on the outer strips and the device symmetric about
+the cell's axis. Three fingers would give the strips lt, VDD, lt, VDD from left to right. The
+tap-side dummy MDUMN (3 um / 0.13 um) is narrower than MDUMP, so the switch row's gaps place
+its centre at the mirror place of MDUMP's and keep MSWN and MSWP mirrored.
+
+Matching
+--------
+
+- The four instances of each input device sit in one row as ABBA BAAB between two dummies,
+  so both sides share one centroid.
+- Every row is centred on the cell's axis and the devices right of it are mirrored. The rows
+  are listed so that the mirror maps each device onto its partner (MSWN onto MSWP, MSTN onto
+  MSTP, the SR latch's set side onto its reset side), and the pair row onto itself with A and
+  B exchanged. The NOR's pMOS stack (MSWDP1 in series with MSWDP2) is the one place where the
+  mirror maps a device onto one of other nets.
+- Spines and the tracks of each channel half follow one net order in which each net of a pair
+  (vin and tap, sn and sp, fn and fp, xn and xp, outp and outn, qb and q, xqb and xq) sits at
+  the mirror place of its partner. The stub of a pair net runs as far as its partner's track,
+  so that it crosses the same tracks as its mirror image.
+- The supply spines climb the cell edges, VSS on the left and VDD on the right. A trial with
+  both supplies on both edges changed no figure below by more than 0.06 fF, so it was not
+  kept. fn still carries 0.14 fF more than fp, because in their shared channel fn's track lies
+  on the pair's side and fp's on the well's, so fn couples more to VSS and fp more to VDD.
+
+Extracted wiring capacitance (``signoff extract signoff/dash_thermo_slice.toml slice``,
+commit 3d249c8, summed over build/extracted/slice.spice):
+
+========= ========= ========= ========= ========= ========= ========= =========
+fn        fp        sn        sp        xn        xp        outp      outn
+========= ========= ========= ========= ========= ========= ========= =========
+6.93 fF   6.79 fF   12.81 fF  13.06 fF  9.00 fF   8.73 fF   12.39 fF  13.44 fF
+========= ========= ========= ========= ========= ========= ========= =========
+
+T and TB carry 12.43 fF and 11.90 fF, vin 12.29 fF, clk 15.76 fF and tap 15.85 fF of wiring
+beside its 294 fF capacitor.
+
+fn and fp couple to each other by 2.26 fF, most of it inside the first-stage rows rather than
+between the tracks. Raising the extra space between the two tracks from 0.35 um to 0.8 um, or
+the clearance between rows and tracks from 0.45 um to 0.6 um, changed it by under 0.1 fF
+(commit 92b18fa). outn carries 1.05 fF more than outp, 0.22 fF of it from the NOR's gate stack
+(MSWDP2's drain is sw) and the rest to the supplies and clkb, because outn's tracks lie next
+to the ties in the two channels above the second-stage pMOS row and outp's next to the
+devices. Reversing the track order there balances the totals but slows the decisions (see
+Design failures), so the order was kept. T couples 3.70 fF to clkb and TB 0.65 fF, because
+the q spine runs beside the clkb spine in the top channels while the qb spine has only the clk
+spine, which ends lower, beside it. A trial with the clkb spine on the axis (not committed) gave
+1.81 fF against 2.15 fF but left ss_1v08_m40, tap 15, at 2.42 ns, so it was not kept.
+
+Checks
+------
+
+``make layout-rules`` runs the project's own script (dash_thermo/layout_rules.py), and the rest
+are signoff's checks. With the layout of commit 3d249c8 and the comparator of helper-comparator
+f0fa271, ``signoff run signoff/dash_thermo_slice.toml`` passes in full (SIGNOFF PASS).
+
+=============================================== ============================================
+Command                                         Result
+=============================================== ============================================
+signoff run signoff/dash_thermo_slice.toml      pass: no violation in slice and slice_array
+--only drc                                      (kit KLayout deck, without the density and
+                                                antenna rules)
+signoff run ... --only lvs                      pass: slice and slice_array match, the tap
+                                                capacitor included
+signoff run ... --only pex                      pass (capacitance only)
+signoff run ... --only faults                   pass: slice_reset_gate_on_outp caught by
+                                                lvs:slice
+make layout-rules                               LU.b 6.87 um largest distance (limit 20 um),
+                                                and no line wide enough for the wide-metal
+                                                rules (0 violations)
+signoff sim signoff/dash_thermo_slice.toml      see below
+decision --corner CORNER --at tap=K
+=============================================== ============================================
+
+Decision time at 12.5 mV, the worse sign, with every slice of the converter extracted (commit
+3d249c8), and with ``--schematic`` on the same comparator (helper-comparator f0fa271):
+
+=============== ============= ============== ============== ===============
+Corner          Tap 1         Tap 15         Tap 1, sch.    Tap 15, sch.
+=============== ============= ============== ============== ===============
+tt_1v20_27      1.61 ns       1.49 ns        not run        1.14 ns
+ss_1v08_m40     2.11 ns       2.40 ns        1.71 ns        1.83 ns
+ff_1v32_85      1.33 ns       1.13 ns        not run        0.88 ns
+=============== ============= ============== ============== ===============
+
+decision_time is met at every corner and both taps, with 0.10 ns to spare at ss_1v08_m40,
+tap 15. The drawn wiring adds 0.25 ns to 0.57 ns to the schematic's figures. With the sizes of
+helper-comparator 79e4e87 (commit b5fdd47) the extracted figures were within 0.06 ns of
+these. With the comparator's first-trial sizes (helper-comparator 0ae34de) the +12.5 mV
+decision at tap 15 came a sample late at tt and ff on the extracted slice and on the schematic
+alike (commit 0227bee).
+
+Design failures
+---------------
+
+- **clkb beside outn only.** The first drawing of the steered comparator put the gate tracks
+  of a channel beyond its source and drain tracks, so clkb ran next to outn and not outp
+  (1.98 fF against 0.73 fF, commit 92b18fa). The extracted slice at ss_1v08_m40, tap 15, then
+  never made the -12.5 mV decision (5 ns, commit e8e84d8) while its schematic decided in
+  1.65 ns. Fix: every channel half is ordered by the mirrored net order, which gave 0.83 fF
+  against 0.53 fF and 1.99 ns (commit 6bbb51d).
+- **Reversed channels.** Taking every other channel's tracks in reverse cut the difference
+  between outn and outp from 0.98 fF to 0.34 fF (commit 13676fb), but it also put more of vin
+  than of tap onto sn and fn (2.77 fF against 2.54 fF), and the +12.5 mV decision at
+  ff_1v32_85, tap 1, came a sample late. Reversing only the channel above the second stage
+  kept the input side as before but took ss_1v08_m40, tap 15, from 2.05 ns to 2.18 ns (a trial
+  on top of 13676fb that was not committed). Both were taken back (commit f63eb00), because
+  matched totals are not enough where the neighbours differ.
+- **Long-gate vias on other nets.** Sharing a channel between two rows let stubs from both
+  sides cross a long gate's track. The via stacks were not in the stub check, and the first
+  shared layout shorted vin, tap, sn, sp and tail. A load device's own drain stub also passed
+  0.34 um from its gate via. Fix: the vias step sideways to a clear place, and every piece of
+  Metal2 in a channel, pads and the well-tie stacks included, is checked for spacing and
+  notches.
+- **A stepped via beyond its track.** The first stepped vias sat outside the Metal3 track,
+  whose ends were taken from the unstepped gates, and four pair gates floated in LVS. The track
+  now spans the stepped vias.
+- **Joins across other nets.** A gate pad joined a neighbouring stub of its own net with a
+  Metal2 bar, which crossed an fn stub and shorted fn to fp once the vias stepped. Joins were
+  dropped and every pad grows along its own stub, inside its channel.
+- **A dummy's jog.** A dummy's gate via stepped past its own stubs and its Metal1 jog touched
+  the neighbouring pair gate's via, shorting tap to VSS. Its own stubs now take the via, the
+  outer one first.
+- **Separate wells.** Two neighbouring pMOS rows had a well each, and the lower one had no tie
+  (LVS found a floating well, DRC broke LU.a). Neighbouring pMOS rows now share one well.
+- **Tap capacitor tab.** The VSS tab under the bottom plate was sized for a 17 um plate and did
+  not reach the 14 um one. It now runs from the VSS spine to the cell's axis. The call to the
+  capacitor's drawing procedure also passed one argument too many, so the committed script
+  stopped whenever ``tap_cap`` was set.
+- **Wiring capacitance of the first pass.** With the first-cut comparator, fn and fp ran in
+  three channels joined by spines and carried 21 fF. Sharing one channel between the pair and
+  its loads took that to 12.6 fF (decision 1.85 ns at tt_1v20_27 and 2.13 ns at ss_1v08_m40,
+  tap 1, commit c31e869). The steered comparator no longer needs fn and fp anywhere else.
+  Vias on a fifth of each source and drain took another 1 fF off, and ties kept 0.4 um
+  further from their neighbouring tracks 0.2 fF more (6.93 fF, commit 0227bee).
+- **Small devices from the generator.** Devices of 0.5 um and under with the gate via failed
+  Magic's DRC (Metal2 and Via1 spacing), and two-finger devices had two gate contacts too
+  close together. We draw them without the gate via and with joined gates, and raise the
+  gate's Via1 0.45 um above the contact. A source or drain stub beside a gate contact turns
+  its Metal1 away from the contact.
+- **A rerun drew over the last cell.** Magic loaded the saved slice.mag and placed every
+  device a second time. Each cell is now deleted before it is drawn.
+- **EXTBlock.** Magic's GDS has no EXTBlock over the rppd, and its pSD was not always inside
+  the resistor's cell (in the end cell it was merged into the parent). layout/add_extblock.py
+  draws EXTBlock from the resistor body and its heads, grown by 0.18 um, as Magic's own output
+  rule would.
+
+Open points
+-----------
+
+- The comparator's sizes may still change. A new size enters the device table, and LVS
+  fails until it does. A new row width may need new gaps in the table, which the script's
+  stub check finds.
+- Slice 1 has no segment on its left, so segment 1 sees other surroundings than segments 2
+  to 16.
+- The decision bench runs every slice extracted, but the array's own environment (the
+  neighbours' wiring across the tile edges) is not extracted.
