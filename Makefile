@@ -5,6 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 CONFIG := signoff/dash_thermo.toml
+SLICE_CONFIG := signoff/dash_thermo_slice.toml
 
 # CORNERS
 CORNER ?= tt_1v20_27
@@ -63,7 +64,8 @@ pytest: python-deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists cosim
-	signoff run $(CONFIG)
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	  signoff run $(SLICE_CONFIG) || status=$$?; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

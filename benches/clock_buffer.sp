@@ -48,9 +48,11 @@ rclkb14 clkb_13 clkb_14 1.03
 rclkb15 clkb_14 clkb_15 1.03
 
 * SLICES
-* Real comparators load the line. VIN sits half an LSB above tap 8, so the
-* slices decide both ways, and each output carries 3 fF for the SR latch.
+* Real slices load the line. VIN sits half an LSB above tap 8, so the
+* slices decide both ways. Each tap is a source, and each slice's segment
+* draws its current from the sources, not from either supply.
 vin vin 0 {vrefn + 8.5*(vrefp - vrefn)/16}
+vtap0 tap0 0 {vrefn + 0*(vrefp - vrefn)/16}
 vtap1 tap1 0 {vrefn + 1*(vrefp - vrefn)/16}
 vtap2 tap2 0 {vrefn + 2*(vrefp - vrefn)/16}
 vtap3 tap3 0 {vrefn + 3*(vrefp - vrefn)/16}
@@ -66,51 +68,21 @@ vtap12 tap12 0 {vrefn + 12*(vrefp - vrefn)/16}
 vtap13 tap13 0 {vrefn + 13*(vrefp - vrefn)/16}
 vtap14 tap14 0 {vrefn + 14*(vrefp - vrefn)/16}
 vtap15 tap15 0 {vrefn + 15*(vrefp - vrefn)/16}
-xslice1 vin tap1 clk_1 clkb_1 outp1 outn1 vdd_slices vss comparator
-xslice2 vin tap2 clk_2 clkb_2 outp2 outn2 vdd_slices vss comparator
-xslice3 vin tap3 clk_3 clkb_3 outp3 outn3 vdd_slices vss comparator
-xslice4 vin tap4 clk_4 clkb_4 outp4 outn4 vdd_slices vss comparator
-xslice5 vin tap5 clk_5 clkb_5 outp5 outn5 vdd_slices vss comparator
-xslice6 vin tap6 clk_6 clkb_6 outp6 outn6 vdd_slices vss comparator
-xslice7 vin tap7 clk_7 clkb_7 outp7 outn7 vdd_slices vss comparator
-xslice8 vin tap8 clk_8 clkb_8 outp8 outn8 vdd_slices vss comparator
-xslice9 vin tap9 clk_9 clkb_9 outp9 outn9 vdd_slices vss comparator
-xslice10 vin tap10 clk_10 clkb_10 outp10 outn10 vdd_slices vss comparator
-xslice11 vin tap11 clk_11 clkb_11 outp11 outn11 vdd_slices vss comparator
-xslice12 vin tap12 clk_12 clkb_12 outp12 outn12 vdd_slices vss comparator
-xslice13 vin tap13 clk_13 clkb_13 outp13 outn13 vdd_slices vss comparator
-xslice14 vin tap14 clk_14 clkb_14 outp14 outn14 vdd_slices vss comparator
-xslice15 vin tap15 clk_15 clkb_15 outp15 outn15 vdd_slices vss comparator
-coutp1 outp1 0 3f
-coutn1 outn1 0 3f
-coutp2 outp2 0 3f
-coutn2 outn2 0 3f
-coutp3 outp3 0 3f
-coutn3 outn3 0 3f
-coutp4 outp4 0 3f
-coutn4 outn4 0 3f
-coutp5 outp5 0 3f
-coutn5 outn5 0 3f
-coutp6 outp6 0 3f
-coutn6 outn6 0 3f
-coutp7 outp7 0 3f
-coutn7 outn7 0 3f
-coutp8 outp8 0 3f
-coutn8 outn8 0 3f
-coutp9 outp9 0 3f
-coutn9 outn9 0 3f
-coutp10 outp10 0 3f
-coutn10 outn10 0 3f
-coutp11 outp11 0 3f
-coutn11 outn11 0 3f
-coutp12 outp12 0 3f
-coutn12 outn12 0 3f
-coutp13 outp13 0 3f
-coutn13 outn13 0 3f
-coutp14 outp14 0 3f
-coutn14 outn14 0 3f
-coutp15 outp15 0 3f
-coutn15 outn15 0 3f
+xslice1 vin tap0 tap1 clk_1 clkb_1 t1 tb1 vdd_slices vss slice
+xslice2 vin tap1 tap2 clk_2 clkb_2 t2 tb2 vdd_slices vss slice
+xslice3 vin tap2 tap3 clk_3 clkb_3 t3 tb3 vdd_slices vss slice
+xslice4 vin tap3 tap4 clk_4 clkb_4 t4 tb4 vdd_slices vss slice
+xslice5 vin tap4 tap5 clk_5 clkb_5 t5 tb5 vdd_slices vss slice
+xslice6 vin tap5 tap6 clk_6 clkb_6 t6 tb6 vdd_slices vss slice
+xslice7 vin tap6 tap7 clk_7 clkb_7 t7 tb7 vdd_slices vss slice
+xslice8 vin tap7 tap8 clk_8 clkb_8 t8 tb8 vdd_slices vss slice
+xslice9 vin tap8 tap9 clk_9 clkb_9 t9 tb9 vdd_slices vss slice
+xslice10 vin tap9 tap10 clk_10 clkb_10 t10 tb10 vdd_slices vss slice
+xslice11 vin tap10 tap11 clk_11 clkb_11 t11 tb11 vdd_slices vss slice
+xslice12 vin tap11 tap12 clk_12 clkb_12 t12 tb12 vdd_slices vss slice
+xslice13 vin tap12 tap13 clk_13 clkb_13 t13 tb13 vdd_slices vss slice
+xslice14 vin tap13 tap14 clk_14 clkb_14 t14 tb14 vdd_slices vss slice
+xslice15 vin tap14 tap15 clk_15 clkb_15 t15 tb15 vdd_slices vss slice
 
 .control
 save clk_pin clk_1 clk_15 clkb_1 clkb_15 i(VDD)

@@ -10,7 +10,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 
 .PHONY: crossings
 
-crossings: netlists
+crossings: netlists layout
 	rm -rf build/crossings
 	$(MAKE) -j $(CROSSING_JOBS) $(CROSSING_RUNS)
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \

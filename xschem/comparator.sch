@@ -42,9 +42,6 @@ T {outp and outn held low in reset, 0.3u} 1640 20 0 0 0.2 0.2 {}
 T {NOR of the outputs: both switches open once
 the second stage has decided, so no static
 current flows and fn and fp stop falling} 2440 -280 0 0 0.2 0.2 {}
-T {wire loads, removed once the slice is extracted:
-6 fF on fn and fp, 4 fF on outp and outn,
-2 fF on vin and tap, 1 fF on tail} 2380 -60 0 0 0.2 0.2 {}
 T {OFFSET SUM, sigma referred to the input, tt, taps 1 / 8 / 15} -200 300 0 0 0.3 0.3 {}
 T {Kit terms per instance: Vt 3.9 mV um (nMOS) and 2.2 mV um (pMOS), mobility 0.5% um, dW 4 nm, dL 2 nm.
 Gains to the input come from a 10 mV source in series with one gate, lone comparator behind 1.5 kohm.
@@ -194,13 +191,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -520 0 0 {name=MSWDP1 l=0.13u w=1u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -440 0 0 {name=MSWDP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -340 0 0 {name=MSWDN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -340 0 1 {name=MSWDN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 40 -390 0 0 {name=C1 m=1 value=6f device="wire load" lvs_ignore=open}
-C {capa.sym} 1140 -390 0 0 {name=C2 m=1 value=6f device="wire load" lvs_ignore=open}
-C {capa.sym} 2400 -200 2 0 {name=C3 m=1 value=4f device="wire load" lvs_ignore=open}
-C {capa.sym} 2500 -120 0 0 {name=C4 m=1 value=4f device="wire load" lvs_ignore=open}
-C {capa.sym} -100 -210 0 0 {name=C5 m=1 value=2f device="wire load" lvs_ignore=open}
-C {capa.sym} -100 -90 0 0 {name=C6 m=1 value=2f device="wire load" lvs_ignore=open}
-C {capa.sym} 700 50 0 0 {name=C7 m=1 value=1f device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 80 -520 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 1120 -520 0 1 {name=l2 lab=clk}
 C {lab_pin.sym} 80 -300 0 1 {name=l3 lab=VSS}
@@ -226,11 +216,6 @@ C {lab_pin.sym} 860 -60 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 520 80 0 0 {name=l23 lab=clk}
 C {lab_pin.sym} 560 110 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 560 80 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} 700 80 0 1 {name=l26 lab=VSS}
-C {lab_pin.sym} 40 -360 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 1140 -360 0 1 {name=l28 lab=VSS}
-C {lab_pin.sym} -100 -180 0 0 {name=l29 lab=VSS}
-C {lab_pin.sym} -100 -60 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 1780 -520 0 0 {name=l31 lab=clkb}
 C {lab_pin.sym} 1620 -380 0 1 {name=l32 lab=VDD}
 C {lab_pin.sym} 2020 -380 0 0 {name=l33 lab=VDD}

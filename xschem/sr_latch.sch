@@ -51,20 +51,16 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MQBP1 l=0.13u w=2u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MQBP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=MQBN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 60 0 1 {name=MQBN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 440 30 0 0 {name=C1 m=1 value=1f device="wire load" lvs_ignore=open}
-C {capa.sym} 1040 30 0 0 {name=C2 m=1 value=1f device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 220 -200 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=qb}
 C {lab_pin.sym} 220 60 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 340 60 0 0 {name=l4 lab=VSS}
 C {lab_pin.sym} 380 60 0 1 {name=l5 lab=qb}
-C {lab_pin.sym} 440 60 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 820 -200 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l8 lab=q}
 C {lab_pin.sym} 820 60 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 940 60 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 980 60 0 1 {name=l11 lab=q}
-C {lab_pin.sym} 1040 60 0 1 {name=l12 lab=VSS}
 C {lab_wire.sym} 220 -250 0 0 {name=l13 lab=xq}
 C {lab_wire.sym} 820 -250 0 0 {name=l14 lab=xqb}
 C {ipin.sym} 600 -300 0 0 {name=p1 lab=s}

@@ -54,8 +54,9 @@ SR latch   2 um pMOS, 1 um nMOS    NOR latch, all L 0.13 um
 CTAP       14 um x 14 um cap_cmim  tap capacitor, 294 fF, drawn over the slice
 ========== ======================= ===========================================================
 
-Wire loads of 6 fF on fn and fp, 4 fF on outp and outn, 2 fF on vin and tap and 1 fF on tail
-sit in the comparator schematic with lvs_ignore until the slice is extracted.
+The sizes were found with wire loads of 6 fF on fn and fp, 4 fF on outp and outn, 2 fF on vin
+and tap and 1 fF on tail in the schematic. Those loads were removed once the slice was drawn,
+and every converter bench now simulates the extracted slice (layout notes).
 
 Offset sum
 ----------
@@ -148,6 +149,27 @@ tap was within 0.75 mV of its quiet value at ss (worst tap 8) and 0.15 mV at ff,
 nothing of the falling-edge kick at the next edge. We read the remainder, which bows across
 the taps with its largest value at tap 8, as a steady shift through the ladder's transfer
 resistance. The bench was not rerun on the final sizes.
+
+Lone slice and converter
+------------------------
+
+The offset bench runs one slice on the ladder with VIN behind 1.5 kohm, while the converter
+loads VIN with fifteen slices behind 100 ohm. Their nominal trip points were compared at taps
+1, 8 and 15 on the extracted slice at tt_1v20_27 (comparator sizes of commit f0fa271, layout of commit 9ff7feb): the lone
+slice from `signoff sim signoff/dash_thermo.toml offset --samples 0 --at tap=1,8,15`, the
+converter from `trip --at tap=1,8,15`, a 0.5 mV a sample ramp on the whole converter.
+
+===== ================== ================== ===========
+Tap   lone slice (mV)    converter (mV)     difference
+===== ================== ================== ===========
+1     +3.98              +2.5               +1.5
+8     +1.34              +2.0               -0.7
+15    +1.25              +1.5               -0.3
+===== ================== ================== ===========
+
+The converter's figures are on its 0.5 mV grid. The two environments agree within 1.5 mV at
+every tap, against 10.2 mV at tap 1 with the first cut, so the lone slice now stands for the
+array to well inside the 4 mV sigma. Each trip ramp flipped T once.
 
 Attempts
 --------
