@@ -11,6 +11,7 @@ from pathlib import Path
 FIGURES = ("offset_mv", "hysteresis_mv")
 RUN_FOLDER = re.compile(r"^(?P<corner>.+)_tap_(?P<tap>[0-9.]+)_sample_(?P<sample>\d+)$")
 FIGURE_LINE = re.compile(r"^(?P<name>\w+) = (?P<value>.*?)\s*$")
+UNDECIDED_LINE = re.compile(r"^offset: the slice decides alike at .* no figure\s*$")
 
 
 class RunError(ValueError):
@@ -23,11 +24,15 @@ def read_run(log):
     if not path.is_file():
         raise RunError(f"{path}: no such file")
     figures = {}
+    undecided = False
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         # ngspice goes on after an error, and the search then prints a
         # figure from a bracket it never tried, so any error voids the run.
         if line.startswith("Error"):
             raise RunError(f"{path}:{number}: {line.strip()}")
+        if UNDECIDED_LINE.match(line):
+            undecided = True
+            continue
         match = FIGURE_LINE.match(line)
         if not match or match["name"] not in FIGURES:
             continue
@@ -41,7 +46,11 @@ def read_run(log):
         if not math.isfinite(value):
             raise RunError(f"{path}:{number}: {name} is not finite")
         figures[name] = value
-    if "offset_mv" not in figures:
+    # A slice that decides alike at both ends of its widest bracket has no
+    # offset. It is kept as an undecided draw, which fails the run later.
+    if undecided and not figures:
+        return {"undecided": True}
+    if undecided or "offset_mv" not in figures:
         raise RunError(f"{path}: no offset_mv")
     return figures
 
@@ -78,9 +87,10 @@ def collect(folder, corner, taps, samples):
         raise RunError(f"{folder}: no run for {', '.join(missing[:5])}"
                        + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
 
-    with_hysteresis = sum("hysteresis_mv" in row for row in rows)
-    if 0 < with_hysteresis < len(rows):
-        raise RunError(f"{folder}: hysteresis_mv printed by {with_hysteresis} of {len(rows)} runs")
+    decided = [row for row in rows if not row.get("undecided")]
+    with_hysteresis = sum("hysteresis_mv" in row for row in decided)
+    if 0 < with_hysteresis < len(decided):
+        raise RunError(f"{folder}: hysteresis_mv printed by {with_hysteresis} of {len(decided)} runs")
     return rows
 
 
@@ -91,13 +101,15 @@ def summarise(rows):
         by_tap.setdefault(row["tap"], []).append(row)
     table = []
     for tap in sorted(by_tap):
-        offsets = [row["offset_mv"] for row in by_tap[tap]]
+        decided = [row for row in by_tap[tap] if not row.get("undecided")]
+        offsets = [row["offset_mv"] for row in decided]
         if len(offsets) < 2:
-            raise RunError(f"tap {tap}: {len(offsets)} run, a sigma needs two")
+            raise RunError(f"tap {tap}: {len(offsets)} decided run, a sigma needs two")
         entry = {"tap": tap, "mean": statistics.mean(offsets), "sigma": statistics.stdev(offsets),
-                 "min": min(offsets), "max": max(offsets), "count": len(offsets)}
-        if "hysteresis_mv" in by_tap[tap][0]:
-            entry["hysteresis_max"] = max(abs(row["hysteresis_mv"]) for row in by_tap[tap])
+                 "min": min(offsets), "max": max(offsets), "count": len(offsets),
+                 "undecided": len(by_tap[tap]) - len(decided)}
+        if "hysteresis_mv" in decided[0]:
+            entry["hysteresis_max"] = max(abs(row["hysteresis_mv"]) for row in decided)
         table.append(entry)
     return table
 
@@ -111,8 +123,10 @@ def write_csv(path, rows):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     columns = ["corner", "tap", "sample", "offset_mv"]
-    if rows and "hysteresis_mv" in rows[0]:
+    if any("hysteresis_mv" in row for row in rows):
         columns.append("hysteresis_mv")
+    columns.append("decided")
+    rows = [{**row, "decided": "no" if row.get("undecided") else "yes"} for row in rows]
     with path.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore", lineterminator="\n")
         writer.writeheader()
@@ -122,10 +136,10 @@ def write_csv(path, rows):
 def format_table(corner, table):
     hysteresis = "hysteresis_max" in table[0]
     lines = [f"offset at {corner} (mV)",
-             " tap     mean    sigma      min      max  count" + ("  hyst_max" if hysteresis else "")]
+             " tap     mean    sigma      min      max  count  undecided" + ("  hyst_max" if hysteresis else "")]
     for entry in table:
         line = (f"{entry['tap']:4d} {entry['mean']:8.2f} {entry['sigma']:8.2f} {entry['min']:8.2f}"
-                f" {entry['max']:8.2f} {entry['count']:6d}")
+                f" {entry['max']:8.2f} {entry['count']:6d} {entry['undecided']:10d}")
         if hysteresis:
             line += f" {entry['hysteresis_max']:9.2f}"
         lines.append(line)
@@ -159,6 +173,12 @@ def main(argv=None):
     write_csv(args.csv, rows)
     print(format_table(args.corner, table))
     print(f"offsets written to {args.csv}")
+    undecided = [row for row in rows if row.get("undecided")]
+    if undecided:
+        where = ", ".join(f"tap {row['tap']} sample {row['sample']}" for row in undecided)
+        print(f"mc: {len(undecided)} draws never decided ({where}), so these taps have no full set of offsets",
+              file=sys.stderr)
+        return 1
     return 0
 
 

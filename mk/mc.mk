@@ -1,8 +1,9 @@
 # COMPARATOR MISMATCH
-# make mc CORNER=ss runs the offset search on 30 fixed seeds at every tap and
-# writes build/mc/offsets_CORNER.csv, one ngspice job a core. signoff sim exits 1 whenever the offset
-# row is missed at a tap, so its status is not used here; the reader refuses
-# every run that failed or printed no figure, and any run that is missing.
+# make mc CORNER=ss runs the offset search on MC_SAMPLES fixed seeds at every
+# tap, one ngspice job a core, and writes build/mc/offsets_CORNER.csv. signoff
+# sim exits 1 whenever the offset row is missed at a tap, so its status is not
+# used here. The reader refuses a missing, failed or garbled run, and lists a
+# draw that never decides in the table and fails the target.
 MC_SAMPLES ?= 30
 MC_TAPS ?= 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 MC_JOBS ?= $(shell nproc)

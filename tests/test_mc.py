@@ -49,7 +49,7 @@ def test_csv_holds_every_run(tmp_path):
     mc.write_csv(tmp_path / "mc" / "offsets.csv", rows)
     with (tmp_path / "mc" / "offsets.csv").open() as handle:
         table = list(csv.DictReader(handle))
-    assert list(table[0]) == ["corner", "tap", "sample", "offset_mv", "hysteresis_mv"]
+    assert list(table[0]) == ["corner", "tap", "sample", "offset_mv", "hysteresis_mv", "decided"]
     assert [(row["tap"], row["sample"], float(row["offset_mv"])) for row in table] == [
         ("1", "1", 1.5), ("1", "2", -0.5), ("15", "1", 3.25), ("15", "2", 4.0)]
     assert mc.summarise(rows)[1]["hysteresis_max"] == pytest.approx(1.0)
@@ -97,9 +97,33 @@ def test_missing_run_folder_fails(tmp_path):
 
 
 def test_run_without_figure_fails(tmp_path):
-    log = write_run(tmp_path, 1, 1, "offset: the slice decides alike at -0.4 and +0.4 V, no figure\n")
+    log = write_run(tmp_path, 1, 1, "No. of Data Rows : 814\nbracket_mv = 50\n")
     with pytest.raises(mc.RunError, match="no offset_mv"):
         mc.read_run(log)
+
+
+def test_undecided_slice_is_kept_as_such(tmp_path):
+    text = "offset: the slice decides alike at -0.4 and +0.4 V after three widenings, no figure\n"
+    assert mc.read_run(write_run(tmp_path, 1, 1, text)) == {"undecided": True}
+
+
+def test_undecided_line_beside_a_figure_fails(tmp_path):
+    text = "offset_mv = 1.0\noffset: the slice decides alike at -0.4 and +0.4 V after three widenings, no figure\n"
+    with pytest.raises(mc.RunError, match="no offset_mv"):
+        mc.read_run(write_run(tmp_path, 1, 1, text))
+
+
+def test_main_prints_the_table_and_fails_on_undecided_draws(tmp_path, capsys):
+    write_runs(tmp_path / "runs", {1: [1.0, 3.0], 15: [-4.0, 4.0, 0.0]})
+    write_run(tmp_path / "runs", 1, 3, "offset: the slice decides alike at -0.4 and +0.4 V after three widenings, no figure\n")
+    assert mc.main([str(tmp_path / "runs"), "--corner", CORNER, "--taps", "1,15",
+                    "--samples", "3", "--csv", str(tmp_path / "o.csv")]) == 1
+    captured = capsys.readouterr()
+    assert "tap 1 sample 3" in captured.err
+    lines = captured.out.splitlines()
+    assert lines[2].split()[-1] == "1" and lines[3].split()[-1] == "0"   # undecided per tap
+    rows = list(csv.DictReader((tmp_path / "o.csv").open()))
+    assert [row["decided"] for row in rows].count("no") == 1
 
 
 @pytest.mark.parametrize("text", ["offset_mv = 1.2.3\n", "offset_mv = nan\n", "offset_mv = \n",

@@ -227,6 +227,45 @@ Design failures
   the tt corner). We have not analysed it. At 1.08 V the second stage fires near 0.7 V, close
   to where the pair at tap 15 leaves saturation, which is the likely cause. Not fixed.
 
+Open faults
+-----------
+
+Three rows are still missed, all at the top taps when VDD is 1.08 V. The runs are on the
+extracted slice of layout commit 9ff7feb with the sizes of f0fa271.
+
+========================================= =========================================================
+Run                                       Figure
+========================================= =========================================================
+offset, ss_1v08_m40, tap 15, 30 draws     5 draws decide alike after three widenings (+-400 mV),
+                                          so no sigma is printed; the other 25 spread from -55 to
+                                          +27 mV
+offset, ss_1v08_m40, tap 1, 30 draws      sigma 3.41 mV
+offset --samples 0, ss_1v08_m40           tap 15: -13.5 mV extracted, -6.7 mV with --schematic
+                                          (hysteresis -3.1 and -1.6 mV); tap 8: +3.1 and +4.2 mV
+trip, ff_1v32_85 at 1.08 V and 85 C       taps 14 and 15 already high at the ramp's start, so
+                                          both trip more than 20 mV low
+adc_ramp, ff_1v32_85 at 1.08 V and 85 C   ramp_faults 2, worst code error 2, transitions up to
+                                          6 samples from ideal
+========================================= =========================================================
+
+The second stage fires once fn or fp is one pMOS threshold below VDD, and the input pair
+leaves saturation once fn and fp come within a saturation voltage of its common source, which
+sits about one nMOS threshold below the tap. The room between the two levels is roughly VDD
+minus the tap voltage: 405 mV at tap 1 and 55 mV at tap 15 with VDD at 1.08 V, against 175 mV
+at tap 15 with 1.2 V. At tap 15 and 1.08 V the pair is therefore in triode when the latch
+starts, its gain is small, and the kick balance and every device after the pair set the
+decision. The cold slow corner raises both thresholds and the fast hot corner lets the kick
+move VIN further during the short integration, which gives the two failures above. The
+figures at 1.32 V (ff) and 1.2 V (tt) do not show it.
+
+Attempts 2 and 3 both left the low-supply decision at tap 15 unresolved, and none of the
+attempts was aimed at this fault, because it was found on the extracted slice after them. We
+do not expect a size change alone to fix it, since the room is set by the supply and the two
+thresholds. The next attempt has to fire the second stage from a level
+that follows the tap rather than VDD at the top taps, or give the top taps their own first
+stage (for example a pMOS input pair, whose headroom grows toward the top of the range), with
+the offset, decision time and kick balance closed again at both supply ends.
+
 Warnings from the ladder segments
 ---------------------------------
 

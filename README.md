@@ -25,55 +25,42 @@ B[3:0], T[15:1], CLK, TEST, RST_N -- test logic -- PASS, MISS, SOUT, SOUT_VALID
 Results
 -------
 
-Every figure below is from the schematic (no layout is drawn yet), at
-transistor level in ngspice, from the `signoff run signoff/dash_thermo.toml`
-of 2026-12-25 on commit a5cfed3 (SIGNOFF OPEN, 14 min 52 s
-on 8 cores), unless another run is named. The decision and offset figures
-come from `signoff sim signoff/dash_thermo.toml decision` and `offset` on
-commit 48aa8b6, which loads those benches with the clock charge of the final
-comparator.
+The comparator is the steered double-tail of the slice notes (sizes of commit
+f0fa271), and the slice is drawn in Magic (layout of commit 9ff7feb). Every
+converter bench simulates the extracted slice unless the row says
+schematic. Each figure names the run that made it; `sim` stands for `signoff
+sim signoff/dash_thermo.toml`, and `sim_slice` for the same on
+`signoff/dash_thermo_slice.toml`.
 
-| Figure | Limit | Measured | Status | From |
+| Figure | Limit | Measured | Status | View and run |
 |---|---|---|---|---|
-| Ramp, typical: ramp_faults | 0 | 0 (worst code error 1) | met | schematic, `adc_ramp` at tt_1v20_27 |
-| Ramp, every corner and temperature end: ramp_faults | 0 | 0 at tt, ss and ff, each at -40 and 85 C | met | schematic, `adc_ramp` |
-| Decision time at 12.5 mV, taps 1 and 15 | 2.5 ns | 1.90 ns worst (ss_1v08_m40, tap 15) | met on the schematic, extracted slice not drawn | schematic, `decision`, commit 48aa8b6 |
-| Ramp and decision time, ff transistors at 1.08 V and 85 C (project rows ramp_ff_low_supply, decision_ff_low_supply) | 0 faults, 2.5 ns | 1 fault (one sample two codes high), 5 ns at tap 15 (undecided), 1.60 ns at tap 1 | unmet, open | schematic, `make crossings`, commit 983ad13 |
-| Offset sigma, 30 draws, tt | 4 mV | 3.56 mV at tap 1, 23.2 mV at tap 15 | unmet, open | schematic, `offset`, commit 48aa8b6 |
-| Power at 1.2 V, 27 C, 100 MS/s | 1 mW | 0.692 mW (0.395 VDD, 0.297 ladder) | met | schematic, `power` at tt_1v20_27 |
-| Test mode, both windows | verdict 1 | 1 at tt, ss and ff | met | schematic with RTL through d_cosim, `testmode` |
-| Test logic bench failures | 0 | 0 | met | RTL, Icarus, `make logic-check` |
-| Test logic unknown outputs after reset | 0 | 0 | met | RTL, Icarus, `make logic-check` |
-| Ladder kickback peak (stretch) | 6 mV | 319 mV at tt, 225 at ss, 421 at ff (tap 8) | unmet, stretch | schematic, `kickback` |
-| DNL and INL yield, SNDR, model agreement | see the locked limits | not built | open | model not built |
-| Test-logic route and slack | see the locked limits | not built | open | flow not built |
+| Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.61 / 1.49 ns (tt), 2.11 / 2.40 ns (ss), 1.33 / 1.13 ns (ff) | met | extracted, `sim_slice decision --corner C --at tap=1,15` on 3d249c8 |
+| Offset sigma, 30 draws, typical | 4 mV | 2.17 mV at tap 1, 3.46 mV at tap 15 | met | schematic with wire loads, `sim offset --corner tt_1v20_27`, f0fa271 |
+| Offset sigma, 30 draws, slow corner | 4 mV | 3.41 mV at tap 1; at tap 15 five draws never decide and the rest spread from -55 to +27 mV | unmet, open | extracted, `sim offset --corner ss_1v08_m40`, 9ff7feb |
+| Power at 1.2 V, 27 C, 100 MS/s | 1 mW | 0.715 mW (0.418 VDD, 0.297 ladder) | met | schematic with wire loads, `sim power --corner tt_1v20_27`, f0fa271 |
+| Ramp, every corner and temperature end: ramp_faults | 0 | 0 at tt (27 C), ss (-40 C), ff (-40, 27 and 85 C) | met where run | tt and ss schematic on f0fa271; ff extracted, `sim adc_ramp --corner ff_1v32_85` on 9ff7feb |
+| Ramp, ff transistors at 1.08 V and 85 C (project row ramp_ff_low_supply) | 0 | 2 (worst code error 2, transitions up to 6 samples from ideal) | unmet, open | extracted, same run |
+| Decision, ff transistors at 1.08 V and 85 C (project row decision_ff_low_supply) | 2.5 ns | tap 15 never decides at -12.5 mV: its trip point lies below -20 mV there | unmet, open | schematic, `sim decision`, f0fa271; `sim trip --at vdd=1.08 --at temp=85 --at tap=14,15` on 9ff7feb |
+| Tap settling, full-scale alternating input (project row tap_settling) | 1 mV | 0.75 mV (ss, tap 8), 0.15 mV (ff) | met | schematic, `sim alternating`, 79e4e87 (tap-side dummy not yet cut) |
+| Slice DRC, LVS, extraction and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml` on 9ff7feb |
+| LU.b and wide-metal spacing, project script | 20 um | 6.87 um largest distance, no wide metal | met | `make layout-rules` on 9ff7feb |
+| Test mode, both windows | verdict 1 | see the CI run below | | |
+| DNL and INL yield, SNDR, model agreement | see the locked limits | not built | open | next issue |
+| Test-logic route and slack | see the locked limits | not built | open | next issue |
 
-Other measured figures, from the same run:
+Other figures:
 
-- The kicks on the taps settle to within 0.60 mV of their quiet value before
-  the next rising edge at every corner (budget 1 mV).
-- B settles at most 2.75 ns after the CLK edge at tt_1v20_27 and 1.74 ns at
-  ff_1v32_85 and -40 C, but 5.91 ns at ss_1v08_m40 and -40 C, later than the
-  4.5 ns of the timing budget, on a sample a few millivolts from a threshold.
-  The earliest change of B after an edge is 1.20 ns and of T 0.83 ns (ff,
-  -40 C).
-- The transitions of the typical ramp sit up to three samples (about 19 mV)
-  low in mid-scale and on their ideal sample at the ends, and up to four
-  samples low at ff_1v32_85 and -40 C. This bow comes from the kick of all
-  fifteen slices on the ladder.
-- A 68-sample adc_ramp run takes about 3.4 CPU minutes (10.1 CPU minutes
-  for the three temperatures of `signoff sim signoff/dash_thermo.toml
-  adc_ramp --corner tt_1v20_27`), within its budget of 6. One offset search
-  takes 6.4 s of wall time at tt, tap 15, including the tool's start-up,
-  within its budget of 20 CPU seconds. The test-mode run takes about 11 CPU
-  minutes, above the plan's estimate of 10.
-- `bash .ci/run` in a fresh clone of commit 0974d26, with an empty HOME and
-  only the shared folder beside it, passed in 15 min 6 s on 8 cores.
+- The lone slice (offset bench) and the whole converter (trip bench) trip
+  within 1.5 mV of each other at taps 1, 8 and 15 at tt (slice notes, Lone
+  slice and converter).
+- Extracted wiring on fn and fp is 6.93 / 6.79 fF (layout notes). The slice is
+  19.60 um by 58.16 um, and the array of fifteen slices and the end cell is
+  313.6 um long.
+- The slow-corner failures at tap 15 and the fast, low-supply ones share one
+  cause, the headroom of the steered second stage at the top tap when VDD is
+  1.08 V (slice notes, Open faults).
 
-![Codes of the typical ramp](doc/plots/ramp_tt.png)
-
-The plot is drawn by `doc/plots/make_plots.py` from the tt_1v20_27 run of
-adc_ramp in the sign-off run above.
+![Slice layout](doc/plots/slice_layout.png)
 
 Sign-off
 --------
@@ -86,7 +73,11 @@ list in `signoff/pending`, which CI prints on every run.
 
 The configuration is `signoff/dash_thermo.toml`. It includes
 `signoff/dash_thermo.limits.toml`, an unchanged copy of the locked limits,
-and adds the leaf cells, the benches and the planted faults.
+and adds the leaf cells, the drawn slice, the benches and the planted faults.
+`signoff/dash_thermo_slice.toml` is the drawn slice's own configuration, of
+kind analog: DRC with the kit's KLayout deck, LVS with Magic and netgen,
+capacitance extraction, the planted layout fault and the decision_time row on
+the extracted slice. `make test` runs both.
 
 Getting started
 ---------------
@@ -97,7 +88,7 @@ it needs on first use:
 | Command | What it does |
 |---|---|
 | `make sim` | the whole converter on the full-span ramp at the typical corner, printing every code; `make sim CORNER=ss_1v08_m40` or `CORNER=ss` for another corner |
-| `make test` | what CI runs: unit tests, the d_cosim library, the netlists and the whole `signoff run` |
+| `make test` | what CI runs: unit tests, the d_cosim library, the netlists, the layout and its rule script, and both `signoff run`s |
 
 `make testmode CORNER=ff` runs the test-mode bench at a corner. `make mc
 CORNER=ss` runs the offset search on 30 fixed seeds at every tap, writes
@@ -112,7 +103,8 @@ Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics: comparator, sr_latch, clock_buffer, tg_mux, xor2, out_buffer |
+| `xschem/` | leaf schematics: comparator, sr_latch, tap_cap, clock_buffer, tg_mux, xor2, out_buffer |
+| `layout/` | Magic Tcl scripts of the slice and the slice array, and two small GDS helpers |
 | `spice/` | hand-written levels above the leaves: slice, encoder; `adc_core.spice` is typed out by `make_adc_core.py` |
 | `rtl/`, `cosim/` | test logic, its clock gate and self-checking bench; the d_cosim wrapper |
 | `benches/` | ngspice decks, one per bench |
