@@ -191,10 +191,12 @@ cover column names the bench, row or test that now covers each case.
        15 also moves with the supply (lone slice, ff, 85 C: -32.7 mV at
        1.08 V, +7.8 mV at 1.32 V).
      - The second stage fires earlier, steered through pMOS devices gated
-       by fn and fp, and the switches are driven from inverted opposite
-       outputs so that they stay in triode (slice notes, Design).
-     - offset_sigma at taps 1 and 15 at every corner; decision_time;
-       power; make mc at every tap
+       by fn and fp, and the switches are driven from a NOR of the outputs,
+       so that they stay in triode until a side has decided (slice notes,
+       Operation).
+     - offset_sigma at taps 1 and 15 at every corner (*pending*: met at tt
+       and at ss tap 1, not at ss tap 15, slice notes, Open faults);
+       decision_time; power; make mc at every tap
    * - F2
      - serious
      - The kick of all fifteen slices adds up through the ladder, so the
@@ -263,15 +265,17 @@ cover column names the bench, row or test that now covers each case.
      - serious
      - The pMOS-steered second stage of the trial fired only 1.6 ns after
        the edge at ss, 1.08 V, -40 C and tap 15, so T moved at 3.50 ns.
-     - Steering nodes reset, less capacitance on fn and fp, a sharper SR
-       latch input (slice notes, Design).
-     - decision_time at ss; offset_sigma at ss
+     - Steering nodes reset every cycle, small control and switch gates on
+       fn and fp, and a drawn slice with about 7 fF of wiring on each.
+     - decision_time on the extracted slice (2.40 ns at ss, tap 15, against
+       the 1.5 ns target); offset_sigma at ss (*pending*)
    * - F11
      - serious
      - The trial's ss ramp faults were B read mid-ripple: T settled at 3.65
        to 4.37 ns and the XOR ripple adds about 0.9 ns.
      - As F10, so that every decision settles by about 3.6 ns.
-     - ramp_corners
+     - ramp_corners (B settled 3.54 ns after the edge at ss, -40 C,
+       schematic)
    * - F12
      - serious
      - The steering nodes xn and xp were never reset, so the comparator
@@ -289,5 +293,9 @@ cover column names the bench, row or test that now covers each case.
      - serious
      - The kick at the second stage's split moved VIN by 18 to 35 mV,
        inside the decisions of slower slices.
-     - Cut at the split itself (slice notes, Design).
-     - ramp_corners; alternating; model_agreement (*pending*)
+     - Not cut at the split itself. The first-stage tail was weakened so
+       that the integration outlasts the kick, and the VIN-side dummy was
+       sized to balance the draw over the integration (slice notes, Design
+       failures).
+     - ramp_corners; ramp_ff_low_supply (*pending*); tap_settling;
+       model_agreement (*pending*)
