@@ -99,3 +99,30 @@ Top comparator trips early at fast transistors and low supply
    1.08 V with fast transistors it lies about 30 mV below the tap. Fix: none yet. The
    comparator's redesign must hold the top taps' trip point over the supply range, and the two
    crossing rows check it.
+
+Crossings with the drawn slice
+------------------------------
+
+``make crossings`` ran again on the redesigned comparator, simulated as the extracted slice
+(sizes of commit f0fa271, layout of commit 9ff7feb).
+
+================= =========== ========== =========== ========== ========= ========= ========
+Crossing          ramp_faults worst code transitions B settles  delay_ns  delay_ns  Result
+                              error      from ideal  (ns)       tap 1     tap 15
+                                         (samples)
+================= =========== ========== =========== ========== ========= ========= ========
+ss_1v08_m40       0           1          2           4.02       2.11      2.40      pass
+ff_1v08_85        2           2          6           2.73       1.62      5         **fail**
+ss_1v08_m40_bcs   0           1          2           3.93       2.11      2.41      pass
+ff_1v32_85_wcs    WCS_FAULTS  WCS_ERR    WCS_TE      WCS_B      1.33      1.13      WCS_RES
+================= =========== ========== =========== ========== ========= ========= ========
+
+The fast, low-supply crossing still fails, now by two samples two codes off, and tap 15 still
+never makes its -12.5 mV decision there. The cause is the headroom of the steered second stage
+at the top tap when VDD is 1.08 V (slice notes, Open faults). ramp_ff_low_supply and
+decision_ff_low_supply keep the case as rows and stand on the open list.
+
+The ramp at the slow crossings also showed T changing 0.19 ns after the clock edge on some
+sample (t_change_min_ns), where the first cut's earliest change was 0.83 ns at ff and -40 C.
+The test logic registers T at the next edge, so this is a hold figure for its flow. It is on
+the open list under output_timing and has not been traced yet.

@@ -149,3 +149,30 @@ Not done
 
 - The clock line model assumes a 20 um slice pitch and the buffer at one end of the array.
   The array layout does not exist yet.
+
+Crossings with the drawn slice
+------------------------------
+
+``make crossings`` ran again on the extracted slice (sizes of commit f0fa271, layout of
+commit 9ff7feb), whose clk and clkb load is now fifteen steered comparators. The clock bench
+loads the line with whole slices.
+
+=================== ============= ============= ================ ================
+Figure              ss_1v08_m40   ff_1v08_85    ss_1v08_m40_bcs  ff_1v32_85_wcs
+=================== ============= ============= ================ ================
+encoder.code_errors 0             0             0                0
+encoder.delay_ns    1.12          0.62          1.12             0.43
+clock.edge_ps       303           257           303              189
+clock.skew_ps       4.9           7.0           4.9              5.5
+clock.delay_ns      0.387         0.273         0.387            0.200
+clock.power_uw      187.7         200.2         187.7            291.8
+=================== ============= ============= ================ ================
+
+The encoder is unchanged. The clock buffer is not. Its power at the slow corner is 2.1 times the
+first cut's, so the steered comparator roughly doubles the charge on clk and clkb (the VIN-side
+kick dummy is 6 um / 0.5 um with source and drain on clk, and the second-stage tail on clkb is
+6 um wide). The edges at the slow corner are now 303 ps against the 200 ps budget, and the
+pin-to-slice delay is 0.387 ns against 0.3 ns. The buffer was sized on the first cut's load and
+has not been resized, so it stands on the open list (clock_buffer). The decision times of the
+slice notes are measured from clk at the slices, so they include the slower edge but not the
+longer delay.

@@ -258,6 +258,25 @@ decision. The cold slow corner raises both thresholds and the fast hot corner le
 move VIN further during the short integration, which gives the two failures above. The
 figures at 1.32 V (ff) and 1.2 V (tt) do not show it.
 
+`make mc CORNER=ss MC_SAMPLES=4` (commit 5b7508c, four fixed seeds at every tap, extracted
+slice) shows how the fault grows toward the top of the ladder at the slow corner. Four draws a
+tap give only a rough sigma, and the same seeds are used at every tap.
+
+===== ========= ========= ===== ========= ========= ========= =========
+Tap   mean (mV) sigma     Tap   mean (mV) sigma     Tap       mean (mV)
+===== ========= ========= ===== ========= ========= ========= =========
+1     +4.1      4.2       6     +1.9      4.0       11        -4.4 (4.9)
+2     +3.8      4.2       7     +1.2      4.0       12        -8.2 (6.3)
+3     +3.3      4.1       8     +0.5      4.0       13        -14.3 (8.7)
+4     +2.9      4.1       9     -0.5      4.0       14        -23.7 (11.9)
+5     +2.4      4.1       10    -2.0      4.3       15        -37.7 (15.2)
+===== ========= ========= ===== ========= ========= ========= =========
+
+The last column gives the sigma in parentheses. Every draw decided in this run, and the
+hysteresis stayed under 2.6 mV. Up to tap 10 the spread is that of the input pair and the
+trip point stays within 4 mV of the tap, while above it both the mean and the spread grow
+quickly, which is the loss of first-stage gain described above.
+
 Attempts 2 and 3 both left the low-supply decision at tap 15 unresolved, and none of the
 attempts was aimed at this fault, because it was found on the extracted slice after them. We
 do not expect a size change alone to fix it, since the room is set by the supply and the two

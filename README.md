@@ -56,6 +56,12 @@ Other figures:
 - Extracted wiring on fn and fp is 6.93 / 6.79 fF (layout notes). The slice is
   19.60 um by 58.16 um, and the array of fifteen slices and the end cell is
   313.6 um long.
+- `make mc CORNER=ss MC_SAMPLES=4` (commit 5b7508c) prints every tap's offset:
+  within 4 mV of the tap and a spread near 4 mV up to tap 10, then falling to a
+  mean of -37.7 mV and a spread of 15 mV at tap 15 (slice notes, Open faults).
+- The crossing runs of the drawn slice are in the converter and encoder notes.
+  The fast, low-supply crossing fails as above, and the clock buffer's edges
+  at the slow corner are 303 ps against its 200 ps budget.
 - The slow-corner failures at tap 15 and the fast, low-supply ones share one
   cause, the headroom of the steered second stage at the top tap when VDD is
   1.08 V (slice notes, Open faults).
