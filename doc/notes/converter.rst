@@ -114,7 +114,7 @@ Crossing          ramp_faults worst code transitions B settles  delay_ns  delay_
 ss_1v08_m40       0           1          2           4.02       2.11      2.40      pass
 ff_1v08_85        2           2          6           2.73       1.62      5         **fail**
 ss_1v08_m40_bcs   0           1          2           3.93       2.11      2.41      pass
-ff_1v32_85_wcs    WCS_FAULTS  WCS_ERR    WCS_TE      WCS_B      1.33      1.13      WCS_RES
+ff_1v32_85_wcs    0           0          0           1.90       1.33      1.13      pass
 ================= =========== ========== =========== ========== ========= ========= ========
 
 The fast, low-supply crossing still fails, now by two samples two codes off, and tap 15 still
