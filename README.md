@@ -34,19 +34,26 @@ sim signoff/dash_thermo.toml`, and `sim_slice` for the same on
 
 | Figure | Limit | Measured | Status | View and run |
 |---|---|---|---|---|
-| Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.61 / 1.49 ns (tt), 2.11 / 2.40 ns (ss), 1.33 / 1.13 ns (ff) | met | extracted, `sim_slice decision --corner C --at tap=1,15` on 3d249c8 |
-| Offset sigma, 30 draws, typical | 4 mV | 2.17 mV at tap 1, 3.46 mV at tap 15 | met | schematic with wire loads, `sim offset --corner tt_1v20_27`, f0fa271 |
+| Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.61 / 1.49 ns (tt), 2.11 / 2.40 ns (ss), 1.33 / 1.13 ns (ff) | met | extracted, CI |
+| Offset sigma, 30 draws, typical, taps 1 and 15 | 4 mV | 3.30 mV at tap 1, 7.32 mV at tap 15 | unmet at tap 15, open | extracted, CI; the schematic with wire loads gave 2.17 and 3.46 mV (`sim offset --corner tt_1v20_27`, f0fa271) |
 | Offset sigma, 30 draws, slow corner | 4 mV | 3.41 mV at tap 1; at tap 15 five draws never decide and the rest spread from -55 to +27 mV | unmet, open | extracted, `sim offset --corner ss_1v08_m40`, 9ff7feb |
-| Power at 1.2 V, 27 C, 100 MS/s | 1 mW | 0.715 mW (0.418 VDD, 0.297 ladder) | met | schematic with wire loads, `sim power --corner tt_1v20_27`, f0fa271 |
-| Ramp, every corner and temperature end: ramp_faults | 0 | 0 at tt (27 C), ss (-40 C), ff (-40, 27 and 85 C) | met where run | tt and ss schematic on f0fa271; ff extracted, `sim adc_ramp --corner ff_1v32_85` on 9ff7feb |
-| Ramp, ff transistors at 1.08 V and 85 C (project row ramp_ff_low_supply) | 0 | 2 (worst code error 2, transitions up to 6 samples from ideal) | unmet, open | extracted, same run |
-| Decision, ff transistors at 1.08 V and 85 C (project row decision_ff_low_supply) | 2.5 ns | tap 15 never decides at -12.5 mV: its trip point lies below -20 mV there | unmet, open | schematic, `sim decision`, f0fa271; `sim trip --at vdd=1.08 --at temp=85 --at tap=14,15` on 9ff7feb |
-| Tap settling, full-scale alternating input (project row tap_settling) | 1 mV | 0.75 mV (ss, tap 8), 0.15 mV (ff) | met | schematic, `sim alternating`, 79e4e87 (tap-side dummy not yet cut) |
-| Slice DRC, LVS, extraction and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml` on 9ff7feb |
-| LU.b and wide-metal spacing, project script | 20 um | 6.87 um largest distance, no wide metal | met | `make layout-rules` on 9ff7feb |
-| Test mode, both windows | verdict 1 | see the CI run below | | |
+| Power at 1.2 V, 27 C, 100 MS/s | 1 mW | 0.858 mW (0.561 VDD, 0.297 ladder) | met | extracted, CI |
+| Ramp, typical and every corner and temperature end: ramp_faults | 0 | 0 at tt, ss and ff, each at -40, 27 or 85 C | met | extracted, CI |
+| Ramp, ff transistors at 1.08 V and 85 C (project row ramp_ff_low_supply) | 0 | 2 (worst code error 2, transitions up to 6 samples from ideal) | unmet, open | extracted, CI |
+| Decision, ff transistors at 1.08 V and 85 C (project row decision_ff_low_supply) | 2.5 ns | 1.62 ns at tap 1; tap 15 never decides at -12.5 mV, its trip point lies more than 20 mV low | unmet, open | extracted, CI; `sim trip --at vdd=1.08 --at temp=85 --at tap=14,15` on 9ff7feb |
+| Tap settling, full-scale alternating input (project row tap_settling) | 1 mV | 0.54 mV (tt), 1.30 mV (ss, tap 8), 0.32 mV (ff) | unmet at ss, open | extracted, CI |
+| Test mode, both windows | verdict 1 | 1 at tt, ss and ff | met | schematic leaves and extracted slice with RTL through d_cosim, CI |
+| Ladder kickback peak (stretch) | 6 mV | 26.8 mV (tt), 30.6 mV (ss), 24.9 mV (ff) | unmet, stretch | extracted, CI |
+| Slice DRC, LVS, extraction and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, CI |
+| LU.b and wide-metal spacing, project script | 20 um | 6.87 um largest distance, no wide metal | met | `make layout-rules`, CI |
+| Test logic bench failures and unknown outputs after reset | 0 | 0 | met | RTL, Icarus, CI |
 | DNL and INL yield, SNDR, model agreement | see the locked limits | not built | open | next issue |
 | Test-logic route and slack | see the locked limits | not built | open | next issue |
+
+CI stands for the `signoff run` inside `bash .ci/run` in a fresh clone of
+commit 9d9a51c, whose design is the one described here (later commits change
+only documents and the open list). A repeat on the final commit is named in
+the closing line of this section.
 
 Other figures:
 
