@@ -230,7 +230,7 @@ Design failures
 Open faults
 -----------
 
-Three rows are still missed, all at the top taps when VDD is 1.08 V. The runs are on the
+The rows still missed at the top taps share one cause, and tap settling has another. The runs are on the
 extracted slice of layout commit 9ff7feb with the sizes of f0fa271.
 
 ========================================= =========================================================
@@ -240,6 +240,10 @@ offset, ss_1v08_m40, tap 15, 30 draws     5 draws decide alike after three widen
                                           so no sigma is printed; the other 25 spread from -55 to
                                           +27 mV
 offset, ss_1v08_m40, tap 1, 30 draws      sigma 3.41 mV
+offset, tt_1v20_27, 30 draws (CI run of   sigma 3.30 mV at tap 1 and 7.32 mV at tap 15, against
+commit 9d9a51c)                           2.17 and 3.46 mV on the schematic with wire loads
+alternating, ss_1v08_m40 (same CI run)    1.30 mV at tap 8, taps 4 to 12 over 1 mV (0.54 mV at
+                                          tt, 0.32 mV at ff)
 offset --samples 0, ss_1v08_m40           tap 15: -13.5 mV extracted, -6.7 mV with --schematic
                                           (hysteresis -3.1 and -1.6 mV); tap 8: +3.1 and +4.2 mV
 trip, ff_1v32_85 at 1.08 V and 85 C       taps 14 and 15 already high at the ramp's start, so
@@ -255,8 +259,14 @@ minus the tap voltage: 405 mV at tap 1 and 55 mV at tap 15 with VDD at 1.08 V, a
 at tap 15 with 1.2 V. At tap 15 and 1.08 V the pair is therefore in triode when the latch
 starts, its gain is small, and the kick balance and every device after the pair set the
 decision. The cold slow corner raises both thresholds and the fast hot corner lets the kick
-move VIN further during the short integration, which gives the two failures above. The
-figures at 1.32 V (ff) and 1.2 V (tt) do not show it.
+move VIN further during the short integration, which gives the two failures above. The ramps at 1.32 V (ff)
+and 1.2 V (tt) pass. At 1.2 V the room at tap 15 is wider but still small, and the drawn slice,
+with about 7 fF of wiring on fn, fp, xn and xp, has twice the schematic's sigma there. We have
+not yet separated which node's wiring costs the most.
+
+The alternating error bows across the taps with its peak at tap 8, the shape of a steady shift
+through the ladder's resistance, which a larger tap capacitor would not remove. It has not been
+traced further.
 
 `make mc CORNER=ss MC_SAMPLES=4` (commit 5b7508c, four fixed seeds at every tap, extracted
 slice) shows how the fault grows toward the top of the ladder at the slow corner. Four draws a
