@@ -194,8 +194,9 @@ cover column names the bench, row or test that now covers each case.
        by fn and fp, and the switches are driven from a NOR of the outputs,
        so that they stay in triode until a side has decided (slice notes,
        Operation).
-     - offset_sigma at taps 1 and 15 at every corner (*pending*: met at tt
-       and at ss tap 1, not at ss tap 15, slice notes, Open faults);
+     - offset_sigma at taps 1 and 15 at every corner (*pending*: met at
+       tap 1, not at tap 15 on the extracted slice, slice notes, Open
+       faults);
        decision_time; power; make mc at every tap
    * - F2
      - serious
@@ -205,9 +206,10 @@ cover column names the bench, row or test that now covers each case.
        one ramp sample read two codes high.
      - Dummies balanced at both clock edges cut the charge at its source,
        and a cap_cmim on each tap keeps what remains local.
-     - ramp_corners; ramp_ff_low_supply; alternating;
-       transition_error_samples of adc_ramp; dnl_inl_yield (*pending*,
-       no model yet)
+     - ramp_corners; ramp_ff_low_supply (*pending*); tap_settling
+       (*pending*); transition_error_samples of adc_ramp (up to 3 samples
+       at ss, ladder_bow *pending*); dnl_inl_yield (*pending*, no model
+       yet)
    * - F3
      - serious
      - Tap capacitors slow the ladder, so the kick at the falling edge can
@@ -216,7 +218,8 @@ cover column names the bench, row or test that now covers each case.
      - The tap capacitance is sized against the falling-edge case at ss
        and ff, after the charge was cut.
      - alternating bench with the project's row tap_settling
-       (1 mV at every corner)
+       (1 mV at every corner; *pending*, 1.30 mV at ss on the extracted
+       slice)
    * - F4
      - serious
      - A lone slice behind 1.5 kohm does not stand for the array (trip
