@@ -51,9 +51,11 @@ sim signoff/dash_thermo.toml`, and `sim_slice` for the same on
 | Test-logic route and slack | see the locked limits | not built | open | next issue |
 
 CI stands for the `signoff run` inside `bash .ci/run` in a fresh clone of
-commit 9d9a51c, whose design is the one described here (later commits change
-only documents and the open list). A repeat on the final commit is named in
-the closing line of this section.
+commit 9d9a51c, whose design is the one described here. It was repeated on
+commit 1e8184b (later commits change only documents and the open list), in a
+fresh clone with an empty HOME and only the shared folder beside it: exit 0 in
+29 min 17 s on 8 cores, SIGNOFF OPEN for dash_thermo (every failure on the
+open list) and SIGNOFF PASS for dash_thermo_slice, with the same figures.
 
 Other figures:
 
@@ -72,6 +74,12 @@ Other figures:
 - The slow-corner failures at tap 15 and the fast, low-supply ones share one
   cause, the headroom of the steered second stage at the top tap when VDD is
   1.08 V (slice notes, Open faults).
+
+![Codes of the typical ramp](doc/plots/ramp_tt.png)
+
+The ramp plot is drawn by `doc/plots/make_plots.py` from the tt_1v20_27 run of
+adc_ramp in the CI run of commit 1e8184b (extracted slice). The layout plot is
+drawn by `make layout-png`.
 
 ![Slice layout](doc/plots/slice_layout.png)
 
