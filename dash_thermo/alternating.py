@@ -26,7 +26,7 @@ def main(argv=None):
         if edges.size != args.samples:
             raise WaveformError(f"{edges.size} clock edges, {args.samples} expected")
         if args.lead + 1 >= edges.size:
-            raise WaveformError("no edge left after the lead-in")
+            raise WaveformError("no edge left after the settling edges")
         quiet_at = edges[0] - QUIET_MARGIN
         if quiet_at <= waves.time[0]:
             raise WaveformError("no quiet time before the first clock edge")
