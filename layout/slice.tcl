@@ -21,22 +21,22 @@ cd $out
 # and B exchanged.
 set rows {
   {switches nmos above above below {1.4 1.4 2.025 2.025}} {
-    {xmswn  2.0 0.3  1 {sn sw tail}}
-    {xmdump 3.0 0.5  2 {clk vin clk} {above below below}}
-    {xmtail 0.5 1.0  1 {tail clk VSS} {below below below}}
-    {xmdumn 3.0 0.13 1 {clk tap clk} {above below below}}
-    {xmswp  2.0 0.3  1 {sp sw tail}}
+    {xmswn   4.0 0.3  2 {sn sw tail}}
+    {xmdumn1 1.5 0.13 1 {clk tap clk} {above below below}}
+    {xmtail  0.6 1.0  1 {tail clk VSS} {below below below}}
+    {xmdumn2 1.5 0.13 1 {clk tap clk} {above below below}}
+    {xmswp   4.0 0.3  2 {sp sw tail}}
   }
   {pair nmos below above below} {
     {xd1    2.5 0.5 1 {VSS VSS VSS} {below below below}}
     {xminp1 2.5 0.5 1 {fn vin sn}}
-    {xminn1 2.5 0.5 1 {fp tap sp}}
-    {xminn2 2.5 0.5 1 {fp tap sp}}
+    {xminn1 2.5 0.5 1 {fp tap_in sp}}
+    {xminn2 2.5 0.5 1 {fp tap_in sp}}
     {xminp2 2.5 0.5 1 {fn vin sn}}
-    {xminn3 2.5 0.5 1 {fp tap sp}}
+    {xminn3 2.5 0.5 1 {fp tap_in sp}}
     {xminp3 2.5 0.5 1 {fn vin sn}}
     {xminp4 2.5 0.5 1 {fn vin sn}}
-    {xminn4 2.5 0.5 1 {fp tap sp}}
+    {xminn4 2.5 0.5 1 {fp tap_in sp}}
     {xd2    2.5 0.5 1 {VSS VSS VSS} {below below below}}
   }
   {first_load pmos below below above {0.3 1.1 0.6 0.6 1.1 0.3}} {
@@ -78,8 +78,8 @@ set rows {
 # NETS
 # Order of spines from left to right and of tracks within a channel group.
 # Each net of a pair sits at the mirror place of its partner.
-set net_order {vin sn fn xn outp qb xqb VDD clk swq VSS sw clkb lt tail xq q outn xp fp sp tap}
-set pairs {vin tap sn sp fn fp xn xp outp outn qb q xqb xq}
+set net_order {vin sn fn xn outp qb xqb VDD clk swq VSS sw clkb tap lt tail xq q outn xp fp sp tap_in}
+set pairs {vin tap_in sn sp fn fp xn xp outp outn qb q xqb xq}
 
 # Nets that run along the array on full-width tracks. The input has one such
 # line of its own below the first row, so that its tracks among the
@@ -99,7 +99,7 @@ set ties {0 ptap 1 ptap 4 ntap 5 ptap}
 
 # Tap capacitor from tap to VSS over the slice, {w l} in um of the tap_cap
 # leaf's cap_cmim, which LVS holds to the schematic, or {} for none
-set tap_cap {14 14}
+set tap_cap {14 10}
 
 # Ports and the nets they sit on
 set ports {vin vin tap_lo tap_lo tap tap clk clk clkb clkb t q tb qb VDD VDD VSS VSS}
@@ -275,6 +275,28 @@ proc draw_segment {x_center y_bottom width} {
   vline metal3 $jog $low $high 0.3
   hline metal3 [expr {$jog - 0.15}] $width $low 0.37
   return [list $low $high]
+}
+
+# TAP ISOLATION
+# The rppd lies across the band between the segment's two heads. Its left
+# head joins the ladder's tap line above it, its right head sits under the
+# comparator's tap_in spine.
+proc draw_isolation {x_right y tap_y} {
+  set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 2.6 bar 0 guard 0]
+  set x_center [expr {$x_right - 1.58}]
+  box position 0 0
+  getcell $cell 90 child 0 0 parent $x_center $y
+  identify xriso
+  set x_left [expr {$x_center - 1.58}]
+
+  # The generator's heads carry Metal2 already, too little for its area rule
+  foreach x [list $x_left $x_right] {
+    vline metal2 $x [expr {$y - 0.3}] [expr {$y + 0.3}] 0.3
+    via via2 $x $y
+  }
+  vline metal3 $x_left $y $tap_y 0.3
+  vline metal3 $x_right [expr {$y - 0.3}] [expr {$y + 0.3}] 0.3
+  via via3 $x_right $y
 }
 
 # TIES
@@ -465,7 +487,7 @@ proc draw_slice {name} {
   set spine_nets {}
   set centre_nets {}
   foreach net [order_nets [array names track_ys]] {
-    if {[llength $track_ys($net)] > 1 || $net eq "tap"} {
+    if {[llength $track_ys($net)] > 1 || $net in {tap tap_in}} {
       lappend spine_nets $net
       if {$net ni $supply_spines} { lappend centre_nets $net }
     }
@@ -579,6 +601,9 @@ proc draw_slice {name} {
   via via3 $spine(tap) $tap_y
   hline metal3 [expr {$margin + 2.1}] [expr {$spine(tap) + 0.15}] $tap_y 0.37
   lappend track_ys(tap) $tap_y
+  set isolation_y [expr {($tap_lo_y + $tap_y) / 2.0}]
+  draw_isolation $spine(tap_in) $isolation_y $tap_y
+  lappend track_ys(tap_in) $isolation_y
 
   # Stubs on Metal2 and tracks on Metal3. The stub of a pair net reaches as
   # far as its partner's track, so that it crosses the same tracks as its

@@ -15,22 +15,23 @@ on fn and fp keep the first stage fast;
 they pull the losing side back to VDD} 280 -700 0 0 0.2 0.2 {}
 T {input pair, four 2.5u / 0.5u instances
 a side (5 um2), 1.74 mV Vt sigma a side} 60 -400 0 0 0.2 0.2 {}
-T {kickback dummies, source and drain on clk:
-their channel returns the charge that the pair
-draws at the rising edge. VIN carries fifteen
-slices behind 100 ohm, so MDUMP is 6u / 0.5u.
-The tap is held by the ladder and its capacitor,
-so MDUMN (3u / 0.13u) only offsets its own pair;
-a 6u / 0.5u MDUMN lifted the mid taps by 20 to
-30 mV during the integration at ss} -260 -460 0 0 0.2 0.2 {}
+T {RISO, 1.5 kohm rppd 0.5u / 2.6u:
+the tap side of the pair sees the
+same kick as the VIN side, whose
+100 ohm source is shared by fifteen
+slices, so the kick is common mode} -720 -220 0 0 0.2 0.2 {}
+T {MDUMN on the ladder side, 3u / 0.13u,
+source and drain on clk: it returns
+the charge that the tap side of the
+pair draws, so the mid taps do not
+sag while fifteen slices integrate} -720 -60 0 0 0.2 0.2 {}
 T {equaliser, joins sn and sp in reset
 so that neither side starts ahead} 600 -140 0 0 0.2 0.2 {}
-T {switches, 2u / 0.3u, gates at VDD
-until an output rises, so they stay in
-triode while the pair integrates} 120 30 0 0 0.2 0.2 {}
-T {tail, 0.5u / 1u: a weak tail makes
-the integration outlast the VIN kick
-of fifteen slices behind 100 ohm} 620 110 0 0 0.2 0.2 {}
+T {switches, 8u / 0.3u in two fingers, gates
+at VDD until an output rises: wide enough to
+stay in triode at tap 15 while the pair integrates} 120 30 0 0 0.2 0.2 {}
+T {tail, 0.6u / 1u: weak, so that the
+pair integrates near weak inversion} 620 110 0 0 0.2 0.2 {}
 T {latch tail, 6u / 0.13u, three fingers} 1900 -540 0 0 0.2 0.2 {}
 T {steering, 8u / 0.13u, two fingers: the second
 stage fires once fn or fp is one threshold below
@@ -44,19 +45,19 @@ the second stage has decided, so no static
 current flows and fn and fp stop falling} 2440 -280 0 0 0.2 0.2 {}
 T {OFFSET SUM, sigma referred to the input, tt, taps 1 / 8 / 15} -200 300 0 0 0.3 0.3 {}
 T {Kit terms per instance: Vt 3.9 mV um (nMOS) and 2.2 mV um (pMOS), mobility 0.5% um, dW 4 nm, dL 2 nm.
-Gains to the input come from a 10 mV source in series with one gate, lone comparator behind 1.5 kohm.
+Gains to the input come from a 10 mV source in series with one gate, lone slice behind 1.5 kohm, tt.
 
-input pair, Vt: 3.49 mV per instance, four a side, two sides          2.47 / 2.47 / 2.47 mV
+input pair, Vt: 3.49 mV per instance, gain 0.26, four a side           2.61 / 2.61 / 2.61 mV
 input pair, mobility, dW, dL at Id/gm near 70 mV                        0.22, 0.08, 0.20 mV
-switches MSWN, MSWP: 7.1 mV for the pair, gain 0.03 / 0.15 / 0.56       0.21 / 1.07 / 3.99 mV
-steering MSTN, MSTP: 3.05 mV for the pair, gain 0.15 / 0.18 / 0.45     0.46 / 0.55 / 1.37 mV
-latch pMOS MLPP, MLPN: 6.1 mV for the pair, gain 0.04 / 0.05 / 0.09    0.24 / 0.31 / 0.55 mV
-latch nMOS MLNP, MLNN: 10.1 mV for the pair, gain 0.02 / 0.01 / 0.03   0.20 / 0.10 / 0.30 mV
-control MCTN, MCTP: 8.0 mV for the pair, gain 0.01 / 0.02 / 0.03       0.08 / 0.16 / 0.24 mV
-reset, equaliser, dummies and driver devices are off or saturated while the pair integrates
+switches MSWN, MSWP: 3.6 mV for the pair, gain 0.01 / 0.05 / 0.30      0.04 / 0.17 / 1.05 mV
+steering MSTN, MSTP: 3.05 mV for the pair, gain 0.11 / 0.13 / 0.30     0.34 / 0.40 / 0.90 mV
+latch pMOS MLPP, MLPN: 6.1 mV for the pair, gain 0.03 / 0.04 / 0.06    0.16 / 0.24 / 0.36 mV
+latch nMOS MLNP, MLNN: 10.1 mV for the pair, gain 0.01 / 0.01 / 0.02   0.07 / 0.10 / 0.20 mV
+control MCTN, MCTP: 8.0 mV for the pair, gain 0.02 / 0.02 / 0.02       0.12 / 0.12 / 0.16 mV
+reset, equaliser, dummy, RISO and driver devices are off, saturated or carry no current while the pair integrates
 
-total                                                                   2.56 / 2.79 / 4.94 mV
-second stage alone (steering and latch)                                  0.56 / 0.64 / 1.50 mV} -200 350 0 0 0.2 0.2 {}
+total                                                                   2.66 / 2.68 / 3.00 mV
+second stage alone (steering and latch)                                  0.38 / 0.48 / 0.99 mV} -200 350 0 0 0.2 0.2 {}
 N -40 -620 2900 -620 {lab=VDD}
 N 120 -550 120 -620 {lab=VDD}
 N 120 -520 170 -520 {lab=VDD}
@@ -106,15 +107,16 @@ N 40 -300 40 -240 {lab=vin}
 N 160 -300 160 -240 {lab=vin}
 N 280 -300 280 -240 {lab=vin}
 N 400 -300 400 -240 {lab=vin}
-N -60 -300 -60 -240 {lab=vin}
-N -200 -120 620 -120 {lab=tap}
-N 620 -120 620 -240 {lab=tap}
-N 540 -240 1040 -240 {lab=tap}
-N 540 -300 540 -240 {lab=tap}
-N 680 -300 680 -240 {lab=tap}
-N 800 -300 800 -240 {lab=tap}
-N 920 -300 920 -240 {lab=tap}
-N 1040 -300 1040 -240 {lab=tap}
+N -200 -120 -160 -120 {lab=tap}
+N -160 -120 -140 -120 {lab=tap}
+N -160 -120 -160 -30 {lab=tap}
+N -80 -120 620 -120 {lab=tap_in}
+N 620 -120 620 -240 {lab=tap_in}
+N 620 -240 1040 -240 {lab=tap_in}
+N 680 -300 680 -240 {lab=tap_in}
+N 800 -300 800 -240 {lab=tap_in}
+N 920 -300 920 -240 {lab=tap_in}
+N 1040 -300 1040 -240 {lab=tap_in}
 N 80 -200 580 -200 {lab=sn}
 N 80 -270 80 -200 {lab=sn}
 N 200 -270 200 -200 {lab=sn}
@@ -170,12 +172,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MINN1 l=0.5u w=2.5u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -300 0 0 {name=MINN2 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -300 0 0 {name=MINN3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -300 0 0 {name=MINN4 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 -300 0 0 {name=MDUMP l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MDUMN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -170 0 0 {name=MEQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -60 0 0 {name=MSWN l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MSWP l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 80 0 0 {name=MTAIL l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -60 0 0 {name=MSWN l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MSWP l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 80 0 0 {name=MTAIL l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -520 0 0 {name=MLT l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -380 0 0 {name=MSTN l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -380 0 1 {name=MSTP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -201,12 +201,6 @@ C {lab_pin.sym} 720 -300 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 840 -300 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 960 -300 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 1080 -300 0 1 {name=l10 lab=VSS}
-C {lab_pin.sym} -20 -330 0 1 {name=l11 lab=clk}
-C {lab_pin.sym} -20 -270 0 1 {name=l12 lab=clk}
-C {lab_pin.sym} -20 -300 0 1 {name=l13 lab=VSS}
-C {lab_pin.sym} 580 -330 0 1 {name=l14 lab=clk}
-C {lab_pin.sym} 580 -270 0 1 {name=l15 lab=clk}
-C {lab_pin.sym} 580 -300 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} 540 -170 0 0 {name=l17 lab=clk}
 C {lab_pin.sym} 580 -170 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 240 -60 0 0 {name=l19 lab=sw}
@@ -267,3 +261,9 @@ C {opin.sym} 2800 -170 0 0 {name=p5 lab=outp}
 C {opin.sym} 2800 -100 0 0 {name=p6 lab=outn}
 C {iopin.sym} -40 -620 2 0 {name=p7 lab=VDD}
 C {iopin.sym} -200 180 0 0 {name=p8 lab=VSS}
+C {sg13g2_pr/rppd.sym} -110 -120 1 0 {name=RISO w=0.5e-6 l=2.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -30 0 0 {name=MDUMN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 -60 0 1 {name=l14 lab=clk}
+C {lab_pin.sym} -120 0 0 1 {name=l15 lab=clk}
+C {lab_pin.sym} -120 -30 0 1 {name=l16 lab=VSS}
+C {lab_wire.sym} 300 -120 0 0 {name=l74 lab=tap_in}
