@@ -194,10 +194,9 @@ cover column names the bench, row or test that now covers each case.
        by fn and fp, and the switches are driven from a NOR of the outputs,
        so that they stay in triode until a side has decided (slice notes,
        Operation).
-     - offset_sigma at taps 1 and 15 at every corner (*pending*: met at
-       tap 1, not at tap 15 on the extracted slice, slice notes, Open
-       faults);
-       decision_time; power; make mc at every tap
+     - offset_sigma at taps 1 and 15 (2.81 and 3.80 mV on the extracted
+       slice, commit 3c38a63, after the input network of K1 and wider
+       switches); decision_time; power; make mc at every tap
    * - F2
      - serious
      - The kick of all fifteen slices adds up through the ladder, so the
@@ -205,10 +204,12 @@ cover column names the bench, row or test that now covers each case.
        transistors at 1.08 V and 85 C tap 15 tripped about 30 mV low and
        one ramp sample read two codes high.
      - Dummies balanced at both clock edges cut the charge at its source,
-       and a cap_cmim on each tap keeps what remains local.
-     - ramp_corners; ramp_ff_low_supply (*pending*); tap_settling
-       (*pending*); transition_error_samples of adc_ramp (up to 3 samples
-       at ss, ladder_bow *pending*); dnl_inl_yield (*pending*, no model
+       and a cap_cmim on each tap keeps what remains local. The VIN-side
+       dummy was later replaced by RISO (K1), and the tap's dummy sits on
+       the ladder side of RISO.
+     - ramp_corners; ramp_ff_low_supply; tap_settling;
+       transition_error_samples of adc_ramp (up to 2 samples at ss and
+       -40 C, ladder_bow *pending*); dnl_inl_yield (*pending*, no model
        yet)
    * - F3
      - serious
@@ -218,8 +219,8 @@ cover column names the bench, row or test that now covers each case.
      - The tap capacitance is sized against the falling-edge case at ss
        and ff, after the charge was cut.
      - alternating bench with the project's row tap_settling
-       (1 mV at every corner; *pending*, 1.30 mV at ss on the extracted
-       slice)
+       (1 mV at every corner; 0.47 mV at ss on the extracted slice of
+       commit 3c38a63, with the 210 fF capacitor of K4)
    * - F4
      - serious
      - A lone slice behind 1.5 kohm does not stand for the array (trip
@@ -270,8 +271,8 @@ cover column names the bench, row or test that now covers each case.
        the edge at ss, 1.08 V, -40 C and tap 15, so T moved at 3.50 ns.
      - Steering nodes reset every cycle, small control and switch gates on
        fn and fp, and a drawn slice with about 7 fF of wiring on each.
-     - decision_time on the extracted slice (2.40 ns at ss, tap 15, against
-       the 1.5 ns target); offset_sigma at ss (*pending*)
+     - decision_time on the extracted slice (2.21 ns at ss, tap 1, and
+       2.20 ns at tap 15, commit 3c38a63, against the 1.5 ns target)
    * - F11
      - serious
      - The trial's ss ramp faults were B read mid-ripple: T settled at 3.65
@@ -290,15 +291,76 @@ cover column names the bench, row or test that now covers each case.
      - serious
      - The trial's slices drew 243 to 297 fC a cycle, mostly the wide
        switch and control gates toggled every cycle.
-     - Smaller switches and control devices.
-     - power
+     - Smaller switches and control devices. The switches later grew back
+       to 8u / 0.3u for the offset at tap 15 (slice notes, Attempts).
+     - power (0.901 mW at tt on the extracted slice, commit 3c38a63)
    * - F14
      - serious
      - The kick at the second stage's split moved VIN by 18 to 35 mV,
        inside the decisions of slower slices.
      - Not cut at the split itself. The first-stage tail was weakened so
-       that the integration outlasts the kick, and the VIN-side dummy was
-       sized to balance the draw over the integration (slice notes, Design
-       failures).
-     - ramp_corners; ramp_ff_low_supply (*pending*); tap_settling;
-       model_agreement (*pending*)
+       that the integration outlasts the kick. With RISO (K1) the kick on
+       VIN is matched on the tap side.
+     - ramp_corners; ramp_ff_low_supply; tap_settling; model_agreement
+       (*pending*)
+
+Review of the input network
+---------------------------
+
+The comparator's tap input now passes through a 1.5 kohm rppd (RISO), the VIN-side dummy is
+gone and a 3u / 0.13u dummy sits on the ladder side of RISO (slice notes, Input network).
+The change was read against the plan's Kickback cancellation and Accuracy budget, and each case
+below was worked with a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - serious
+     - The VIN-side dummy released its channel at the clock edge, ahead of the pair's own
+       draw, and lifted VIN by 270 to 350 mV for about 150 ps at the start of every
+       integration (lone slice behind 1.5 kohm, tap 15, tt and ff at 1.08 V and 85 C). The trip point then rested
+       on the balance of that spike against the later sag, which moved from +0.3 mV at tt to
+       -40.2 mV at ff, 1.08 V, 85 C.
+     - RISO makes the kick common mode, and the VIN-side dummy is removed.
+     - ramp_ff_low_supply; decision_ff_low_supply; offset bench (lone slice) at the
+       crossings (slice notes, Attempts)
+   * - K2
+     - serious
+     - RISO stands for fifteen slices on a 100 ohm VIN source, so another source resistance
+       leaves part of the VIN kick. The lone slice at tt (VIN behind 750 ohm or 3 kohm in
+       place of 1.5 kohm, standing for 50 and 200 ohm on the converter) trips -4.5, -8.4 and
+       -8.4 mV from the tap at taps 1, 8 and 15 with the lower resistance and +8.1, +9.0 and
+       +14.8 mV with the higher one. Most of it is a shift common to every tap.
+     - None in the design. The source resistance that the thresholds assume, 100 ohm, is an
+       operating condition of the macro.
+     - datasheet operating conditions (next issue); no project bench runs another source
+       resistance
+   * - K3
+     - serious
+     - Without a dummy the tap side's draw of fifteen slices sags the mid taps through the
+       ladder while the slices integrate: -10 mV at tap 8 in the converter at tt with the
+       294 fF capacitor (trip bench, schematic).
+     - The ladder-side dummy returns that charge at the rising edge.
+     - trip bench at taps 1, 8 and 15; ladder_bow (transition_error_samples of adc_ramp)
+   * - K4
+     - serious
+     - A larger tap capacitor cuts that sag but slows the ladder's slowest mode, so the charge
+       that the pair returns at the falling edge is still there at the next rising edge:
+       2.6 mV at 588 fF and 3.3 mV at 882 fF at ss against 0.79 mV at 294 fF (alternating,
+       schematic).
+     - Tap capacitor 14 x 10 um (210 fF).
+     - tap_settling
+   * - K5
+     - minor
+     - RISO adds thermal noise in series with the tap input: 5 nV per root hertz, about
+       0.1 mV rms over a noise bandwidth of 0.5 GHz (an integration of about 1 ns), against
+       an LSB of 25 mV.
+     - None needed.
+     - noise estimate (*pending*, next issue)

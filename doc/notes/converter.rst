@@ -103,26 +103,30 @@ Top comparator trips early at fast transistors and low supply
 Crossings with the drawn slice
 ------------------------------
 
-``make crossings`` ran again on the redesigned comparator, simulated as the extracted slice
-(sizes of commit f0fa271, layout of commit 9ff7feb).
+``make crossings`` ran on the extracted slice of commit 3c38a63 (the comparator with RISO,
+its ladder-side dummy and the 210 fF tap capacitor).
 
 ================= =========== ========== =========== ========== ========= ========= ========
 Crossing          ramp_faults worst code transitions B settles  delay_ns  delay_ns  Result
                               error      from ideal  (ns)       tap 1     tap 15
                                          (samples)
 ================= =========== ========== =========== ========== ========= ========= ========
-ss_1v08_m40       0           1          2           4.02       2.11      2.40      pass
-ff_1v08_85        2           2          6           2.73       1.62      5         **fail**
-ss_1v08_m40_bcs   0           1          2           3.93       2.11      2.41      pass
-ff_1v32_85_wcs    0           0          0           1.90       1.33      1.13      pass
+ss_1v08_m40       0           1          2           3.78       2.21      2.20      pass
+ff_1v08_85        0           1          1           2.64       1.79      1.66      pass
+ss_1v08_m40_bcs   0           1          2           3.84       2.22      2.21      pass
+ff_1v32_85_wcs    0           1          1           2.20       1.61      1.17      pass
 ================= =========== ========== =========== ========== ========= ========= ========
 
-The fast, low-supply crossing still fails, now by two samples two codes off, and tap 15 still
-never makes its -12.5 mV decision there. The cause is the headroom of the steered second stage
-at the top tap when VDD is 1.08 V (slice notes, Open faults). ramp_ff_low_supply and
-decision_ff_low_supply keep the case as rows and stand on the open list.
+Every crossing passes. The fast, low-supply crossing, which failed with the comparator of
+commit f0fa271 (two samples two codes off, and tap 15 never making its -12.5 mV decision),
+now converts with every transition within one sample of ideal, and ramp_ff_low_supply and
+decision_ff_low_supply hold it as rows.
 
-The ramp at the slow crossings also showed T changing 0.19 ns after the clock edge on some
-sample (t_change_min_ns), where the first cut's earliest change was 0.83 ns at ff and -40 C.
-The test logic registers T at the next edge, so this is a hold figure for its flow. It is on
-the open list under output_timing and has not been traced yet.
+At the slow crossings the ramp prints T changing 0.188 ns after a clock edge
+(t_change_min_ns). We traced it to the first edge of the run: every T crosses mid-supply at
+5.18 ns, 0.20 ns after that edge, because the SR latches start from a balanced operating
+point and leave it once the clock starts. It is not a sample of the ramp. The reader takes
+its change windows from every edge, so the figure is held against the flow's input delays
+only once the flow exists (open list, output_timing). From the second edge on, the earliest
+change of T at ss_1v08_m40 is 2.36 ns after the edge (the same run's data, read with a few
+lines of our own).

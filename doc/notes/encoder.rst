@@ -153,26 +153,28 @@ Not done
 Crossings with the drawn slice
 ------------------------------
 
-``make crossings`` ran again on the extracted slice (sizes of commit f0fa271, layout of
-commit 9ff7feb), whose clk and clkb load is now fifteen steered comparators. The clock bench
-loads the line with whole slices.
+``make crossings`` ran on the extracted slice of commit 3c38a63, whose comparator has no
+VIN-side dummy on clk any more. The clock bench loads the line with whole slices.
 
 =================== ============= ============= ================ ================
 Figure              ss_1v08_m40   ff_1v08_85    ss_1v08_m40_bcs  ff_1v32_85_wcs
 =================== ============= ============= ================ ================
 encoder.code_errors 0             0             0                0
 encoder.delay_ns    1.12          0.62          1.12             0.43
-clock.edge_ps       303           257           303              189
-clock.skew_ps       4.9           7.0           4.9              5.5
-clock.delay_ns      0.387         0.273         0.387            0.200
-clock.power_uw      187.7         200.2         187.7            291.8
+clock.edge_ps       254           195           254              150
+clock.skew_ps       3.7           3.7           3.7              3.8
+clock.delay_ns      0.325         0.220         0.325            0.165
+clock.power_uw      145.8         150.8         145.8            227.1
 =================== ============= ============= ================ ================
 
-The encoder is unchanged. The clock buffer is not. Its power at the slow corner is 2.1 times the
-first cut's, so the steered comparator roughly doubles the charge on clk and clkb (the VIN-side
-kick dummy is 6 um / 0.5 um with source and drain on clk, and the second-stage tail on clkb is
-6 um wide). The edges at the slow corner are now 303 ps against the 200 ps budget, and the
-pin-to-slice delay is 0.387 ns against 0.3 ns. The buffer was sized on the first cut's load and
-has not been resized, so it stands on the open list (clock_buffer). The decision times of the
-slice notes are measured from clk at the slices, so they include the slower edge but not the
-longer delay.
+The encoder is unchanged. The clock edges at the slow corner came down from 303 ps with the
+comparator of commit f0fa271 to 254 ps, still over the 200 ps budget, and the pin-to-slice
+delay from 0.387 ns to 0.325 ns against 0.3 ns. At tt (``signoff sim
+signoff/dash_thermo.toml clock_edges --corner tt_1v20_27``) the edges are 178 ps against
+100 ps, for 183 uW against the 100 uW of the power budget. The clk wiring of the drawn slice,
+14.8 fF a slice, is now the larger part of the load. A trial with the last stages 1.5 times
+wider (clk 48u / 20u after 18u / 8u, clkb 24u / 10u, in a scratch copy of the schematic) gave
+197 ps and 0.312 ns at ss and 138 ps at tt for 198 uW, so the typical budget would take about
+twice the present drive. The buffer was not resized, and it stands on the open list
+(clock_buffer). The decision times of the slice notes are measured from clk at the slices, so
+they include the slower edge but not the longer delay.

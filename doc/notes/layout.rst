@@ -5,8 +5,8 @@ The slice is drawn by layout/slice.tcl in Magic with the kit's device generators
 layout/array.tcl tiles fifteen slices and the end cell into the slice array. Both are short
 scripts of placements and wires: a device table, rows placed by function, and one track per
 net in each routing channel. ``make layout`` writes the GDS and the LVS netlists into
-build/layout. The drawn comparator is the steered one of helper-comparator (f0fa271), with the
-14 um x 14 um tap capacitor.
+build/layout. The drawn comparator is the steered one with its tap isolation resistor RISO
+(commit 3c38a63), with the 14 um x 10 um tap capacitor.
 
 .. image:: ../plots/slice_layout.png
    :width: 240
@@ -23,15 +23,19 @@ Band             Contents
 Ladder segment   rppd, w 4 um, l 1.27 um, bar 0, drawn upright. tap_lo enters on the
                  left edge at the height of the lower head, and tap leaves on the right
                  edge at the same height, so neighbouring tiles join on one Metal3 line.
-switches         MSWN and MSWP, the kickback dummies MDUMP and MDUMN, the tail MTAIL
+                 RISO (rppd, w 0.5 um, l 2.6 um) lies across the same band between the
+                 segment's heads. Its left head joins the tap line above it, and its
+                 right head sits under the tap_in spine.
+switches         MSWN and MSWP (two fingers of 4 um), the ladder-side dummy MDUMN in two
+                 halves either side of the tail MTAIL
 pair             the input pair, one row of ten: dummy, ABBA BAAB, dummy
 first_load       reset MRSTN/P, control MCTN/P, steering MSTN/P, equaliser MEQ (nwell
                  from here up)
 second_load      latch pMOS MLPP/N, latch tail MLT, NOR pMOS MSWDP1/2, SR latch pMOS
 second_stage     latch nMOS MLNP/N, output reset MROP/N, steering-node reset MRXN/P,
                  NOR nMOS MSWDN1/2, SR latch nMOS
-Tap capacitor    cap_cmim 14 um x 14 um on Metal5 and TopMetal1, from y = 6 um to 20 um,
-                 over the switch and pair rows
+Tap capacitor    cap_cmim 14 um x 10 um on Metal5 and TopMetal1, from y = 6 um to 16 um,
+                 over the switch row
 ================ ===================================================================
 
 Each row has a routing channel below it, with one Metal3 track per net. Metal2 stubs drop
@@ -58,13 +62,12 @@ The tap capacitor's bottom plate reaches the VSS spine on the left edge through 
 and its top plate comes down in TopMetal1 to a Metal5 island over the tap spine. Its size is
 set by ``tap_cap`` in the script and must follow the tap_cap leaf, which LVS checks.
 
-Two devices are drawn with other fingers than their schematic, which LVS accepts because it
-compares the total width: the VIN-side kick dummy MDUMP (6 um / 0.5 um, one finger in the
-schematic) as two fingers of 3 um, so that it fits the switch row, and the latch tail MLT (three fingers of
-2 um) as two fingers of 3 um, which keep lt on the outer strips and the device symmetric about
-the cell's axis. Three fingers would give the strips lt, VDD, lt, VDD from left to right. The
-tap-side dummy MDUMN (3 um / 0.13 um) is narrower than MDUMP, so the switch row's gaps place
-its centre at the mirror place of MDUMP's and keep MSWN and MSWP mirrored.
+Two devices are drawn otherwise than their schematic, which LVS accepts because it compares
+the total width of parallel devices. The dummy MDUMN (3 um / 0.13 um) is drawn as two devices
+of 1.5 um, one either side of the tail, so that the switch row stays mirrored about the
+cell's axis. The latch tail MLT (three fingers of 2 um) is drawn as two fingers of 3 um, which
+keep lt on the outer strips and the device symmetric about the axis. Three fingers would give
+the strips lt, VDD, lt, VDD from left to right.
 
 Matching
 --------
@@ -77,7 +80,7 @@ Matching
   B exchanged. The NOR's pMOS stack (MSWDP1 in series with MSWDP2) is the one place where the
   mirror maps a device onto one of other nets.
 - Spines and the tracks of each channel half follow one net order in which each net of a pair
-  (vin and tap, sn and sp, fn and fp, xn and xp, outp and outn, qb and q, xqb and xq) sits at
+  (vin and tap_in, sn and sp, fn and fp, xn and xp, outp and outn, qb and q, xqb and xq) sits at
   the mirror place of its partner. The stub of a pair net runs as far as its partner's track,
   so that it crosses the same tracks as its mirror image.
 - The supply spines climb the cell edges, VSS on the left and VDD on the right. A trial with
@@ -86,16 +89,17 @@ Matching
   on the pair's side and fp's on the well's, so fn couples more to VSS and fp more to VDD.
 
 Extracted wiring capacitance (``signoff extract signoff/dash_thermo_slice.toml slice``,
-commit 3d249c8, summed over build/extracted/slice.spice):
+commit 3c38a63, summed over build/extracted/slice.spice):
 
 ========= ========= ========= ========= ========= ========= ========= =========
 fn        fp        sn        sp        xn        xp        outp      outn
 ========= ========= ========= ========= ========= ========= ========= =========
-6.93 fF   6.79 fF   12.81 fF  13.06 fF  9.00 fF   8.73 fF   12.39 fF  13.44 fF
+6.81 fF   6.72 fF   13.52 fF  13.62 fF  9.14 fF   8.77 fF   12.33 fF  13.36 fF
 ========= ========= ========= ========= ========= ========= ========= =========
 
-T and TB carry 12.43 fF and 11.90 fF, vin 12.29 fF, clk 15.76 fF and tap 15.85 fF of wiring
-beside its 294 fF capacitor.
+T and TB carry 12.03 fF and 11.96 fF, vin 10.33 fF, tap_in 7.80 fF, clk 14.78 fF and the
+ladder's tap 11.05 fF of wiring beside its 210 fF capacitor. vin carries 2.5 fF more than
+tap_in because it runs the full width of the cell as the array's line.
 
 fn and fp couple to each other by 2.26 fF, most of it inside the first-stage rows rather than
 between the tracks. Raising the extra space between the two tracks from 0.35 um to 0.8 um, or
@@ -113,8 +117,7 @@ Checks
 ------
 
 ``make layout-rules`` runs the project's own script (dash_thermo/layout_rules.py), and the rest
-are signoff's checks. With the layout of commit 3d249c8 and the comparator of helper-comparator
-f0fa271, ``signoff run signoff/dash_thermo_slice.toml`` passes in full (SIGNOFF PASS).
+are signoff's checks, on the layout and comparator of commit 3c38a63.
 
 =============================================== ============================================
 Command                                         Result
@@ -123,34 +126,33 @@ signoff run signoff/dash_thermo_slice.toml      pass: no violation in slice and 
 --only drc                                      (kit KLayout deck, without the density and
                                                 antenna rules)
 signoff run ... --only lvs                      pass: slice and slice_array match, the tap
-                                                capacitor included
+                                                capacitor and RISO included
 signoff run ... --only pex                      pass (capacitance only)
-signoff run ... --only faults                   pass: slice_reset_gate_on_outp caught by
-                                                lvs:slice
+signoff run signoff/dash_thermo_slice.toml      SIGNOFF PASS: the checks above, the
+                                                decision_time row at every corner and the
+                                                planted fault slice_reset_gate_on_outp,
+                                                caught by lvs:slice
 make layout-rules                               LU.b 6.87 um largest distance (limit 20 um),
                                                 and no line wide enough for the wide-metal
                                                 rules (0 violations)
-signoff sim signoff/dash_thermo_slice.toml      see below
-decision --corner CORNER --at tap=K
 =============================================== ============================================
 
-Decision time at 12.5 mV, the worse sign, with every slice of the converter extracted (commit
-3d249c8), and with ``--schematic`` on the same comparator (helper-comparator f0fa271):
+Decision time at 12.5 mV, the worse sign, with every slice of the converter extracted
+(`signoff run signoff/dash_thermo.toml` in the working tree of commit 3c38a63):
 
-=============== ============= ============== ============== ===============
-Corner          Tap 1         Tap 15         Tap 1, sch.    Tap 15, sch.
-=============== ============= ============== ============== ===============
-tt_1v20_27      1.61 ns       1.49 ns        not run        1.14 ns
-ss_1v08_m40     2.11 ns       2.40 ns        1.71 ns        1.83 ns
-ff_1v32_85      1.33 ns       1.13 ns        not run        0.88 ns
-=============== ============= ============== ============== ===============
+=============== ============= ==============
+Corner          Tap 1         Tap 15
+=============== ============= ==============
+tt_1v20_27      1.80 ns       1.43 ns
+ss_1v08_m40     2.21 ns       2.20 ns
+ff_1v32_85      1.61 ns       1.18 ns
+=============== ============= ==============
 
-decision_time is met at every corner and both taps, with 0.10 ns to spare at ss_1v08_m40,
-tap 15. The drawn wiring adds 0.25 ns to 0.57 ns to the schematic's figures. With the sizes of
-helper-comparator 79e4e87 (commit b5fdd47) the extracted figures were within 0.06 ns of
-these. With the comparator's first-trial sizes (helper-comparator 0ae34de) the +12.5 mV
-decision at tap 15 came a sample late at tt and ff on the extracted slice and on the schematic
-alike (commit 0227bee).
+decision_time is met at every corner and both taps, with 0.29 ns to spare at ss_1v08_m40,
+tap 1. On the schematic of the slightly different attempt with a 0.5u tail the ss figures
+were 2.15 and 1.91 ns, and the same attempt drawn gave 2.48 and 2.45 ns, so the drawn wiring
+adds 0.3 to 0.5 ns (slice notes, Attempts). With the sizes of commit f0fa271 the extracted
+figures were 1.61 / 1.49 ns (tt), 2.11 / 2.40 ns (ss) and 1.33 / 1.13 ns (ff).
 
 Design failures
 ---------------
@@ -200,6 +202,9 @@ Design failures
   close together. We draw them without the gate via and with joined gates, and raise the
   gate's Via1 0.45 um above the contact. A source or drain stub beside a gate contact turns
   its Metal1 away from the contact.
+- **RISO's heads.** The first drawing of RISO put a Via1 on each head, where the generator
+  had already drawn one, and the Metal2 and Metal3 pads alone were under the minimum area
+  (V1.a, M2.d, M3.d). The heads now take only Via2 and a 0.6 um Metal2 and Metal3 strip.
 - **A rerun drew over the last cell.** Magic loaded the saved slice.mag and placed every
   device a second time. Each cell is now deleted before it is drawn.
 - **EXTBlock.** Magic's GDS has no EXTBlock over the rppd, and its pSD was not always inside
@@ -212,7 +217,7 @@ Open points
 
 - The comparator's sizes may still change. A new size enters the device table, and LVS
   fails until it does. A new row width may need new gaps in the table, which the script's
-  stub check finds.
+  stub check finds. The switch row kept its gaps when the dummies changed.
 - Slice 1 has no segment on its left, so segment 1 sees other surroundings than segments 2
   to 16.
 - The decision bench runs every slice extracted, but the array's own environment (the

@@ -2,7 +2,8 @@ Comparator slice
 ================
 
 The slice holds the double-tail comparator, a NOR SR latch, one 100 ohm rppd ladder segment
-and a cap_cmim tap capacitor (tap_cap). T is high when VIN is above the tap. The comparator
+and a cap_cmim tap capacitor (tap_cap). The comparator's tap input passes through its own
+1.5 kohm rppd (RISO). T is high when VIN is above the tap. The comparator
 and the latch are hand-drawn xschem schematics, with the reason for each size and the offset
 sum written beside the devices. The slice itself is hand-written SPICE (spice/slice.spice).
 
@@ -27,16 +28,18 @@ the next reset.
 The second stage fires near VDD - abs(Vtp), above the level where the pair leaves saturation
 at the top taps (about VCM - Vt, near 0.6 V at tap 15). This is the pMOS-steered second stage
 of design review F1, with its faults F12 and F13 addressed in the topology: xn and xp are reset
-every cycle, and the switches and control devices are smaller than in the trial.
+every cycle, and the control devices are smaller than in the trial.
 
 ========== ======================= ===========================================================
 Device     Size (W / L)            Function
 ========== ======================= ===========================================================
 MINP1-4    4 x 2.5 um / 0.5 um     input device on VIN, 5 um2 in four instances
-MINN1-4    4 x 2.5 um / 0.5 um     input device on the tap
-MTAIL      0.5 um / 1 um           first-stage tail on clk, weak so that the integration
-                                   outlasts the VIN kick
-MSWN, MSWP 2 um / 0.3 um           switch under each side, gate on sw
+MINN1-4    4 x 2.5 um / 0.5 um     input device on the tap, behind RISO
+RISO       rppd 0.5 um / 2.6 um    1.5 kohm from the tap to the pair, the per-slice share of
+                                   VIN's source
+MTAIL      0.6 um / 1 um           first-stage tail on clk, weak, so that the pair integrates
+                                   near weak inversion
+MSWN, MSWP 8 um / 0.3 um, 2 fing.  switch under each side, gate on sw
 MEQ        0.5 um / 0.13 um        pMOS equaliser of sn and sp during reset
 MRSTN/P    1 um / 0.13 um          reset of fn and fp
 MCTN/P     0.5 um / 0.3 um         control pMOS, cross-coupled on fn and fp
@@ -48,42 +51,56 @@ MROP/N     0.3 um / 0.13 um        output reset on clkb
 MRXN/P     0.3 um / 0.13 um        reset of xn and xp on clkb
 MSWDP1/2   1 um / 0.13 um          NOR pull-up, outp and outn in series
 MSWDN1/2   0.5 um / 0.13 um        NOR pull-down
-MDUMP      6 um / 0.5 um           kickback dummy on VIN, source and drain on clk
-MDUMN      3 um / 0.13 um          kickback dummy on the tap, source and drain on clk
+MDUMN      3 um / 0.13 um          dummy on the ladder side of RISO, source and drain on clk
 SR latch   2 um pMOS, 1 um nMOS    NOR latch, all L 0.13 um
-CTAP       14 um x 14 um cap_cmim  tap capacitor, 294 fF, drawn over the slice
+CTAP       14 um x 10 um cap_cmim  tap capacitor, 210 fF, drawn over the slice
 ========== ======================= ===========================================================
 
 The sizes were found with wire loads of 6 fF on fn and fp, 4 fF on outp and outn, 2 fF on vin
 and tap and 1 fF on tail in the schematic. Those loads were removed once the slice was drawn,
 and every converter bench now simulates the extracted slice (layout notes).
 
+Input network
+-------------
+
+When clk rises each input device forms its channel and draws the charge from its gate. VIN
+carries fifteen slices behind its 100 ohm source, so each slice sees its own share of that
+kick as if it sat behind 1.5 kohm. RISO gives the tap side the same source, so both gates of
+the pair move together and the kick is common mode. There is therefore no dummy on VIN.
+
+The tap side's draw still reaches the ladder through RISO, and the draws of all fifteen
+slices add up at the mid taps through the ladder's resistance. MDUMN sits on the ladder side
+of RISO with its source and drain on clk. Its channel collapses as clk rises and returns about
+the charge that the tap side then draws, and it forms again at the falling edge, against the
+charge that the pair returns. The tap capacitor is 14 x 10 um (210 fF), small enough that the
+ladder's slowest mode settles what the falling edge leaves within the 5 ns reset phase.
+
+RISO matches a 100 ohm VIN source. With another source resistance part of the VIN kick is left
+over (design review, K2).
+
 Offset sum
 ----------
 
 The sum is written beside the devices in the comparator schematic. The gain of each device
-group was found with a 10 mV source in series with one gate, in a lone-comparator deck of our
-own (ideal clock, VIN behind 1.5 kohm, tt), by bisecting the trip point, before the tap-side
-dummy was cut to 3u / 0.13u. These gains are from that scratch deck, not from a project
-bench.
+group was found with a 10 mV source in series with one gate, in a lone-slice deck of our own
+(the offset bench's circuit with a scratch copy of the comparator, VIN behind 1.5 kohm, tt),
+by bisecting the trip point. These gains are from that scratch deck, not from a project bench.
 
 =============================== ========== ========== ==========
 sigma at the input, tt          tap 1      tap 8      tap 15
 =============================== ========== ========== ==========
-input pair (all four terms)     2.49 mV    2.49 mV    2.49 mV
-switches MSWN, MSWP             0.21 mV    1.07 mV    3.99 mV
-steering MSTN, MSTP             0.46 mV    0.55 mV    1.37 mV
-latch pMOS and nMOS             0.31 mV    0.33 mV    0.63 mV
-control pMOS                    0.08 mV    0.16 mV    0.24 mV
-total                           2.56 mV    2.79 mV    4.94 mV
+input pair (all four terms)     2.63 mV    2.63 mV    2.63 mV
+switches MSWN, MSWP             0.04 mV    0.17 mV    1.05 mV
+steering MSTN, MSTP             0.34 mV    0.40 mV    0.90 mV
+latch pMOS and nMOS             0.17 mV    0.26 mV    0.41 mV
+control pMOS                    0.12 mV    0.12 mV    0.16 mV
+total                           2.66 mV    2.68 mV    3.00 mV
 =============================== ========== ========== ==========
 
-The 30-draw sigma at tap 15 is 3.46 mV (Results), below this sum. The sum takes each gain
-from a 10 mV step, which we have not checked against smaller steps. The switches dominate the
-sum at tap 15. With sw at VDD they are in triode, but at tap 15 the common
-source sits high and the pair is close to leaving saturation when the second stage fires, so
-the switch resistance still sets part of the current split (gain 0.56). The second stage adds
-1.5 mV at tap 15, above its 1 mV share.
+The switches (8u / 0.3u) reach the input with a gain of 0.30 at tap 15, against 0.56 for the
+2u / 0.3u switches of commit f0fa271, and their own mismatch halves with the fourfold area.
+The second stage adds 1.0 mV at tap 15, its full share. The sum takes each gain from a 10 mV
+step, which we have not checked against smaller steps.
 
 Testbenches
 -----------
@@ -119,62 +136,61 @@ benches/kickback.sp         The whole converter on a near-Nyquist full-scale sin
 Results
 -------
 
-Schematic runs of the sizes in the schematics now (commit f0fa271), one bench at one corner
-with `-j 1`, for example `signoff sim signoff/dash_thermo.toml decision --corner ss_1v08_m40
---at tap=15 -j 1`. Mismatch is applied only where samples are given.
+The figures below come from `signoff run signoff/dash_thermo.toml` in the working tree of
+commit 3c38a63, on the extracted slice, unless a row names another run.
 
 =============================== =================================================================
 Bench and corner                Figure
 =============================== =================================================================
-decision, tt_1v20_27            delay_ns 1.51 ns at tap 1, 1.33 ns at tap 15
-decision, ss_1v08_m40           delay_ns 1.97 ns at tap 1, 2.15 ns at tap 15
-decision, ff_1v32_85            delay_ns 1.02 ns at tap 15; at 1.08 V and 85 C 5 ns (the -12.5 mV
-                                decision does not resolve)
-offset, tt_1v20_27, 30 draws    sigma of offset_mv 3.46 mV at tap 15 (mean +3.3 mV, hysteresis
-                                -0.24 to -0.44 mV); 2.17 mV at tap 1 (hysteresis -0.10 to -0.24 mV)
-power, tt_1v20_27               power_mw 0.715 mW (VDD 0.418 mW, ladder 0.297 mW)
-adc_ramp, ss_1v08_m40, -40 C    ramp_faults 0, transition_error_samples 1, B settled 3.54 ns
-                                after the edge
-adc_ramp, tt_1v20_27, 27 C      ramp_faults 0, transition_error_samples 1, B settled 2.32 ns
-                                after the edge; at 1.08 V: ramp_faults 0, 2 samples
+decision, tt_1v20_27            delay_ns 1.80 ns at tap 1, 1.43 ns at tap 15
+decision, ss_1v08_m40           delay_ns 2.21 ns at tap 1, 2.20 ns at tap 15
+decision, ff_1v32_85            delay_ns 1.61 ns at tap 1, 1.18 ns at tap 15; at 1.08 V and 85 C
+                                1.79 ns and 1.66 ns
+offset, tt_1v20_27, 30 draws    sigma of offset_mv 2.81 mV at tap 1 (mean -1.4 mV) and 3.80 mV at
+                                tap 15 (mean -2.7 mV), every draw decided
+alternating                     0.47 mV at ss_1v08_m40 (tap 8), 0.20 mV at tt, 0.08 mV at ff
+power, tt_1v20_27               power_mw 0.901 mW (VDD 0.604 mW, ladder 0.297 mW)
+adc_ramp, every corner and      ramp_faults 0 everywhere, transition_error_samples 1 except 2 at
+temperature end                 ss_1v08_m40 and -40 C; B settled 4.27 ns after the edge at ss and
+                                85 C, 3.78 ns at -40 C
+adc_ramp, ff at 1.08 V, 85 C    ramp_faults 0, transition_error_samples 1
+kickback                        peak_mv 57.4 mV (tt), 52.4 mV (ss), 61.9 mV (ff), VIN peak 105,
+                                80 and 134 mV
 =============================== =================================================================
 
-Decision runs also print the row decision_ff_low_supply (1.08 V, 85 C) at the corner asked
-for. At ss transistors it gave 2.35 ns (tap 1) and 2.72 ns (tap 15); at tt transistors the
--12.5 mV decision at tap 15 did not resolve (5 ns). The row itself is judged at ff_1v32_85.
-
-The alternating bench was run on attempt 2 (the same sizes except the tap-side dummy): every
-tap was within 0.75 mV of its quiet value at ss (worst tap 8) and 0.15 mV at ff, with the
-294 fF tap capacitors. A slowest ladder mode of about 0.8 ns at that capacitance leaves
-nothing of the falling-edge kick at the next edge. We read the remainder, which bows across
-the taps with its largest value at tap 8, as a steady shift through the ladder's transfer
-resistance. The bench was not rerun on the final sizes.
+The kick on the taps is twice that of commit f0fa271, because the VIN-side dummy is gone and
+the tap capacitor is smaller. Its peak is the stretch row's figure. It has settled to under
+1 mV by the next rising edge at every corner, which the alternating bench holds.
 
 Lone slice and converter
 ------------------------
 
 The offset bench runs one slice on the ladder with VIN behind 1.5 kohm, while the converter
 loads VIN with fifteen slices behind 100 ohm. Their nominal trip points were compared at taps
-1, 8 and 15 on the extracted slice at tt_1v20_27 (comparator sizes of commit f0fa271, layout of commit 9ff7feb): the lone
-slice from `signoff sim signoff/dash_thermo.toml offset --samples 0 --at tap=1,8,15`, the
-converter from `trip --at tap=1,8,15`, a 0.5 mV a sample ramp on the whole converter.
+1, 8 and 15 on the extracted slice of commit 3c38a63 at tt_1v20_27: the lone slice from
+`signoff sim signoff/dash_thermo.toml offset --samples 0 --at tap=1,8,15`, the converter from
+`trip --at tap=1,8,15`, a 0.5 mV a sample ramp on the whole converter.
 
 ===== ================== ================== ===========
 Tap   lone slice (mV)    converter (mV)     difference
 ===== ================== ================== ===========
-1     +3.98              +2.5               +1.5
-8     +1.34              +2.0               -0.7
-15    +1.25              +1.5               -0.3
+1     -1.49              -1.5               0.0
+8     -4.27              -7.0               +2.7
+15    -3.25              -0.5               -2.8
 ===== ================== ================== ===========
 
-The converter's figures are on its 0.5 mV grid. The two environments agree within 1.5 mV at
-every tap, against 10.2 mV at tap 1 with the first cut, so the lone slice now stands for the
-array to well inside the 4 mV sigma. Each trip ramp flipped T once.
+The converter's figures are on its 0.5 mV grid, and each trip ramp flipped T once. The two
+environments agree within 3 mV. The converter's mid-scale tap trips lower than the lone
+slice's because the tap sides of all fifteen slices draw on the ladder together. A 5u / 0.13u
+dummy in place of the 3u one took tap 8 to -2 mV and taps 1 and 15 to -1 and +1.5 mV at tt
+(trip, extracted, scratch copy of commit 3c38a63), and -4 mV at tap 8 at ss. It was not kept,
+because the ramps already meet their rows with the 3u dummy and we had no time left to rerun
+them on it.
 
 Attempts
 --------
 
-We kept the named topology from the first attempt on (commit 0ae34de) and changed sizes only.
+We kept the named topology throughout. Attempts 1 to 3 changed sizes only.
 
 1. Commit 0ae34de: tail 1u / 1u, dummies 3u / 0.13u on both inputs, latch tail 4u / 0.13u,
    latch pMOS 1u / 0.13u. The decision at ss, tap 15 took 1.87 ns, but at tt, tap 15 the
@@ -187,113 +203,99 @@ We kept the named topology from the first attempt on (commit 0ae34de) and change
    alternating 0.75 mV at ss (tap 8) and 0.15 mV at ff. The ss ramp failed at -40 C with
    ramp_faults 5 (five samples two codes off, transitions up to five samples late in
    mid-scale) and passed at 85 C with transitions up to four samples late.
-3. Commit f0fa271: the tap-side dummy cut to 3u / 0.13u. The ss ramp at -40 C passes with
-   transition_error_samples 1 (figures below).
+3. Commit f0fa271: the tap-side dummy cut to 3u / 0.13u. On the extracted slice (CI run of
+   commit 9d9a51c) the offset sigma at tap 15 was 7.32 mV, the ramp with ff transistors at
+   1.08 V and 85 C had 2 faults, tap 15 never made the -12.5 mV decision there, and the
+   alternating bench left tap 8 1.30 mV off at ss.
+4. Commit 3c38a63: the input network (RISO, no VIN-side dummy, the dummy on the ladder side),
+   switches 8u / 0.3u, tail 0.6u / 1u and a 210 fF tap capacitor. Every row of the slice is
+   met (Results).
 
-Three changes were tried in scratch decks of our own and not kept, so no bench figure exists
-for them:
+Attempt 4 started from the lone slice at tap 15 with the sizes of attempt 3, in a scratch deck
+of our own (the offset bench's circuit, schematic). With VIN on a 1 ohm source the trip point
+was +0.0 mV with ff transistors at 1.08 V and 85 C, and -0.8 mV at 1.32 V, so the comparator
+itself was not at fault. The kick on VIN was, as this table of nominal trip points at tap 15
+shows:
 
-- Driving the NOR from xn and xp instead of outp and outn cut the first stage as soon as the
-  second stage started, before fn and fp had separated, and slowed the decision at ss.
-- Wider switches (4u / 0.13u, 4u / 0.3u, 6u / 0.3u) to cut their gain at tap 15. The
-  0.13 um switches had a larger gain than the 2u / 0.3u ones. The 0.3 um ones lowered it, but
-  they moved the kick balance so that the +12.5 mV decision at tap 15 no longer resolved
-  inside the converter at tt and ss.
-- Larger VIN-side dummies (7u and 8u / 0.5u) with the 4u switches did not bring that decision
-  back.
+===================== ======== ======== ======== ======== ======== ========
+Input network         tt 1.2 V ff 1.08 V ff 1.32 V ss 1.08 V ss 1.08 V ff 1.32 V
+                      27 C     85 C     85 C     -40 C    85 C     -40 C
+===================== ======== ======== ======== ======== ======== ========
+dummies of f0fa271    +0.3     -40.2    -9.7     -6.7     -19.1    -3.2
+no dummies            +13.9    +6.8     +14.7    +10.4    +5.8     +24.1
+VIN dummy 2u / 0.5u   +8.2     -17.5    +5.5     +1.9     -6.8     +15.8
+RISO, no dummies      -0.7     +0.0     +0.7     -1.6     -1.1     +1.4
+===================== ======== ======== ======== ======== ======== ========
+
+No size of VIN-side dummy kept the trip point within 12 mV of the tap over all six
+conditions, while RISO kept it within 1.7 mV, and within 1.1 mV at tap 1. In the converter
+(trip bench, schematic) RISO without a dummy left the mid taps low, -10 mV at tap 8 at tt with
+the 294 fF capacitor. Larger capacitors cut that to -5 mV (588 fF) and -3 mV (882 fF) but
+left the ladder unsettled at the next edge (alternating at ss: 0.79, 2.6 and 3.3 mV). The
+ladder-side dummy took tap 8 to -0.5 mV with 294 fF (schematic). The extracted slice with the
+0.5u tail and the 294 fF capacitor then decided in 2.48 ns at ss (tap 1) and left tap 8 1.19 mV
+off in the alternating bench, which the 0.6u tail (2.21 ns) and the 210 fF capacitor
+(0.47 mV) fixed.
+
+The switches were widened for the offset at tap 15, in the same scratch deck at tt with 30
+mismatch draws (seeds 1 to 30): 5.67 mV with 2u / 0.3u, 3.63 mV with 4u and 3.11 mV with 8u.
+The 6u / 0.6u tail pair decided 0.14 ns sooner at ss than 8u / 0.6u but gave 3.45 mV against
+3.27 mV, so 8u was kept.
 
 Design failures
 ---------------
 
 - VIN kick during the integration (attempt 1). With a strong tail the first stage integrates
   in about 0.4 ns at tt, and the input devices of fifteen slices draw gate charge from VIN
-  while fn falls (overlap capacitance in saturation, then the channel as the pair nears
-  triode at the top taps). VIN sat 20 to 35 mV low while the slice decided (scratch
-  converter deck, tt, tap 15), so the +12.5 mV decision at tap 15 failed. The dummies
-  release their charge at the clock edge, before the pair draws its own, so larger dummies
-  alone only add a spike. We weakened the tail to
-  0.5u / 1u, so the integration outlasts the kick, and sized the VIN-side dummy (6u / 0.5u)
-  so that its release at the edge balances the draw over the integration window.
-- Tap-side dummy as large as the VIN-side one (attempt 2). Each tap carries only its own
-  slice, behind the ladder and its capacitor, so a 6u / 0.5u dummy lifted the mid-scale taps
-  by 20 to 30 mV during the integration (scratch converter deck, ss, tap 8). The transitions
-  bowed up to five samples late and the ss ramp at -40 C failed. Fix: 3u / 0.13u on the tap.
-- Switches at tap 15. With sw at VDD the switches stay in triode, but at tap 15 the pair is
-  close to leaving saturation when the second stage fires, and the switches still reach the
-  input with a gain of 0.56. They are the largest term of the offset sum there. Not fixed:
-  wider switches either raised the gain (short L) or upset the kick balance (see Attempts).
-- Low supply at tap 15. At 1.08 V and 85 C (tt transistors) the -12.5 mV decision at tap 15
-  never resolved (attempts 2 and 3, decision bench, run for the row decision_ff_low_supply at
-  the tt corner). We have not analysed it. At 1.08 V the second stage fires near 0.7 V, close
-  to where the pair at tap 15 leaves saturation, which is the likely cause. Not fixed.
+  while fn falls. VIN sat 20 to 35 mV low while the slice decided (scratch converter deck, tt,
+  tap 15), so the +12.5 mV decision at tap 15 failed. We weakened the tail and added a
+  VIN-side dummy, which attempt 4 replaced (next item).
+- VIN-side dummy ahead of the draw (attempts 2 and 3). The dummy's channel collapses at the
+  clock edge, before the pair draws its own, and lifted VIN by 270 to 350 mV for about 150 ps
+  (lone slice, tap 15). The trip point rested on the balance of that spike against the later
+  sag, which moved with supply and temperature (-40.2 mV with ff transistors at 1.08 V and
+  85 C). Fix: RISO, so that the kick is common mode, and no VIN-side dummy.
+- Tap-side dummy as large as the VIN-side one (attempt 2). A 6u / 0.5u dummy on the tap lifted
+  the mid-scale taps by 20 to 30 mV during the integration (scratch converter deck, ss, tap
+  8), and the ss ramp at -40 C failed. Fix then: 3u / 0.13u, now on the ladder side of RISO.
+- The alternating error read as a steady shift (attempt 3). We read its bow across the taps as
+  a steady shift through the ladder's transfer resistance. Larger tap capacitors made it worse
+  in attempt 4, so it is the ladder's slowest mode, still carrying the charge that the pair
+  returns when its channel collapses at the falling edge. Fix: the smaller tap capacitor.
+- Switches at tap 15 (attempts 1 to 3). The 2u / 0.3u switches reached the input with a gain
+  of 0.56 at tap 15. Wider switches upset the kick balance of the dummies then. With RISO
+  there is no balance to keep, and the 8u switches reach the input with a gain of 0.30.
 
 Open faults
 -----------
 
-The rows still missed at the top taps share one cause, and tap settling has another. The runs are on the
-extracted slice of layout commit 9ff7feb with the sizes of f0fa271.
+Every row of the slice is met on the extracted slice. The stretch row for the tap kick is
+not (57 to 62 mV against 6 mV), and transitions of the ramp lie up to 2 samples from ideal at
+ss_1v08_m40 and -40 C against the aim of one (open list, ladder_bow).
 
-========================================= =========================================================
-Run                                       Figure
-========================================= =========================================================
-offset, ss_1v08_m40, tap 15, 30 draws     5 draws decide alike after three widenings (+-400 mV),
-                                          so no sigma is printed; the other 25 spread from -55 to
-                                          +27 mV
-offset, ss_1v08_m40, tap 1, 30 draws      sigma 3.41 mV
-offset, tt_1v20_27, 30 draws (CI run of   sigma 3.30 mV at tap 1 and 7.32 mV at tap 15, against
-commit 9d9a51c)                           2.17 and 3.46 mV on the schematic with wire loads
-alternating, ss_1v08_m40 (same CI run)    1.30 mV at tap 8, taps 4 to 12 over 1 mV (0.54 mV at
-                                          tt, 0.32 mV at ff)
-offset --samples 0, ss_1v08_m40           tap 15: -13.5 mV extracted, -6.7 mV with --schematic
-                                          (hysteresis -3.1 and -1.6 mV); tap 8: +3.1 and +4.2 mV
-trip, ff_1v32_85 at 1.08 V and 85 C       taps 14 and 15 already high at the ramp's start, so
-                                          both trip more than 20 mV low
-adc_ramp, ff_1v32_85 at 1.08 V and 85 C   ramp_faults 2, worst code error 2, transitions up to
-                                          6 samples from ideal
-========================================= =========================================================
+`make mc CORNER=ss MC_SAMPLES=4` (extracted slice of commit 3c38a63, four fixed seeds at every
+tap, run in a scratch copy of that commit) shows how the spread grows toward the top of the
+ladder at the slow corner. Four draws a tap give only a rough sigma, and the same seeds are
+used at every tap.
 
-The second stage fires once fn or fp is one pMOS threshold below VDD, and the input pair
-leaves saturation once fn and fp come within a saturation voltage of its common source, which
-sits about one nMOS threshold below the tap. The room between the two levels is roughly VDD
-minus the tap voltage: 405 mV at tap 1 and 55 mV at tap 15 with VDD at 1.08 V, against 175 mV
-at tap 15 with 1.2 V. At tap 15 and 1.08 V the pair is therefore in triode when the latch
-starts, its gain is small, and the kick balance and every device after the pair set the
-decision. The cold slow corner raises both thresholds and the fast hot corner lets the kick
-move VIN further during the short integration, which gives the two failures above. The ramps at 1.32 V (ff)
-and 1.2 V (tt) pass. At 1.2 V the room at tap 15 is wider but still small, and the drawn slice,
-with about 7 fF of wiring on fn, fp, xn and xp, has twice the schematic's sigma there. We have
-not yet separated which node's wiring costs the most.
+===== ========= ========= ===== ========= ========= ===== ========= =========
+Tap   mean (mV) sigma     Tap   mean (mV) sigma     Tap   mean (mV) sigma
+===== ========= ========= ===== ========= ========= ===== ========= =========
+1     -1.4      1.3       6     -4.1      1.4       11    -5.0      2.0
+2     -2.0      1.3       7     -4.4      1.4       12    -4.9      2.4
+3     -2.6      1.3       8     -4.6      1.4       13    -4.8      3.0
+4     -3.1      1.3       9     -4.8      1.6       14    -4.6      4.0
+5     -3.6      1.3       10    -4.9      1.7       15    -4.2      5.6
+===== ========= ========= ===== ========= ========= ===== ========= =========
 
-The alternating error bows across the taps with its peak at tap 8, the shape of a steady shift
-through the ladder's resistance, which a larger tap capacitor would not remove. It has not been
-traced further.
+Every draw decided, and the hysteresis stayed under 2.6 mV. With the comparator of commit
+f0fa271 the same run gave a mean of -37.7 mV and a spread of 15.2 mV at tap 15.
 
-`make mc CORNER=ss MC_SAMPLES=4` (commit 5b7508c, four fixed seeds at every tap, extracted
-slice) shows how the fault grows toward the top of the ladder at the slow corner. Four draws a
-tap give only a rough sigma, and the same seeds are used at every tap.
-
-===== ========= ========= ===== ========= ========= ========= =========
-Tap   mean (mV) sigma     Tap   mean (mV) sigma     Tap       mean (mV)
-===== ========= ========= ===== ========= ========= ========= =========
-1     +4.1      4.2       6     +1.9      4.0       11        -4.4 (4.9)
-2     +3.8      4.2       7     +1.2      4.0       12        -8.2 (6.3)
-3     +3.3      4.1       8     +0.5      4.0       13        -14.3 (8.7)
-4     +2.9      4.1       9     -0.5      4.0       14        -23.7 (11.9)
-5     +2.4      4.1       10    -2.0      4.3       15        -37.7 (15.2)
-===== ========= ========= ===== ========= ========= ========= =========
-
-The last column gives the sigma in parentheses. Every draw decided in this run, and the
-hysteresis stayed under 2.6 mV. Up to tap 10 the spread is that of the input pair and the
-trip point stays within 4 mV of the tap, while above it both the mean and the spread grow
-quickly, which is the loss of first-stage gain described above.
-
-Attempts 2 and 3 both left the low-supply decision at tap 15 unresolved, and none of the
-attempts was aimed at this fault, because it was found on the extracted slice after them. We
-do not expect a size change alone to fix it, since the room is set by the supply and the two
-thresholds. The next attempt has to fire the second stage from a level
-that follows the tap rather than VDD at the top taps, or give the top taps their own first
-stage (for example a pMOS input pair, whose headroom grows toward the top of the range), with
-the offset, decision time and kick balance closed again at both supply ends.
+The headroom at tap 15 with VDD at 1.08 V, which attempt 3 left as the likely cause of its
+failures, is still small: the second stage fires near VDD - abs(Vtp) while the pair's common
+source sits about one nMOS threshold below the tap. With the kick now common mode it costs
+offset only. The switches' and steering devices' gains rise from about 0.1 at tap 1 to 0.3 at
+tap 15 (Offset sum).
 
 Warnings from the ladder segments
 ---------------------------------

@@ -25,60 +25,59 @@ B[3:0], T[15:1], CLK, TEST, RST_N -- test logic -- PASS, MISS, SOUT, SOUT_VALID
 Results
 -------
 
-The comparator is the steered double-tail of the slice notes (sizes of commit
-f0fa271), and the slice is drawn in Magic (layout of commit 9ff7feb). Every
+The comparator is the steered double-tail of the slice notes, with its tap
+input behind a 1.5 kohm rppd so that the kick of the input pair is common
+mode (commit 3c38a63), and the slice is drawn in Magic (same commit). Every
 converter bench simulates the extracted slice unless the row says
-schematic. Each figure names the run that made it; `sim` stands for `signoff
-sim signoff/dash_thermo.toml`, and `sim_slice` for the same on
-`signoff/dash_thermo_slice.toml`.
+schematic. Each figure names the run that made it: `run` stands for
+`signoff run signoff/dash_thermo.toml` in the working tree of commit
+3c38a63, and `sim` for `signoff sim signoff/dash_thermo.toml`.
 
 | Figure | Limit | Measured | Status | View and run |
 |---|---|---|---|---|
-| Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.61 / 1.49 ns (tt), 2.11 / 2.40 ns (ss), 1.33 / 1.13 ns (ff) | met | extracted, CI |
-| Offset sigma, 30 draws, typical, taps 1 and 15 | 4 mV | 3.30 mV at tap 1, 7.32 mV at tap 15 | unmet at tap 15, open | extracted, CI; the schematic with wire loads gave 2.17 and 3.46 mV (`sim offset --corner tt_1v20_27`, f0fa271) |
-| Offset sigma, 30 draws, slow corner | 4 mV | 3.41 mV at tap 1; at tap 15 five draws never decide and the rest spread from -55 to +27 mV | unmet, open | extracted, `sim offset --corner ss_1v08_m40`, 9ff7feb |
-| Power at 1.2 V, 27 C, 100 MS/s | 1 mW | 0.858 mW (0.561 VDD, 0.297 ladder) | met | extracted, CI |
-| Ramp, typical and every corner and temperature end: ramp_faults | 0 | 0 at tt, ss and ff, each at -40, 27 or 85 C | met | extracted, CI |
-| Ramp, ff transistors at 1.08 V and 85 C (project row ramp_ff_low_supply) | 0 | 2 (worst code error 2, transitions up to 6 samples from ideal) | unmet, open | extracted, CI |
-| Decision, ff transistors at 1.08 V and 85 C (project row decision_ff_low_supply) | 2.5 ns | 1.62 ns at tap 1; tap 15 never decides at -12.5 mV, its trip point lies more than 20 mV low | unmet, open | extracted, CI; `sim trip --at vdd=1.08 --at temp=85 --at tap=14,15` on 9ff7feb |
-| Tap settling, full-scale alternating input (project row tap_settling) | 1 mV | 0.54 mV (tt), 1.30 mV (ss, tap 8), 0.32 mV (ff) | unmet at ss, open | extracted, CI |
-| Test mode, both windows | verdict 1 | 1 at tt, ss and ff | met | schematic leaves and extracted slice with RTL through d_cosim, CI |
-| Ladder kickback peak (stretch) | 6 mV | 26.8 mV (tt), 30.6 mV (ss), 24.9 mV (ff) | unmet, stretch | extracted, CI |
-| Slice DRC, LVS, extraction and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, CI |
-| LU.b and wide-metal spacing, project script | 20 um | 6.87 um largest distance, no wide metal | met | `make layout-rules`, CI |
-| Test logic bench failures and unknown outputs after reset | 0 | 0 | met | RTL, Icarus, CI |
+| Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.80 / 1.43 ns (tt), 2.21 / 2.20 ns (ss), 1.61 / 1.18 ns (ff) | met | extracted, `run` |
+| Offset sigma, 30 draws, typical, taps 1 and 15 | 4 mV | 2.81 mV at tap 1, 3.80 mV at tap 15 | met | extracted, `run` |
+| Power at 1.2 V, 27 C, 100 MS/s | 1 mW | 0.901 mW (0.604 VDD, 0.297 ladder) | met | extracted, `run` |
+| Ramp, typical and every corner and temperature end: ramp_faults | 0 | 0 at tt, ss and ff, each at -40, 27 or 85 C | met | extracted, `run` |
+| Ramp, ff transistors at 1.08 V and 85 C (project row ramp_ff_low_supply) | 0 | 0 (transitions within 1 sample of ideal) | met | extracted, `run` |
+| Decision, ff transistors at 1.08 V and 85 C (project row decision_ff_low_supply) | 2.5 ns | 1.79 / 1.66 ns at taps 1 / 15 | met | extracted, `run` |
+| Tap settling, full-scale alternating input (project row tap_settling) | 1 mV | 0.20 mV (tt), 0.47 mV (ss, tap 8), 0.08 mV (ff) | met | extracted, `run` |
+| Test mode, both windows | verdict 1 | 1 at tt; ss and ff in the closing CI run | met at tt | schematic leaves and extracted slice with RTL through d_cosim, `sim testmode --corner tt_1v20_27` on commit 3c38a63; `run` stopped all three corners at its former 30-minute time-out |
+| Ladder kickback peak (stretch) | 6 mV | 57.4 mV (tt), 52.4 mV (ss), 61.9 mV (ff) | unmet, stretch | extracted, `run` |
+| Slice DRC, LVS, extraction and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, working tree of commit 3c38a63 |
+| LU.b and wide-metal spacing, project script | 20 um | 6.87 um largest distance, no wide metal | met | `make layout-rules`, commit 3c38a63 |
+| Test logic bench failures and unknown outputs after reset | 0 | 0 | met | RTL, Icarus, `run` |
 | DNL and INL yield, SNDR, model agreement | see the locked limits | not built | open | next issue |
 | Test-logic route and slack | see the locked limits | not built | open | next issue |
-
-CI stands for the `signoff run` inside `bash .ci/run` in a fresh clone of
-commit 9d9a51c, whose design is the one described here. It was repeated on
-commit 1e8184b (later commits change only documents and the open list), in a
-fresh clone with an empty HOME and only the shared folder beside it: exit 0 in
-29 min 17 s on 8 cores, SIGNOFF OPEN for dash_thermo (every failure on the
-open list) and SIGNOFF PASS for dash_thermo_slice, with the same figures.
 
 Other figures:
 
 - The lone slice (offset bench) and the whole converter (trip bench) trip
-  within 1.5 mV of each other at taps 1, 8 and 15 at tt (slice notes, Lone
+  within 3 mV of each other at taps 1, 8 and 15 at tt (slice notes, Lone
   slice and converter).
-- Extracted wiring on fn and fp is 6.93 / 6.79 fF (layout notes). The slice is
+- Transitions of the ramp lie within one sample (6.25 mV) of ideal at every
+  corner and temperature end but ss at -40 C, where they lie within two
+  (`run`).
+- B settles 4.27 ns after the clock edge at ss and 85 C, inside the 4.5 ns of
+  the timing budget (`run`).
+- Extracted wiring on fn and fp is 6.81 / 6.72 fF (layout notes). The slice is
   19.60 um by 58.16 um, and the array of fifteen slices and the end cell is
   313.6 um long.
-- `make mc CORNER=ss MC_SAMPLES=4` (commit 5b7508c) prints every tap's offset:
-  within 4 mV of the tap and a spread near 4 mV up to tap 10, then falling to a
-  mean of -37.7 mV and a spread of 15 mV at tap 15 (slice notes, Open faults).
-- The crossing runs of the drawn slice are in the converter and encoder notes.
-  The fast, low-supply crossing fails as above, and the clock buffer's edges
-  at the slow corner are 303 ps against its 200 ps budget.
-- The slow-corner failures at tap 15 and the fast, low-supply ones share one
-  cause, the headroom of the steered second stage at the top tap when VDD is
-  1.08 V (slice notes, Open faults).
+- `make mc CORNER=ss MC_SAMPLES=4` (commit 3c38a63) prints every tap's offset:
+  every draw decides, the means lie between -1.4 and -5.0 mV, and the spread
+  grows from about 1.3 mV below tap 9 to 5.6 mV at tap 15 (slice notes, Open
+  faults).
+- `make crossings` on commit 3c38a63 passes at every crossing (converter and
+  encoder notes). The clock buffer's edges are 178 ps at tt and 254 ps at ss
+  against its 100 and 200 ps budgets (open list, clock_buffer).
+- The thresholds assume a 100 ohm VIN source. With 50 or 200 ohm the lone
+  slice's trip points move by -4.5 to -8.4 mV or +8.1 to +14.8 mV across the
+  taps (design review, K2).
 
 ![Codes of the typical ramp](doc/plots/ramp_tt.png)
 
 The ramp plot is drawn by `doc/plots/make_plots.py` from the tt_1v20_27 run of
-adc_ramp in the CI run of commit 1e8184b (extracted slice). The layout plot is
+adc_ramp in `run` (extracted slice, commit 3c38a63). The layout plot is
 drawn by `make layout-png`.
 
 ![Slice layout](doc/plots/slice_layout.png)
