@@ -19,12 +19,12 @@ T {RISO, 1.5 kohm rppd 0.5u / 2.6u:
 the tap side of the pair sees the
 same kick as the VIN side, whose
 100 ohm source is shared by fifteen
-slices, so the kick is common mode} -720 -220 0 0 0.2 0.2 {}
+slices, so the kick is common mode} -60 -105 0 0 0.2 0.2 {}
 T {MDUMN on the ladder side, 3u / 0.13u,
 source and drain on clk: it returns
 the charge that the tap side of the
 pair draws, so the mid taps do not
-sag while fifteen slices integrate} -720 -60 0 0 0.2 0.2 {}
+sag while fifteen slices integrate} -90 110 0 0 0.2 0.2 {}
 T {equaliser, joins sn and sp in reset
 so that neither side starts ahead} 600 -140 0 0 0.2 0.2 {}
 T {switches, 8u / 0.3u in two fingers, gates
@@ -109,7 +109,7 @@ N 280 -300 280 -240 {lab=vin}
 N 400 -300 400 -240 {lab=vin}
 N -200 -120 -160 -120 {lab=tap}
 N -160 -120 -140 -120 {lab=tap}
-N -160 -120 -160 -30 {lab=tap}
+N -160 -120 -160 40 {lab=tap}
 N -80 -120 620 -120 {lab=tap_in}
 N 620 -120 620 -240 {lab=tap_in}
 N 620 -240 1040 -240 {lab=tap_in}
@@ -261,9 +261,9 @@ C {opin.sym} 2800 -170 0 0 {name=p5 lab=outp}
 C {opin.sym} 2800 -100 0 0 {name=p6 lab=outn}
 C {iopin.sym} -40 -620 2 0 {name=p7 lab=VDD}
 C {iopin.sym} -200 180 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/rppd.sym} -110 -120 1 0 {name=RISO w=0.5e-6 l=2.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -140 -30 0 0 {name=MDUMN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -120 -60 0 1 {name=l14 lab=clk}
-C {lab_pin.sym} -120 0 0 1 {name=l15 lab=clk}
-C {lab_pin.sym} -120 -30 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/rppd.sym} -110 -120 1 0 {name=RISO w=0.5e-6 l=2.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=1.48k}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 40 0 0 {name=MDUMN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 10 0 1 {name=l14 lab=clk}
+C {lab_pin.sym} -120 70 0 1 {name=l15 lab=clk}
+C {lab_pin.sym} -120 40 0 1 {name=l16 lab=VSS}
 C {lab_wire.sym} 300 -120 0 0 {name=l74 lab=tap_in}
