@@ -14,7 +14,7 @@ build/layout. The drawn comparator is the steered one with its tap isolation res
 Floorplan
 ---------
 
-The slice is 19.60 um wide and 58.16 um tall, and the array is 313.6 um long, sixteen tiles at
+The slice is 19.60 um wide and 58.51 um tall, and the array is 313.6 um long, sixteen tiles at
 the slice pitch. From the bottom up the slice holds:
 
 ================ ===================================================================

@@ -42,13 +42,21 @@ schematic. Each figure names the run that made it: `run` stands for
 | Ramp, ff transistors at 1.08 V and 85 C (project row ramp_ff_low_supply) | 0 | 0 (transitions within 1 sample of ideal) | met | extracted, `run` |
 | Decision, ff transistors at 1.08 V and 85 C (project row decision_ff_low_supply) | 2.5 ns | 1.79 / 1.66 ns at taps 1 / 15 | met | extracted, `run` |
 | Tap settling, full-scale alternating input (project row tap_settling) | 1 mV | 0.20 mV (tt), 0.47 mV (ss, tap 8), 0.08 mV (ff) | met | extracted, `run` |
-| Test mode, both windows | verdict 1 | 1 at tt; ss and ff in the closing CI run | met at tt | schematic leaves and extracted slice with RTL through d_cosim, `sim testmode --corner tt_1v20_27` on commit 3c38a63; `run` stopped all three corners at its former 30-minute time-out |
+| Test mode, both windows | verdict 1 | 1 at tt, ss and ff | met | schematic leaves and extracted slice with RTL through d_cosim, CI (below); `run` stopped all three corners at its former 30-minute time-out |
 | Ladder kickback peak (stretch) | 6 mV | 57.4 mV (tt), 52.4 mV (ss), 61.9 mV (ff) | unmet, stretch | extracted, `run` |
 | Slice DRC, LVS, extraction and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, working tree of commit 3c38a63 |
 | LU.b and wide-metal spacing, project script | 20 um | 6.87 um largest distance, no wide metal | met | `make layout-rules`, commit 3c38a63 |
 | Test logic bench failures and unknown outputs after reset | 0 | 0 | met | RTL, Icarus, `run` |
 | DNL and INL yield, SNDR, model agreement | see the locked limits | not built | open | next issue |
 | Test-logic route and slack | see the locked limits | not built | open | next issue |
+
+CI stands for `bash .ci/run` in a fresh clone of commit f0b073c, with an
+empty HOME and only the shared folder beside it: exit 0 in 37 min 30 s on 8
+cores, SIGNOFF OPEN for dash_thermo (every failure on the open list) and
+SIGNOFF PASS for dash_thermo_slice. Its figures equal those of `run`, and
+its test-mode runs took 27 to 28.5 minutes a corner. Commit f0b073c changes
+only the placement of notes and of one device in the comparator's drawing
+since 3c38a63, with the same netlists.
 
 Other figures:
 
@@ -61,7 +69,7 @@ Other figures:
 - B settles 4.27 ns after the clock edge at ss and 85 C, inside the 4.5 ns of
   the timing budget (`run`).
 - Extracted wiring on fn and fp is 6.81 / 6.72 fF (layout notes). The slice is
-  19.60 um by 58.16 um, and the array of fifteen slices and the end cell is
+  19.60 um by 58.51 um, and the array of fifteen slices and the end cell is
   313.6 um long.
 - `make mc CORNER=ss MC_SAMPLES=4` (commit 3c38a63) prints every tap's offset:
   every draw decides, the means lie between -1.4 and -5.0 mV, and the spread
