@@ -283,11 +283,15 @@ proc draw_segment {x_center y_bottom width} {
 # comparator's tap_in spine.
 proc draw_isolation {x_right y tap_y} {
   set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 2.6 bar 0 guard 0]
-  set x_center [expr {$x_right - 1.58}]
+  load $cell
+  findlabel R1
+  set head [expr {abs([lindex [box values] 1])}]
+  load $::current
+  set x_center [expr {$x_right - $head}]
   box position 0 0
   getcell $cell 90 child 0 0 parent $x_center $y
   identify xriso
-  set x_left [expr {$x_center - 1.58}]
+  set x_left [expr {$x_center - $head}]
 
   # The generator's heads carry Metal2 already, too little for its area rule
   foreach x [list $x_left $x_right] {
