@@ -10,42 +10,41 @@ VSS vss 0 0
 vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rclk clk_source clk_pin 100
 
-xdut clk_pin clk_0 clkb_0 vdd vss clock_buffer
+xdut clk_pin clk_8 clkb_8 vdd vss clock_buffer
 
-* ARRAY LINE
-* Metal3, 2 um wide, 1.03 ohm per 20 um slice pitch. Its capacitance is a
-* wire load in the clock buffer. The buffer sits at the slice 1 end.
-rclk1 clk_0 clk_1 1.03
-rclk2 clk_1 clk_2 1.03
-rclk3 clk_2 clk_3 1.03
-rclk4 clk_3 clk_4 1.03
-rclk5 clk_4 clk_5 1.03
-rclk6 clk_5 clk_6 1.03
-rclk7 clk_6 clk_7 1.03
-rclk8 clk_7 clk_8 1.03
-rclk9 clk_8 clk_9 1.03
-rclk10 clk_9 clk_10 1.03
-rclk11 clk_10 clk_11 1.03
-rclk12 clk_11 clk_12 1.03
-rclk13 clk_12 clk_13 1.03
-rclk14 clk_13 clk_14 1.03
-rclk15 clk_14 clk_15 1.03
+* ARRAY LINES
+* The drawn line is a 0.3 um Metal3 track, 6.7 ohm over the 19.6 um slice
+* pitch at 0.103 ohm/sq. Its capacitance is extracted with each slice. The
+* buffer feeds both lines at slice 8.
+rclk1 clk_1 clk_2 6.7
+rclk2 clk_2 clk_3 6.7
+rclk3 clk_3 clk_4 6.7
+rclk4 clk_4 clk_5 6.7
+rclk5 clk_5 clk_6 6.7
+rclk6 clk_6 clk_7 6.7
+rclk7 clk_7 clk_8 6.7
+rclk9 clk_8 clk_9 6.7
+rclk10 clk_9 clk_10 6.7
+rclk11 clk_10 clk_11 6.7
+rclk12 clk_11 clk_12 6.7
+rclk13 clk_12 clk_13 6.7
+rclk14 clk_13 clk_14 6.7
+rclk15 clk_14 clk_15 6.7
 
-rclkb1 clkb_0 clkb_1 1.03
-rclkb2 clkb_1 clkb_2 1.03
-rclkb3 clkb_2 clkb_3 1.03
-rclkb4 clkb_3 clkb_4 1.03
-rclkb5 clkb_4 clkb_5 1.03
-rclkb6 clkb_5 clkb_6 1.03
-rclkb7 clkb_6 clkb_7 1.03
-rclkb8 clkb_7 clkb_8 1.03
-rclkb9 clkb_8 clkb_9 1.03
-rclkb10 clkb_9 clkb_10 1.03
-rclkb11 clkb_10 clkb_11 1.03
-rclkb12 clkb_11 clkb_12 1.03
-rclkb13 clkb_12 clkb_13 1.03
-rclkb14 clkb_13 clkb_14 1.03
-rclkb15 clkb_14 clkb_15 1.03
+rclkb1 clkb_1 clkb_2 6.7
+rclkb2 clkb_2 clkb_3 6.7
+rclkb3 clkb_3 clkb_4 6.7
+rclkb4 clkb_4 clkb_5 6.7
+rclkb5 clkb_5 clkb_6 6.7
+rclkb6 clkb_6 clkb_7 6.7
+rclkb7 clkb_7 clkb_8 6.7
+rclkb9 clkb_8 clkb_9 6.7
+rclkb10 clkb_9 clkb_10 6.7
+rclkb11 clkb_10 clkb_11 6.7
+rclkb12 clkb_11 clkb_12 6.7
+rclkb13 clkb_12 clkb_13 6.7
+rclkb14 clkb_13 clkb_14 6.7
+rclkb15 clkb_14 clkb_15 6.7
 
 * SLICES
 * Real slices load the line. VIN sits half an LSB above tap 8, so the
@@ -85,7 +84,7 @@ xslice14 vin tap13 tap14 clk_14 clkb_14 t14 tb14 vdd_slices vss slice
 xslice15 vin tap14 tap15 clk_15 clkb_15 t15 tb15 vdd_slices vss slice
 
 .control
-save clk_pin clk_1 clk_15 clkb_1 clkb_15 i(VDD)
+save clk_pin clk_1 clk_8 clk_15 clkb_1 clkb_8 clkb_15 i(VDD)
 tran 5p 31n 0 20p
 
 * EDGE TIMES IN THE THIRD CYCLE
@@ -97,7 +96,7 @@ let time_left = time[0,n-2]
 let time_right = time[1,n-1]
 let late = time_left ge window_start
 let early = time_right lt window_end
-foreach signal clk_pin clk_1 clk_15 clkb_1 clkb_15
+foreach signal clk_pin clk_1 clk_8 clk_15 clkb_1 clkb_8 clkb_15
   let left = v($signal)[0,n-2]
   let right = v($signal)[1,n-1]
   foreach percent 10 50 90
@@ -118,11 +117,15 @@ let edges[2] = rise_clkb_15_90 - rise_clkb_15_10
 let edges[3] = fall_clkb_15_10 - fall_clkb_15_90
 let edge = vecmax(edges)*1e12
 
-let skews = vector(4)
-let skews[0] = abs(rise_clk_15_50 - rise_clk_1_50)
-let skews[1] = abs(fall_clk_15_50 - fall_clk_1_50)
-let skews[2] = abs(rise_clkb_15_50 - rise_clkb_1_50)
-let skews[3] = abs(fall_clkb_15_50 - fall_clkb_1_50)
+let skews = vector(8)
+let skews[0] = abs(rise_clk_15_50 - rise_clk_8_50)
+let skews[1] = abs(fall_clk_15_50 - fall_clk_8_50)
+let skews[2] = abs(rise_clkb_15_50 - rise_clkb_8_50)
+let skews[3] = abs(fall_clkb_15_50 - fall_clkb_8_50)
+let skews[4] = abs(rise_clk_1_50 - rise_clk_8_50)
+let skews[5] = abs(fall_clk_1_50 - fall_clk_8_50)
+let skews[6] = abs(rise_clkb_1_50 - rise_clkb_8_50)
+let skews[7] = abs(fall_clkb_1_50 - fall_clkb_8_50)
 let skew = vecmax(skews)*1e12
 
 let delays = vector(2)

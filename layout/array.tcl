@@ -42,9 +42,11 @@ lassign $at(tap_lo) x y
 port_label refn $x $y metal3 $index; incr index
 lassign $at(b) x y
 port_label refp [expr {$x + $slices * $pitch}] $y metal3 $index; incr index
+# The clock buffer feeds clk and clkb at the middle tile, so that the far ends
+# of the 0.3 um Metal3 lines see half the line's resistance.
 foreach label {clk clkb} {
   lassign $at($label) x y
-  port_label $label $x $y metal3 $index; incr index
+  port_label $label [expr {$x + 7 * $pitch}] $y metal3 $index; incr index
 }
 foreach label {t tb} {
   for {set k 1} {$k <= $slices} {incr k} {

@@ -5,25 +5,25 @@ V {}
 S {}
 E {}
 T {INPUT STAGE} -40 -260 0 0 0.3 0.3 {}
-T {4u / 2u, a strong start that keeps the
-pin-to-slice delay short. The 100 ohm
-source still charges its gates (about
-10 fF) in a few ps.} -40 -220 0 0 0.2 0.2 {}
+T {8u / 4u, a strong start that keeps the
+pin-to-slice delay under 0.3 ns at ss.
+The 100 ohm source still charges its
+gates (about 15 fF) in a few ps.} -40 -220 0 0 0.2 0.2 {}
 T {CLK PATH, FOUR INVERSIONS} 380 -520 0 0 0.3 0.3 {}
-T {6u / 3u and 12u / 5u, a fanout of
-about 2.5 a stage toward the final driver} 380 -470 0 0 0.2 0.2 {}
-T {32u / 14u, edges under 100 ps at typical
-on fifteen comparators (about 17 fF each)
-and the 75 fF line} 980 -470 0 0 0.2 0.2 {}
+T {10u / 4u and 20u / 8u, a fanout of
+about 2 to 3 a stage toward the final driver} 380 -470 0 0 0.2 0.2 {}
+T {64u / 28u, edges under 100 ps at typical
+on fifteen slices (about 27 fF each with
+their piece of the line)} 980 -470 0 0 0.2 0.2 {}
 T {CLKB PATH, THREE INVERSIONS} 380 450 0 0 0.3 0.3 {}
-T {One stage shorter than the clk path, so clkb leads clk by 33 to 65 ps
+T {One stage shorter than the clk path, so clkb leads clk by 24 to 51 ps
 and the second stage is enabled before the first evaluates.
-4u / 2u drives the final clkb stage at a fanout of four.} 380 490 0 0 0.2 0.2 {}
-T {16u / 7u for fifteen comparators
-(about 5 fF each) and the 75 fF line} 900 450 0 0 0.2 0.2 {}
+8u / 4u drives the final clkb stage at a fanout of four.} 380 490 0 0 0.2 0.2 {}
+T {32u / 14u for fifteen slices
+with their piece of the clkb line} 900 450 0 0 0.2 0.2 {}
 T {Estimated wire loads, left out of LVS. 2 to 3 fF of local wire
-between stages and 75 fF for each line along the array
-(300 um of 2 um Metal3 at 0.25 fF/um).} 980 -20 0 0 0.2 0.2 {}
+between stages and 5 fF from each output to the middle of the array.
+The lines along the array are drawn in the slice and extracted with it.} 980 -20 0 0 0.2 0.2 {}
 N -100 25 80 25 {lab=clk_in}
 N 80 -45 80 25 {lab=clk_in}
 N 80 25 80 95 {lab=clk_in}
@@ -113,24 +113,24 @@ N 720 250 720 290 {lab=clkb}
 N 720 250 1150 250 {lab=clkb}
 N 1150 250 1300 250 {lab=clkb}
 N 1150 310 1150 400 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -45 0 0 {name=MP1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 95 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -270 0 0 {name=MP2 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -130 0 0 {name=MN2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -270 0 0 {name=MP3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -130 0 0 {name=MN3 l=0.13u w=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -270 0 0 {name=MP4 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -130 0 0 {name=MN4 l=0.13u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 180 0 0 {name=MP5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 180 0 0 {name=MP6 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 320 0 0 {name=MN6 l=0.13u w=7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -45 0 0 {name=MP1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 95 0 0 {name=MN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -270 0 0 {name=MP2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -130 0 0 {name=MN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -270 0 0 {name=MP3 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -130 0 0 {name=MN3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -270 0 0 {name=MP4 l=0.13u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -130 0 0 {name=MN4 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 180 0 0 {name=MP5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MN5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 180 0 0 {name=MP6 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 320 0 0 {name=MN6 l=0.13u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 220 55 0 0 {name=C1 m=1 value=2f device="wire load" lvs_ignore=open}
 C {capa.sym} 550 -170 0 0 {name=C2 m=1 value=2f device="wire load" lvs_ignore=open}
 C {capa.sym} 850 -170 0 0 {name=C3 m=1 value=3f device="wire load" lvs_ignore=open}
 C {capa.sym} 550 280 0 0 {name=C4 m=1 value=2f device="wire load" lvs_ignore=open}
-C {capa.sym} 1150 -170 0 0 {name=C5 m=1 value=75f device="wire load" lvs_ignore=open}
-C {capa.sym} 1150 280 0 0 {name=C6 m=1 value=75f device="wire load" lvs_ignore=open}
+C {capa.sym} 1150 -170 0 0 {name=C5 m=1 value=5f device="wire load" lvs_ignore=open}
+C {capa.sym} 1150 280 0 0 {name=C6 m=1 value=5f device="wire load" lvs_ignore=open}
 C {lab_pin.sym} 50 -105 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 50 155 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 320 -50 0 0 {name=l3 lab=VSS}

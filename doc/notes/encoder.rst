@@ -9,10 +9,11 @@ the XOR chain. Three static XORs (xor2) give B2, B1 and B0, and four out_buffer 
 B pins and the test logic. A bubble is not corrected.
 
 The clock buffer is an inverter chain from the CLK pin. clk takes four inversions and clkb
-three, from a shared first stage. The final stages are sized for fifteen real comparators and
-the clk and clkb lines along the array, whose capacitance (75 fF each) is a wire load in the
-leaf. clkb leads clk by 33 ps (ff_1v32_85) to 65 ps (ss_1v08_m40), so the second stage is
-enabled before the first evaluates and disabled before the first resets.
+three, from a shared first stage. The final stages (64 um / 28 um and 32 um / 14 um) are sized
+for fifteen drawn slices, whose extraction holds the clk and clkb lines along the array, and
+they feed both lines at the middle slice. clkb leads clk by 24 ps (ff_1v32_85) to 51 ps
+(ss_1v08_m40), so the second stage is enabled before the first evaluates and disabled before
+the first resets.
 
 The four leaf schematics (tg_mux, xor2, out_buffer and clock_buffer) give the reason for
 each size beside its device. Their estimated wire loads carry lvs_ignore, so the LVS netlist
@@ -29,10 +30,11 @@ B carries 10 fF for the test logic and 10 fF for the pin. The delay runs from th
 cross mid-supply to the last B crossing in the same word, glitches included. Power is the
 encoder's VDD over the 32 sine words.
 
-``benches/clock_buffer.sp`` loads the buffer with fifteen comparators (VIN half an LSB above
-tap 8) on two lines of fifteen 1.03 ohm sections (2 um Metal3, 20 um slice pitch). Edges,
-skew and delay are taken in the third cycle at slices 1 and 15. The figure
-``clk_clkb_offset_ps`` is printed for information only.
+``benches/clock_buffer.sp`` loads the buffer with fifteen drawn slices (VIN half an LSB above
+tap 8) on two lines of 6.7 ohm sections, the 0.3 um Metal3 track of the slice over its 19.6 um
+pitch. The buffer feeds both lines at slice 8. Edges, skew and delay are taken in the third
+cycle at slices 1, 8 and 15. The figure ``clk_clkb_offset_ps`` is printed for information
+only.
 
 ============== ===================================================================
 Figure         Meaning
@@ -41,7 +43,7 @@ code_errors    words whose B differs from the count of ones
 delay_ns       worst T-to-B delay over the 47 word changes
 power_uw       encoder VDD power on the sine, 100 MS/s
 edge_ps        worst 10 to 90% rise or fall of clk and clkb at slice 15
-skew_ps        worst 50% difference between slice 1 and slice 15, both lines
+skew_ps        worst 50% difference between slice 8 and either end, both lines
 delay_ns       CLK pin 50% to clk 50% at slice 15, worse edge
 power_uw       buffer VDD power at 100 MHz, clock charge of the comparators included
 ============== ===================================================================
@@ -175,6 +177,35 @@ signoff/dash_thermo.toml clock_edges --corner tt_1v20_27``) the edges are 178 ps
 14.8 fF a slice, is now the larger part of the load. A trial with the last stages 1.5 times
 wider (clk 48u / 20u after 18u / 8u, clkb 24u / 10u, in a scratch copy of the schematic) gave
 197 ps and 0.312 ns at ss and 138 ps at tt for 198 uW, so the typical budget would take about
-twice the present drive. The buffer was not resized, and it stands on the open list
-(clock_buffer). The decision times of the slice notes are measured from clk at the slices, so
-they include the slower edge but not the longer delay.
+twice the present drive. The buffer was not resized then. The decision times of the slice
+notes are measured from clk at the slices, so they include the slower edge but not the longer
+delay.
+
+Resized clock buffer
+--------------------
+
+Two errors in the clock bench came to light when the buffer was resized. The bench modelled the
+array lines as 2 um Metal3 (1.03 ohm a slice), while the drawn slice carries clk and clkb on a
+0.3 um Metal3 track, 6.7 ohm over its pitch. With the buffer at the slice 1 end that line gave
+24 ps of skew at tt, above the 20 ps budget. The buffer leaf also still held the 75 fF line
+estimate of each output as a wire load, although the extracted slices now carry their own
+pieces of the line, so the line was counted twice. The bench now uses the drawn line, the leaf
+keeps 5 fF from each output to the array, and the buffer feeds both lines at slice 8, where
+the array places its clk and clkb ports. The attempts, all with ``signoff sim
+signoff/dash_thermo.toml clock_edges`` on the extracted slice:
+
+============================================== ======= ======= ======== ======= ===========
+Attempt                                        edge tt edge ss delay ss skew tt power tt
+============================================== ======= ======= ======== ======= ===========
+1. last stages 1.5 times wider (old bench)     138 ps  197 ps  0.312 ns         198 uW
+2. drawn line, centre feed, old sizes          152 ps  213 ps  0.314 ns 6.3 ps  163 uW
+3. as 2, final stages and front stages doubled 91 ps   123 ps  0.273 ns 6.5 ps  196 uW
+============================================== ======= ======= ======== ======= ===========
+
+The third is the buffer now drawn: 8u / 4u at the pin, 10u / 4u, 20u / 8u and 64u / 28u on the
+clk path, 8u / 4u and 32u / 14u on the clkb path. At ff_1v32_85 its edges are 76 ps, with
+0.140 ns of delay. It meets the edge, delay and skew budgets at every corner, and it misses
+the power budget of 100 uW. The power row holds the whole converter to 1 mW, and the power
+bench gives 0.915 mW at tt with this buffer (``signoff sim signoff/dash_thermo.toml power``),
+against 0.901 mW before. The converter benches still join every slice to one clk net, with no
+line resistance, so their sampling instants carry none of the 6.5 ps.
