@@ -137,13 +137,16 @@ def main(argv=None):
     print(f"worst_code_error = {score.worst_code_error}")
     print(f"transition_error_samples = {distance}")
 
+    # The SR latches leave their power-up state at the first edges, so output
+    # timing is taken from the counted samples' edges only.
+    counted_edges = edges[args.lead:]
     groups = [("b", bit_names)]
     if args.thermometer:
         groups.append(("t", args.thermometer.split(",")))
     for label, names in groups:
         earliest, latest = None, None
         for name in names:
-            first, last = change_window(waves.time, waves[name], edges, vdd)
+            first, last = change_window(waves.time, waves[name], counted_edges, vdd)
             if first is not None:
                 earliest = first if earliest is None else min(earliest, first)
                 latest = last if latest is None else max(latest, last)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import FIRST_EDGE, PERIOD, STEP, VDD, clock_wave, sampled_wave, write_table
+from conftest import FIRST_EDGE, PERIOD, STEP, VDD, clock_wave, sampled_wave, step_wave, write_table
 from dash_thermo import ramp
 from dash_thermo.waves import WaveformError
 
@@ -153,3 +153,21 @@ def test_main_takes_earliest_and_latest_over_the_thermometer(tmp_path, vdd, caps
     out = capsys.readouterr().out
     assert "t_change_min_ns = 1.5" in out
     assert "t_settle_max_ns = 3.0" in out
+
+
+def test_main_times_only_the_counted_edges(tmp_path, vdd, capsys):
+    codes = IDEAL
+    time = np.arange(0, FIRST_EDGE + len(codes) * PERIOD + 2e-9, STEP)
+    columns = {"v(clk_pin)": clock_wave(time)}
+    for bit in range(4):
+        columns[f"v(b{bit})"] = sampled_wave(time, [(code >> bit) & 1 for code in codes], 2e-9)
+    # T1 leaves its power-up level 0.2 ns after the first lead-in edge, then
+    # toggles 2.4 ns after every counted edge
+    changes = [(FIRST_EDGE + 0.2e-9, 1)]
+    changes += [(FIRST_EDGE + n * PERIOD + 2.4e-9, n % 2) for n in range(4, len(codes))]
+    columns["v(t1)"] = step_wave(time, changes)
+    write_table(tmp_path / "ramp.dat", time, columns)
+    assert ramp.main([str(tmp_path / "ramp.dat"), "--thermometer", "v(t1)"]) == 0
+    out = capsys.readouterr().out
+    assert "t_change_min_ns = 2.4" in out
+    assert "t_settle_max_ns = 2.4" in out
