@@ -3,7 +3,7 @@ LOGIC_RTL := rtl/test_logic.sv rtl/clock_gate.sv
 LOGIC_TB := rtl/tb/test_logic_tb.sv
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: cosim logic-check logic-lint
+.PHONY: cosim logic-bench logic-check logic-lint
 
 # D_COSIM LIBRARY
 # vlnggen names its output after the first argument that ends in .v, so the
@@ -31,6 +31,14 @@ $(LOGIC_DIR)/test_logic_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $(LOGIC_RTL) $(LOGIC_TB)
 
-logic-check: logic-lint $(LOGIC_DIR)/test_logic_tb.vvp
+# Sign-off judges the printed counts, so logic-bench exits 0 once the bench
+# has run to its end, whatever it found. A planted fault would otherwise void
+# the run instead of failing the row.
+logic-bench: logic-lint $(LOGIC_DIR)/test_logic_tb.vvp
 	cd $(LOGIC_DIR) && vvp -n test_logic_tb.vvp | tee test_logic_tb.log
+	@grep -Eq '^unknown_outputs = [0-9]+$$' $(LOGIC_DIR)/test_logic_tb.log
+	@grep -Eq '^failures = [0-9]+$$' $(LOGIC_DIR)/test_logic_tb.log
+
+logic-check: logic-bench
 	@grep -q '^failures = 0$$' $(LOGIC_DIR)/test_logic_tb.log
+
