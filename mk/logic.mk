@@ -3,7 +3,7 @@ LOGIC_RTL := rtl/test_logic.sv rtl/clock_gate.sv
 LOGIC_TB := rtl/tb/test_logic_tb.sv
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: cosim logic-bench logic-check logic-lint
+.PHONY: cosim logic-bench logic-check logic-lint logic-flow logic-png
 
 # D_COSIM LIBRARY
 # vlnggen names its output after the first argument that ends in .v, so the
@@ -42,3 +42,14 @@ logic-bench: logic-lint $(LOGIC_DIR)/test_logic_tb.vvp
 logic-check: logic-bench
 	@grep -q '^failures = 0$$' $(LOGIC_DIR)/test_logic_tb.log
 
+# OPENROAD FLOW
+LOGIC_FLOW_DIR ?= build/flow
+LOGIC_GDS := $(LOGIC_FLOW_DIR)/orfs/results/ihp-sg13g2/test_logic/base/6_final.gds
+
+logic-flow:
+	flow/run_flow.sh $(LOGIC_FLOW_DIR)
+
+logic-png:
+	@test -f $(LOGIC_GDS) || { echo "no $(LOGIC_GDS): run make logic-flow first"; exit 1; }
+	klayout -zz -rd gds=$(LOGIC_GDS) -rd png=doc/plots/test_logic_routed.png -rd width=480 \
+	  -r doc/plots/layout_png.py

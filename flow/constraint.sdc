@@ -1,0 +1,26 @@
+create_clock -name clk -period 10 [get_ports clk]
+set_input_transition 0.1 [get_ports clk]
+
+# CONVERTER OUTPUTS
+# From the adc_ramp runs of the sign-off of commit 3c38a63, read again with
+# the ramp reader that times only the counted samples: the latest settling
+# plus 1 ns and the earliest change less 0.2 ns, over every corner and
+# temperature end, rounded outwards to 50 ps (test logic notes, Flow).
+set_input_delay -clock clk -max 5.30 [get_ports {b[*]}]  ;# settles 4.2745 ns, ss_1v08_m40 at 85 C
+set_input_delay -clock clk -min 1.10 [get_ports {b[*]}]  ;# changes 1.3212 ns, ff_1v32_85 at -40 C
+set_input_delay -clock clk -max 4.70 [get_ports {t[*]}]  ;# settles 3.6556 ns, ss_1v08_m40 at 85 C
+set_input_delay -clock clk -min 0.90 [get_ports {t[*]}]  ;# changes 1.1008 ns, ff_1v32_85 at -40 C
+set_input_transition 0.2 [get_ports {b[*] t[*]}]
+
+# ASYNCHRONOUS INPUTS
+# test reaches only the two-flop synchroniser. rst_n is released with test
+# low, when the gate is closed and the synchroniser holds 0 with 0 at its
+# input, so no register can change at the edge after the release.
+set_false_path -from [get_ports {test rst_n}]
+
+# TESTER LOADS
+set_load 0.01 [all_outputs]
+
+# DERATE
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
