@@ -10,12 +10,13 @@ vin vin_src 0 sin({vmid} {vamp} {fin} 0 0 0)
 
 * UNGATED TEST-LOGIC CELLS
 * Only the synchroniser and the clock gate see the clock in normal mode,
-* so they run as kit-cell transistors here. TEST is low, RST_N high.
+* so they run as kit-cell transistors here, the cells of the routed logic.
+* TEST is low, RST_N high.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vtest test 0 0
 vrst rst_n 0 {vdd}
-xsync1 sync1 sync1_n clk_pin test rst_n vdd 0 sg13g2_dfrbp_1
-xsync2 sync2 sync2_n clk_pin sync1 rst_n vdd 0 sg13g2_dfrbp_1
+xsync1 sync1 clk_pin test rst_n vdd 0 sg13g2_dfrbpq_1
+xsync2 sync2 clk_pin sync1 rst_n vdd 0 sg13g2_dfrbpq_1
 xgate gclk clk_pin sync2 vdd 0 sg13g2_lgcp_1
 cgclk gclk 0 20f
 

@@ -1,5 +1,6 @@
 """Average power from supply currents over whole clock periods."""
 
+import argparse
 import re
 import sys
 
@@ -35,12 +36,28 @@ def supply_power_mw(time, currents, vdd, start, stop):
     return parts
 
 
+def typed_power(text):
+    """NAME=VALUE of a typed static power in uW, returned as (NAME, mW)."""
+    name, equals, value = text.partition("=")
+    if not equals or not re.fullmatch(r"[a-z_][a-z0-9_]*", name):
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=VALUE")
+    try:
+        microwatts = float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{value!r} is not a number") from None
+    if not 0 <= microwatts < 1e3:
+        raise argparse.ArgumentTypeError(f"{microwatts} uW is not a plausible static power")
+    return name, microwatts * 1e-3
+
+
 def main(argv=None):
     parser = bench_arguments(__doc__)
     parser.add_argument("--supply", action="append", required=True,
                         help="branch current of a source counted at VDD, e.g. i(vdd)")
     parser.add_argument("--skip", type=int, default=2, help="clock edges before the window")
     parser.add_argument("--periods", type=int, required=True)
+    parser.add_argument("--static-uw", action="append", default=[], type=typed_power,
+                        help="typed static power added to the total, NAME=VALUE in uW")
     args = parser.parse_args(argv)
 
     try:
@@ -56,7 +73,9 @@ def main(argv=None):
     for name, value in zip(args.supply, parts):
         label = re.sub(r"\W+", "_", re.sub(r"^i\((.*)\)$", r"\1", name)).strip("_")
         print(f"{label}_mw = {value:.5f}")
-    print(f"power_mw = {sum(parts):.5f}")
+    for name, value in args.static_uw:
+        print(f"{name}_mw = {value:.7f}")
+    print(f"power_mw = {sum(parts) + sum(value for _, value in args.static_uw):.5f}")
     return 0
 
 

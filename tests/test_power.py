@@ -53,3 +53,27 @@ def test_main_needs_enough_edges(tmp_path, vdd):
     write_table(tmp_path / "p.dat", time, {"v(clk_pin)": clock_wave(time),
                                            "i(vdd)": np.full(time.shape, -1e-3)})
     assert power.main([str(tmp_path / "p.dat"), "--supply", "i(vdd)", "--periods", "8"]) == 1
+
+
+def test_main_adds_typed_static_power(tmp_path, vdd, capsys):
+    time = np.arange(0, FIRST_EDGE + 6 * PERIOD, STEP)
+    write_table(tmp_path / "p.dat", time, {"v(clk_pin)": clock_wave(time),
+                                           "i(vdd)": np.full(time.shape, -0.5e-3)})
+    args = [str(tmp_path / "p.dat"), "--supply", "i(vdd)", "--periods", "3",
+            "--static-uw", "gated_leakage=30"]
+    assert power.main(args) == 0
+    out = capsys.readouterr().out
+    assert "gated_leakage_mw = 0.0300000" in out
+    assert "power_mw = 0.63000" in out
+
+
+@pytest.mark.parametrize("typed", ["gated_leakage", "gated_leakage=", "gated_leakage=0.1uW",
+                                   "gated_leakage=-0.1", "=0.1"])
+def test_garbled_static_power_fails(tmp_path, vdd, typed):
+    time = np.arange(0, FIRST_EDGE + 6 * PERIOD, STEP)
+    write_table(tmp_path / "p.dat", time, {"v(clk_pin)": clock_wave(time),
+                                           "i(vdd)": np.full(time.shape, -0.5e-3)})
+    with pytest.raises(SystemExit) as stop:
+        power.main([str(tmp_path / "p.dat"), "--supply", "i(vdd)", "--periods", "3",
+                    "--static-uw", typed])
+    assert stop.value.code != 0
