@@ -28,6 +28,7 @@ run_sta() {
 run_sta timing sg13g2_stdcell_slow_1p08V_125C.lib timing_slow.rpt
 run_sta timing sg13g2_stdcell_fast_1p32V_m40C.lib timing_fast.rpt
 run_sta power sg13g2_stdcell_typ_1p20V_25C.lib power_typ.rpt
+run_sta normal_power sg13g2_stdcell_typ_1p20V_25C.lib power_normal_typ.rpt
 
 # FIGURES
 cd "$root"
