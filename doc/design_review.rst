@@ -151,8 +151,9 @@ Second reading
        latest settling of B and of T after each clock edge, at every
        corner.
      - adc_ramp figures b_change_min_ns and t_change_min_ns (at ff and
-       -40 C, T first changes 0.83 ns and B 1.20 ns after the edge); a row
-       that holds them to the flow's input delays (*pending*, no flow yet)
+       -40 C, T first changes 1.10 ns and B 1.32 ns after the edge); the
+       output_timing rows hold them to the flow's input delays, and
+       logic_hold_slack holds the routed logic to those delays
    * - S4
      - minor
      - A TEST rise during shift-out has two readings: if the level counts,

@@ -221,5 +221,18 @@ output after reset.
 The smoke deck feeds the d_cosim library from an ideal converter and only
 shows a clean ramp. The corners change nothing in it, since it holds no
 transistor. The MISS path on transistors is left to the testmode bench.
-The OpenROAD flow, its timing and the reset test in the sign-off
-configuration were not run with this logic yet.
+
+The sign-off benches logic_bench and logic_reset run ``make logic-bench``,
+which exits 0 once the testbench has printed its counts and leaves the
+verdict to the rows, so that the planted fault logic_skip_wraps fails the
+logic_bench row. ``make logic-check`` also fails on any failure.
+
+Physical design
+---------------
+
+The logic goes through the stock OpenROAD flow by ``flow/run_flow.sh``
+(``make logic-flow``). The block is 175.3 um square with 379 cells, routes
+with no violation, and has 4.88 ns of setup slack and 0.10 ns of hold slack
+at the worst of the slow and fast corners with a 5% derate (logic_flow run
+of commit a2fcabe). The input delays of B and T, the settings and the runs
+are in the test logic design notes (Flow).

@@ -125,8 +125,8 @@ decision_ff_low_supply hold it as rows.
 At the slow crossings the ramp prints T changing 0.188 ns after a clock edge
 (t_change_min_ns). We traced it to the first edge of the run: every T crosses mid-supply at
 5.18 ns, 0.20 ns after that edge, because the SR latches start from a balanced operating
-point and leave it once the clock starts. It is not a sample of the ramp. The reader takes
-its change windows from every edge, so the figure is held against the flow's input delays
-only once the flow exists (open list, output_timing). From the second edge on, the earliest
-change of T at ss_1v08_m40 is 2.36 ns after the edge (the same run's data, read with a few
-lines of our own).
+point and leave it once the clock starts. It is not a sample of the ramp. The reader now
+takes its change windows from the edges of the counted samples only. On the adc_ramp table
+of the sign-off of commit 3c38a63 at ss_1v08_m40 it gives 2.3547 ns for the earliest change
+of T (test logic design notes, Flow, where the output_timing rows hold these figures to the
+logic's input delays).

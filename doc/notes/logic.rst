@@ -94,3 +94,182 @@ Earlier runs had passed only because the two compiles did not overlap.
 Fix: ``make logic-check`` takes ``LOGIC_DIR`` (default ``build/logic``),
 and each sign-off run passes its own run folder, so no two runs share a
 compiled bench.
+
+Flow
+----
+
+``flow/run_flow.sh DIR`` runs the stock OpenROAD flow scripts on
+``rtl/test_logic.sv`` and ``rtl/clock_gate.sv`` below ``DIR/orfs`` and writes
+nothing into the source tree. The logic_flow bench runs it in its run folder
+and ``make logic-flow`` in build/flow. Yosys reads the SystemVerilog with its
+built-in read_slang, which defines ``SYNTHESIS``, so the clock gate is the
+kit's sg13g2_lgcp_1. The flow repairs timing at the slow and fast Liberty
+corners (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C)
+with 0.1 ns of setup and hold margin. After routing, the script times the
+block again at each corner in a session of its own, with the flow's RCX
+parasitics and a 5% derate (late 1.05, early 0.95), and reports power at the
+typical corner (sg13g2_stdcell_typ_1p20V_25C). ``dash_thermo.flow_report``
+reads those reports and the routing metrics and prints the bench's figures,
+and it prints none when a report is missing or does not parse. Both corners
+use the one RCX extraction of the flow, not a maximum and a minimum RC.
+
+We changed these settings from the platform's:
+
+* Tracks on Metal1 to Metal5 at a pitch of 0.48 um in x and 0.42 um in y,
+  a global-routing layer adjustment of 0.3, and fill cells without decaps.
+* Clock-tree leaves of at most eight sinks and a buffer every 50 um. At
+  100 um the root buffer drove all 32 leaf buffers, four times the
+  Liberty's fanout limit of 8.
+* The tree is built on the gated clock alone. The stock run also built one
+  on the ungated clock and balanced the synchroniser against the gated
+  registers with eight delay buffers, so 14 sg13g2_buf_8 would switch at
+  100 MHz in normal mode. The clk pin now drives the two synchroniser flops
+  and the clock gate directly, which is what the power bench simulates.
+* No input buffers on b and t. Their pins drive the first register stage
+  directly. With buffers, OpenSTA put 13 uW on the 19 of them in normal
+  mode (typical corner, one transition a cycle).
+
+Constraints
+~~~~~~~~~~~
+
+The constraints are in ``flow/constraint.sdc``. The input delays of B and T
+count from the rising CLK edge at the macro pin, as adc_ramp measures them.
+The maximum is the latest settling over every corner and temperature end
+plus 1 ns, and the minimum is the earliest change less 0.2 ns. Each is
+rounded outwards to a 50 ps step that leaves at least 10 ps to spare, so
+T's minimum is 0.85 ns and not 0.90 ns (1.1008 - 0.2 = 0.9008 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 18 50
+
+   * - Constraint
+     - Value
+     - Source
+   * - clk period
+     - 10 ns
+     - 100 MS/s
+   * - b[3:0] maximum input delay
+     - 5.30 ns
+     - B settles 4.2745 ns after the edge, ss_1v08_m40 at 85 C
+   * - b[3:0] minimum input delay
+     - 1.10 ns
+     - B changes 1.3212 ns after the edge, ff_1v32_85 at -40 C
+   * - t[15:1] maximum input delay
+     - 4.70 ns
+     - T settles 3.6556 ns after the edge, ss_1v08_m40 at 85 C
+   * - t[15:1] minimum input delay
+     - 0.85 ns
+     - T changes 1.1008 ns after the edge, ff_1v32_85 at -40 C
+   * - input transition
+     - 0.1 ns on clk, 0.2 ns on b and t
+     - the benches' 100 ps clock edges, and twice that for B and T
+   * - output load
+     - 10 fF
+     - a tester input, as on the converter's outputs
+   * - test, rst_n
+     - false path
+     - test reaches only the synchroniser. rst_n is released with test low,
+       when no register can change at the next edge.
+   * - derate
+     - 1.05 late, 0.95 early
+     - the specification's 5%
+
+PASS, MISS, SOUT and SOUT_VALID come straight from flops and have no output
+delay, because the timing budget gives them none. They are the unconstrained
+endpoints that OpenSTA lists, with the first synchroniser flop.
+
+The converter figures come from the adc_ramp tables of the sign-off of
+commit 3c38a63 (the same circuit as now), read again with the ramp reader of
+commit baa941b. That reader times only the edges of the 64 counted samples.
+The first lead-in edge, where the SR latches leave their power-up state,
+had set T's earliest change to 0.188 ns at ss_1v08_m40.
+
+========================== ========= ========= ========= =========
+adc_ramp run               B change  B settles T change  T settles
+                           (ns)      (ns)      (ns)      (ns)
+========================== ========= ========= ========= =========
+tt_1v20_27                 1.9659    2.5922    1.7016    2.1013
+tt_1v20_27 at -40 C        1.7588    2.3359    1.5105    1.8502
+tt_1v20_27 at 85 C         2.1549    2.8234    1.8617    2.3269
+ss_1v08_m40 at -40 C       2.6287    3.7805    2.3547    2.8510
+ss_1v08_m40 at 85 C        3.1016    4.2745    2.8223    3.6556
+ff_1v32_85 at -40 C        1.3212    1.8207    1.1008    1.5036
+ff_1v32_85 at 85 C         1.6184    2.1229    1.4238    1.8288
+ff_1v32_85, 85 C, 1.08 V   2.0448    2.6423    1.8854    2.1230
+========================== ========= ========= ========= =========
+
+The output_timing rows hold these figures to the delays at every corner and
+both temperature ends: B settles by 4.30 ns and changes no earlier than
+1.30 ns, T settles by 3.70 ns and changes no earlier than 1.05 ns. A slower
+or faster converter then fails CI before it breaks the logic's timing, and
+the constraints and this table must be renewed with it.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/dash_thermo.toml logic_flow --corner tt_1v20_27`` on
+commit a2fcabe took 84 s and gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack, b into code
+     - 5.1015 ns
+     - 4.8816 ns
+   * - Worst hold slack
+     - 0.2296 ns (t into therm)
+     - 0.1008 ns (therm stage to stage)
+   * - Hold slack from b / t
+     - 0.482 / 0.230 ns
+     - 0.831 / 0.575 ns
+   * - Clock latency of the gated registers
+     - 0.750 ns
+     - 0.346 ns
+
+The router left 0 violations, with 0 antenna violations. The block holds 379
+cells: 123 flops (sg13g2_dfrbpq_1), the clock gate, 43 clock buffers, 22
+buffers from port buffering and timing repair (2 of them hold delays) and
+190 logic gates and inverters. The cells cover 9859 um2 of a 19008 um2 core
+(52%), and the die is 175.3 um square with the flow's 17.5 um margin for the
+supply rings. The hold slack from b and t was read from the same run's
+database with find_timing_paths from the ports. Two runs of commit 3fe07d0,
+whose flow differs only in the normal-mode record below, gave the same
+figures.
+
+``doc/plots/test_logic_routed.png`` is drawn by ``make logic-png`` from that
+run's GDS.
+
+.. image:: ../plots/test_logic_routed.png
+
+We also ran the flow's KLayout deck (``make drc`` of the flow scripts) once
+by hand on that run's GDS. It found 15 items, every one a global density or
+fill-coverage rule over the whole block (Metal1 to Metal5, TopMetal1 and 2,
+Activ and GatPoly), which the fill of the chip around it must meet. No
+width or spacing rule was broken. Sign-off runs no deck on the logic.
+
+Power
+~~~~~
+
+With TEST low the gated registers keep their state and draw only leakage.
+The power report at the typical corner (1.20 V, 25 C) gives 0.14341 uW for
+every cell but the synchroniser and the clock gate, with OpenSTA's default
+state probabilities weighting each cell's state-dependent leakage. The power
+bench adds it to the converter as a typed 0.15 uW (the gated_leakage row
+fails if the flow's figure passes it), and simulates the synchroniser and
+the clock gate as kit-cell transistors. ``signoff sim signoff/dash_thermo.toml
+power --corner tt_1v20_27`` on commit d2ba040 gave 0.90117 mW (0.60415 VDD,
+0.29687 ladder, 0.00015 gated leakage).
+
+The flow also writes ``power_normal_typ.rpt``, an OpenSTA estimate of normal
+mode with the gate closed and B and T switching once a cycle, about what the
+power bench's near-Nyquist sine gives. In the run above it puts 33.9 uW on
+the logic: 11.9 uW in the synchroniser and the clock gate, which the power
+bench simulates, and 21.9 uW in the 19 flops of the first register stage.
+Their clock is held low, so their master latches are transparent and follow
+B and T. The power bench does not simulate those flops, and the open list
+carries the difference.

@@ -37,7 +37,7 @@ schematic. Each figure names the run that made it: `run` stands for
 |---|---|---|---|---|
 | Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.80 / 1.43 ns (tt), 2.21 / 2.20 ns (ss), 1.61 / 1.18 ns (ff) | met | extracted, `run` |
 | Offset sigma, 30 draws, typical, taps 1 and 15 | 4 mV | 2.81 mV at tap 1, 3.80 mV at tap 15 | met | extracted, `run` |
-| Power at 1.2 V, 27 C, 100 MS/s | 1 mW | 0.901 mW (0.604 VDD, 0.297 ladder) | met | extracted, `run` |
+| Power at 1.2 V, 27 C, 100 MS/s | 1 mW | 0.901 mW (0.604 VDD, 0.297 ladder); 0.90117 mW with the gated logic's leakage | met | extracted, `run`; `sim power` on commit d2ba040 |
 | Ramp, typical and every corner and temperature end: ramp_faults | 0 | 0 at tt, ss and ff, each at -40, 27 or 85 C | met | extracted, `run` |
 | Ramp, ff transistors at 1.08 V and 85 C (project row ramp_ff_low_supply) | 0 | 0 (transitions within 1 sample of ideal) | met | extracted, `run` |
 | Decision, ff transistors at 1.08 V and 85 C (project row decision_ff_low_supply) | 2.5 ns | 1.79 / 1.66 ns at taps 1 / 15 | met | extracted, `run` |
@@ -48,7 +48,10 @@ schematic. Each figure names the run that made it: `run` stands for
 | LU.b and wide-metal spacing, project script | 20 um | 6.87 um largest distance, no wide metal | met | `make layout-rules`, commit 3c38a63 |
 | Test logic bench failures and unknown outputs after reset | 0 | 0 | met | RTL, Icarus, `run` |
 | DNL and INL yield, SNDR, model agreement | see the locked limits | not built | open | next issue |
-| Test-logic route and slack | see the locked limits | not built | open | next issue |
+| Test-logic routing violations, setup and hold slack at the slow and fast Liberty corners, 5% derate | 0, 0 ns, 0 ns | 0, 4.8816 ns, 0.1008 ns | met | OpenROAD flow, `sim logic_flow` on commit a2fcabe |
+| Planted logic fault logic_skip_wraps (a four-bit skip test) | logic_bench fails | failures = 266 (0 without it) | caught | RTL, Icarus, `sim logic_bench` on a patched copy of commit 49fc6d5 |
+| Leakage of the gated test logic, added to power (project row gated_leakage) | 0.15 uW | 0.14341 uW | met | OpenROAD flow, typical Liberty, `sim logic_flow` on commit a2fcabe |
+| Output timing of B and T against the logic's input delays (project rows output_timing_*) | see the test logic design notes, Flow | B settles by 4.2745 ns and changes from 1.3212 ns, T by 3.6556 and from 1.1008 ns | met on the tables read again; the rows first run in the next CI | extracted, adc_ramp tables of `run` read with the reader of commit baa941b |
 
 CI stands for `bash .ci/run` in a fresh clone of commit f0b073c, with an
 empty HOME and only the shared folder beside it: exit 0 in 37 min 30 s on 8
@@ -121,8 +124,10 @@ it needs on first use:
 `make testmode CORNER=ff` runs the test-mode bench at a corner. `make mc
 CORNER=ss` runs the offset search on 30 fixed seeds at every tap, writes
 `build/mc/offsets_CORNER.csv` and prints each tap's mean, sigma and range.
-`make crossings` runs the block benches at the crossings of the supply,
-temperature and passive ranges (`signoff/crossings.toml`, outside CI). The
+`make logic-flow` runs the test logic through the OpenROAD flow into
+build/flow, and `make logic-png` draws its routed layout. `make crossings`
+runs the block benches at the crossings of the supply, temperature and
+passive ranges (`signoff/crossings.toml`, outside CI). The
 short corner names are tt, ss and ff. One bench at one corner runs with
 `signoff sim signoff/dash_thermo.toml BENCH --corner CORNER`.
 
@@ -135,6 +140,7 @@ Layout of the repository
 | `layout/` | Magic Tcl scripts of the slice and the slice array, and two small GDS helpers |
 | `spice/` | hand-written levels above the leaves: slice, encoder; `adc_core.spice` is typed out by `make_adc_core.py` |
 | `rtl/`, `cosim/` | test logic, its clock gate and self-checking bench; the d_cosim wrapper |
+| `flow/` | the test logic's OpenROAD flow script, its settings and constraints, and the timing and power reports after routing |
 | `benches/` | ngspice decks, one per bench |
 | `dash_thermo/` | measurement code that the benches call after each run |
 | `tests/` | unit tests of the measurement code, planted faults |
