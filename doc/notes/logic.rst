@@ -133,7 +133,10 @@ Constraints
 ~~~~~~~~~~~
 
 The constraints are in ``flow/constraint.sdc``. The input delays of B and T
-count from the rising CLK edge at the macro pin, as adc_ramp measures them.
+count from the rising CLK edge at the macro pin, as adc_ramp measures them,
+so the clock tree's latency to the registers is real and stays in every
+path. The SDC is therefore not read again at the tree's mean arrival after
+clock tree synthesis.
 The maximum is the latest settling over every corner and temperature end
 plus 1 ns, and the minimum is the earliest change less 0.2 ns. Each is
 rounded outwards to a 50 ps step that leaves at least 10 ps to spare, so
