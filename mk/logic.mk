@@ -3,7 +3,7 @@ LOGIC_RTL := rtl/test_logic.sv rtl/clock_gate.sv
 LOGIC_TB := rtl/tb/test_logic_tb.sv
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: cosim logic-check logic-lint
+.PHONY: cosim logic-bench logic-check logic-lint logic-flow logic-png
 
 # D_COSIM LIBRARY
 # vlnggen names its output after the first argument that ends in .v, so the
@@ -31,6 +31,25 @@ $(LOGIC_DIR)/test_logic_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $(LOGIC_RTL) $(LOGIC_TB)
 
-logic-check: logic-lint $(LOGIC_DIR)/test_logic_tb.vvp
+# Sign-off judges the printed counts, so logic-bench exits 0 once the bench
+# has run to its end, whatever it found. A planted fault would otherwise void
+# the run instead of failing the row.
+logic-bench: logic-lint $(LOGIC_DIR)/test_logic_tb.vvp
 	cd $(LOGIC_DIR) && vvp -n test_logic_tb.vvp | tee test_logic_tb.log
+	@grep -Eq '^unknown_outputs = [0-9]+$$' $(LOGIC_DIR)/test_logic_tb.log
+	@grep -Eq '^failures = [0-9]+$$' $(LOGIC_DIR)/test_logic_tb.log
+
+logic-check: logic-bench
 	@grep -q '^failures = 0$$' $(LOGIC_DIR)/test_logic_tb.log
+
+# OPENROAD FLOW
+LOGIC_FLOW_DIR ?= build/flow
+LOGIC_GDS := $(LOGIC_FLOW_DIR)/orfs/results/ihp-sg13g2/test_logic/base/6_final.gds
+
+logic-flow:
+	flow/run_flow.sh $(LOGIC_FLOW_DIR)
+
+logic-png:
+	@test -f $(LOGIC_GDS) || { echo "no $(LOGIC_GDS): run make logic-flow first"; exit 1; }
+	klayout -zz -rd gds=$(LOGIC_GDS) -rd png=doc/plots/test_logic_routed.png -rd width=480 \
+	  -r doc/plots/layout_png.py
