@@ -37,9 +37,9 @@ MINP1-4    4 x 2.5 um / 0.5 um     input device on VIN, 5 um2 in four instances
 MINN1-4    4 x 2.5 um / 0.5 um     input device on the tap, behind RISO
 RISO       rppd 0.5 um / 2.6 um    1.5 kohm from the tap to the pair, the per-slice share of
                                    VIN's source
-MTAIL      0.6 um / 1 um           first-stage tail on clk, weak, so that the pair integrates
+MTAIL      0.8 um / 1 um           first-stage tail on clk, weak, so that the pair integrates
                                    near weak inversion
-MSWN, MSWP 8 um / 0.3 um, 2 fing.  switch under each side, gate on sw
+MSWN, MSWP 12 um / 0.3 um, 2 fing. switch under each side, gate on sw
 MEQ        0.5 um / 0.13 um        pMOS equaliser of sn and sp during reset
 MRSTN/P    1 um / 0.13 um          reset of fn and fp
 MCTN/P     0.5 um / 0.3 um         control pMOS, cross-coupled on fn and fp
@@ -52,7 +52,7 @@ MRXN/P     0.3 um / 0.13 um        reset of xn and xp on clkb
 MSWDP1/2   1 um / 0.13 um          NOR pull-up, outp and outn in series
 MSWDN1/2   0.5 um / 0.13 um        NOR pull-down
 MDUMN      3 um / 0.13 um          dummy on the ladder side of RISO, source and drain on clk
-SR latch   2 um pMOS, 1 um nMOS    NOR latch, all L 0.13 um
+SR latch   3 um pMOS, 1.5 um nMOS  NOR latch, all L 0.13 um
 CTAP       14 um x 10 um cap_cmim  tap capacitor, 210 fF, drawn over the slice
 ========== ======================= ===========================================================
 
@@ -84,22 +84,26 @@ Offset sum
 The sum is written beside the devices in the comparator schematic. The gain of each device
 group was found with a 10 mV source in series with one gate, in a lone-slice deck of our own
 (the offset bench's circuit with a scratch copy of the comparator, VIN behind 1.5 kohm, tt),
-by bisecting the trip point. These gains are from that scratch deck, not from a project bench.
+by bisecting the trip point. For the sizes of attempt 5 the same search ran through
+``signoff sim signoff/dash_thermo.toml offset --schematic --samples 0 --at tap=1,8,15`` on a
+scratch copy of the slice's schematic netlist with the source added. These gains are from
+scratch netlists, not from a project bench.
 
 =============================== ========== ========== ==========
 sigma at the input, tt          tap 1      tap 8      tap 15
 =============================== ========== ========== ==========
-input pair (all four terms)     2.63 mV    2.63 mV    2.63 mV
-switches MSWN, MSWP             0.04 mV    0.17 mV    1.05 mV
-steering MSTN, MSTP             0.34 mV    0.40 mV    0.90 mV
-latch pMOS and nMOS             0.17 mV    0.26 mV    0.41 mV
-control pMOS                    0.12 mV    0.12 mV    0.16 mV
-total                           2.66 mV    2.68 mV    3.00 mV
+input pair (all four terms)     2.63 mV    2.60 mV    2.58 mV
+switches MSWN, MSWP             0.04 mV    0.19 mV    1.19 mV
+steering MSTN, MSTP             0.34 mV    0.42 mV    1.08 mV
+latch pMOS and nMOS             0.21 mV    0.30 mV    0.55 mV
+control pMOS                    0.12 mV    0.12 mV    0.14 mV
+total                           2.66 mV    2.66 mV    3.09 mV
 =============================== ========== ========== ==========
 
-The switches (8u / 0.3u) reach the input with a gain of 0.30 at tap 15, against 0.56 for the
-2u / 0.3u switches of commit f0fa271, and their own mismatch halves with the fourfold area.
-The second stage adds 1.0 mV at tap 15, its full share. The sum takes each gain from a 10 mV
+The switches (12u / 0.3u) reach the input with a gain of 0.41 at tap 15, against 0.30 with
+the 0.6u tail of attempt 4 and 0.56 for the 2u / 0.3u switches of commit f0fa271. The
+stronger tail pulls the common source lower, so the switches leave triode sooner, and their
+larger area pays for it. The second stage adds 1.2 mV at tap 15, a little over its 1 mV share. The sum takes each gain from a 10 mV
 step, which we have not checked against smaller steps.
 
 Testbenches
@@ -209,7 +213,10 @@ We kept the named topology throughout. Attempts 1 to 3 changed sizes only.
    alternating bench left tap 8 1.30 mV off at ss.
 4. Commit 3c38a63: the input network (RISO, no VIN-side dummy, the dummy on the ladder side),
    switches 8u / 0.3u, tail 0.6u / 1u and a 210 fF tap capacitor. Every row of the slice is
-   met (Results).
+   met at the corners (Results), but the decision takes 2.70 ns at tap 1 and 2.63 ns at tap 15
+   with ss transistors at 1.08 V and 85 C (next item).
+5. The present sizes: tail 0.8u / 1u, switches 12u / 0.3u and an SR latch of 3u / 1.5u, for
+   the slow and hot crossing (Slow and hot).
 
 Attempt 4 started from the lone slice at tap 15 with the sizes of attempt 3, in a scratch deck
 of our own (the offset bench's circuit, schematic). With VIN on a 1 ohm source the trip point
@@ -242,6 +249,36 @@ mismatch draws (seeds 1 to 30): 5.67 mV with 2u / 0.3u, 3.63 mV with 4u and 3.11
 The 6u / 0.6u tail pair decided 0.14 ns sooner at ss than 8u / 0.6u but gave 3.45 mV against
 3.27 mV, so 8u was kept.
 
+Slow and hot
+------------
+
+The crossing runs covered slow and cold, fast and hot at 1.08 V, and the passives against the
+transistors. Slow transistors at 85 C were first run with the resized clock buffer (``signoff
+sim signoff/dash_thermo.toml decision --corner ss_1v08_m40 --at tap=1,15 --at temp=85``), and
+the decision then took 2.66 ns at tap 1 and 2.59 ns at tap 15, against 2.17 and 2.15 ns at
+-40 C. Hot carriers are slower at ss, and the extracted wiring adds about 0.8 ns to the
+schematic's 1.86 ns. At tap 1 the first stage took 1.2 ns to pull fn 0.18 V below VDD, and the
+SR latch took 0.48 ns from outp at half supply to T. The trials, each with the clock buffer of
+the encoder notes (Resized clock buffer), the decision on the extracted slice at ss_1v08_m40
+and the offset on the schematic at tt with the row's 30 seeds:
+
+============================================ =========== =========== =========== ===========
+Sizes                                        ss, 85 C    ss, -40 C   sigma tt    sigma tt
+                                             taps 1 / 15 taps 1 / 15 tap 1       tap 15
+============================================ =========== =========== =========== ===========
+attempt 4 (tail 0.6u, switches 8u, latch 2u) 2.66 / 2.59 2.17 / 2.15 2.81 mV     3.80 mV
+tail 0.8u                                    2.24 / 2.22 1.84 / 1.85 2.85 mV     4.26 mV
+tail 0.7u                                    2.42 / 2.38 1.99 / 1.98 2.83 mV     4.03 mV
+tail 0.8u, switches 12u                      2.48 / 2.31 2.02 / 1.93 2.85 mV     3.76 mV
+tail 0.9u, switches 12u                      2.30 / 2.17 1.88 / 1.82 2.86 mV     3.95 mV
+tail 0.8u, switches 12u, SR latch 3u / 1.5u  2.41 / 2.27             2.85 mV     3.79 mV
+============================================ =========== =========== =========== ===========
+
+A stronger tail speeds the first stage but lets the switches leave triode sooner at tap 15,
+where their mismatch reaches the input. Wider switches win that back. The wider SR latch
+takes 65 ps off at no cost in offset. The last row is drawn. It grows the slice to 61.01 um,
+and the decision at ss and 85 C is a row of our own (decision_ss_hot).
+
 Design failures
 ---------------
 
@@ -265,6 +302,9 @@ Design failures
 - Switches at tap 15 (attempts 1 to 3). The 2u / 0.3u switches reached the input with a gain
   of 0.56 at tap 15. Wider switches upset the kick balance of the dummies then. With RISO
   there is no balance to keep, and the 8u switches reach the input with a gain of 0.30.
+- Slow and hot left out of the crossings (attempt 4). The crossing list named slow and cold
+  only, and the decision at ss and 85 C was 0.2 ns over the limit. Fix: the sizes of attempt 5,
+  and a row that runs the decision at ss and 85 C in CI.
 
 Open faults
 -----------
