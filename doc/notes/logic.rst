@@ -274,5 +274,9 @@ power bench's near-Nyquist sine gives. In the run above it puts 33.9 uW on
 the logic: 11.9 uW in the synchroniser and the clock gate, which the power
 bench simulates, and 21.9 uW in the 19 flops of the first register stage.
 Their clock is held low, so their master latches are transparent and follow
-B and T. The power bench does not simulate those flops, and the open list
-carries the difference.
+B and T. The power bench now simulates those 19 flops as kit-cell
+transistors too, with D on the converter's outputs and the gated clock on
+their clock pins. ``signoff sim signoff/dash_thermo.toml power --corner
+tt_1v20_27`` with them, on the comparator of commit 3c38a63 and the resized
+clock buffer, gave 0.92913 mW. The logic's normal-mode power is over the
+10 uW of the architecture's power budget, which the open list carries.
