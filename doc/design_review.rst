@@ -365,3 +365,50 @@ below was worked with a run.
        an LSB of 25 mV.
      - None needed.
      - noise estimate (*pending*, next issue)
+
+Review of the clock lines and the slow and hot crossing
+-------------------------------------------------------
+
+The clock buffer was resized, the comparator's tail, switches and SR latch were changed for
+slow transistors at 85 C, and the test logic went through the flow (encoder notes, Resized
+clock buffer; slice notes, Slow and hot; test logic design notes, Power). Each case below was
+worked with a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - serious
+     - The clock bench took the array lines as 2 um Metal3 (1.03 ohm a slice), while the slice
+       draws clk and clkb on a 0.3 um track (6.7 ohm a slice). Fed from the slice 1 end the
+       lines gave 24 ps of skew at tt, above the 20 ps budget.
+     - The buffer feeds both lines at slice 8, where the array places the clk and clkb ports.
+       6.5 ps at tt.
+     - clock_edges (on demand); clock_buffer (open list)
+   * - H2
+     - minor
+     - The buffer leaf kept a 75 fF wire load on each output for the lines, which the extracted
+       slices now hold themselves, so the load was counted twice.
+     - 5 fF from each output to the array.
+     - clock_edges; every converter bench
+   * - H3
+     - serious
+     - The crossing runs left out slow transistors at 85 C. There the decision at 12.5 mV took
+       2.70 ns at tap 1 and 2.63 ns at tap 15 (extracted slice, old clock buffer).
+     - Tail 0.8u / 1u, switches 12u / 0.3u, SR latch 3u / 1.5u: 2.41 and 2.27 ns, with the
+       offset sigma at tap 15 at 3.79 mV (tt, 30 draws).
+     - decision_ss_hot (project row); offset_sigma
+   * - H4
+     - minor
+     - With TEST low the gated clock rests low, so the master latches of the 19 registers
+       that take B and T follow them every sample. OpenSTA puts 21.9 uW there, which the
+       power bench left out.
+     - The power bench simulates those registers as kit-cell transistors. The logic stays
+       over its 10 uW budget in normal mode.
+     - power; logic_normal_power (open list)
