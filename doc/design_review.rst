@@ -401,9 +401,10 @@ worked with a run.
      - serious
      - The crossing runs left out slow transistors at 85 C. There the decision at 12.5 mV took
        2.70 ns at tap 1 and 2.63 ns at tap 15 (extracted slice, old clock buffer).
-     - Tail 0.8u / 1u, switches 12u / 0.3u, SR latch 3u / 1.5u: 2.41 and 2.27 ns, with the
-       offset sigma at tap 15 at 3.79 mV (tt, 30 draws).
-     - decision_ss_hot (project row); offset_sigma
+     - None kept. Tail 0.8u / 1u, switches 12u / 0.3u and an SR latch of 3u / 1.5u gave 2.41
+       and 2.27 ns with the offset sigma at tap 15 at 3.79 mV (tt, 30 draws), but 1.014 mW
+       against the 1 mW power row, so they were reverted (slice notes, Slow and hot).
+     - decision_ss_hot (project row, open list); offset_sigma; power
    * - H4
      - minor
      - With TEST low the gated clock rests low, so the master latches of the 19 registers

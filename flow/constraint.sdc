@@ -2,15 +2,16 @@ create_clock -name clk -period 10 [get_ports clk]
 set_input_transition 0.1 [get_ports clk]
 
 # CONVERTER OUTPUTS
-# From the adc_ramp runs of the sign-off of commit 3c38a63, read again with
-# the ramp reader that times only the counted samples: the latest settling
-# plus 1 ns and the earliest change less 0.2 ns, over every corner and
-# temperature end, rounded outwards to a 50 ps step that leaves at least
-# 10 ps to spare (test logic design notes, Flow).
+# The latest settling plus 1 ns and the earliest change less 0.2 ns, over
+# every corner and temperature end of the adc_ramp runs, rounded outwards to a
+# 50 ps step that leaves at least 10 ps to spare (test logic design notes,
+# Flow). The maxima come from the sign-off of commit 3c38a63 and the minima
+# from that of commit 0d8745d, whose faster comparator settles and changes
+# sooner, so both bound the present converter.
 set_input_delay -clock clk -max 5.30 [get_ports {b[*]}]  ;# settles 4.2745 ns, ss_1v08_m40 at 85 C
-set_input_delay -clock clk -min 1.10 [get_ports {b[*]}]  ;# changes 1.3212 ns, ff_1v32_85 at -40 C
+set_input_delay -clock clk -min 0.95 [get_ports {b[*]}]  ;# changes 1.1843 ns, ff_1v32_85 at -40 C
 set_input_delay -clock clk -max 4.70 [get_ports {t[*]}]  ;# settles 3.6556 ns, ss_1v08_m40 at 85 C
-set_input_delay -clock clk -min 0.85 [get_ports {t[*]}]  ;# changes 1.1008 ns, ff_1v32_85 at -40 C
+set_input_delay -clock clk -min 0.75 [get_ports {t[*]}]  ;# changes 0.9734 ns, ff_1v32_85 at -40 C
 set_input_transition 0.2 [get_ports {b[*] t[*]}]  ;# taken as twice the benches' 100 ps clock edges
 
 # ASYNCHRONOUS INPUTS

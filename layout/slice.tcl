@@ -21,11 +21,11 @@ cd $out
 # and B exchanged.
 set rows {
   {switches nmos above above below {1.4 1.4 2.025 2.025}} {
-    {xmswn   6.0 0.3  2 {sn sw tail}}
+    {xmswn   4.0 0.3  2 {sn sw tail}}
     {xmdumn1 1.5 0.13 1 {clk tap clk} {above below below}}
-    {xmtail  0.8 1.0  1 {tail clk VSS} {below below below}}
+    {xmtail  0.6 1.0  1 {tail clk VSS} {below below below}}
     {xmdumn2 1.5 0.13 1 {clk tap clk} {above below below}}
-    {xmswp   6.0 0.3  2 {sp sw tail}}
+    {xmswp   4.0 0.3  2 {sp sw tail}}
   }
   {pair nmos below above below} {
     {xd1    2.5 0.5 1 {VSS VSS VSS} {below below below}}
@@ -49,19 +49,19 @@ set rows {
     {xmrstp 1.0 0.13 1 {fp clk VDD} {above below above}}
   }
   {second_load pmos above above below {0.3 0.45 0.7 0.3 0.3 0.7 0.45 0.3}} {
-    {xmqbp1 3.0 0.13 1 {xqb outp VDD} {above below below}}
-    {xmqbp2 3.0 0.13 1 {qb q xqb}}
+    {xmqbp1 2.0 0.13 1 {xqb outp VDD} {above below below}}
+    {xmqbp2 2.0 0.13 1 {qb q xqb}}
     {xmswdp1 1.0 0.13 1 {swq outp VDD} {above below below}}
     {xmlpp  2.0 0.13 1 {outp outn xn}}
     {xmlt   3.0 0.13 2 {lt clkb VDD} {above below below}}
     {xmlpn  2.0 0.13 1 {outn outp xp}}
     {xmswdp2 1.0 0.13 1 {sw outn swq}}
-    {xmqp2  3.0 0.13 1 {q qb xq}}
-    {xmqp1  3.0 0.13 1 {xq outn VDD} {above below below}}
+    {xmqp2  2.0 0.13 1 {q qb xq}}
+    {xmqp1  2.0 0.13 1 {xq outn VDD} {above below below}}
   }
   {second_stage nmos above below above} {
-    {xmqbn1 1.5 0.13 1 {qb outp VSS}}
-    {xmqbn2 1.5 0.13 1 {qb q VSS}}
+    {xmqbn1 1.0 0.13 1 {qb outp VSS}}
+    {xmqbn2 1.0 0.13 1 {qb q VSS}}
     {xmlnp  1.0 0.3  1 {outp outn VSS}}
     {xmrop  0.3 0.13 1 {outp clkb VSS}}
     {xmrxn  0.3 0.13 1 {xn clkb VSS}}
@@ -70,8 +70,8 @@ set rows {
     {xmrxp  0.3 0.13 1 {xp clkb VSS}}
     {xmron  0.3 0.13 1 {outn clkb VSS}}
     {xmlnn  1.0 0.3  1 {outn outp VSS}}
-    {xmqn2  1.5 0.13 1 {q qb VSS}}
-    {xmqn1  1.5 0.13 1 {q outn VSS}}
+    {xmqn2  1.0 0.13 1 {q qb VSS}}
+    {xmqn1  1.0 0.13 1 {q outn VSS}}
   }
 }
 

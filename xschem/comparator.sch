@@ -27,12 +27,11 @@ pair draws, so the mid taps do not
 sag while fifteen slices integrate} -90 110 0 0 0.2 0.2 {}
 T {equaliser, joins sn and sp in reset
 so that neither side starts ahead} 600 -140 0 0 0.2 0.2 {}
-T {switches, 12u / 0.3u in two fingers, gates
+T {switches, 8u / 0.3u in two fingers, gates
 at VDD until an output rises: wide enough to
 stay in triode at tap 15 while the pair integrates} 120 30 0 0 0.2 0.2 {}
-T {tail, 0.8u / 1u: weak, so that the pair
-integrates near weak inversion, yet strong
-enough for 2.5 ns at ss and 85 C} 620 110 0 0 0.2 0.2 {}
+T {tail, 0.6u / 1u: weak, so that the
+pair integrates near weak inversion} 620 110 0 0 0.2 0.2 {}
 T {latch tail, 6u / 0.13u, three fingers} 1900 -540 0 0 0.2 0.2 {}
 T {steering, 8u / 0.13u, two fingers: the second
 stage fires once fn or fp is one threshold below
@@ -48,17 +47,17 @@ T {OFFSET SUM, sigma referred to the input, tt, taps 1 / 8 / 15} -200 300 0 0 0.
 T {Kit terms per instance: Vt 3.9 mV um (nMOS) and 2.2 mV um (pMOS), mobility 0.5% um, dW 4 nm, dL 2 nm.
 Gains to the input come from a 10 mV source in series with one gate, lone slice behind 1.5 kohm, tt.
 
-input pair, Vt: 3.49 mV per instance, gain 0.26, four a side           2.61 / 2.58 / 2.56 mV
+input pair, Vt: 3.49 mV per instance, gain 0.26, four a side           2.61 / 2.61 / 2.61 mV
 input pair, mobility, dW, dL at Id/gm near 70 mV                        0.22, 0.08, 0.20 mV
-switches MSWN, MSWP: 2.9 mV for the pair, gain 0.02 / 0.07 / 0.41      0.04 / 0.19 / 1.19 mV
-steering MSTN, MSTP: 3.05 mV for the pair, gain 0.11 / 0.14 / 0.35     0.34 / 0.42 / 1.08 mV
-latch pMOS MLPP, MLPN: 6.1 mV for the pair, gain 0.03 / 0.04 / 0.08    0.20 / 0.27 / 0.49 mV
-latch nMOS MLNP, MLNN: 10.1 mV for the pair, gain 0.01 / 0.01 / 0.02   0.07 / 0.12 / 0.24 mV
-control MCTN, MCTP: 8.0 mV for the pair, gain 0.02 / 0.02 / 0.02       0.12 / 0.12 / 0.14 mV
+switches MSWN, MSWP: 3.6 mV for the pair, gain 0.01 / 0.05 / 0.30      0.04 / 0.17 / 1.05 mV
+steering MSTN, MSTP: 3.05 mV for the pair, gain 0.11 / 0.13 / 0.30     0.34 / 0.40 / 0.90 mV
+latch pMOS MLPP, MLPN: 6.1 mV for the pair, gain 0.03 / 0.04 / 0.06    0.16 / 0.24 / 0.36 mV
+latch nMOS MLNP, MLNN: 10.1 mV for the pair, gain 0.01 / 0.01 / 0.02   0.07 / 0.10 / 0.20 mV
+control MCTN, MCTP: 8.0 mV for the pair, gain 0.02 / 0.02 / 0.02       0.12 / 0.12 / 0.16 mV
 reset, equaliser, dummy, RISO and driver devices are off, saturated or carry no current while the pair integrates
 
-total                                                                   2.66 / 2.66 / 3.09 mV
-second stage alone (steering and latch)                                  0.40 / 0.51 / 1.21 mV} -200 350 0 0 0.2 0.2 {}
+total                                                                   2.66 / 2.68 / 3.00 mV
+second stage alone (steering and latch)                                  0.38 / 0.48 / 0.99 mV} -200 350 0 0 0.2 0.2 {}
 N -40 -620 2900 -620 {lab=VDD}
 N 120 -550 120 -620 {lab=VDD}
 N 120 -520 170 -520 {lab=VDD}
@@ -174,9 +173,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 820 -300 0 0 {name=MINN2 l=0.5u w=2.5u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -300 0 0 {name=MINN3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -300 0 0 {name=MINN4 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -170 0 0 {name=MEQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -60 0 0 {name=MSWN l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MSWP l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 80 0 0 {name=MTAIL l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -60 0 0 {name=MSWN l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MSWP l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 80 0 0 {name=MTAIL l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -520 0 0 {name=MLT l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -380 0 0 {name=MSTN l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -380 0 1 {name=MSTP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}

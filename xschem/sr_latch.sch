@@ -6,10 +6,9 @@ S {}
 E {}
 T {NOR, q = not (r or qb)} 60 -520 0 0 0.3 0.3 {}
 T {NOR, qb = not (s or q)} 660 -520 0 0 0.3 0.3 {}
-T {3u pMOS in series: T and TB drive the
-encoder and 10 fF of test-logic load, and
-the rise sets the decision time at ss, 85 C} 300 -380 0 0 0.2 0.2 {}
-T {1.5u nMOS: a rising outp or outn must
+T {2u pMOS in series, a balanced rise
+for the 10 fF of a T or TB load} 300 -380 0 0 0.2 0.2 {}
+T {1u nMOS: a rising outp or outn must
 pull its side down against the pull-up
 quickly, so the decision reaches T soon} 420 80 0 0 0.2 0.2 {}
 T {Both inputs are low in reset, so the
@@ -44,14 +43,14 @@ N 940 90 940 200 {lab=VSS}
 N 600 -300 780 -300 {lab=s}
 N 720 -300 720 60 {lab=s}
 N 720 60 780 60 {lab=s}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MQP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MQP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=MQN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 60 0 1 {name=MQN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MQBP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MQBP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=MQBN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 60 0 1 {name=MQBN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MQP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MQP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=MQN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 60 0 1 {name=MQN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MQBP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MQBP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=MQBN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 60 0 1 {name=MQBN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -200 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=qb}
 C {lab_pin.sym} 220 60 0 1 {name=l3 lab=VSS}

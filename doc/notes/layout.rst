@@ -14,7 +14,7 @@ build/layout. The drawn comparator is the steered one with its tap isolation res
 Floorplan
 ---------
 
-The slice is 19.60 um wide and 61.01 um tall, and the array is 313.6 um long, sixteen tiles at
+The slice is 19.60 um wide and 58.51 um tall, and the array is 313.6 um long, sixteen tiles at
 the slice pitch. From the bottom up the slice holds:
 
 ================ ===================================================================
@@ -26,7 +26,7 @@ Ladder segment   rppd, w 4 um, l 1.27 um, bar 0, drawn upright. tap_lo enters on
                  RISO (rppd, w 0.5 um, l 2.6 um) lies across the same band between the
                  segment's heads. Its left head joins the tap line above it, and its
                  right head sits under the tap_in spine.
-switches         MSWN and MSWP (two fingers of 6 um), the ladder-side dummy MDUMN in two
+switches         MSWN and MSWP (two fingers of 4 um), the ladder-side dummy MDUMN in two
                  halves either side of the tail MTAIL
 pair             the input pair, one row of ten: dummy, ABBA BAAB, dummy
 first_load       reset MRSTN/P, control MCTN/P, steering MSTN/P, equaliser MEQ (nwell

@@ -37,9 +37,9 @@ MINP1-4    4 x 2.5 um / 0.5 um     input device on VIN, 5 um2 in four instances
 MINN1-4    4 x 2.5 um / 0.5 um     input device on the tap, behind RISO
 RISO       rppd 0.5 um / 2.6 um    1.5 kohm from the tap to the pair, the per-slice share of
                                    VIN's source
-MTAIL      0.8 um / 1 um           first-stage tail on clk, weak, so that the pair integrates
+MTAIL      0.6 um / 1 um           first-stage tail on clk, weak, so that the pair integrates
                                    near weak inversion
-MSWN, MSWP 12 um / 0.3 um, 2 fing. switch under each side, gate on sw
+MSWN, MSWP 8 um / 0.3 um, 2 fing.  switch under each side, gate on sw
 MEQ        0.5 um / 0.13 um        pMOS equaliser of sn and sp during reset
 MRSTN/P    1 um / 0.13 um          reset of fn and fp
 MCTN/P     0.5 um / 0.3 um         control pMOS, cross-coupled on fn and fp
@@ -52,7 +52,7 @@ MRXN/P     0.3 um / 0.13 um        reset of xn and xp on clkb
 MSWDP1/2   1 um / 0.13 um          NOR pull-up, outp and outn in series
 MSWDN1/2   0.5 um / 0.13 um        NOR pull-down
 MDUMN      3 um / 0.13 um          dummy on the ladder side of RISO, source and drain on clk
-SR latch   3 um pMOS, 1.5 um nMOS  NOR latch, all L 0.13 um
+SR latch   2 um pMOS, 1 um nMOS    NOR latch, all L 0.13 um
 CTAP       14 um x 10 um cap_cmim  tap capacitor, 210 fF, drawn over the slice
 ========== ======================= ===========================================================
 
@@ -84,26 +84,22 @@ Offset sum
 The sum is written beside the devices in the comparator schematic. The gain of each device
 group was found with a 10 mV source in series with one gate, in a lone-slice deck of our own
 (the offset bench's circuit with a scratch copy of the comparator, VIN behind 1.5 kohm, tt),
-by bisecting the trip point. For the sizes of attempt 5 the same search ran through
-``signoff sim signoff/dash_thermo.toml offset --schematic --samples 0 --at tap=1,8,15`` on a
-scratch copy of the slice's schematic netlist with the source added. These gains are from
-scratch netlists, not from a project bench.
+by bisecting the trip point. These gains are from that scratch deck, not from a project bench.
 
 =============================== ========== ========== ==========
 sigma at the input, tt          tap 1      tap 8      tap 15
 =============================== ========== ========== ==========
-input pair (all four terms)     2.63 mV    2.60 mV    2.58 mV
-switches MSWN, MSWP             0.04 mV    0.19 mV    1.19 mV
-steering MSTN, MSTP             0.34 mV    0.42 mV    1.08 mV
-latch pMOS and nMOS             0.21 mV    0.30 mV    0.55 mV
-control pMOS                    0.12 mV    0.12 mV    0.14 mV
-total                           2.66 mV    2.66 mV    3.09 mV
+input pair (all four terms)     2.63 mV    2.63 mV    2.63 mV
+switches MSWN, MSWP             0.04 mV    0.17 mV    1.05 mV
+steering MSTN, MSTP             0.34 mV    0.40 mV    0.90 mV
+latch pMOS and nMOS             0.17 mV    0.26 mV    0.41 mV
+control pMOS                    0.12 mV    0.12 mV    0.16 mV
+total                           2.66 mV    2.68 mV    3.00 mV
 =============================== ========== ========== ==========
 
-The switches (12u / 0.3u) reach the input with a gain of 0.41 at tap 15, against 0.30 with
-the 0.6u tail of attempt 4 and 0.56 for the 2u / 0.3u switches of commit f0fa271. The
-stronger tail pulls the common source lower, so the switches leave triode sooner, and their
-larger area pays for it. The second stage adds 1.2 mV at tap 15, a little over its 1 mV share. The sum takes each gain from a 10 mV
+The switches (8u / 0.3u) reach the input with a gain of 0.30 at tap 15, against 0.56 for the
+2u / 0.3u switches of commit f0fa271, and their own mismatch halves with the fourfold area.
+The second stage adds 1.0 mV at tap 15, its full share. The sum takes each gain from a 10 mV
 step, which we have not checked against smaller steps.
 
 Testbenches
@@ -214,9 +210,10 @@ We kept the named topology throughout. Attempts 1 to 3 changed sizes only.
 4. Commit 3c38a63: the input network (RISO, no VIN-side dummy, the dummy on the ladder side),
    switches 8u / 0.3u, tail 0.6u / 1u and a 210 fF tap capacitor. Every row of the slice is
    met at the corners (Results), but the decision takes 2.70 ns at tap 1 and 2.63 ns at tap 15
-   with ss transistors at 1.08 V and 85 C (next item).
-5. The present sizes: tail 0.8u / 1u, switches 12u / 0.3u and an SR latch of 3u / 1.5u, for
-   the slow and hot crossing (Slow and hot).
+   with ss transistors at 1.08 V and 85 C, 2.66 and 2.59 ns with the resized clock buffer
+   (Slow and hot). These are the sizes now drawn.
+5. Commit b87ad90: tail 0.8u / 1u, switches 12u / 0.3u and an SR latch of 3u / 1.5u for the
+   slow and hot crossing. The power row failed, so the commit was reverted (Slow and hot).
 
 Attempt 4 started from the lone slice at tap 15 with the sizes of attempt 3, in a scratch deck
 of our own (the offset bench's circuit, schematic). With VIN on a 1 ohm source the trip point
@@ -276,8 +273,19 @@ tail 0.8u, switches 12u, SR latch 3u / 1.5u  2.41 / 2.27             2.85 mV    
 
 A stronger tail speeds the first stage but lets the switches leave triode sooner at tap 15,
 where their mismatch reaches the input. Wider switches win that back. The wider SR latch
-takes 65 ps off at no cost in offset. The last row is drawn. It grows the slice to 61.01 um,
-and the decision at ss and 85 C is a row of our own (decision_ss_hot).
+takes 65 ps off at no cost in offset. The last row was drawn (commit b87ad90, slice 61.01 um
+tall) and run through the whole sign-off, where the power row failed: 1.014 mW at tt against
+1 mW, with VDD 85 uW above the 0.632 mW of attempt 4 (``signoff run
+signoff/dash_thermo.toml`` in the working tree of commit 0d8745d). The wider switches put
+about 20 fF more on sw, which the NOR driver swings every cycle in every slice, and the
+stronger tail draws more during the integration. The decision at ss and 1.08 V is met at
+-40 C (2.02 ns) and at 85 C (2.41 ns) there, and every other row held.
+
+We therefore kept the sizes of attempt 4. Every size tried that meets 2.5 ns at ss and 85 C
+misses either the offset row at tap 15 or the power row, so the crossing stays on the open
+list (decision_ss_hot) with 2.66 ns at tap 1 as its best figure within both rows. The cost
+sits in the layout: the schematic decides in 1.86 ns there, and the extracted wiring on fn and
+fp adds the rest, so shorter first-stage wiring is the way left to try.
 
 Design failures
 ---------------
@@ -303,8 +311,8 @@ Design failures
   of 0.56 at tap 15. Wider switches upset the kick balance of the dummies then. With RISO
   there is no balance to keep, and the 8u switches reach the input with a gain of 0.30.
 - Slow and hot left out of the crossings (attempt 4). The crossing list named slow and cold
-  only, and the decision at ss and 85 C was 0.2 ns over the limit. Fix: the sizes of attempt 5,
-  and a row that runs the decision at ss and 85 C in CI.
+  only, and the decision at ss and 85 C is 0.2 ns over the limit. Attempt 5 met it and failed
+  the power row. The case is now a row of our own in CI (decision_ss_hot), on the open list.
 
 Open faults
 -----------

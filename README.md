@@ -72,7 +72,7 @@ Other figures:
 - B settles 4.27 ns after the clock edge at ss and 85 C, inside the 4.5 ns of
   the timing budget (`run`).
 - Extracted wiring on fn and fp is 6.81 / 6.72 fF (layout notes). The slice is
-  19.60 um by 61.01 um, and the array of fifteen slices and the end cell is
+  19.60 um by 58.51 um, and the array of fifteen slices and the end cell is
   313.6 um long.
 - `make mc CORNER=ss MC_SAMPLES=4` (commit 3c38a63) prints every tap's offset:
   every draw decides, the means lie between -1.4 and -5.0 mV, and the spread
