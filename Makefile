@@ -58,7 +58,7 @@ testmode: netlists cosim
 
 # CHECKS
 python-deps:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest
 
 pytest: python-deps
 	$(PYTHON) -m pytest -q tests

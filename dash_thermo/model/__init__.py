@@ -1,0 +1,1 @@
+"""Behavioural model of the converter, built from block simulations at one corner."""

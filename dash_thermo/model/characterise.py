@@ -1,0 +1,105 @@
+"""The characterisation runs of one corner, one ngspice job at a time."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, ngspice
+from .blocks import (KICK_STEP, BlockData, BlockError, clock_edges, edge_of_cycle, load_table, read_delays,
+                     read_instants, read_kicks, read_ladder, read_noise, read_resistors,
+                     read_stage_levels, read_trips, stage_probes)
+
+MISMATCH_LAYOUT = decks.Layout(arrays=[list(decks.TAPS), list(decks.TAPS)])
+
+
+def temperature_of(header):
+    match = re.search(r"^\.temp\s+([0-9.eE+-]+)", header, re.MULTILINE)
+    if not match:
+        raise BlockError("the header sets no temperature")
+    return float(match.group(1))
+
+
+def segment_of(root):
+    cells = decks.subcircuits((Path(root) / "spice" / "slice.spice").read_text())
+    if "segment" not in cells:
+        raise BlockError("spice/slice.spice holds no segment")
+    return "\n".join(cells["segment"]) + "\n"
+
+
+def characterise(folder, corner, header, netlist, root, report=print):
+    """Block data at one corner from a nominal header: the ladder, the
+    fifteen slices on stiff sources, the resistors' noise and the input stage's noise."""
+    folder = Path(folder)
+    netlist = Path(netlist).resolve()
+    netlist_text = netlist.read_text()
+    vdd = decks.supply_of(header)
+    temperature = temperature_of(header)
+
+    # LADDER
+    deck = decks.ladder_deck(vdd, segment_of(root), vin_level=0.85)
+    text = ngspice.run(folder, "ladder", decks.assemble("dash-thermo ladder in reset", header, netlist, deck))
+    taps, ladder_current, conductance, capacitance, vin_capacitance = read_ladder(text)
+    tap_voltages = {index: float(value) for index, value in enumerate(taps)}
+    report(f"ladder: {ladder_current * 1e6:.1f} uA, tap capacitance {np.mean(np.diag(capacitance)) * 1e15:.1f} fF, "
+           f"input capacitance {vin_capacitance * 1e15:.1f} fF")
+
+    # SLICES
+    schedule = decks.block_schedule()
+    count = len(decks.TAPS)
+    deck = decks.slice_deck(decks.Layout(), schedule, tap_voltages, vdd, "slices.dat", stage_probes(count))
+    ngspice.run(folder, "slices", decks.assemble("dash-thermo slices on stiff sources", header, netlist, deck),
+                outputs=["slices.dat"])
+    waves = load_table(folder / "slices.dat")
+    edges = clock_edges(waves, vdd)
+    trips = read_trips(waves, count, schedule, vdd)
+    clock_delay = edge_of_cycle(edges, 0) - decks.edge(0)
+    instants = read_instants(waves, count, schedule)
+    if np.any(instants <= clock_delay):
+        raise BlockError("an effective sampling instant lies before clk reaches the slices")
+    delays = read_delays(waves, count, schedule, edges, vdd)
+    tap_currents, vin_currents = read_kicks(waves, count, schedule, edges)
+    stage_levels = read_stage_levels(waves, count, schedule, edges, instants, clock_delay)
+    report(f"slices: trip {trips[0] * 1e3:.2f} / {trips[-1] * 1e3:.2f} mV and sampling instant "
+           f"{instants[0] * 1e9:.3f} / {instants[-1] * 1e9:.3f} ns at taps 1 / 15")
+
+    # RESISTOR NOISE
+    sizes = decks.resistor_sizes(netlist_text)
+    text = ngspice.run(folder, "resistors", decks.assemble("dash-thermo rppd noise", header, netlist,
+                                                           decks.resistor_noise_deck(sizes)))
+    resistor_noise = read_resistors(text, sizes, temperature)
+
+    # INPUT STAGE NOISE
+    points = {tap: (tap_voltages[tap], float(stage_levels[tap - 1])) for tap in decks.TAPS}
+    deck = decks.noise_deck(vdd, decks.open_slice(netlist_text), points, "noise_tap")
+    ngspice.run(folder, "noise", decks.assemble("dash-thermo input stage noise", header, netlist, deck),
+                outputs=[f"noise_tap{tap}.dat" for tap in decks.TAPS])
+    spectra = [read_noise(folder / f"noise_tap{tap}.dat") for tap in decks.TAPS]
+    frequency = spectra[0][0]
+    if any(not np.array_equal(other, frequency) for other, _ in spectra):
+        raise BlockError("the noise tables do not share one frequency grid")
+
+    return BlockData(corner=corner, vdd=vdd, temperature=temperature, taps=taps,
+                     ladder_current=ladder_current, conductance=conductance, capacitance=capacitance,
+                     vin_capacitance=vin_capacitance, trips=trips, clock_delay=clock_delay,
+                     instants=instants, overdrives=np.array(decks.OVERDRIVES), delays=delays,
+                     kick_step=KICK_STEP, tap_currents=tap_currents, vin_currents=vin_currents,
+                     stage_levels=stage_levels, noise_frequency=frequency,
+                     noise_density=np.array([density for _, density in spectra]),
+                     resistor_noise=resistor_noise)
+
+
+def mismatch_trips(folder, header, netlist, block):
+    """Trip points of thirty slices with mismatch, two arrays of fifteen, each
+    slice on its own tap, less the nominal trip at that tap."""
+    vdd = decks.supply_of(header)
+    schedule = decks.trip_schedule()
+    layout = MISMATCH_LAYOUT
+    deck = decks.slice_deck(layout, schedule, block.tap_voltages, vdd, "mismatch.dat")
+    ngspice.run(folder, "mismatch", decks.assemble("dash-thermo slices with mismatch", header,
+                                                   Path(netlist).resolve(), deck),
+                outputs=["mismatch.dat"])
+    waves = load_table(Path(folder) / "mismatch.dat")
+    trips = read_trips(waves, len(layout.taps), schedule, vdd)
+    taps = np.array(layout.taps)
+    return taps, trips - block.trips[taps - 1]

@@ -1,0 +1,71 @@
+"""Linear RC networks driven by periodic currents: the ladder and the input node."""
+
+import numpy as np
+from scipy.linalg import expm
+
+
+class NetworkError(ValueError):
+    pass
+
+
+class Network:
+    """Node voltages of C dv/dt = -G v - i, where i is the current drawn
+    from each node by the slices, as deviations from the quiet DC point."""
+
+    def __init__(self, conductance, capacitance):
+        conductance = np.atleast_2d(np.asarray(conductance, dtype=float))
+        capacitance = np.atleast_2d(np.asarray(capacitance, dtype=float))
+        if conductance.shape != capacitance.shape or conductance.shape[0] != conductance.shape[1]:
+            raise NetworkError("conductance and capacitance must be square and of one size")
+        if np.any(np.diag(capacitance) <= 0):
+            raise NetworkError("every node needs a positive capacitance")
+        if np.any(np.linalg.eigvals(conductance).real <= 0):
+            raise NetworkError("the conductance matrix has no DC path for some node")
+        self.conductance = conductance
+        self.capacitance = capacitance
+
+    @property
+    def size(self):
+        return self.conductance.shape[0]
+
+    def time_constants(self):
+        rates = np.linalg.eigvals(np.linalg.solve(self.capacitance, self.conductance)).real
+        return np.sort(1 / rates)[::-1]
+
+    def periodic_response(self, drawn, step):
+        """Voltage deviation of every node over one period of the periodic
+        steady state. drawn has shape (nodes, samples), one period sampled
+        every step seconds, each value held for its step."""
+        drawn = np.atleast_2d(np.asarray(drawn, dtype=float))
+        if drawn.shape[0] != self.size:
+            raise NetworkError(f"{drawn.shape[0]} current rows for {self.size} nodes")
+        system = -np.linalg.solve(self.capacitance, self.conductance)
+        transition = expm(system * step)
+        drive = np.linalg.solve(system, transition - np.eye(self.size)) @ np.linalg.inv(self.capacitance)
+
+        # The state after one period from rest, then the start that repeats itself
+        inputs = drive @ -drawn
+        state = np.zeros(self.size)
+        for column in inputs.T:
+            state = transition @ state + column
+        period_map = np.linalg.matrix_power(transition, drawn.shape[1])
+        start = np.linalg.solve(np.eye(self.size) - period_map, state)
+
+        voltages = np.empty_like(drawn)
+        state = start
+        for index, column in enumerate(inputs.T):
+            voltages[:, index] = state
+            state = transition @ state + column
+        return voltages
+
+
+def window_mean(wave, step, length):
+    """Mean of a sampled wave over [0, length), the comparator's integration window."""
+    count = length / step
+    if not 1 <= count <= wave.shape[-1]:
+        raise NetworkError(f"a window of {length * 1e9:.3f} ns does not fit the record")
+    whole = int(np.floor(count))
+    total = wave[..., :whole].sum(axis=-1) * step
+    if whole < wave.shape[-1]:
+        total = total + wave[..., whole] * (length - whole * step)
+    return total / length
