@@ -8,7 +8,7 @@ SWEEP_DIR := build/sweep
 SWEEP_CORNERS := tt_1v20_27 ss_1v08_m40 ff_1v32_85
 SWEEP_SAMPLES ?= 2
 SWEEP_JOBS ?= 2
-MODEL_FIGURES := '^(trip_|systematic_|kick_|sampling_|noise_estimate|nominal_|sample[0-9]|samples|dnl_|inl_|sndr_|linearity_)'
+MODEL_FIGURES := '^(trip_|systematic_|kick_|sampling_|noise_estimate|nominal_|sample[0-9]|samples|dnl_|inl_|sndr_|linearity_|cpu_)'
 
 .PHONY: model sweep
 

@@ -56,17 +56,47 @@ def block_with_kick(tap_current=0.0, vin_current=0.0):
     currents = np.zeros((15, 15, 200))
     return SimpleNamespace(conductance=conductance, capacitance=np.eye(15) * 200e-15, vin_capacitance=300e-15,
                            tap_currents=currents + tap_current, vin_currents=currents + vin_current,
-                           kick_step=50e-12, windows=np.full(15, 1e-9))
+                           taps=0.65 + 0.025 * np.arange(17), kick_step=50e-12, windows=np.full(15, 1e-9))
 
 
-def test_current_drawn_from_taps_lowers_the_thresholds():
-    shifts = converter.systematic_offsets(block_with_kick(tap_current=1e-6))
-    assert np.all(shifts < 0)
-    assert np.argmin(shifts) == 7                    # the middle tap sees the most
-    conductance = block_with_kick().conductance
-    assert shifts == pytest.approx(-np.linalg.solve(conductance, np.full(15, 1e-6)))
+def waves_of(block):
+    return converter.kick_waves(block.conductance, block.capacitance, block.vin_capacitance,
+                                block.tap_currents, block.vin_currents, block.taps[1:16], block.kick_step)
 
 
-def test_current_drawn_from_vin_raises_the_thresholds():
-    shifts = converter.systematic_offsets(block_with_kick(vin_current=1e-6))
-    assert shifts == pytest.approx(np.full(15, 15 * 1e-6 * converter.VIN_SOURCE))
+def test_current_drawn_from_taps_pulls_them_down():
+    block = block_with_kick(tap_current=1e-6)
+    taps, inputs = waves_of(block)
+    assert np.all(taps < 0)
+    assert inputs == pytest.approx(np.zeros_like(inputs))
+    assert np.argmin(taps[:, 0]) == 7                # the middle tap sees the most
+    assert taps[:, 0] == pytest.approx(-np.linalg.solve(block.conductance, np.full(15, 1e-6)))
+
+
+def test_current_drawn_from_vin_pulls_it_down():
+    taps, inputs = waves_of(block_with_kick(vin_current=1e-6))
+    assert inputs == pytest.approx(np.full(inputs.shape, -15 * 1e-6 * converter.VIN_SOURCE))
+
+
+def test_input_current_that_follows_vin_loads_the_node():
+    # 15 uA at every level plus 1 mS against VIN: the drop is 1.5 mV over 100 ohm in parallel with 1 kohm
+    block = block_with_kick(vin_current=1e-6)
+    block.vin_currents = block.vin_currents + (block.taps[1:16, None, None] - 0.85) * (1e-3 / 15)
+    taps, inputs = waves_of(block)
+    level = 7                                          # tap 8 sits at 0.85 V
+    assert inputs[level] == pytest.approx(np.full(200, -15e-6 / (0.01 + 1e-3)), rel=1e-6)
+
+
+def test_periodic_node_without_feedback():
+    drawn = np.full(100, 1e-3)
+    voltage = network.periodic_node(drawn, np.zeros(100), 0.01, 1e-12, 1e-11)
+    assert voltage == pytest.approx(np.full(100, -0.1))
+    with pytest.raises(network.NetworkError):
+        network.periodic_node(drawn, np.zeros(99), 0.01, 1e-12, 1e-11)
+
+
+@pytest.mark.parametrize("tap_current, vin_current, sign", [(1e-6, 0.0, -1), (0.0, 1e-6, 1)])
+def test_window_reading_of_the_kick(tap_current, vin_current, sign):
+    # a lower tap lowers the threshold, a lower VIN raises it
+    shifts = converter.window_offsets(block_with_kick(tap_current, vin_current))
+    assert np.all(np.sign(shifts) == sign)

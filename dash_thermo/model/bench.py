@@ -5,6 +5,7 @@ ramp, the offsets of make mc through the model, and the long sweeps."""
 import argparse
 import csv
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -362,6 +363,15 @@ def sweep_bench():
     return 0
 
 
+def show_cpu():
+    """CPU time of the command and its ngspice runs."""
+    used = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        used += usage.ru_utime + usage.ru_stime
+    show("cpu_minutes", used / 60, 2)
+
+
 BENCHES = {"model": model_bench, "agreement": agreement_bench, "offsets": offsets_bench, "sweep": sweep_bench}
 
 
@@ -370,7 +380,9 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     args = parser.parse_args(argv)
     try:
-        return BENCHES[args.bench]()
+        status = BENCHES[args.bench]()
+        show_cpu()
+        return status
     except FAILURES as error:
         print(f"model {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -36,6 +36,7 @@ class BlockData:
     kick_step: float             # s
     tap_currents: np.ndarray     # (15 levels, 15 slices, samples) A drawn from each tap
     vin_currents: np.ndarray     # (15 levels, 15 slices, samples) A drawn from VIN
+    kick_offsets: np.ndarray     # (15,) V, trip shift with each transition's disturbance replayed
     stage_levels: np.ndarray     # (15,) V on fn and fp at the effective instant
     noise_frequency: np.ndarray  # (F,) Hz
     noise_density: np.ndarray    # (15, F) V per root Hz, input-referred
@@ -65,8 +66,11 @@ class BlockData:
 
     @property
     def windows(self):
-        """Integration window of each comparator, from clk at the slices."""
-        return 2 * (self.instants - self.clock_delay)
+        """Length of each comparator's integration window, centred on its
+        effective instant. A pulse on VIN moved the trip point only from
+        about half that instant to one and a half times it after clk (model
+        notes), so the window is as long as the instant itself."""
+        return self.instants - self.clock_delay
 
 
 # PRINTED VALUES

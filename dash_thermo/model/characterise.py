@@ -5,12 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, ngspice
+from . import converter, decks, ngspice
 from .blocks import (KICK_STEP, BlockData, BlockError, clock_edges, edge_of_cycle, load_table, read_delays,
                      read_instants, read_kicks, read_ladder, read_noise, read_resistors,
                      read_stage_levels, read_trips, stage_probes)
 
 MISMATCH_LAYOUT = decks.Layout(arrays=[list(decks.TAPS), list(decks.TAPS)])
+REPLAY_STRIDE = 2                # the replayed waves step every 10 ps
 
 
 def temperature_of(header):
@@ -63,6 +64,23 @@ def characterise(folder, corner, header, netlist, root, report=print):
     report(f"slices: trip {trips[0] * 1e3:.2f} / {trips[-1] * 1e3:.2f} mV and sampling instant "
            f"{instants[0] * 1e9:.3f} / {instants[-1] * 1e9:.3f} ns at taps 1 / 15")
 
+    # KICK REPLAY
+    # The comparator weighs its input unevenly over the integration, and the
+    # kick moves by tens of millivolts within it, so no fixed window reads it
+    # well. Each slice gets its own transition's tap and VIN waves instead,
+    # and the shift of its trip point is the kick offset.
+    tap_waves, vin_waves = converter.kick_waves(conductance, capacitance, vin_capacitance,
+                                                tap_currents, vin_currents, taps[1:16], KICK_STEP)
+    replay = (tap_waves[:, ::REPLAY_STRIDE], vin_waves[:, ::REPLAY_STRIDE], KICK_STEP * REPLAY_STRIDE,
+              decks.FIRST_EDGE + clock_delay)
+    schedule = decks.trip_schedule()
+    deck = decks.slice_deck(decks.Layout(), schedule, tap_voltages, vdd, "replay.dat", replay=replay)
+    ngspice.run(folder, "replay", decks.assemble("dash-thermo slices with the kick replayed", header, netlist, deck),
+                outputs=["replay.dat"])
+    kick_offsets = read_trips(load_table(folder / "replay.dat"), count, schedule, vdd) - trips
+    report(f"kick: offsets {kick_offsets[0] * 1e3:.2f} / {kick_offsets[7] * 1e3:.2f} / "
+           f"{kick_offsets[-1] * 1e3:.2f} mV at taps 1 / 8 / 15")
+
     # RESISTOR NOISE
     sizes = decks.resistor_sizes(netlist_text)
     text = ngspice.run(folder, "resistors", decks.assemble("dash-thermo rppd noise", header, netlist,
@@ -84,6 +102,7 @@ def characterise(folder, corner, header, netlist, root, report=print):
                      vin_capacitance=vin_capacitance, trips=trips, clock_delay=clock_delay,
                      instants=instants, overdrives=np.array(decks.OVERDRIVES), delays=delays,
                      kick_step=KICK_STEP, tap_currents=tap_currents, vin_currents=vin_currents,
+                     kick_offsets=kick_offsets,
                      stage_levels=stage_levels, noise_frequency=frequency,
                      noise_density=np.array([density for _, density in spectra]),
                      resistor_noise=resistor_noise)

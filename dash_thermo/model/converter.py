@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .encoder import TAPS, code
-from .network import Network, window_mean
+from .network import Network, periodic_node, window_mean
 
 PERIOD = 10e-9
 VIN_SOURCE = 100.0               # ohm, the bench's and the SoC's input source
@@ -18,23 +18,40 @@ class ModelError(ValueError):
 
 
 # SYSTEMATIC OFFSET
-def systematic_offsets(block, source=VIN_SOURCE):
-    """Threshold shift of every transition from the slices' own kick.
+def kick_waves(conductance, capacitance, vin_capacitance, tap_currents, vin_currents, tap_voltages, step,
+               source=VIN_SOURCE):
+    """Disturbance of each transition's tap and of VIN over one period, from clk at the slices.
 
-    For transition k the slices are on the currents they draw with VIN at
+    For transition k the slices draw the currents they draw with VIN at
     tap k (below it decided high, above it low, slice k at its threshold).
     Those currents drive the ladder and the input node to their periodic
-    steady state, and the comparator sees the tap's deviation less the
-    input's, averaged over its integration window.
+    steady state. The VIN current of fifteen slices also follows VIN
+    itself, and the input sags by up to 25 mV, so its slope against VIN,
+    taken from the neighbouring transitions, loads the input node. Returns
+    two (15, samples) arrays: tap k and VIN for transition k.
     """
-    ladder = Network(block.conductance, block.capacitance)
-    node = Network([[1 / source]], [[block.vin_capacitance]])
-    shifts = np.empty(TAPS)
+    ladder = Network(conductance, capacitance)
+    levels = np.asarray(tap_voltages, dtype=float)
+    totals = vin_currents.sum(axis=1)
+    taps = np.empty(tap_currents.shape[::2])
+    inputs = np.empty_like(taps)
     for level in range(TAPS):
-        tap_wave = ladder.periodic_response(block.tap_currents[level], block.kick_step)[level]
-        vin_wave = node.periodic_response(block.vin_currents[level].sum(axis=0)[None, :], block.kick_step)[0]
-        shifts[level] = window_mean(tap_wave - vin_wave, block.kick_step, block.windows[level])
-    return shifts
+        below, above = max(level - 1, 0), min(level + 1, TAPS - 1)
+        slope = (totals[above] - totals[below]) / (levels[above] - levels[below])
+        taps[level] = ladder.periodic_response(tap_currents[level], step)[level]
+        inputs[level] = periodic_node(totals[level], slope, 1 / source, vin_capacitance, step)
+    return taps, inputs
+
+
+def window_offsets(block):
+    """The tap's deviation less the input's, averaged over each comparator's
+    window. Only a cross-check: the model takes the kick offsets that the
+    slices themselves give when the waves are replayed on their inputs."""
+    taps, inputs = kick_waves(block.conductance, block.capacitance, block.vin_capacitance,
+                              block.tap_currents, block.vin_currents, block.taps[1:16], block.kick_step)
+    starts = (block.windows / 2 / block.kick_step).astype(int)
+    return np.array([window_mean((taps[level] - inputs[level])[starts[level]:], block.kick_step,
+                                 block.windows[level]) for level in range(TAPS)])
 
 
 # NOISE ESTIMATE
@@ -95,9 +112,9 @@ class Comparators:
 
 
 def comparators(block):
-    systematic = systematic_offsets(block)
-    return Comparators(block.taps[1:16] + block.trips + systematic, block.instants.copy(),
-                       dead_zones(block), noise_estimates(block)), systematic
+    """The nominal comparators of the block data, and their kick offsets."""
+    return Comparators(block.taps[1:16] + block.trips + block.kick_offsets, block.instants.copy(),
+                       dead_zones(block), noise_estimates(block)), block.kick_offsets
 
 
 def decide(comparators, inputs, offsets=None, generator=None, noisy=False):

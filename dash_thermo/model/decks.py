@@ -17,11 +17,11 @@ UPDATE_WIDTH = 1e-9
 UPDATE_EDGE = 50e-12
 
 SEARCH_SPAN = 60e-3              # bracket of the trip search, either side of the tap
-SEARCH_STEPS = 12
+SEARCH_STEPS = 11
 SLOPE = 20e-3 / 1e-9             # V/s of the slewing searches
 SLOPE_SPAN = 40e-3
-SLOPE_STEPS = 9
-OVERDRIVES = (30e-3, 10e-3, 3e-3, 1e-3, 0.3e-3, 0.1e-3)
+SLOPE_STEPS = 8
+OVERDRIVES = (30e-3, 3e-3, 0.3e-3, 0.1e-3)
 INTEGRATORS = ("a", "b", "c")    # static trip, trip at +SLOPE, trip at -SLOPE
 
 MISMATCH_SUFFIX = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.IGNORECASE)
@@ -182,10 +182,31 @@ def assemble(title, header, netlist, body):
 
 
 # CHARACTERISATION DECK
-def slice_deck(layout, schedule, tap_voltages, vdd, table, probes=()):
+def replay_source(name, node, wave, step, delay, per_line=6):
+    """A behavioural source that repeats one period of a wave from delay on.
+
+    A pwl voltage source would set a breakpoint at every point of every
+    wave, which took the replay deck past six CPU minutes at typical, so
+    the wave is a pwl of the time within the period instead.
+    """
+    points = [(index * step, value) for index, value in enumerate(wave)]
+    points.append((len(wave) * step, wave[0]))
+    phase = f"(time - {delay:.6e}) - {PERIOD:.4e} * floor((time - {delay:.6e}) / {PERIOD:.4e})"
+    pairs = [f"{time:.6e}, {value:.9e}" for time, value in points]
+    lines = [f"{name} {node} 0 v = pwl({phase},"]
+    for start in range(0, len(pairs), per_line):
+        lines.append("+ " + ", ".join(pairs[start:start + per_line]) + ("," if start + per_line < len(pairs) else ")"))
+    return lines
+
+
+def slice_deck(layout, schedule, tap_voltages, vdd, table, probes=(), replay=None):
     """Slices on stiff sources: each tap from its own DC source and each VIN
     from a behavioural source that adds the search integrators and the
-    schedule's offsets to the tap voltage."""
+    schedule's offsets to the tap voltage.
+
+    replay, when given, is (tap waves, VIN waves, step, delay): one period
+    of a disturbance for each slice, added to its tap and to its VIN from
+    the slices' clk edge on."""
     lines = [".option method=gear reltol=1e-4", "",
              "* SUPPLIES", f"vdd VDD 0 {vdd}", "vss VSS 0 0", ""]
 
@@ -210,10 +231,18 @@ def slice_deck(layout, schedule, tap_voltages, vdd, table, probes=()):
             slice_index += 1
             j = slice_index
             volts = tap_voltages[tap]
-            lines += [f"vtap{j} tap_src{j} 0 {volts:.9f}", f"vstap{j} tap_src{j} tap{j} 0"]
+            lines += [f"vtap{j} tap_src{j} tap_base{j} {volts:.9f}", f"vstap{j} tap_src{j} tap{j} 0"]
             lines += pwl(f"voffset{j}", f"offset{j}", "0", offset_points(schedule, tap, tap_voltages))
             terms = " + ".join(f"v(gain_{name})*v(x{name}{j})" for name in INTEGRATORS)
-            lines += [f"bvin{j} vin_src{j} 0 v = {volts:.9f} + {terms} + v(offset{j})",
+            if replay is None:
+                lines.append(f"vtap_base{j} tap_base{j} 0 0")
+                disturbance = ""
+            else:
+                tap_waves, vin_waves, step, delay = replay
+                lines += replay_source(f"btap_base{j}", f"tap_base{j}", tap_waves[j - 1], step, delay)
+                lines += replay_source(f"breplay{j}", f"replay{j}", vin_waves[j - 1], step, delay)
+                disturbance = f" + v(replay{j})"
+            lines += [f"bvin{j} vin_src{j} 0 v = {volts:.9f} + {terms} + v(offset{j}){disturbance}",
                       f"vsvin{j} vin_src{j} vin{j} 0"]
             for name in INTEGRATORS:
                 # Each step moves the integrator against the decision: T high lowers VIN.

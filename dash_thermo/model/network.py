@@ -59,6 +59,36 @@ class Network:
         return voltages
 
 
+def periodic_node(drawn, slope, conductance, capacitance, step):
+    """Voltage deviation of one node over a period of its periodic steady
+    state, where the current drawn from it also follows its own voltage:
+    C dv/dt = -G v - i(t) - g(t) v, each sample held for its step."""
+    drawn = np.asarray(drawn, dtype=float)
+    slope = np.asarray(slope, dtype=float)
+    if drawn.shape != slope.shape or drawn.ndim != 1:
+        raise NetworkError("one current and one slope a sample")
+    total = conductance + slope
+    rate = total * step / capacitance
+    decay = np.exp(-rate)
+    tiny = np.abs(rate) < 1e-12
+    gain = np.where(tiny, step / capacitance, -np.expm1(-rate) / np.where(tiny, 1.0, total))
+    pushes = -drawn * gain
+
+    # The state after one period from rest, then the start that repeats itself
+    state = 0.0
+    for factor, push in zip(decay, pushes):
+        state = factor * state + push
+    loop = np.prod(decay)
+    if loop >= 1:
+        raise NetworkError("the node has no periodic steady state")
+    state = state / (1 - loop)
+    voltages = np.empty_like(drawn)
+    for index, (factor, push) in enumerate(zip(decay, pushes)):
+        voltages[index] = state
+        state = factor * state + push
+    return voltages
+
+
 def window_mean(wave, step, length):
     """Mean of a sampled wave over [0, length), the comparator's integration window."""
     count = length / step
