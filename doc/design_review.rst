@@ -31,7 +31,7 @@ Plan review
        slice in the array's environment (ladder tap, 1.5 kohm VIN source,
        full clock load).
      - kickback bench (peak_mv and vin_peak_mv); ramp_typical and
-       ramp_corners; model_agreement (*pending*, no model yet)
+       ramp_corners; model_agreement (2.0 mV at tt, model notes)
    * - R2
      - serious
      - Ungated, the 50 to 65 flops of the test logic burn about 200 uW,
@@ -49,8 +49,8 @@ Plan review
      - Device-by-device sum of the four kit terms at taps 1 and 15 beside
        the comparator's devices. Input devices of 5 um2 from four
        instances of L = 0.5 um. Aim 3.0 mV at typical and slow.
-     - offset_sigma at taps 1 and 15; dnl_inl_yield (*pending*, no model
-       yet)
+     - offset_sigma at taps 1 and 15; dnl_inl_yield (0.99 and 1.00 at ss,
+       model notes)
    * - R4
      - serious
      - On a passing ramp the captured word is always fifteen ones, so a
@@ -98,7 +98,7 @@ Plan review
        moves it from 0 to 15, not one Gray step.
      - Statement corrected. The model encodes through the exact mux
        equations.
-     - model test with a bubble case (*pending*, no model yet)
+     - encoder tests of the model (T1 and T3 give 0, a lone T8 gives 15)
    * - R10
      - minor
      - A decision not resolved when clk falls is reset and the latch keeps
@@ -140,7 +140,8 @@ Second reading
        offset draw.
      - the case holds: the typical ramp's transitions sit up to three
        samples (about 19 mV) low in mid-scale and four at ff and -40 C;
-       dnl_inl_yield (*pending*, no model yet)
+       dnl_inl_yield, whose draws carry each tap's kick offset from all
+       fifteen slices on one ladder (model notes, Kick offset)
    * - S3
      - serious
      - Hold repair of the test logic rests on B staying valid 0.2 ns after
@@ -209,8 +210,8 @@ cover column names the bench, row or test that now covers each case.
        the ladder side of RISO.
      - ramp_corners; ramp_ff_low_supply; tap_settling;
        transition_error_samples of adc_ramp (up to 2 samples at ss and
-       -40 C, ladder_bow *pending*); dnl_inl_yield (*pending*, no model
-       yet)
+       -40 C, ladder_bow *pending*); dnl_inl_yield and model_agreement
+       (model notes)
    * - F3
      - serious
      - Tap capacitors slow the ladder, so the kick at the falling edge can
@@ -244,7 +245,7 @@ cover column names the bench, row or test that now covers each case.
        the reference of model_agreement.
      - The model takes its systematic offset from block data, and the 2 mV
        ramp at typical is only the reference side of model_agreement.
-     - model_agreement (*pending*, no model yet)
+     - model_agreement (2.0 mV at tt, model notes)
    * - F7
      - serious
      - The leaf schematics were typed out by a script as grids of devices
@@ -302,7 +303,7 @@ cover column names the bench, row or test that now covers each case.
        that the integration outlasts the kick. With RISO (K1) the kick on
        VIN is matched on the tap side.
      - ramp_corners; ramp_ff_low_supply; tap_settling; model_agreement
-       (*pending*)
+       (model notes)
 
 Review of the input network
 ---------------------------
@@ -363,4 +364,5 @@ below was worked with a run.
        0.1 mV rms over a noise bandwidth of 0.5 GHz (an integration of about 1 ns), against
        an LSB of 25 mV.
      - None needed.
-     - noise estimate (*pending*, next issue)
+     - noise estimate of the model bench (0.33 mV rms at tap 15 at ss, RISO
+       included, model notes)

@@ -1,0 +1,244 @@
+Behavioural model
+=================
+
+The model turns the converter into fifteen comparators and the encoder's equations. Each
+comparator has a threshold, an instant at which it samples the input, a dead zone in which it
+keeps its previous bit, and a noise estimate. Every figure comes from block simulations that
+the same command makes at the same corner, so the model never carries data from another run.
+The code is in ``dash_thermo/model/``.
+
+Equations
+---------
+
+Comparator k decides, at the n-th rising edge of CLK at the pin (time t_n),
+
+.. code-block:: text
+
+   T_k[n] = 1  if  x(t_n + t_k) - theta_k - m_k - e_k[n] > 0
+   theta_k = V_k + o_k + s_k
+   T_k[n] = T_k[n-1]  if  |x(t_n + t_k) - theta_k - m_k - e_k[n]| < z_k
+
+where x is VIN at its source, V_k the DC voltage of tap k, o_k the slice's own trip point with
+stiff sources, s_k the kick offset, m_k the random offset of a draw, e_k the noise, t_k the
+effective sampling instant and z_k the dead zone. The word T[15:1] then passes the encoder's
+equations exactly:
+
+.. code-block:: text
+
+   G3 = T8, G2 = T12 ? 0 : T4, G1 = T6 ? (T14 ? 0 : T10) : T2
+   G0 = T3 ? (T7 ? (T11 ? (T15 ? 0 : T13) : T9) : T5) : T1
+   B3 = G3, B2 = G2 ^ B3, B1 = G1 ^ B2, B0 = G0 ^ B1
+
+so a bubble lands where the transistors put it (T1, T3 without T2 gives code 0, a lone T8
+gives 15).
+
+Transition level k is the input at which the code first reaches k, found on the static
+thresholds by evaluating the encoder in every interval between them, or on a ramp halfway
+between the last sample below code k and the first that reaches it. DNL and INL are taken
+against the straight line through the first and last transition levels (terminal-based,
+IEEE 1241), in LSB of that line. The first level less its ideal value (REFN + 25 mV) is printed
+as the offset error. A draw passes when every DNL and INL lies within 0.75 LSB and every code is
+reached. SNDR is taken on a full-scale coherent sine of 509 cycles in 1024 samples (49.7 MHz at
+100 MS/s), with each comparator sampling at its own instant, with noise, and through the
+encoder; the figure is the value that 95% of the draws reach (the eleventh lowest of 200). An
+ideal 4-bit quantiser gives 25.6 dB on this record.
+
+Block data
+----------
+
+Every deck runs the extracted slice behind the kit's clock buffer loaded by fifteen slices, on
+the corner's nominal models. The model bench runs with mismatch sections in its header, so
+the nominal decks swap each ``_mismatch`` library section for the corner's plain one, and the
+command fails when there is none to swap.
+
+=========================== ================================================================
+Quantity                    How it is measured
+=========================== ================================================================
+V_k, ladder network         Fifteen slices in reset on their ladder, REFP and REFN through
+                            10 ohm. The operating point gives the taps. An AC current of 1 A
+                            into each tap in turn at 100 MHz gives the impedance matrix,
+                            whose inverse gives the conductance and capacitance matrices.
+Input capacitance           The same deck with 1 V AC on VIN.
+o_k                         Fifteen slices, each on its own tap, with every tap from a DC
+                            source and every VIN from a behavioural source. Each slice
+                            converts at -60 and +60 mV first (no figure unless the two
+                            decide differently), then bisects eleven times to 0.03 mV. A
+                            capacitor for each slice holds the search, and a current into it
+                            after each decision moves VIN by the next step, so one transient
+                            searches all fifteen slices.
+t_k                         The same search with a slope of +20 mV/ns and then -20 mV/ns
+                            through the pin edge: t_k = (v0(-s) - v0(+s)) / (2 s).
+Decision delay              After the search, overdrives of 30, 3, 0.3 and 0.1 mV of either
+                            sign from the slice's own trip point, each after a decision of the
+                            other sign, clk at the slices to T.
+Kick currents               VIN of every slice at tap 1, then tap 2 and so on to tap 15, one
+                            cycle each: the current that each slice draws from its tap and
+                            from VIN, every 5 ps from clk at the slices.
+s_k                         See Kick offset below.
+Noise                       .noise of the input stage, see Noise below.
+Random offset               Thirty slices, two arrays of fifteen behind their own clock
+                            buffer, each slice on its own tap, through the trip search with
+                            the header's mismatch. m_k of a slice is its trip point less the
+                            nominal one at its tap.
+=========================== ================================================================
+
+Kick offset
+-----------
+
+For transition k every slice draws the currents measured with VIN at tap k: the slices below
+it have decided high, those above it low, and slice k is near its threshold. The ladder's
+RC network and the input node (100 ohm source and the input capacitance) are driven by those
+currents and solved in Python to their periodic steady state. The VIN current of fifteen
+slices also follows VIN, which sags by up to 25 mV while they integrate, so its slope against
+VIN, taken between the neighbouring transitions, loads the input node as a time-varying
+conductance. The waves match a run of the whole converter at tt with VIN held at taps 4, 8 and
+12 (scratch deck of our own) within 1.1 to 1.6 mV rms over the first 3 ns, where the node
+alone without that slope was off by 1.5 to 2.1 mV in its mean at taps 8 and 12.
+
+A fixed window over those waves does not read the comparator well. A pulse of 20 mV for 0.1 ns
+on VIN, placed at 0.15 to 1.35 ns after clk in five slices at each of taps 4, 8 and 12
+(scratch deck at tt), moved the trip point by this much per mV ns:
+
+===== ============ ======= ======= ======= ======= =======
+Tap   t_k after    0.15 ns 0.45 ns 0.75 ns 1.05 ns 1.35 ns
+      clk (ns)
+===== ============ ======= ======= ======= ======= =======
+4     0.85         0.00    0.67    1.35    1.60    0.04
+8     0.72         0.01    0.81    1.60    0.66    0.00
+12    0.64         0.00    1.52    1.93    0.00    0.00
+===== ============ ======= ======= ======= ======= =======
+
+The comparator ignores the first 0.2 ns after clk, where the kick swings by +-15 mV, and its
+weight ends with the decision, so a window from clk to twice t_k counts that swing and misses
+the weighting. We therefore replay the waves: in one more trip search, each slice gets its own
+transition's tap wave on its tap source and VIN wave on its VIN source, repeated every period,
+and s_k is the shift of its trip point. The comparator then weighs the disturbance itself.
+
+Mismatch
+--------
+
+The thirty random offsets are fitted by maximum likelihood to a zero-mean normal whose sigma
+follows log sigma(k) = a + b u + c u^2 with u = (k - 8) / 7, because the spread is flat over the
+low taps and grows toward tap 15. The 200 draws of the yield row take fifteen independent
+offsets from that sigma, with a seed made from the run's sample number. The offsets of make mc
+come from a lone slice behind 1.5 kohm whose own kick sets each tap's mean, so make model
+removes each tap's mean and keeps the spread. Its draws use one seed at every tap, so each
+of its converters is one slice placed at all fifteen taps.
+
+Noise
+-----
+
+The noise deck holds the slice with clk high, so the tail conducts, and clkb high, so the second
+stage stays in reset and sw keeps the switches on. fn and fp are held at their mean at t_k in
+the last search cycle of the transient, VIN and the tap at the tap voltage. The output is the
+difference of the currents into fn and fp, which ngspice refers to VIN. The input-referred
+density is integrated against sinc^2(f T) from 100 kHz (about one over a 1024-sample record) up,
+with T = t_k less the clock delay, the width of the weighting in the pulse table above. The
+figure is an estimate, because ngspice has no periodic noise analysis and the input stage is
+not at a DC operating point while it integrates. Each run also checks that the kit's rppd makes
+its own thermal noise in .noise, with each rppd size of the slice alone on 1 uA for its
+resistance. Both sizes gave 1.000 of sqrt(4kTR) at ss and tt, so RISO's share is in the
+estimate and nothing is added by hand. The command fails if the ratio leaves 0.9 to 1.1.
+
+Decision delay
+--------------
+
+For each tap and sign the delay at the three smallest overdrives is fitted as
+a - tau ln(overdrive) and extrapolated to 5 ns, where clk falls. Below that overdrive (the dead
+zone) a decision keeps the previous bit. An overdrive that did not decide in the bench sets the
+zone at least that wide.
+
+What is left out
+----------------
+
+- The sine of the SNDR figure sees the kick offsets of a slow ramp. A fast input changes which
+  slices decide and so the kick, and this is not modelled.
+- The ladder's memory of the previous sample: the tap_settling row holds every tap within 1 mV
+  of quiet at each rising edge.
+- Clock skew along the array. Every slice's clk comes from one node of the buffer here.
+- T and TB drive 10 fF in the block decks, not the encoder's mux inputs. This moves the
+  decision delay to T, not the trip point.
+- Hysteresis. The searches converge between the trip points approached from below and from
+  above, which the offset bench puts within 0.2 mV at tap 1 and 2.5 mV at tap 15 at ss.
+- Ladder segment mismatch (about 0.01 LSB).
+- Noise of the second stage, whose gain follows that of the first.
+
+Benches
+-------
+
+====================== ==================================================================
+Bench                  What it runs and prints
+====================== ==================================================================
+model                  Block data at the corner, the thirty-slice mismatch run, 200 draws:
+                       dnl_inl_yield and sndr_db, with the block figures, the fitted sigma
+                       at taps 1, 8 and 15 and cpu_minutes. Rows dnl_inl_yield and sndr.
+agreement              The whole transistor converter (benches/agreement.sp, VIN and CLK
+                       through 100 ohm, 100 ps edges, four lead-in samples) on a ramp of
+                       2 mV a sample from REFN + 1 mV, 200 samples, B read 9 ns after each
+                       edge; then the model from its own block data on the same ramp.
+                       transition_error_mv is the largest difference of the fifteen
+                       transition levels. Row model_agreement.
+model_offsets          Block data, then the offsets of build/mc/offsets_CORNER.csv through the
+                       model. make model.
+model_sweep            Block data, mismatch run and fit, then 2,000 draws: yield against a
+                       sigma scale and SNDR against input frequency. make sweep.
+====================== ==================================================================
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/dash_thermo.toml`` on commit 77ca353 with
+the extracted slice, ``model --corner ss_1v08_m40 --samples 2 -j 2`` and ``agreement --corner
+tt_1v20_27 -j 1``, unless a row names another run. CPU time is that of the command and its
+ngspice runs, printed as cpu_minutes, on a machine shared with other runs.
+
+=============================== ================================ ==================================
+Figure                          Limit                            Measured
+=============================== ================================ ==================================
+dnl_inl_yield, ss_1v08_m40      at least 0.95                    1.000 (seed 1), 0.990 (seed 2)
+sndr_db, ss_1v08_m40 (stretch)  at least 24 dB                   22.05 dB (seed 1), 22.11 dB
+                                                                 (seed 2), unmet
+transition_error_mv, tt         at most 5 mV                     2.0 mV (worst at transition 3)
+Noise estimate, rms             budget 0.7 mV                    0.18 / 0.33 mV at taps 1 / 15
+                                                                 (ss), 0.23 / 0.30 mV (tt)
+Offset sigma fitted, ss         --                               2.84 / 1.94 / 4.86 mV at taps
+                                                                 1 / 8 / 15 (seed 1), 2.56 /
+                                                                 2.02 / 4.61 mV (seed 2)
+Nominal DNL and INL, ss         --                               -0.10 and -0.22 LSB, offset
+                                                                 error -3.0 mV
+Sampling instant after the      --                               1.43 / 0.84 ns at taps 1 / 15
+CLK pin edge                                                     (ss), 1.16 / 0.77 ns (tt)
+Trip point, stiff sources       --                               -8.1 / -20.5 mV at taps 1 / 15
+                                                                 (ss), -8.8 / -17.0 mV (tt)
+Kick offset                     --                               +3.1 / +5.6 / +18.0 mV at taps
+                                                                 1 / 8 / 15 (ss), +4.9 / +6.9 /
+                                                                 +19.5 mV (tt)
+Dead zone                       --                               under 1 nV at every tap
+CPU, one model run              --                               8.7 minutes (wall 8 min 44 s for
+                                                                 the two runs side by side)
+CPU, agreement run              --                               23.2 minutes, of which about 16
+                                                                 for the 204-sample converter
+                                                                 (wall 23 min 39 s)
+=============================== ================================ ==================================
+
+At tt the stiff-source trip points and the kick offsets nearly cancel, and the model's fifteen
+transition levels on the ramp lie within 0 to 2 mV of the transistors' (both on the ramp's
+2 mV grid, and within 2.3 mV when the model's exact thresholds are compared). Our first
+agreement run, with the code of commit 8f469f7, read the kick as the mean over a window from clk
+to twice t_k and drove the input node without the slope of its current. It missed by 8.0 mV,
+with a tilt of about 1 mV a tap. The replay without that slope gave 4.0 mV against the same
+transistor ramp (scratch run at tt), and the replay with it gives the 2.0 mV above. At ss the
+mean of the replayed waves over a window from half to one and a half t_k lies within 1.1 mV of
+the replayed offsets at every tap.
+
+The SNDR row is missed because there is no sample-and-hold. Each comparator samples at its own
+instant, and the spread of 0.59 ns from tap 1 to tap 15 at ss turns the 63 mV/ns of a full-scale
+49.7 MHz sine into errors of more than one LSB. With every instant set to their mean the nominal
+model gives 25.1 dB, against 22.6 dB with its own instants (the ss block data of the run above,
+read with a few lines of our own). The figure stands on the open list (sndr).
+
+``make model CORNER=ss`` on commit 77ca353, after ``make mc CORNER=ss MC_SAMPLES=4 MC_JOBS=3``,
+gave DNL within 0.12 LSB, INL within 0.28 LSB and SNDR from 22.31 to 22.84 dB for the four
+draws, all of which pass the linearity limit, in 6.3 CPU minutes.
+
+SWEEP_PLACEHOLDER

@@ -47,7 +47,10 @@ schematic. Each figure names the run that made it: `run` stands for
 | Slice DRC, LVS, extraction and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, working tree of commit 3c38a63 |
 | LU.b and wide-metal spacing, project script | 20 um | 6.87 um largest distance, no wide metal | met | `make layout-rules`, commit 3c38a63 |
 | Test logic bench failures and unknown outputs after reset | 0 | 0 | met | RTL, Icarus, `run` |
-| DNL and INL yield, SNDR, model agreement | see the locked limits | not built | open | next issue |
+| DNL and INL yield, 200 draws, slow corner | 0.95 | 1.000 and 0.990 (seeds 1 and 2) | met | model, `sim` of `model --samples 2` on commit 77ca353 |
+| SNDR reached by 95% of draws, 49.7 MHz sine, slow corner (stretch) | 24 dB | 22.05 and 22.11 dB | unmet, stretch (open list, sndr) | model, same run |
+| Model against transistors, 2 mV a sample ramp, typical | 5 mV | 2.0 mV | met | model and transistors, `sim` of `agreement` on commit 77ca353 |
+| Input-referred noise estimate | 0.7 mV budget | 0.33 mV at tap 15 (ss), 0.30 mV (tt) | met | estimate from .noise, same runs |
 | Test-logic route and slack | see the locked limits | not built | open | next issue |
 
 CI stands for `bash .ci/run` in a fresh clone of commit f0b073c, with an
@@ -121,6 +124,9 @@ it needs on first use:
 `make testmode CORNER=ff` runs the test-mode bench at a corner. `make mc
 CORNER=ss` runs the offset search on 30 fixed seeds at every tap, writes
 `build/mc/offsets_CORNER.csv` and prints each tap's mean, sigma and range.
+`make model CORNER=ss` runs the offsets of `make mc` through the behavioural model and
+prints DNL, INL and SNDR, and `make sweep` runs the model's long sweeps at every corner
+into `doc/results/sweep.rst` and `sweep.csv` (model notes).
 `make crossings` runs the block benches at the crossings of the supply,
 temperature and passive ranges (`signoff/crossings.toml`, outside CI). The
 short corner names are tt, ss and ff. One bench at one corner runs with
@@ -136,7 +142,7 @@ Layout of the repository
 | `spice/` | hand-written levels above the leaves: slice, encoder; `adc_core.spice` is typed out by `make_adc_core.py` |
 | `rtl/`, `cosim/` | test logic, its clock gate and self-checking bench; the d_cosim wrapper |
 | `benches/` | ngspice decks, one per bench |
-| `dash_thermo/` | measurement code that the benches call after each run |
+| `dash_thermo/` | measurement code that the benches call after each run; `dash_thermo/model/`, the behavioural model and its characterisation decks |
 | `tests/` | unit tests of the measurement code, planted faults |
 | `doc/` | design review record, test logic description, design notes |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the open list |
