@@ -1,6 +1,4 @@
-"""Sign-off command benches of the model: the yield and SNDR at one corner
-with its own mismatch run, the agreement with the transistor converter on a
-ramp, the offsets of make mc through the model, and the long sweeps."""
+"""Sign-off command benches of the behavioural model."""
 
 import argparse
 import csv
@@ -86,6 +84,7 @@ def describe(block, model, systematic):
     show("trip_tap15_mv", block.trips[-1] * 1e3)
     show("systematic_worst_mv", float(np.max(np.abs(intrinsic))) * 1e3)
     show("kick_shift_worst_mv", float(np.max(np.abs(systematic))) * 1e3)
+    show("kick_window_check_mv", float(np.max(np.abs(converter.window_offsets(block) - systematic))) * 1e3)
     show("sampling_instant_tap1_ns", block.instants[0] * 1e9)
     show("sampling_instant_tap15_ns", block.instants[-1] * 1e9)
     show("integration_window_min_ns", float(windows.min()) * 1e9)

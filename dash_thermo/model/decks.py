@@ -164,10 +164,6 @@ def nominal_header(text, required=True):
     return "\n".join(lines) + "\n"
 
 
-def has_mismatch(text):
-    return any(MISMATCH_SUFFIX.match(line.strip()) for line in text.splitlines())
-
-
 def supply_of(text):
     match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
     if not match:

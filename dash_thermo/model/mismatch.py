@@ -41,7 +41,7 @@ def fit_sigma(taps, offsets):
         raise MismatchError("an offset is not a number")
     if np.unique(taps).size < 3:
         raise MismatchError("a quadratic over the taps needs offsets at three taps at least")
-    if np.any(offsets == 0) and np.all(offsets == 0):
+    if np.all(offsets == 0):
         raise MismatchError("every offset is zero, so the run carried no mismatch")
     u = (taps - MIDDLE) / HALF_SPAN
 
@@ -64,16 +64,3 @@ def draw_offsets(sigmas, draws, generator):
     if sigmas.shape != (TAPS,) or np.any(sigmas < 0):
         raise MismatchError(f"{TAPS} sigmas, none negative, are needed")
     return generator.standard_normal((draws, TAPS)) * sigmas
-
-
-def centred_by_tap(taps, offsets):
-    """Each tap's offsets less their mean, keeping only the spread."""
-    taps = np.asarray(taps)
-    offsets = np.asarray(offsets, dtype=float)
-    centred = offsets.copy()
-    for tap in np.unique(taps):
-        chosen = taps == tap
-        if chosen.sum() < 2:
-            raise MismatchError(f"tap {tap} has one draw, and its spread needs two")
-        centred[chosen] -= offsets[chosen].mean()
-    return centred

@@ -28,10 +28,6 @@ class Network:
     def size(self):
         return self.conductance.shape[0]
 
-    def time_constants(self):
-        rates = np.linalg.eigvals(np.linalg.solve(self.capacitance, self.conductance)).real
-        return np.sort(1 / rates)[::-1]
-
     def periodic_response(self, drawn, step):
         """Voltage deviation of every node over one period of the periodic
         steady state. drawn has shape (nodes, samples), one period sampled

@@ -113,6 +113,8 @@ weight ends with the decision, so a window from clk to twice t_k counts that swi
 the weighting. We therefore replay the waves: in one more trip search, each slice gets its own
 transition's tap wave on its tap source and VIN wave on its VIN source, repeated every period,
 and s_k is the shift of its trip point. The comparator then weighs the disturbance itself.
+Each run prints kick_window_check_mv, the largest difference between s_k and the mean of the
+waves over a window from half to one and a half t_k after clk.
 
 Mismatch
 --------
