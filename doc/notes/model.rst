@@ -243,4 +243,10 @@ read with a few lines of our own). The figure stands on the open list (sndr).
 gave DNL within 0.12 LSB, INL within 0.28 LSB and SNDR from 22.31 to 22.84 dB for the four
 draws, all of which pass the linearity limit, in 6.3 CPU minutes.
 
-SWEEP_PLACEHOLDER
+``make sweep`` ran in a fresh clone of commit 77ca353 in 31 minutes of wall time (58 CPU
+minutes, two runs at a time), and every run finished. Its results file names that commit.
+The file was then written again from the same runs by the report script of the commit that
+added it, which only adds the line that points to the CSV. With 2,000 draws a corner, the yield
+is 0.997 and 0.9965 at ss (seeds 1 and 2) and 1.000 at tt and ff, and it stays above 0.95 up to
+1.25 times the fitted sigma at every corner. SNDR falls with input frequency at every corner and
+passes 24 dB only below about 10 MHz at ss, about 35 MHz at tt and about 40 MHz at ff.
