@@ -249,4 +249,4 @@ The file was then written again from the same runs by the report script of the c
 added it, which only adds the line that points to the CSV. With 2,000 draws a corner, the yield
 is 0.997 and 0.9965 at ss (seeds 1 and 2) and 1.000 at tt and ff, and it stays above 0.95 up to
 1.25 times the fitted sigma at every corner. SNDR falls with input frequency at every corner and
-passes 24 dB only below about 10 MHz at ss, about 35 MHz at tt and about 40 MHz at ff.
+passes 24 dB in both seeds only below about 13 MHz at ss, 35 MHz at tt and 39 MHz at ff.
