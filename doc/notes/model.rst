@@ -40,7 +40,7 @@ IEEE 1241), in LSB of that line. The first level less its ideal value (REFN + 25
 as the offset error. A draw passes when every DNL and INL lies within 0.75 LSB and every code is
 reached. SNDR is taken on a full-scale coherent sine of 509 cycles in 1024 samples (49.7 MHz at
 100 MS/s), with each comparator sampling at its own instant, with noise, and through the
-encoder; the figure is the value that 95% of the draws reach (the eleventh lowest of 200). An
+encoder. The figure is the value that 95% of the draws reach (the eleventh lowest of 200). An
 ideal 4-bit quantiser gives 25.6 dB on this record.
 
 Block data
@@ -72,8 +72,8 @@ Decision delay              After the search, overdrives of 30, 3, 0.3 and 0.1 m
                             sign from the slice's own trip point, each after a decision of the
                             other sign, clk at the slices to T.
 Kick currents               VIN of every slice at tap 1, then tap 2 and so on to tap 15, one
-                            cycle each: the current that each slice draws from its tap and
-                            from VIN, every 5 ps from clk at the slices.
+                            cycle each. The current that each slice draws from its tap and
+                            from VIN is kept every 5 ps from clk at the slices.
 s_k                         See Kick offset below.
 Noise                       .noise of the input stage, see Noise below.
 Random offset               Thirty slices, two arrays of fifteen behind their own clock
@@ -92,8 +92,8 @@ currents and solved in Python to their periodic steady state. The VIN current of
 slices also follows VIN, which sags by up to 25 mV while they integrate, so its slope against
 VIN, taken between the neighbouring transitions, loads the input node as a time-varying
 conductance. The waves match a run of the whole converter at tt with VIN held at taps 4, 8 and
-12 (scratch deck of our own) within 1.1 to 1.6 mV rms over the first 3 ns, where the node
-alone without that slope was off by 1.5 to 2.1 mV in its mean at taps 8 and 12.
+12 (scratch deck of our own) within 1.1 to 1.6 mV rms over the first 3 ns after clk. Without
+that slope the node's mean from 0.3 to 1.3 ns was 1.5 and 2.1 mV too low at taps 8 and 12.
 
 A fixed window over those waves does not read the comparator well. A pulse of 20 mV for 0.1 ns
 on VIN, placed at 0.15 to 1.35 ns after clk in five slices at each of taps 4, 8 and 12
@@ -108,9 +108,9 @@ Tap   t_k after    0.15 ns 0.45 ns 0.75 ns 1.05 ns 1.35 ns
 12    0.64         0.00    1.52    1.93    0.00    0.00
 ===== ============ ======= ======= ======= ======= =======
 
-The comparator ignores the first 0.2 ns after clk, where the kick swings by +-15 mV, and its
-weight ends with the decision, so a window from clk to twice t_k counts that swing and misses
-the weighting. We therefore replay the waves: in one more trip search, each slice gets its own
+A pulse 0.15 ns after clk does not move the trip point, although the kick swings by +-15 mV in
+the first 0.3 ns, and the weight ends with the decision. A window from clk to twice t_k counts
+that swing and misses the weighting. We therefore replay the waves: in one more trip search, each slice gets its own
 transition's tap wave on its tap source and VIN wave on its VIN source, repeated every period,
 and s_k is the shift of its trip point. The comparator then weighs the disturbance itself.
 Each run prints kick_window_check_mv, the largest difference between s_k and the mean of the
@@ -161,7 +161,8 @@ What is left out
 - T and TB drive 10 fF in the block decks, not the encoder's mux inputs. This moves the
   decision delay to T, not the trip point.
 - Hysteresis. The searches converge between the trip points approached from below and from
-  above, which the offset bench puts within 0.2 mV at tap 1 and 2.5 mV at tap 15 at ss.
+  above, which the offset bench puts within 0.2 mV at tap 1 and 2.5 mV at tap 15 at ss
+  (make mc CORNER=ss MC_SAMPLES=4 on commit 8f469f7).
 - Ladder segment mismatch (about 0.01 LSB).
 - Noise of the second stage, whose gain follows that of the first.
 
@@ -177,7 +178,7 @@ model                  Block data at the corner, the thirty-slice mismatch run, 
 agreement              The whole transistor converter (benches/agreement.sp, VIN and CLK
                        through 100 ohm, 100 ps edges, four lead-in samples) on a ramp of
                        2 mV a sample from REFN + 1 mV, 200 samples, B read 9 ns after each
-                       edge; then the model from its own block data on the same ramp.
+                       edge, then the model from its own block data on the same ramp.
                        transition_error_mv is the largest difference of the fifteen
                        transition levels. Row model_agreement.
 model_offsets          Block data, then the offsets of build/mc/offsets_CORNER.csv through the
