@@ -47,11 +47,14 @@ schematic. Each figure names the run that made it: `run` stands for
 | Slice DRC, LVS, extraction and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, working tree of commit 3c38a63 |
 | LU.b and wide-metal spacing, project script | 20 um | 6.87 um largest distance, no wide metal | met | `make layout-rules`, commit 3c38a63 |
 | Test logic bench failures and unknown outputs after reset | 0 | 0 | met | RTL, Icarus, `run` |
-| DNL and INL yield, SNDR, model agreement | see the locked limits | not built | open | next issue |
 | Test-logic routing violations, setup and hold slack at the slow and fast Liberty corners, 5% derate | 0, 0 ns, 0 ns | 0, 4.8816 ns, 0.1008 ns | met | OpenROAD flow, `sim logic_flow` on commit a2fcabe |
 | Planted logic fault logic_skip_wraps (a four-bit skip test) | logic_bench fails | failures = 266 (0 without it) | caught | RTL, Icarus, `sim logic_bench` on a patched copy of commit 49fc6d5 |
 | Leakage of the gated test logic, added to power (project row gated_leakage) | 0.15 uW | 0.14341 uW | met | OpenROAD flow, typical Liberty, `sim logic_flow` on commit a2fcabe |
 | Output timing of B and T against the logic's input delays (project rows output_timing_*) | see the test logic design notes, Flow | B settles by 4.2745 ns and changes from 1.3212 ns, T by 3.6556 and from 1.1008 ns | met on the tables read again; the rows first run in the next CI | extracted, adc_ramp tables of `run` read with the reader of commit baa941b |
+| DNL and INL yield, 200 draws, slow corner | 0.95 | 1.000 and 0.990 (seeds 1 and 2) | met | model, `sim` of `model --samples 2` on commit 77ca353 |
+| SNDR reached by 95% of draws, 49.7 MHz sine, slow corner (stretch) | 24 dB | 22.05 and 22.11 dB | unmet, stretch (open list, sndr) | model, same run |
+| Model against transistors, 2 mV a sample ramp, typical | 5 mV | 2.0 mV | met | model and transistors, `sim` of `agreement` on commit 77ca353 |
+| Input-referred noise estimate | 0.7 mV budget | 0.33 mV at tap 15 (ss), 0.30 mV (tt) | met | estimate from .noise, same runs |
 
 CI stands for `bash .ci/run` in a fresh clone of commit f0b073c, with an
 empty HOME and only the shared folder beside it: exit 0 in 37 min 30 s on 8
@@ -125,9 +128,12 @@ it needs on first use:
 CORNER=ss` runs the offset search on 30 fixed seeds at every tap, writes
 `build/mc/offsets_CORNER.csv` and prints each tap's mean, sigma and range.
 `make logic-flow` runs the test logic through the OpenROAD flow into
-build/flow, and `make logic-png` draws its routed layout. `make crossings`
-runs the block benches at the crossings of the supply, temperature and
-passive ranges (`signoff/crossings.toml`, outside CI). The
+build/flow, and `make logic-png` draws its routed layout. `make model
+CORNER=ss` runs the offsets of `make mc` through the behavioural model and
+prints DNL, INL and SNDR, and `make sweep` runs the model's long sweeps at
+every corner into `doc/results/sweep.rst` and `sweep.csv` (model notes).
+`make crossings` runs the block benches at the crossings of the supply,
+temperature and passive ranges (`signoff/crossings.toml`, outside CI). The
 short corner names are tt, ss and ff. One bench at one corner runs with
 `signoff sim signoff/dash_thermo.toml BENCH --corner CORNER`.
 
@@ -142,7 +148,7 @@ Layout of the repository
 | `rtl/`, `cosim/` | test logic, its clock gate and self-checking bench; the d_cosim wrapper |
 | `flow/` | the test logic's OpenROAD flow script, its settings and constraints, and the timing and power reports after routing |
 | `benches/` | ngspice decks, one per bench |
-| `dash_thermo/` | measurement code that the benches call after each run |
+| `dash_thermo/` | measurement code that the benches call after each run; `dash_thermo/model/`, the behavioural model and its characterisation decks |
 | `tests/` | unit tests of the measurement code, planted faults |
 | `doc/` | design review record, test logic description, design notes |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the open list |
