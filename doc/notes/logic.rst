@@ -139,8 +139,11 @@ path. The SDC is therefore not read again at the tree's mean arrival after
 clock tree synthesis.
 The maximum is the latest settling over every corner and temperature end
 plus 1 ns, and the minimum is the earliest change less 0.2 ns. Each is
-rounded outwards to a 50 ps step that leaves at least 10 ps to spare, so
-T's minimum is 0.85 ns and not 0.90 ns (1.1008 - 0.2 = 0.9008 ns).
+rounded outwards to a 50 ps step that leaves at least 10 ps to spare. The
+maxima come from the sign-off of commit 3c38a63. The minima come from
+``signoff sim signoff/dash_thermo.toml adc_ramp --corner ff_1v32_85 --at
+temp=-40`` on commit 68e168e, whose resized clock buffer makes B and T change
+about 35 ps sooner than in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -156,14 +159,14 @@ T's minimum is 0.85 ns and not 0.90 ns (1.1008 - 0.2 = 0.9008 ns).
      - 5.30 ns
      - B settles 4.2745 ns after the edge, ss_1v08_m40 at 85 C
    * - b[3:0] minimum input delay
-     - 1.10 ns
-     - B changes 1.3212 ns after the edge, ff_1v32_85 at -40 C
+     - 1.05 ns
+     - B changes 1.2874 ns after the edge, ff_1v32_85 at -40 C
    * - t[15:1] maximum input delay
      - 4.70 ns
      - T settles 3.6556 ns after the edge, ss_1v08_m40 at 85 C
    * - t[15:1] minimum input delay
      - 0.85 ns
-     - T changes 1.1008 ns after the edge, ff_1v32_85 at -40 C
+     - T changes 1.0653 ns after the edge, ff_1v32_85 at -40 C
    * - input transition
      - 0.1 ns on clk, 0.2 ns on b and t
      - the benches' 100 ps clock edges, and twice that for B and T
@@ -204,7 +207,7 @@ ff_1v32_85, 85 C, 1.08 V   2.0448    2.6423    1.8854    2.1230
 
 The output_timing rows hold these figures to the delays at every corner and
 both temperature ends: B settles by 4.30 ns and changes no earlier than
-1.30 ns, T settles by 3.70 ns and changes no earlier than 1.05 ns. A slower
+1.25 ns, T settles by 3.70 ns and changes no earlier than 1.05 ns. A slower
 or faster converter then fails CI before it breaks the logic's timing, and
 the constraints and this table must be renewed with it.
 
