@@ -1,17 +1,21 @@
 dash-thermo datasheet
 =====================
 
-dash-thermo is a 4-bit flash converter for 100 MS/s on IHP SG13G2. It
-samples VIN at the rising edge of CLK with fifteen double-tail comparators
-against a sixteen-segment rppd ladder, latches the thermometer word in SR
-latches and encodes it through transmission-gate muxes into B[3:0]. There is
-no sample-and-hold and no trim. A production test mode checks one ramp and
-reports PASS or MISS with a captured thermometer word.
+dash-thermo is a 4-bit flash converter for 100 MS/s on IHP SG13G2, built
+from sg13_lv_nmos and sg13_lv_pmos. Fifteen double-tail comparators sample
+VIN at the rising edge of CLK against the taps of a sixteen-segment rppd
+ladder. An SR latch behind each comparator holds its bit through reset, and
+a transmission-gate MUX encoder turns the thermometer word into Gray code
+and then into B[3:0]. There is no sample-and-hold and no trim. A production
+test mode checks one ramp and reports PASS or MISS with a captured
+thermometer word.
 
-All figures are from ngspice with the kit's models, with the comparator
-slice simulated from its extracted layout and the clock buffer and encoder
-from their schematics, in the sign-off run named in the README (commit
-3c38a63).
+Each figure below names its source and its run. The sources are the
+extracted layout of the comparator slice (with the clock buffer, encoder
+and logic cells from their schematics), the schematic, and the behavioural
+Python model, whose parameters come from block simulations at the same
+corner. `CI` stands for `signoff run signoff/dash_thermo.toml` inside
+`bash .ci/run` in a fresh clone of commit @CI_COMMIT@ (README, Results).
 
 Ports
 -----
@@ -20,52 +24,100 @@ Ports
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | core supply and ground |
 | REFP, REFN | analog in | 1.05 V, 0.65 V | ladder ends, from reference buffers of at most 10 ohm |
-| VIN | analog in | 0.65 to 1.05 V | converter input, driven from 100 ohm, the source resistance that the thresholds assume |
+| VIN | analog in | 0.65 to 1.05 V | converter input, driven from 100 ohm |
 | CLK | in | 100 MHz, 50% duty | sampling at the rising edge |
-| B[3:0] | out | CMOS | binary code |
+| B[3:0] | out | CMOS | binary code, valid 4.5 ns after a rising edge until 0.5 ns after the next |
+| T[15:1] | internal | CMOS | thermometer word, to the encoder and the test logic |
 | TEST | in | CMOS, asynchronous | production test mode |
 | RST_N | in | CMOS, asynchronous | resets the test logic, active low |
-| PASS, MISS | out | CMOS | test verdict |
-| SOUT, SOUT_VALID | out | CMOS | captured thermometer word, T15 first |
+| PASS, MISS | out | CMOS | test verdict, held until the next window opens or RST_N falls |
+| SOUT, SOUT_VALID | out | CMOS | captured thermometer word, T15 first, one bit a cycle |
 
 Operating conditions
 --------------------
 
 | Parameter | Value |
 |---|---|
-| Supply | 1.08 to 1.32 V, 1.2 V nominal |
-| Temperature | -40 to 85 C |
+| Supply VDD | 1.08 to 1.32 V, 1.2 V nominal |
+| Junction temperature | -40 to 85 C |
+| REFP, REFN | 1.05 V and 0.65 V, source resistance at most 10 ohm |
 | LSB | 25 mV (REFP - REFN over 16) |
-| Sample rate | 100 MS/s |
+| VIN source resistance | 100 ohm |
+| Sample rate | 100 MS/s, CLK with edges of about 100 ps |
+| Output load | 10 fF on each B and T |
+
+The thresholds assume a VIN source of 100 ohm, because each comparator's
+tap input carries a matching 1.5 kohm so that the kick of the input pair is
+common mode. A 50 ohm or 200 ohm source moves the thresholds by about -4 to
+-8 mV or +8 to +15 mV (lone slice, design review K2).
 
 Characteristics
 ---------------
 
-| Parameter | Condition | Value |
-|---|---|---|
-| Codes on a full-span ramp, four samples a code | tt, ss, ff, each at -40 and 85 C, and ff at 1.08 V, 85 C | 0 to 15 in order, no missing code, at most one code from ideal |
-| Decision time, 12.5 mV overdrive | taps 1 and 15, every corner | 1.18 to 2.21 ns |
-| Input-referred offset sigma | tt, 30 draws, tap 1 / tap 15 | 2.81 mV / 3.80 mV |
-| Power | 1.2 V, 27 C, near-Nyquist sine | 0.901 mW, of which 0.297 mW ladder |
-| B settled after CLK | worst at ss and 85 C | 4.27 ns |
-| Tap settling before the next edge | every corner, full-scale alternating input | within 0.47 mV |
-| Tap kick, peak | every corner, near-Nyquist sine | 52 to 62 mV |
+@CHARACTERISTICS@
 
-The transitions of the ramp lie within one sample (6.25 mV) of ideal at
-every corner and temperature end except ss at -40 C, where they lie within
-two. The thresholds assume a VIN source of 100 ohm, because each comparator's
-tap input carries a matching 1.5 kohm so that the input pair's kick is common
-mode. A 50 or 200 ohm source moves the thresholds by about -4 to -8 mV or +8
-to +15 mV.
+Transfer curve and linearity
+----------------------------
+
+The typical ramp at four samples a code gives every code in order.
 
 ![Codes of the typical ramp](plots/ramp_tt.png)
+
+The model is compared with the transistor converter on a ramp of 2 mV a
+sample at typical. The transitions lie a few millivolts below ideal, mostly
+from the comparators' own trip points and the kick of the slices on the
+ladder, and the model follows them.
+
+![Transition levels, transistors and model](plots/transitions_tt.png)
+
+At the slow corner the model's DNL and INL without mismatch stay within
+0.25 LSB. The band shows the range over the 200 draws of the yield row.
+
+![DNL and INL at the slow corner](plots/linearity_ss.png)
+
+![Offsets of the thirty mismatch slices and worst DNL or INL of each draw](plots/histograms_ss.png)
+
+The near-Nyquist sine shows the cost of sampling without a sample-and-hold.
+The effective sampling instant moves from about 1.4 ns after the CLK edge at
+tap 1 to 0.8 ns at tap 15 at the slow corner, so a steep input is compared
+with each tap at a different time.
+
+![Spectrum of a near-Nyquist sine, model](plots/spectrum_ss.png)
+
+![Decision time against overdrive at the slow corner, model block data](plots/decision_ss.png)
 
 Test mode
 ---------
 
-The test logic, its window rules and the tester rules are described in the
-test logic notes. In short, with TEST high the logic checks that the code
-never falls or skips and that all sixteen codes appear. When TEST falls it
-raises PASS or MISS and shifts out fifteen bits of the captured word on
-SOUT. The tester ramps at 5 to 6.25 mV a sample and holds VIN for eight
-cycles at each TEST edge.
+With TEST high the test logic watches B[3:0] and T[15:1] at every sample.
+It checks that the code never falls or skips and that all sixteen codes
+appear. When TEST falls it raises PASS or MISS and shifts the captured
+thermometer word out on SOUT, T15 first, with SOUT_VALID high for fifteen
+cycles. The captured word is that of the first failing sample, or of the
+last sample when none fails. In normal mode only the two-flop synchroniser
+and the clock gate see CLK.
+
+The tester must keep to these rules:
+
+- Release RST_N with TEST low and at least two cycles before raising TEST.
+- Keep VIN below tap 1 (0.675 V) for eight cycles after raising TEST.
+- Ramp at 5 to 6.25 mV a sample (four to five samples an LSB).
+- Keep VIN above tap 15 (1.025 V) for eight cycles before lowering TEST and
+  for two cycles after.
+- Keep TEST low until SOUT_VALID has risen and fallen again.
+- A second ramp needs no reset, because a new window clears the verdict,
+  the code mask and the capture register.
+
+Layout
+------
+
+The comparator slice with its SR latch, ladder segment and tap capacitor is
+19.60 um wide and 58.51 um tall, and fifteen slices and the end cell tile
+into an array 313.6 um long. The input pair is a common-centroid row.
+
+![Slice layout](plots/slice_layout.png)
+
+Known limits
+------------
+
+@LIMITS@
