@@ -363,3 +363,23 @@ the first Newton step from the initial guess puts absurd voltages on those inter
 model warns, and gmin stepping then converges. The warning marks an iterate that was thrown
 away, and no figure depends on it. Whether a draw prints it depends on its mismatch, which is
 why only some lone-slice runs show it.
+
+Planted fault for the model
+---------------------------
+
+The second circuit fault must move a figure of the model, so it must be a slip in the slice
+that the model bench still simulates and whose block data move DNL or INL. Each trial below ran
+``signoff sim signoff/dash_thermo.toml model --corner ss_1v08_m40 --samples 2`` on a patched
+scratch copy of commit 86fbb4b.
+
+- Tap capacitor left out of the layout (``set tap_cap {}``). LVS no longer matches, so the
+  extraction keeps its own net names, and the model's probes of fn and fp found no vector. The
+  run crashed, which is no catch.
+- Tap capacitor drawn 1.4 um wide in place of 14 um, in the layout and then in both views. The
+  narrow plate lies off the tap's contact, so LVS failed again with the same crash.
+- Switches of 2u / 0.3u in place of 8u in both views. LVS matched, but the comparator's
+  effective sampling instant at a tap came out ahead of clk at the slices, which the model
+  refuses as a measurement it can't trust.
+- Input pair at 0.13 um length in both views. The layout script stopped on colliding stubs.
+
+None was kept, so the fault stands on the open list (fault_model).
