@@ -5,12 +5,11 @@ set_input_transition 0.1 [get_ports clk]
 # The latest settling plus 1 ns and the earliest change less 0.2 ns, over
 # every corner and temperature end of the adc_ramp runs, rounded outwards to a
 # 50 ps step that leaves at least 10 ps to spare (test logic design notes,
-# Flow). The maxima come from the sign-off of commit 3c38a63, whose clock
-# buffer was slower, and the minima from adc_ramp at ff_1v32_85 and -40 C on
-# commit 68e168e, with the present buffer.
-set_input_delay -clock clk -max 5.30 [get_ports {b[*]}]  ;# settles 4.2745 ns, ss_1v08_m40 at 85 C
+# Flow). All four come from the sign-off run in the working tree of commit
+# 2ee82a4.
+set_input_delay -clock clk -max 5.45 [get_ports {b[*]}]  ;# settles 4.4054 ns, ss_1v08_m40 at 85 C
 set_input_delay -clock clk -min 1.05 [get_ports {b[*]}]  ;# changes 1.2874 ns, ff_1v32_85 at -40 C
-set_input_delay -clock clk -max 4.70 [get_ports {t[*]}]  ;# settles 3.6556 ns, ss_1v08_m40 at 85 C
+set_input_delay -clock clk -max 4.80 [get_ports {t[*]}]  ;# settles 3.7865 ns, ss_1v08_m40 at 85 C
 set_input_delay -clock clk -min 0.85 [get_ports {t[*]}]  ;# changes 1.0653 ns, ff_1v32_85 at -40 C
 set_input_transition 0.2 [get_ports {b[*] t[*]}]  ;# taken as twice the benches' 100 ps clock edges
 

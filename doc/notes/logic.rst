@@ -139,11 +139,11 @@ path. The SDC is therefore not read again at the tree's mean arrival after
 clock tree synthesis.
 The maximum is the latest settling over every corner and temperature end
 plus 1 ns, and the minimum is the earliest change less 0.2 ns. Each is
-rounded outwards to a 50 ps step that leaves at least 10 ps to spare. The
-maxima come from the sign-off of commit 3c38a63. The minima come from
-``signoff sim signoff/dash_thermo.toml adc_ramp --corner ff_1v32_85 --at
-temp=-40`` on commit 68e168e, whose resized clock buffer makes B and T change
-about 35 ps sooner than in the table below.
+rounded outwards to a 50 ps step that leaves at least 10 ps to spare. All
+four come from ``signoff run signoff/dash_thermo.toml`` in the working tree
+of commit 2ee82a4, with the resized clock buffer. That run first failed the
+settling rows at ss and 85 C (B 4.4054 ns against 4.30 ns), so the maxima
+were raised with them and the flow timed again.
 
 .. list-table::
    :header-rows: 1
@@ -156,14 +156,14 @@ about 35 ps sooner than in the table below.
      - 10 ns
      - 100 MS/s
    * - b[3:0] maximum input delay
-     - 5.30 ns
-     - B settles 4.2745 ns after the edge, ss_1v08_m40 at 85 C
+     - 5.45 ns
+     - B settles 4.4054 ns after the edge, ss_1v08_m40 at 85 C
    * - b[3:0] minimum input delay
      - 1.05 ns
      - B changes 1.2874 ns after the edge, ff_1v32_85 at -40 C
    * - t[15:1] maximum input delay
-     - 4.70 ns
-     - T settles 3.6556 ns after the edge, ss_1v08_m40 at 85 C
+     - 4.80 ns
+     - T settles 3.7865 ns after the edge, ss_1v08_m40 at 85 C
    * - t[15:1] minimum input delay
      - 0.85 ns
      - T changes 1.0653 ns after the edge, ff_1v32_85 at -40 C
@@ -185,9 +185,9 @@ PASS, MISS, SOUT and SOUT_VALID come straight from flops and have no output
 delay, because the timing budget gives them none. They are the unconstrained
 endpoints that OpenSTA lists, with the first synchroniser flop.
 
-The converter figures come from the adc_ramp tables of the sign-off of
-commit 3c38a63 (the same circuit as now), read again with the ramp reader of
-commit baa941b. That reader times only the edges of the 64 counted samples.
+The converter figures below come from the adc_ramp runs of that sign-off.
+The ramp reader times only the edges of the 64 counted samples (commit
+baa941b).
 The first lead-in edge, where the SR latches leave their power-up state,
 had set T's earliest change to 0.188 ns at ss_1v08_m40.
 
@@ -195,19 +195,18 @@ had set T's earliest change to 0.188 ns at ss_1v08_m40.
 adc_ramp run               B change  B settles T change  T settles
                            (ns)      (ns)      (ns)      (ns)
 ========================== ========= ========= ========= =========
-tt_1v20_27                 1.9659    2.5922    1.7016    2.1013
-tt_1v20_27 at -40 C        1.7588    2.3359    1.5105    1.8502
-tt_1v20_27 at 85 C         2.1549    2.8234    1.8617    2.3269
-ss_1v08_m40 at -40 C       2.6287    3.7805    2.3547    2.8510
-ss_1v08_m40 at 85 C        3.1016    4.2745    2.8223    3.6556
-ff_1v32_85 at -40 C        1.3212    1.8207    1.1008    1.5036
-ff_1v32_85 at 85 C         1.6184    2.1229    1.4238    1.8288
-ff_1v32_85, 85 C, 1.08 V   2.0448    2.6423    1.8854    2.1230
+tt_1v20_27                 1.9117    2.5372    1.6435    2.0463
+tt_1v20_27 at -40 C        1.7095    2.2838    1.4569    1.7984
+tt_1v20_27 at 85 C         2.0983    2.7659    1.8018    2.2701
+ss_1v08_m40 at -40 C       2.5454    3.9236    2.2429    2.9518
+ss_1v08_m40 at 85 C        3.0116    4.4054    2.7312    3.7865
+ff_1v32_85 at -40 C        1.2874    1.7957    1.0653    1.4791
+ff_1v32_85 at 85 C         1.5803    2.0840    1.3851    1.7892
 ========================== ========= ========= ========= =========
 
 The output_timing rows hold these figures to the delays at every corner and
-both temperature ends: B settles by 4.30 ns and changes no earlier than
-1.25 ns, T settles by 3.70 ns and changes no earlier than 1.05 ns. A slower
+both temperature ends: B settles by 4.45 ns and changes no earlier than
+1.25 ns, T settles by 3.80 ns and changes no earlier than 1.05 ns. A slower
 or faster converter then fails CI before it breaks the logic's timing, and
 the constraints and this table must be renewed with it.
 

@@ -27,72 +27,59 @@ Results
 
 The comparator is the steered double-tail of the slice notes, with its tap
 input behind a 1.5 kohm rppd so that the kick of the input pair is common
-mode (commit 3c38a63), and the slice is drawn in Magic (same commit). Every
-converter bench simulates the extracted slice unless the row says
-schematic. Each figure names the run that made it: `run` stands for
-`signoff run signoff/dash_thermo.toml` in the working tree of commit
-3c38a63, and `sim` for `signoff sim signoff/dash_thermo.toml`.
+mode, drawn in Magic and simulated from its extracted layout in every
+converter bench. The clock buffer was resized in this round (encoder notes,
+Resized clock buffer). Each figure names the run that made it: `run` stands
+for `signoff run signoff/dash_thermo.toml` in the working tree of commit
+2ee82a4, and `sim` for `signoff sim signoff/dash_thermo.toml`. CI (below)
+runs the same checks on a fresh clone.
 
-| Figure | Limit | Measured | Status | View and run |
+| Figure | Limit | Measured | Status | Source and run |
 |---|---|---|---|---|
-| Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.80 / 1.43 ns (tt), 2.21 / 2.20 ns (ss), 1.61 / 1.18 ns (ff) | met | extracted, `run` |
-| Offset sigma, 30 draws, typical, taps 1 and 15 | 4 mV | 2.81 mV at tap 1, 3.80 mV at tap 15 | met | extracted, `run` |
-| Power at 1.2 V, 27 C, 100 MS/s | 1 mW | 0.901 mW (0.604 VDD, 0.297 ladder); 0.90117 mW with the gated logic's leakage | met | extracted, `run`; `sim power` on commit d2ba040 |
-| Ramp, typical and every corner and temperature end: ramp_faults | 0 | 0 at tt, ss and ff, each at -40, 27 or 85 C | met | extracted, `run` |
-| Ramp, ff transistors at 1.08 V and 85 C (project row ramp_ff_low_supply) | 0 | 0 (transitions within 1 sample of ideal) | met | extracted, `run` |
-| Decision, ff transistors at 1.08 V and 85 C (project row decision_ff_low_supply) | 2.5 ns | 1.79 / 1.66 ns at taps 1 / 15 | met | extracted, `run` |
-| Tap settling, full-scale alternating input (project row tap_settling) | 1 mV | 0.20 mV (tt), 0.47 mV (ss, tap 8), 0.08 mV (ff) | met | extracted, `run` |
-| Test mode, both windows | verdict 1 | 1 at tt, ss and ff | met | schematic leaves and extracted slice with RTL through d_cosim, CI (below); `run` stopped all three corners at its former 30-minute time-out |
-| Ladder kickback peak (stretch) | 6 mV | 57.4 mV (tt), 52.4 mV (ss), 61.9 mV (ff) | unmet, stretch | extracted, `run` |
-| Slice DRC, LVS, extraction and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, working tree of commit 3c38a63 |
-| LU.b and wide-metal spacing, project script | 20 um | 6.87 um largest distance, no wide metal | met | `make layout-rules`, commit 3c38a63 |
-| Test logic bench failures and unknown outputs after reset | 0 | 0 | met | RTL, Icarus, `run` |
-| Test-logic routing violations, setup and hold slack at the slow and fast Liberty corners, 5% derate | 0, 0 ns, 0 ns | 0, 4.8816 ns, 0.1008 ns | met | OpenROAD flow, `sim logic_flow` on commit a2fcabe |
-| Planted logic fault logic_skip_wraps (a four-bit skip test) | logic_bench fails | failures = 266 (0 without it) | caught | RTL, Icarus, `sim logic_bench` on a patched copy of commit 49fc6d5 |
-| Leakage of the gated test logic, added to power (project row gated_leakage) | 0.15 uW | 0.14341 uW | met | OpenROAD flow, typical Liberty, `sim logic_flow` on commit a2fcabe |
-| Output timing of B and T against the logic's input delays (project rows output_timing_*) | see the test logic design notes, Flow | B settles by 4.2745 ns and changes from 1.3212 ns, T by 3.6556 and from 1.1008 ns | met on the tables read again; the rows first run in the next CI | extracted, adc_ramp tables of `run` read with the reader of commit baa941b |
-| DNL and INL yield, 200 draws, slow corner | 0.95 | 1.000 and 0.990 (seeds 1 and 2) | met | model, `sim` of `model --samples 2` on commit 77ca353 |
-| SNDR reached by 95% of draws, 49.7 MHz sine, slow corner (stretch) | 24 dB | 22.05 and 22.11 dB | unmet, stretch (open list, sndr) | model, same run |
-| Model against transistors, 2 mV a sample ramp, typical | 5 mV | 2.0 mV | met | model and transistors, `sim` of `agreement` on commit 77ca353 |
-| Input-referred noise estimate | 0.7 mV budget | 0.33 mV at tap 15 (ss), 0.30 mV (tt) | met | estimate from .noise, same runs |
-
-CI stands for `bash .ci/run` in a fresh clone of commit f0b073c, with an
-empty HOME and only the shared folder beside it: exit 0 in 37 min 30 s on 8
-cores, SIGNOFF OPEN for dash_thermo (every failure on the open list) and
-SIGNOFF PASS for dash_thermo_slice. Its figures equal those of `run`, and
-its test-mode runs took 27 to 28.5 minutes a corner. Commit f0b073c changes
-only the placement of notes and of one device in the comparator's drawing
-since 3c38a63, with the same netlists.
+| Ramp at four samples a code, typical, and every corner at -40 and 85 C: ramp_faults | 0 | 0 everywhere | met | extracted, `run` |
+| Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.78 / 1.40 ns (tt), 2.17 / 2.15 ns (ss), 1.60 / 1.16 ns (ff) | met | extracted, `run` |
+| Offset sigma, 30 draws, typical, taps 1 and 15 | 4 mV | 2.81 mV at tap 1, 3.80 mV at tap 15 | met | schematic, `run` |
+| DNL and INL within 0.75 LSB, share of 200 draws, slow corner | 0.95 | 1.00, 0.99 and 0.99 (seeds 1 to 3) | met | model, `run` |
+| Model against transistors, transitions on a 2 mV a sample ramp, typical | 5 mV | 2.0 mV | met | model and extracted, `run` |
+| Power at 1.2 V, 27 C, 100 MS/s, near-Nyquist sine | 1 mW | 0.929 mW (VDD 0.632, ladder 0.297), with 0.15 uW of gated-logic leakage from the flow | met | extracted with logic cells as transistors, `run` |
+| Test mode, PASS window and planted-fall window | verdict 1 | 1 at tt, ss and ff | met | extracted slice, schematic leaves and RTL through d_cosim, `run` |
+| Test-logic route violations, setup and hold slack at the slow and fast Liberty corners, 5% derate | 0, 0 ns, 0 ns | 0, 4.7337 ns, 0.1048 ns | met | OpenROAD flow, `sim logic_flow` on the working tree of commit @FLOW_COMMIT@ |
+| Test-logic bench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | met | RTL (Verilator lint, Icarus), `run` |
+| SNDR of a 49.7 MHz sine reached by 95% of 200 draws, slow corner (stretch) | 24 dB | 22.27, 22.24 and 22.14 dB | unmet, stretch | model, `run` |
+| Ladder kick, peak on any tap (stretch) | 6 mV | 58.6 mV (tt), 53.5 mV (ss), 63.1 mV (ff) | unmet, stretch | extracted, `run` |
+| Ramp with ff transistors at 1.08 V and 85 C (project row) | 0 | 0 | met | extracted, `run` |
+| Decision with ff transistors at 1.08 V and 85 C (project row) | 2.5 ns | 1.77 / 1.64 ns | met | extracted, `run` |
+| Decision with ss transistors at 1.08 V and 85 C (project row decision_ss_hot) | 2.5 ns | 2.66 / 2.59 ns | unmet, open list | extracted, `run` |
+| Tap settling before the next edge, full-scale alternating input (project row) | 1 mV | 0.20 mV (tt), 0.45 mV (ss), 0.08 mV (ff) | met | extracted, `run` |
+| B and T against the logic's input delays (project rows output_timing_*) | see the test logic notes | B settles by 4.4054 ns and changes from 1.2874 ns, T by 3.7865 and from 1.0653 ns | met | extracted, `run` |
+| Gated-logic leakage added to the power figure (project row) | 0.15 uW | 0.135 uW | met | OpenROAD flow, typical Liberty, same `sim` |
+| Slice DRC, LVS, extraction, decision time and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, CI |
+| Planted faults: encoder select, layout, logic | caught | caught | met | `run` and CI |
+| Planted fault that moves a model figure | caught | not planted | open list | slice notes, Planted fault for the model |
 
 Other figures:
 
-- The lone slice (offset bench) and the whole converter (trip bench) trip
-  within 3 mV of each other at taps 1, 8 and 15 at tt (slice notes, Lone
-  slice and converter).
 - Transitions of the ramp lie within one sample (6.25 mV) of ideal at every
   corner and temperature end but ss at -40 C, where they lie within two
-  (`run`).
-- B settles 4.27 ns after the clock edge at ss and 85 C, inside the 4.5 ns of
+  (`run`, open list ladder_bow).
+- B settles 4.41 ns after the clock edge at ss and 85 C, inside the 4.5 ns of
   the timing budget (`run`).
-- Extracted wiring on fn and fp is 6.81 / 6.72 fF (layout notes). The slice is
-  19.60 um by 58.51 um, and the array of fifteen slices and the end cell is
-  313.6 um long.
-- `make mc CORNER=ss MC_SAMPLES=4` (commit 3c38a63) prints every tap's offset:
-  every draw decides, the means lie between -1.4 and -5.0 mV, and the spread
-  grows from about 1.3 mV below tap 9 to 5.6 mV at tap 15 (slice notes, Open
-  faults).
-- `make crossings` on commit 3c38a63 passes at every crossing (converter and
-  encoder notes). The clock buffer's edges are 178 ps at tt and 254 ps at ss
-  against its 100 and 200 ps budgets (open list, clock_buffer).
+- The model's noise estimate is at most 0.33 mV rms (ss), against a budget of
+  0.7 mV. It is an estimate from .noise at the integration operating point.
+- The effective sampling instant moves from 1.34 ns after the CLK pin edge at
+  tap 1 to 0.78 ns at tap 15 (ss, model block data), which sets the SNDR.
+- `make sweep` (model, 2,000 draws a corner, results in `doc/results/`) and
+  `make mc CORNER=ss` with `make model CORNER=ss` run outside CI (model
+  notes).
 - The thresholds assume a 100 ohm VIN source. With 50 or 200 ohm the lone
   slice's trip points move by -4.5 to -8.4 mV or +8.1 to +14.8 mV across the
   taps (design review, K2).
 
-![Codes of the typical ramp](doc/plots/ramp_tt.png)
+The plots are drawn by `doc/plots/make_plots.py` from the folder of `run`,
+and the layout plot by `make layout-png`. The datasheet (`doc/datasheet.md`)
+shows them with the same figures.
 
-The ramp plot is drawn by `doc/plots/make_plots.py` from the tt_1v20_27 run of
-adc_ramp in `run` (extracted slice, commit 3c38a63). The layout plot is
-drawn by `make layout-png`.
+![Codes of the typical ramp](doc/plots/ramp_tt.png)
 
 ![Slice layout](doc/plots/slice_layout.png)
 

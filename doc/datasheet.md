@@ -14,8 +14,9 @@ Each figure below names its source and its run. The sources are the
 extracted layout of the comparator slice (with the clock buffer, encoder
 and logic cells from their schematics), the schematic, and the behavioural
 Python model, whose parameters come from block simulations at the same
-corner. `CI` stands for `signoff run signoff/dash_thermo.toml` inside
-`bash .ci/run` in a fresh clone of commit @CI_COMMIT@ (README, Results).
+corner. `run` stands for `signoff run signoff/dash_thermo.toml` in the
+working tree of commit 2ee82a4, and `sim` for one bench of that
+configuration (README, Results).
 
 Ports
 -----
@@ -54,7 +55,32 @@ common mode. A 50 ohm or 200 ohm source moves the thresholds by about -4 to
 Characteristics
 ---------------
 
-@CHARACTERISTICS@
+| Parameter | Condition | Min | Typ | Max | Source, run |
+|---|---|---|---|---|---|
+| Resolution | | | 4 bits | | |
+| Sample rate | | | 100 MS/s | | |
+| Codes on a full-span ramp, four samples a code | tt, ss, ff, each at -40 and 85 C, and ff at 1.08 V, 85 C | | 0 to 15 in order, none missing, none more than one code off | | extracted, `run` |
+| DNL, no mismatch | ss_1v08_m40 | -0.09 LSB | | | model, `run` |
+| INL, no mismatch | ss_1v08_m40 | -0.19 LSB | | | model, `run` |
+| Offset error (first transition less ideal), no mismatch | ss_1v08_m40 | | -3.0 mV | | model, `run` |
+| Draws with every DNL and INL within 0.75 LSB, of 200 | ss_1v08_m40, seeds 1 to 3 | 0.99 | 1.00 | | model, `run` |
+| Transition levels, model against transistors | tt, 2 mV a sample | | | 2.0 mV apart | model and extracted, `run` |
+| SNDR, 49.7 MHz full-scale sine, reached by 95% of draws | ss_1v08_m40 | 22.14 dB | 22.27 dB | | model, `run` |
+| Comparator offset sigma, 30 draws | tt, tap 1 / tap 15 | | 2.81 / 3.80 mV | | schematic, `run` |
+| Comparator offset sigma, fitted to 30 slices | ss, taps 1 / 8 / 15, seed 1 | | 2.72 / 1.95 / 4.47 mV | | extracted, `run` (model bench) |
+| Input-referred noise | every tap, ss | | | 0.33 mV rms | estimate from .noise, `run` |
+| Decision time, 12.5 mV overdrive, taps 1 and 15 | tt / ss / ff | | 1.78 / 2.17 / 1.60 ns | 2.17 ns | extracted, `run` |
+| Decision time, 12.5 mV overdrive | ss at 85 C | | | 2.66 ns | extracted, `run` (over the 2.5 ns limit) |
+| Effective sampling instant after the CLK edge | ss, tap 1 / tap 15 | | 1.34 / 0.78 ns | | model block data, `run` |
+| B settled after the CLK edge | every corner and temperature end | | | 4.41 ns | extracted, `run` |
+| B and T held after the CLK edge | every corner and temperature end | 1.29 / 1.07 ns | | | extracted, `run` |
+| Tap error at the next edge, full-scale alternating input | tt / ss / ff | | 0.20 / 0.45 / 0.08 mV | | extracted, `run` |
+| Tap kick, peak | tt / ss / ff, near-Nyquist sine | | 58.6 / 53.5 / 63.1 mV | | extracted, `run` |
+| Power, 100 MS/s, near-Nyquist sine | 1.2 V, 27 C | | 0.929 mW | 1 mW | extracted with logic cells as transistors, `run` |
+| of which ladder (REFP current at VDD) | 1.2 V, 27 C | | 0.297 mW | | extracted, `run` |
+| of which gated test-logic leakage | 1.20 V, 25 C | | 0.15 uW | | OpenROAD flow report, `sim logic_flow` |
+| Clock buffer edges, 10 to 90% | tt / ss / ff | | 91 / 123 / 76 ps | | schematic, `sim clock_edges` on commit aa43570 |
+| Test logic slack after routing, 5% derate | slow and fast Liberty | setup 4.73 ns, hold 0.10 ns | | | OpenROAD flow, `sim logic_flow` |
 
 Transfer curve and linearity
 ----------------------------
@@ -120,4 +146,15 @@ into an array 313.6 um long. The input pair is a common-centroid row.
 Known limits
 ------------
 
-@LIMITS@
+- The decision at 12.5 mV takes 2.66 ns with slow transistors at 1.08 V and
+  85 C, over the 2.5 ns of the row. The ramp at that crossing still passes,
+  and B still settles within 4.41 ns (slice notes, Slow and hot).
+- The SNDR of a near-Nyquist sine stays near 22 dB, because the effective
+  sampling instant depends on the tap voltage and there is no
+  sample-and-hold. It reaches 24 dB up to about 10 MHz at the slow corner (24.1 dB at 9.9 MHz, 23.8 dB at 19.6 MHz)
+  (model sweep on commit 77ca353, with the former clock buffer, `doc/results/sweep.rst`).
+- The tap kick peaks near 60 mV during a conversion and settles to under
+  0.5 mV by the next edge.
+- With TEST low the test logic's first register stage follows B and T, which
+  the power figure includes.
+- Every open item is listed in `signoff/pending`.
