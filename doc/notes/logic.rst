@@ -236,6 +236,12 @@ commit a2fcabe took 84 s and gave:
      - 0.750 ns
      - 0.346 ns
 
+With the constraints renewed from the sign-off of commit 2ee82a4 (input
+delays up to 5.45 ns on B and 4.80 ns on T), the same bench on commit
+abab504 gave 0 violations, a setup slack of 4.9605 ns (slow) and 4.7337 ns
+(fast), a hold slack of 0.2214 ns and 0.1048 ns, and 0.135 uW of gated
+leakage.
+
 The router left 0 violations, with 0 antenna violations. The block holds 379
 cells: 123 flops (sg13g2_dfrbpq_1), the clock gate, 43 clock buffers, 22
 buffers from port buffering and timing repair (2 of them hold delays) and

@@ -43,7 +43,7 @@ runs the same checks on a fresh clone.
 | Model against transistors, transitions on a 2 mV a sample ramp, typical | 5 mV | 2.0 mV | met | model and extracted, `run` |
 | Power at 1.2 V, 27 C, 100 MS/s, near-Nyquist sine | 1 mW | 0.929 mW (VDD 0.632, ladder 0.297), with 0.15 uW of gated-logic leakage from the flow | met | extracted with logic cells as transistors, `run` |
 | Test mode, PASS window and planted-fall window | verdict 1 | 1 at tt, ss and ff | met | extracted slice, schematic leaves and RTL through d_cosim, `run` |
-| Test-logic route violations, setup and hold slack at the slow and fast Liberty corners, 5% derate | 0, 0 ns, 0 ns | 0, 4.7337 ns, 0.1048 ns | met | OpenROAD flow, `sim logic_flow` on the working tree of commit @FLOW_COMMIT@ |
+| Test-logic route violations, setup and hold slack at the slow and fast Liberty corners, 5% derate | 0, 0 ns, 0 ns | 0, 4.7337 ns, 0.1048 ns | met | OpenROAD flow, `sim logic_flow` on commit abab504 |
 | Test-logic bench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | met | RTL (Verilator lint, Icarus), `run` |
 | SNDR of a 49.7 MHz sine reached by 95% of 200 draws, slow corner (stretch) | 24 dB | 22.27, 22.24 and 22.14 dB | unmet, stretch | model, `run` |
 | Ladder kick, peak on any tap (stretch) | 6 mV | 58.6 mV (tt), 53.5 mV (ss), 63.1 mV (ff) | unmet, stretch | extracted, `run` |
