@@ -48,12 +48,12 @@ spice/adc_core.spice: spice/make_adc_core.py
 	$(PYTHON) $< > $@
 
 # DESIGN RUNS
-sim: netlists
+sim: netlists python-deps
 	signoff sim $(CONFIG) adc_ramp --corner $(corner)
 	@for run in build/signoff/dash_thermo.sim.adc_ramp/spec/adc_ramp/$(corner)*; do \
 	  echo "$$(basename $$run) $$(grep '^codes:' $$run/post.log)"; done
 
-testmode: netlists cosim
+testmode: netlists cosim python-deps
 	signoff sim $(CONFIG) testmode --corner $(corner)
 
 # CHECKS

@@ -46,5 +46,5 @@ layout-png: $(LAYOUT_DIR)/slice.gds
 
 # The converter's benches simulate the extracted slice, and CI checks the rules.
 all: layout
-signoff: layout
+signoff sim testmode mc: layout
 test: layout-rules

@@ -11,7 +11,7 @@ MC_DIR = build/mc/$(corner)
 
 .PHONY: mc
 
-mc: netlists
+mc: netlists python-deps
 	@rm -rf $(MC_DIR) && mkdir -p $(MC_DIR)
 	-signoff sim $(CONFIG) offset --corner $(corner) --samples $(MC_SAMPLES) --at tap=$(MC_TAPS) \
 	  -j $(MC_JOBS) --out $(MC_DIR)/signoff > $(MC_DIR)/sim.log 2>&1
