@@ -63,9 +63,18 @@ python-deps:
 pytest: python-deps
 	$(PYTHON) -m pytest -q tests
 
+# The slice's run goes alongside the converter's on two cores of its own.
+# signoff splits its cores evenly among the planted faults, which it runs
+# last, so one core over the machine's count gives each of the three faults
+# three: the model fault's three seeds then run side by side.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+SLICE_LOG := build/signoff_slice.log
+
 signoff: netlists cosim
-	status=0; signoff run $(CONFIG) || status=$$?; \
-	  signoff run $(SLICE_CONFIG) || status=$$?; exit $$status
+	@mkdir -p build
+	status=0; signoff run $(SLICE_CONFIG) -j 2 > $(SLICE_LOG) 2>&1 & slice=$$!; \
+	  signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=$$?; \
+	  wait $$slice || status=$$?; cat $(SLICE_LOG); exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

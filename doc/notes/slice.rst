@@ -253,8 +253,7 @@ The crossing runs covered slow and cold, fast and hot at 1.08 V, and the passive
 transistors. Slow transistors at 85 C were first run with the resized clock buffer (``signoff
 sim signoff/dash_thermo.toml decision --corner ss_1v08_m40 --at tap=1,15 --at temp=85``), and
 the decision then took 2.66 ns at tap 1 and 2.59 ns at tap 15, against 2.17 and 2.15 ns at
--40 C. Hot carriers are slower at ss, and the extracted wiring adds about 0.8 ns to the
-schematic's 1.86 ns. At tap 1 the first stage took 1.2 ns to pull fn 0.18 V below VDD, and the
+-40 C. The schematic decides in 1.86 ns there. At tap 1 the first stage took 1.2 ns to pull fn 0.18 V below VDD, and the
 SR latch took 0.48 ns from outp at half supply to T. The trials, each with the clock buffer of
 the encoder notes (Resized clock buffer), the decision on the extracted slice at ss_1v08_m40
 and the offset on the schematic at tt with the row's 30 seeds:
@@ -283,9 +282,14 @@ stronger tail draws more during the integration. The decision at ss and 1.08 V i
 
 We therefore kept the sizes of attempt 4. Every size tried that meets 2.5 ns at ss and 85 C
 misses either the offset row at tap 15 or the power row, so the crossing stays on the open
-list (decision_ss_hot) with 2.66 ns at tap 1 as its best figure within both rows. The cost
-sits in the layout: the schematic decides in 1.86 ns there, and the extracted wiring on fn and
-fp adds the rest, so shorter first-stage wiring is the way left to try.
+list (decision_ss_hot) with 2.66 ns at tap 1 as its best figure within both rows.
+
+We first read the 0.8 ns between the schematic and the extracted slice as wiring on fn and
+fp. That reading does not hold: the extraction puts only 6.8 fF on those nets. The plan
+review (Review of the drawn design, D1) traces the slow decision to the second stage instead.
+The clocked tail, the steering device and the latch pMOS stand three high, so at 1.08 V the
+second stage fires about 0.65 V below VDD, when the first stage's difference has already
+faded. A shorter pMOS stack, or steering devices that turn on sooner, is the way left to try.
 
 Design failures
 ---------------
@@ -382,4 +386,29 @@ scratch copy of commit 86fbb4b.
   refuses as a measurement it can't trust.
 - Input pair at 0.13 um length in both views. The layout script stopped on colliding stubs.
 
-None was kept, so the fault stands on the open list (fault_model).
+None of those four was kept. The fifth slip is the planted fault (pair_width_split). The
+pair's 2.5 um per device is taken for the width of a whole side and split over its four
+instances, so each is drawn 0.625 um wide in the schematic and in the layout. LVS matches
+(``signoff extract signoff/dash_thermo_slice.toml slice`` on the patched copy), the pair keeps
+a quarter of its area, and its threshold mismatch doubles. ``signoff sim
+signoff/dash_thermo.toml model --corner ss_1v08_m40 --samples 3 -j 3`` on a patched copy of
+commit 65daf8e gave:
+
+========================= ======================= =========================================
+Figure                    Correct slice           Patched slice, seeds 1 / 2 / 3
+========================= ======================= =========================================
+dnl_inl_yield             1.00 / 0.99 / 0.99      0.945 / 0.900 / 0.920
+                          (README, Results)
+Fitted sigma, tap 1       2.84 / 2.56 mV (ss,     5.18 / 5.56 / 5.12 mV
+                          seeds 1 / 2, model
+                          notes, Results)
+Fitted sigma, tap 15      4.86 / 4.61 mV          5.55 / 5.81 / 3.75 mV
+Worst DNL, worst INL      --                      0.91 / 1.17 / 1.36 LSB, 0.99 / 1.32 / 1.31
+                                                  LSB
+========================= ======================= =========================================
+
+The yield row is missed at every seed, so the fault is caught. The fitted spread doubles at
+tap 1 but moves little at tap 15. The fit rests on two slices a tap there, and at ss the first
+stage's difference has faded before the second stage fires, so the later stages carry more of
+the offset (plan review, Review of the drawn design, D1). Each patched run took about 17 CPU minutes, against 8.7 for
+the correct slice, with seven ngspice jobs on the eight cores.
