@@ -242,7 +242,12 @@ read with a few lines of our own). The figure stands on the open list (sndr).
 
 ``make model CORNER=ss`` on commit 77ca353, after ``make mc CORNER=ss MC_SAMPLES=4 MC_JOBS=3``,
 gave DNL within 0.12 LSB, INL within 0.28 LSB and SNDR from 22.31 to 22.84 dB for the four
-draws, all of which pass the linearity limit, in 6.3 CPU minutes.
+draws, all of which pass the linearity limit, in 6.3 CPU minutes. The same two targets ran
+again in a fresh clone of commit 65daf8e with an empty HOME, where ``make mc`` first builds the
+drawn slice that its bench simulates. The offset search gave sigmas of 1.3 mV at tap 1 and
+5.5 mV at tap 15 over its four draws, with every draw decided and hysteresis up to 2.3 mV at
+tap 15. The model then gave DNL within 0.11 LSB, INL within 0.27 LSB and SNDR from 22.54 to
+23.01 dB, and all four draws passed, in 9.9 CPU minutes.
 
 ``make sweep`` ran in a fresh clone of commit 77ca353 in 31 minutes of wall time (58 CPU
 minutes, two runs at a time), and every run finished. Its results file names that commit.
