@@ -249,10 +249,11 @@ drawn slice that its bench simulates. The offset search gave sigmas of 1.3 mV at
 tap 15. The model then gave DNL within 0.11 LSB, INL within 0.27 LSB and SNDR from 22.54 to
 23.01 dB, and all four draws passed, in 9.9 CPU minutes.
 
-``make sweep`` ran in a fresh clone of commit 77ca353 in 31 minutes of wall time (58 CPU
-minutes, two runs at a time), and every run finished. Its results file names that commit.
-The file was then written again from the same runs by the report script of the commit that
-added it, which only adds the line that points to the CSV. With 2,000 draws a corner, the yield
-is 0.997 and 0.9965 at ss (seeds 1 and 2) and 1.000 at tt and ff, and it stays above 0.95 up to
-1.25 times the fitted sigma at every corner. SNDR falls with input frequency at every corner and
-passes 24 dB in both seeds only below about 13 MHz at ss, 35 MHz at tt and 39 MHz at ff.
+``make sweep`` ran in a fresh clone of commit 65daf8e with an empty HOME in 45 minutes of
+wall time (two runs at a time, beside other jobs on the machine), and every run finished. Its
+results file names that commit. The sweep of commit 77ca353, before the clock buffer was
+resized, took 31 minutes. With 2,000 draws a corner, the yield is 0.9985 and 0.9975 at ss
+(seeds 1 and 2) and 1.000 at tt and ff, and it stays above 0.95 up to 1.25 times the fitted
+sigma at every corner. At 1.5 times it falls to 0.946 and 0.937 at ss. SNDR falls with input
+frequency at every corner and reaches 24 dB in both seeds only up to 9.9 MHz at ss, 29.4 MHz
+at tt and 39.2 MHz at ff, on the sweep's grid of input frequencies.

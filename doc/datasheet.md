@@ -151,8 +151,9 @@ Known limits
   and B still settles within 4.41 ns (slice notes, Slow and hot).
 - The SNDR of a near-Nyquist sine stays near 22 dB, because the effective
   sampling instant depends on the tap voltage and there is no
-  sample-and-hold. It reaches 24 dB up to about 10 MHz at the slow corner (24.1 dB at 9.9 MHz, 23.8 dB at 19.6 MHz)
-  (model sweep on commit 77ca353, with the former clock buffer, `doc/results/sweep.rst`).
+  sample-and-hold. It reaches 24 dB up to about 10 MHz at the slow corner
+  (24.20 dB at 9.9 MHz, 23.92 dB at 19.6 MHz, the worse of two seeds; model
+  sweep on commit 65daf8e, `doc/results/sweep.rst`).
 - The tap kick peaks near 60 mV during a conversion and settles to under
   0.5 mV by the next edge.
 - With TEST low the test logic's first register stage follows B and T, which
