@@ -130,3 +130,35 @@ takes its change windows from the edges of the counted samples only. On the adc_
 of the sign-off of commit 3c38a63 at ss_1v08_m40 it gives 2.3547 ns for the earliest change
 of T (test logic design notes, Flow, where the output_timing rows hold these figures to the
 logic's input delays).
+
+CI time
+-------
+
+``bash .ci/run`` in a fresh clone of commit 7487e39 took 62 min 52 s on eight cores, against
+39 min 24 s for commit 84eaf5a in the previous CI run and an aim of 45 minutes. The
+converter's rows took 3,039 s and the three planted faults 700 s. The test-mode bench is the
+longest run: its three corners took 40 to 44 minutes each in that run, where the same bench
+took 27 to 28.5 minutes a corner before. The fault on the input pair adds three model runs at
+ss (about 17 CPU minutes each on the patched slice). signoff gives each fault an equal share
+of its cores, so the converter's run takes one core over the machine's count and each fault
+gets three, and the slice's configuration runs alongside on two cores.
+
+Every converter deck runs ``.tran 50p`` with no maximum step, and ngspice then caps its step at
+the 50 ps print step. The test-mode bench writes 72,089 time points for its 158 cycles. Two
+scratch runs of commit 7487e39 with a 200 ps maximum step (``signoff sim``, tt_1v20_27) gave:
+
+=================== ================= ================= ==========================================
+Bench               Time points       Run time          Result
+=================== ================= ================= ==========================================
+adc_ramp, tt        13,743 (20,905)   5.6 CPU minutes   same codes at 27, -40 and 85 C; B settles
+                                      a run, four runs  within 2 ps of the CI run
+                                      side by side
+testmode, tt        56,870 (72,089)   21.6 minutes      verdict 1, both windows as in CI
+                                      (39 minutes)
+=================== ================= ================= ==========================================
+
+The figures in brackets are those of the 50 ps cap (CI run for adc_ramp, fresh clone of commit
+65daf8e for testmode, both with six or more other jobs on the machine, where the 200 ps
+runs had at most four beside them, so the run times compare only roughly). The looser step has not been carried
+into the benches: every converter row would have to be rerun on it, and the output timing rows
+hold T's settling with 14 ps to spare. It stays on the open list (ci_wall_time).

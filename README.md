@@ -30,9 +30,11 @@ input behind a 1.5 kohm rppd so that the kick of the input pair is common
 mode, drawn in Magic and simulated from its extracted layout in every
 converter bench. The clock buffer was resized in this round (encoder notes,
 Resized clock buffer). Each figure names the run that made it: `run` stands
-for `signoff run signoff/dash_thermo.toml` in the working tree of commit
-2ee82a4, and `sim` for `signoff sim signoff/dash_thermo.toml`. CI (below)
-runs the same checks on a fresh clone.
+for the `signoff run signoff/dash_thermo.toml` of `bash .ci/run` in a fresh
+clone of commit 7487e39 (Sign-off, below), and `sim` for `signoff sim
+signoff/dash_thermo.toml`. Every figure of the table was the same in the
+earlier run of the working tree of commit 2ee82a4, from which the plots were
+drawn.
 
 | Figure | Limit | Measured | Status | Source and run |
 |---|---|---|---|---|
@@ -54,8 +56,9 @@ runs the same checks on a fresh clone.
 | B and T against the logic's input delays (project rows output_timing_*) | see the test logic notes | B settles by 4.4054 ns and changes from 1.2874 ns, T by 3.7865 and from 1.0653 ns | met | extracted, `run` |
 | Gated-logic leakage added to the power figure (project row) | 0.15 uW | 0.135 uW | met | OpenROAD flow, typical Liberty, same `sim` |
 | Slice DRC, LVS, extraction, decision time and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, CI |
-| Planted faults: encoder select, layout, logic | caught | caught | met | `run` and CI |
-| Planted fault that moves a model figure | caught | not planted | open list | slice notes, Planted fault for the model |
+| Planted faults: encoder select (ramp_typical), logic (logic_bench) | caught | caught | met | `run` |
+| Planted fault in the slice that moves a model figure: input pair split over its instances (dnl_inl_yield) | caught | yield 0.945 / 0.900 / 0.920 (seeds 1 to 3) | met | model on the patched extracted slice, `run` |
+| Planted layout fault (lvs of the slice) | caught | caught | met | `signoff run signoff/dash_thermo_slice.toml`, CI |
 
 Other figures:
 
@@ -68,9 +71,9 @@ Other figures:
   0.7 mV. It is an estimate from .noise at the integration operating point.
 - The effective sampling instant moves from 1.34 ns after the CLK pin edge at
   tap 1 to 0.78 ns at tap 15 (ss, model block data), which sets the SNDR.
-- `make sweep` (model, 2,000 draws a corner, results in `doc/results/`) and
-  `make mc CORNER=ss` with `make model CORNER=ss` run outside CI (model
-  notes).
+- `make sweep` (model, 2,000 draws a corner, results in `doc/results/`,
+  fresh clone of commit 65daf8e) and `make mc CORNER=ss` with `make model
+  CORNER=ss` (fresh clone of the same commit) run outside CI (model notes).
 - The thresholds assume a 100 ohm VIN source. With 50 or 200 ohm the lone
   slice's trip points move by -4.5 to -8.4 mV or +8.1 to +14.8 mV across the
   taps (design review, K2).
@@ -98,7 +101,15 @@ and adds the leaf cells, the drawn slice, the benches and the planted faults.
 `signoff/dash_thermo_slice.toml` is the drawn slice's own configuration, of
 kind analog: DRC with the kit's KLayout deck, LVS with Magic and netgen,
 capacitance extraction, the planted layout fault and the decision_time row on
-the extracted slice. `make test` runs both.
+the extracted slice. `make test` runs both, the slice's on two cores beside
+the converter's.
+
+`bash .ci/run` in a fresh clone of commit 7487e39, with an empty HOME and
+only the shared documents beside it, exited 0 in 62 min 52 s on eight cores:
+SIGNOFF OPEN for dash_thermo, whose one failing row (decision_ss_hot) is on
+the open list, and SIGNOFF PASS for dash_thermo_slice. The converter's rows
+took 3,039 s and its three planted faults 700 s. That is over the 45 minutes
+that CI aims at (open list, ci_wall_time).
 
 Getting started
 ---------------

@@ -14,9 +14,10 @@ Each figure below names its source and its run. The sources are the
 extracted layout of the comparator slice (with the clock buffer, encoder
 and logic cells from their schematics), the schematic, and the behavioural
 Python model, whose parameters come from block simulations at the same
-corner. `run` stands for `signoff run signoff/dash_thermo.toml` in the
-working tree of commit 2ee82a4, and `sim` for one bench of that
-configuration (README, Results).
+corner. `run` stands for the `signoff run signoff/dash_thermo.toml` of CI
+in a fresh clone of commit 7487e39, whose figures equal those of the earlier
+run of the working tree of commit 2ee82a4 that the plots were drawn from,
+and `sim` for one bench of that configuration (README, Results).
 
 Ports
 -----
