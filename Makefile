@@ -65,8 +65,8 @@ pytest: python-deps
 
 # The slice's run goes alongside the converter's on two cores of its own.
 # signoff splits its cores evenly among the planted faults, which it runs
-# last, so one core over the machine's count gives each of the three faults
-# three: the model fault's three seeds then run side by side.
+# last. On eight cores, nine give each of the three faults three, so the
+# model fault's three seeds run side by side; eight would give them two.
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 SLICE_LOG := build/signoff_slice.log
 
