@@ -67,6 +67,8 @@ pytest: python-deps
 # signoff splits its cores evenly among the planted faults, which it runs
 # last. On eight cores, nine give each of the three faults three, so the
 # model fault's three seeds run side by side; eight would give them two.
+# Each model run also runs its mismatch deck beside its nominal slices for
+# a few minutes (converter notes, CI time).
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 SLICE_LOG := build/signoff_slice.log
 

@@ -13,7 +13,7 @@ vin vin_src 0 pwl(0 {v_start} {t_start} {v_start} {t_end} {v_end})
 
 .include $ROOT/benches/common/converter.spice
 
-.tran 50p {first_edge + (lead + counted)*period}
+.tran 50p {first_edge + (lead + counted)*period} 0 200p
 
 .control
 set wr_singlescale

@@ -9,7 +9,7 @@ vin vin_src 0 pulse({vrefn} {vrefp} {first_edge + period/2} 100p 100p {period - 
 
 .include $ROOT/benches/common/converter.spice
 
-.tran 50p {first_edge + samples*period}
+.tran 50p {first_edge + samples*period} 0 200p
 
 .control
 set wr_singlescale

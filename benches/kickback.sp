@@ -9,7 +9,7 @@ vin vin_src 0 sin({vmid} {vamp} {fin} {first_edge} 0 0)
 
 .include $ROOT/benches/common/converter.spice
 
-.tran 50p {first_edge + samples*period}
+.tran 50p {first_edge + samples*period} 0 200p
 
 .control
 set wr_singlescale

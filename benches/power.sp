@@ -44,7 +44,7 @@ xreg_t13 reg_t13 gclk t13 rst_n vdd 0 sg13g2_dfrbpq_1
 xreg_t14 reg_t14 gclk t14 rst_n vdd 0 sg13g2_dfrbpq_1
 xreg_t15 reg_t15 gclk t15 rst_n vdd 0 sg13g2_dfrbpq_1
 
-.tran 50p {first_edge + (samples + 2)*period + 1n}
+.tran 50p {first_edge + (samples + 2)*period + 1n} 0 200p
 
 .control
 set wr_singlescale

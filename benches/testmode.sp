@@ -40,7 +40,7 @@ alogic [drst_n dtest dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 d
 aout [dsout_valid dsout dmiss dpass] [sout_valid sout miss pass] level
 .model level dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
-.tran 50p {edge(158) + 1n}
+.tran 50p {edge(158) + 1n} 0 200p
 
 .control
 set wr_singlescale

@@ -43,4 +43,10 @@ ct13 t13 0 10f
 ct14 t14 0 10f
 ct15 t15 0 10f
 
+* The ramp, agreement, power, kickback, alternating, trip and test-mode
+* decks run .tran 50p STOP 0 200p. Without the 200 ps maximum step ngspice
+* caps its step at the 50 ps print step, and the quiet part of each cycle
+* costs about a third of the time points. At tt with 85 C, adc_ramp gave the
+* same codes and its B and T times within 7 ps in 301 and 322 s against
+* 404 s (converter notes, CI time). The decision deck keeps its own 20 ps.
 .option method=gear reltol=1e-4

@@ -5,6 +5,7 @@ import csv
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -67,10 +68,14 @@ def show(name, value, digits=4):
 
 
 # BLOCK DATA
-def block_data(folder, header, corner):
+def report(text):
+    print(text, flush=True)
+
+
+def block_data(folder, header, corner, ladder_data=None):
     """Characterise the corner from a nominal header and keep the data beside the run."""
     block = characterise.characterise(folder / "blocks", corner, header, setting("SIGNOFF_NETLIST"), ROOT,
-                                      report=lambda text: print(text, flush=True))
+                                      report=report, ladder_data=ladder_data)
     block.save(folder / "blocks.npz")
     return block
 
@@ -144,10 +149,22 @@ def with_mismatch():
     # The header carries this sample's mismatch sections. The block data
     # take the same corner's plain sections, and the run fails if there is
     # no mismatch section to swap.
-    block = block_data(folder, decks.nominal_header(header, required=True), corner)
+    nominal = decks.nominal_header(header, required=True)
+    netlist = setting("SIGNOFF_NETLIST")
+
+    # The mismatch run needs only the ladder's taps, so it runs beside the
+    # nominal slices, each in its own folder and its own ngspice: two runs
+    # at once for the first few minutes, to shorten the bench and the fault
+    # that runs it three times over (converter notes, CI time).
+    ladder_data = characterise.ladder(folder / "blocks", nominal, netlist, ROOT, report)
+    tap_voltages = {index: float(value) for index, value in enumerate(ladder_data[0])}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        mismatch_job = pool.submit(characterise.mismatch_run, folder / "mismatch", header, netlist, tap_voltages)
+        block = block_data(folder, nominal, corner, ladder_data)
+        taps, trips = mismatch_job.result()
     check_resistor_noise(block)
     model, systematic = converter.comparators(block)
-    taps, offsets = characterise.mismatch_trips(folder / "mismatch", header, setting("SIGNOFF_NETLIST"), block)
+    offsets = trips - block.trips[taps - 1]
     sigmas = mismatch.fit_sigma(taps, offsets)(np.arange(1, TAPS + 1))
     np.savetxt(folder / "mismatch_offsets.csv", np.column_stack([taps, offsets * 1e3]), delimiter=",",
                header="tap,offset_mv", comments="", fmt=["%d", "%.4f"])

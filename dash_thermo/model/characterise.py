@@ -1,4 +1,5 @@
-"""The characterisation runs of one corner, one ngspice job at a time."""
+"""The characterisation runs of one corner. Each ngspice run is one thread;
+the model bench runs the mismatch deck beside the nominal slices (bench)."""
 
 import re
 from pathlib import Path
@@ -28,9 +29,23 @@ def segment_of(root):
     return "\n".join(cells["segment"]) + "\n"
 
 
-def characterise(folder, corner, header, netlist, root, report=print):
-    """Block data at one corner from a nominal header: the ladder, the
-    fifteen slices on stiff sources, the resistors' noise and the input stage's noise."""
+def ladder(folder, header, netlist, root, report=print):
+    """The ladder in reset from a nominal header: its taps, its current and
+    its RC network as read_ladder returns them."""
+    netlist = Path(netlist).resolve()
+    deck = decks.ladder_deck(decks.supply_of(header), segment_of(root), vin_level=0.85)
+    text = ngspice.run(folder, "ladder", decks.assemble("dash-thermo ladder in reset", header, netlist, deck))
+    data = read_ladder(text)
+    _, ladder_current, _, capacitance, vin_capacitance = data
+    report(f"ladder: {ladder_current * 1e6:.1f} uA, tap capacitance {np.mean(np.diag(capacitance)) * 1e15:.1f} fF, "
+           f"input capacitance {vin_capacitance * 1e15:.1f} fF")
+    return data
+
+
+def characterise(folder, corner, header, netlist, root, report=print, ladder_data=None):
+    """Block data at one corner from a nominal header: the ladder (run here
+    unless ladder_data gives it), the fifteen slices on stiff sources, the
+    resistors' noise and the input stage's noise."""
     folder = Path(folder)
     netlist = Path(netlist).resolve()
     netlist_text = netlist.read_text()
@@ -38,12 +53,10 @@ def characterise(folder, corner, header, netlist, root, report=print):
     temperature = temperature_of(header)
 
     # LADDER
-    deck = decks.ladder_deck(vdd, segment_of(root), vin_level=0.85)
-    text = ngspice.run(folder, "ladder", decks.assemble("dash-thermo ladder in reset", header, netlist, deck))
-    taps, ladder_current, conductance, capacitance, vin_capacitance = read_ladder(text)
+    if ladder_data is None:
+        ladder_data = ladder(folder, header, netlist, root, report)
+    taps, ladder_current, conductance, capacitance, vin_capacitance = ladder_data
     tap_voltages = {index: float(value) for index, value in enumerate(taps)}
-    report(f"ladder: {ladder_current * 1e6:.1f} uA, tap capacitance {np.mean(np.diag(capacitance)) * 1e15:.1f} fF, "
-           f"input capacitance {vin_capacitance * 1e15:.1f} fF")
 
     # SLICES
     schedule = decks.block_schedule()
@@ -108,17 +121,16 @@ def characterise(folder, corner, header, netlist, root, report=print):
                      resistor_noise=resistor_noise)
 
 
-def mismatch_trips(folder, header, netlist, block):
+def mismatch_run(folder, header, netlist, tap_voltages):
     """Trip points of thirty slices with mismatch, two arrays of fifteen, each
-    slice on its own tap, less the nominal trip at that tap."""
+    slice on its own tap: the taps and the trips."""
     vdd = decks.supply_of(header)
     schedule = decks.trip_schedule()
     layout = MISMATCH_LAYOUT
-    deck = decks.slice_deck(layout, schedule, block.tap_voltages, vdd, "mismatch.dat")
+    deck = decks.slice_deck(layout, schedule, tap_voltages, vdd, "mismatch.dat")
     ngspice.run(folder, "mismatch", decks.assemble("dash-thermo slices with mismatch", header,
                                                    Path(netlist).resolve(), deck),
                 outputs=["mismatch.dat"])
     waves = load_table(Path(folder) / "mismatch.dat")
-    trips = read_trips(waves, len(layout.taps), schedule, vdd)
-    taps = np.array(layout.taps)
-    return taps, trips - block.trips[taps - 1]
+    return np.array(layout.taps), read_trips(waves, len(layout.taps), schedule, vdd)
+

@@ -143,22 +143,47 @@ ss (about 17 CPU minutes each on the patched slice). signoff gives each fault an
 of its cores, so the converter's run takes one core over the machine's count and each fault
 gets three, and the slice's configuration runs alongside on two cores.
 
-Every converter deck runs ``.tran 50p`` with no maximum step, and ngspice then caps its step at
-the 50 ps print step. The test-mode bench writes 72,089 time points for its 158 cycles. Two
-scratch runs of commit 7487e39 with a 200 ps maximum step (``signoff sim``, tt_1v20_27) gave:
+Every converter deck ran ``.tran 50p`` with no maximum step, and ngspice then caps its step
+at the 50 ps print step. Scratch runs of the working tree of commit 75d6c08 (``signoff sim``
+or ngspice on the same deck, one thread a run, four runs side by side, tt_1v20_27) compared
+the cap, a 200 ps maximum step, the KLU solver and a looser ``reltol``:
 
-=================== ================= ================= ==========================================
-Bench               Time points       Run time          Result
-=================== ================= ================= ==========================================
-adc_ramp, tt        13,743 (20,905)   5.6 CPU minutes   same codes at 27, -40 and 85 C; B settles
-                                      a run, four runs  within 2 ps of the CI run
-                                      side by side
-testmode, tt        56,870 (72,089)   21.6 minutes      verdict 1, both windows as in CI
-                                      (39 minutes)
-=================== ================= ================= ==========================================
+=========================================== =========== ======== =========================================
+adc_ramp at tt, 85 C                        Time points Run time Against the 50 ps cap
+=========================================== =========== ======== =========================================
+50 ps cap (the benches before)              20,528      404 s
+200 ps maximum step                         13,233      301 s,   same codes; B and T times within 7 ps
+                                                        322 s
+500 ps maximum step                         12,011      318 s    same codes; within 5 ps
+1 ns maximum step                           11,766      302 s    same codes; within 6 ps
+KLU                                         20,535      355 s    same codes
+KLU and 200 ps                              13,217      281 s    same codes; within 5 ps
+KLU, 200 ps, reltol 3e-4                    9,385       205 s    the 13-to-14 transition one sample
+                                                                 early; B settles 23 ps sooner
+KLU, 200 ps, reltol 1e-3                    6,796       145 s    the same transition moved; B settles
+                                                                 74 ps sooner
+KLU, 200 ps, reltol 1e-3, trapezoidal       5,742       118 s    the 11-to-12 transition one sample late
+=========================================== =========== ======== =========================================
 
-The figures in brackets are those of the 50 ps cap (CI run for adc_ramp, fresh clone of commit
-65daf8e for testmode, both with six or more other jobs on the machine, where the 200 ps
-runs had at most four beside them, so the run times compare only roughly). The looser step has not been carried
-into the benches: every converter row would have to be rerun on it, and the output timing rows
-hold T's settling with 14 ps to spare. It stays on the open list (ci_wall_time).
+At -40 C the 50 ps cap took 833 s, 200 ps 673 s, KLU 755 s and both 593 s, with the same
+codes in each; at 27 C they took 431, 333, 393 and 304 s, with the same codes. The test-mode
+bench at tt took 1,514 s for 72,089 points with the cap, 1,345 s for 56,871 points with
+200 ps (with two model runs beside it) and 1,164 s for 56,754 points with KLU and 200 ps, each
+with verdict 1. A longer step than 200 ps gains little, because the edges and the decisions
+set the step for most of each cycle. ``reltol`` stays at 1e-4: loosening it moves a
+transition and the output times by tens of picoseconds, where the output timing rows keep
+14 ps. KLU is not used: on the model's fifteen-slice deck at ss its operating point failed
+(gmin and source stepping both failed, and its transient operating point was still running
+after 20 minutes, where the default solver finished the whole deck in 328 s).
+
+What was adopted:
+
+- Every converter deck but the decision bench's runs ``.tran 50p STOP 0 200p``.
+- The model bench runs its thirty-slice mismatch deck beside the fifteen nominal slices,
+  since it needs only the ladder's taps, each in its own folder and its own single-thread
+  ngspice. Two seeds at ss_1v08_m40 gave every figure as in the CI run of commit 7487e39,
+  in 478 s of wall time for both (11.4 and 11.5 CPU minutes); in that CI run each seed
+  took 17 to 18 minutes among nine jobs, with the two decks one after the other. The
+  planted pair fault runs this bench three times at the end of the sign-off, so the change
+  shortens the fault phase as well.
+- ``.ci/run`` prints the CPU minutes of ``make test`` beside its wall time.
