@@ -187,3 +187,49 @@ What was adopted:
   planted pair fault runs this bench three times at the end of the sign-off, so the change
   shortens the fault phase as well.
 - ``.ci/run`` prints the CPU minutes of ``make test`` beside its wall time.
+
+The CI run of commit 8e0433c, with both changes, took 43 min 8 s on eight cores (fresh clone,
+empty HOME, only the shared documents beside it), and ``make test`` used 291 CPU minutes. The
+converter's rows took 2,108 s and the three planted faults 455 s. The test-mode bench was the
+longest run, 28 to 32 minutes a corner, with the agreement bench at 32 minutes. That is under
+the 45 minutes that CI must keep to, and over the 30 minutes that it aims at (open list,
+ci_wall_time).
+
+Every row gave the same verdict as in the run of commit 7487e39, and these figures moved:
+
+- Power 0.92749 mW against 0.92913 mW; the tap kick 58.7 / 53.6 / 63.0 mV against
+  58.6 / 53.5 / 63.1 mV at tt / ss / ff; the largest tap error at the next edge 0.18 / 0.41 /
+  0.07 mV against 0.20 / 0.45 / 0.08 mV. The tap error is a few times the 0.1 mV that
+  reltol 1e-4 allows on a 1 V node, so a change of a tenth of it lies within the
+  simulator's tolerance.
+- On the agreement ramp (2 mV a sample, tt) transitions 9, 10 and 11 of the transistor
+  converter came one sample (2 mV) lower; the largest difference from the model stays 2.0 mV.
+  On the ramp at ff and -40 C the 9-to-10 transition came one sample (6.25 mV) later.
+  Every other ramp gave the same codes.
+- The latest settling at ss_1v08_m40 and 85 C fell from 4.4054 to 4.1044 ns on B and from
+  3.7865 to 3.4863 ns on T, and at -40 C from 3.9236 to 3.7350 ns and from 2.9518 to
+  2.7689 ns (counted sample 14 there, against 3.42 ns or less for the rest). Every other
+  figure of the output timing moved by 16 ps at most.
+
+The last is not a gain. It comes from one sample: counted sample 3 of that ramp lands on tap
+1's trip point, and how late it resolves, or whether it resolves to 1 at all, follows the
+simulator's numerics. The same deck, run with other settings (ngspice, one thread each):
+
+=============================== ========== ========== ======================================
+Step and tolerance              B settles  T settles  Counted sample 3
+=============================== ========== ========== ======================================
+50 ps, reltol 1e-4 (CI before)  4.4054 ns  3.7865 ns  decides 1, B at 4.405 ns
+50 ps, reltol 3e-5              4.4784 ns  3.8617 ns  decides 1, B at 4.478 ns
+100 ps, reltol 1e-4             4.1526 ns  3.5360 ns  decides 1
+200 ps, reltol 1e-4 (CI now)    4.1044 ns  3.4863 ns  decides 1, B at 4.104 ns
+200 ps, reltol 3e-5             4.2892 ns  3.6720 ns  decides 1
+20 ps, reltol 1e-4              4.0121 ns  3.0595 ns  decides 0; sample 4 decides 1 by 3.62 ns
+=============================== ========== ========== ======================================
+
+Every other sample settles within 4.01 ns in both CI runs. The output_timing_b_settle and
+output_timing_t_settle rows (4.45 and 3.80 ns) are missed at 50 ps with reltol 3e-5, so they
+are met only as one draw of a sample at the trip point, whichever step the benches take. A
+settling figure that does not rest on where a ramp sample happens to fall needs a bench
+that sets the overdrive, as the decision bench does; the restored limits of the plan
+review (D4) should be judged on such a figure. This stands on the open list
+(output_timing_spread).

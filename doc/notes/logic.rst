@@ -210,6 +210,14 @@ both temperature ends: B settles by 4.45 ns and changes no earlier than
 or faster converter then fails CI before it breaks the logic's timing, and
 the constraints and this table must be renewed with it.
 
+In the CI run of commit 8e0433c, whose converter decks take a 200 ps maximum
+step, the latest settling at ss_1v08_m40 read 4.1044 ns on B and 3.4863 ns
+on T at 85 C, and 3.7350 and 2.7689 ns at -40 C; the other figures of the
+table moved by 16 ps at most. The settling maxima come from single samples
+that land at a trip point, and over six step and tolerance settings the 85 C
+figures read 4.01 to 4.48 ns and 3.06 to 3.86 ns (converter notes, CI time;
+open list, output_timing_spread). The input delays above were kept.
+
 Results
 ~~~~~~~
 

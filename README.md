@@ -31,10 +31,12 @@ mode, drawn in Magic and simulated from its extracted layout in every
 converter bench. The clock buffer was resized in this round (encoder notes,
 Resized clock buffer). Each figure names the run that made it: `run` stands
 for the `signoff run signoff/dash_thermo.toml` of `bash .ci/run` in a fresh
-clone of commit 7487e39 (Sign-off, below), and `sim` for `signoff sim
-signoff/dash_thermo.toml`. Every figure of the table was the same in the
-earlier run of the working tree of commit 2ee82a4, from which the plots were
-drawn.
+clone of commit 8e0433c (Sign-off, below), and `sim` for `signoff sim
+signoff/dash_thermo.toml`. That commit gave the converter decks a 200 ps
+maximum step; the figures that moved with it against the CI run of commit
+7487e39 and the earlier run of the working tree of commit 2ee82a4, from
+which the plots were drawn, are power, the tap kick, the tap settling and
+the output timing (converter notes, CI time).
 
 | Figure | Limit | Measured | Status | Source and run |
 |---|---|---|---|---|
@@ -43,17 +45,17 @@ drawn.
 | Offset sigma, 30 draws, typical, taps 1 and 15 | 4 mV | 2.81 mV at tap 1, 3.80 mV at tap 15 | met | schematic, `run` |
 | DNL and INL within 0.75 LSB, share of 200 draws, slow corner | 0.95 | 1.00, 0.99 and 0.99 (seeds 1 to 3) | met | model, `run` |
 | Model against transistors, transitions on a 2 mV a sample ramp, typical | 5 mV | 2.0 mV | met | model and extracted, `run` |
-| Power at 1.2 V, 27 C, 100 MS/s, near-Nyquist sine | 1 mW | 0.929 mW (VDD 0.632, ladder 0.297), with 0.15 uW of gated-logic leakage from the flow | met | extracted with logic cells as transistors, `run` |
+| Power at 1.2 V, 27 C, 100 MS/s, near-Nyquist sine | 1 mW | 0.927 mW (VDD 0.630, ladder 0.297), with 0.15 uW of gated-logic leakage from the flow | met | extracted with logic cells as transistors, `run` |
 | Test mode, PASS window and planted-fall window | verdict 1 | 1 at tt, ss and ff | met | extracted slice, schematic leaves and RTL through d_cosim, `run` |
 | Test-logic route violations, setup and hold slack at the slow and fast Liberty corners, 5% derate | 0, 0 ns, 0 ns | 0, 4.7337 ns, 0.1048 ns | met | OpenROAD flow, `sim logic_flow` on commit abab504 |
 | Test-logic bench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | met | RTL (Verilator lint, Icarus), `run` |
 | SNDR of a 49.7 MHz sine reached by 95% of 200 draws, slow corner (stretch) | 24 dB | 22.27, 22.24 and 22.14 dB | unmet, stretch | model, `run` |
-| Ladder kick, peak on any tap (stretch) | 6 mV | 58.6 mV (tt), 53.5 mV (ss), 63.1 mV (ff) | unmet, stretch | extracted, `run` |
+| Ladder kick, peak on any tap (stretch) | 6 mV | 58.7 mV (tt), 53.6 mV (ss), 63.0 mV (ff) | unmet, stretch | extracted, `run` |
 | Ramp with ff transistors at 1.08 V and 85 C (project row) | 0 | 0 | met | extracted, `run` |
 | Decision with ff transistors at 1.08 V and 85 C (project row) | 2.5 ns | 1.77 / 1.64 ns | met | extracted, `run` |
 | Decision with ss transistors at 1.08 V and 85 C (project row decision_ss_hot) | 2.5 ns | 2.66 / 2.59 ns | unmet, open list | extracted, `run` |
-| Tap settling before the next edge, full-scale alternating input (project row) | 1 mV | 0.20 mV (tt), 0.45 mV (ss), 0.08 mV (ff) | met | extracted, `run` |
-| B and T against the logic's input delays (project rows output_timing_*) | see the test logic notes | B settles by 4.4054 ns and changes from 1.2874 ns, T by 3.7865 and from 1.0653 ns | met | extracted, `run` |
+| Tap settling before the next edge, full-scale alternating input (project row) | 1 mV | 0.18 mV (tt), 0.41 mV (ss), 0.07 mV (ff) | met | extracted, `run` |
+| B and T against the logic's input delays (project rows output_timing_*) | see the test logic notes | B settles by 4.1044 ns and changes from 1.2864 ns, T by 3.4863 and from 1.0650 ns; the settling figures rest on one sample at tap 1's trip point and read 4.01 to 4.48 ns and 3.06 to 3.86 ns over the step and tolerance settings tried | met in `run`, open list output_timing_spread | extracted, `run` |
 | Gated-logic leakage added to the power figure (project row) | 0.15 uW | 0.135 uW | met | OpenROAD flow, typical Liberty, same `sim` |
 | Slice DRC, LVS, extraction, decision time and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, CI |
 | Planted faults: encoder select (ramp_typical), logic (logic_bench) | caught | caught | met | `run` |
@@ -65,8 +67,9 @@ Other figures:
 - Transitions of the ramp lie within one sample (6.25 mV) of ideal at every
   corner and temperature end but ss at -40 C, where they lie within two
   (`run`, open list ladder_bow).
-- B settles 4.41 ns after the clock edge at ss and 85 C, inside the 4.5 ns of
-  the timing budget (`run`).
+- B settles 4.10 ns after the clock edge at ss and 85 C in `run`, and 4.01 to
+  4.48 ns over the step and tolerance settings tried, inside the 4.5 ns of the
+  timing budget (converter notes, CI time).
 - The model's noise estimate is at most 0.33 mV rms (ss), against a budget of
   0.7 mV. It is an estimate from .noise at the integration operating point.
 - The effective sampling instant moves from 1.34 ns after the CLK pin edge at
@@ -104,12 +107,16 @@ capacitance extraction, the planted layout fault and the decision_time row on
 the extracted slice. `make test` runs both, the slice's on two cores beside
 the converter's.
 
-`bash .ci/run` in a fresh clone of commit 7487e39, with an empty HOME and
-only the shared documents beside it, exited 0 in 62 min 52 s on eight cores:
-SIGNOFF OPEN for dash_thermo, whose one failing row (decision_ss_hot) is on
-the open list, and SIGNOFF PASS for dash_thermo_slice. The converter's rows
-took 3,039 s and its three planted faults 700 s. That is over the 45 minutes
-that CI aims at (open list, ci_wall_time).
+`bash .ci/run` in a fresh clone of commit 8e0433c, with an empty HOME and
+only the shared documents beside it, exited 0 in 43 min 8 s on eight cores,
+with 291 CPU minutes of `make test`: SIGNOFF OPEN for dash_thermo, whose one
+failing row (decision_ss_hot) is on the open list, and SIGNOFF PASS for
+dash_thermo_slice. The converter's rows took 2,108 s and its three planted
+faults 455 s. That is under the 45 minutes that CI must keep to and over the
+30 that it aims at (open list, ci_wall_time). The CI run of commit 7487e39
+took 62 min 52 s, before the converter decks got a 200 ps maximum step and
+the model bench ran its mismatch deck beside its nominal slices (converter
+notes, CI time).
 
 Getting started
 ---------------

@@ -15,9 +15,12 @@ extracted layout of the comparator slice (with the clock buffer, encoder
 and logic cells from their schematics), the schematic, and the behavioural
 Python model, whose parameters come from block simulations at the same
 corner. `run` stands for the `signoff run signoff/dash_thermo.toml` of CI
-in a fresh clone of commit 7487e39, whose figures equal those of the earlier
-run of the working tree of commit 2ee82a4 that the plots were drawn from,
-and `sim` for one bench of that configuration (README, Results).
+in a fresh clone of commit 8e0433c, and `sim` for one bench of that
+configuration (README, Results). The plots were drawn from the earlier run
+of the working tree of commit 2ee82a4. That run and the CI run of commit
+7487e39 gave the same figures as `run` but for power, the tap kick, the tap
+error at the next edge and the output timing, which moved when the converter
+benches took a 200 ps maximum step (converter notes, CI time).
 
 Ports
 -----
@@ -73,11 +76,11 @@ Characteristics
 | Decision time, 12.5 mV overdrive, taps 1 and 15 | tt / ss / ff | | 1.78 / 2.17 / 1.60 ns | 2.17 ns | extracted, `run` |
 | Decision time, 12.5 mV overdrive | ss at 85 C | | | 2.66 ns | extracted, `run` (over the 2.5 ns limit) |
 | Effective sampling instant after the CLK edge | ss, tap 1 / tap 15 | | 1.34 / 0.78 ns | | model block data, `run` |
-| B settled after the CLK edge | every corner and temperature end | | | 4.41 ns | extracted, `run` |
+| B settled after the CLK edge | every corner and temperature end | | | 4.10 ns | extracted, `run`; 4.01 to 4.48 ns over the step and tolerance settings tried, from one sample at tap 1's trip point (converter notes, CI time) |
 | B and T held after the CLK edge | every corner and temperature end | 1.29 / 1.07 ns | | | extracted, `run` |
-| Tap error at the next edge, full-scale alternating input | tt / ss / ff | | 0.20 / 0.45 / 0.08 mV | | extracted, `run` |
-| Tap kick, peak | tt / ss / ff, near-Nyquist sine | | 58.6 / 53.5 / 63.1 mV | | extracted, `run` |
-| Power, 100 MS/s, near-Nyquist sine | 1.2 V, 27 C | | 0.929 mW | 1 mW | extracted with logic cells as transistors, `run` |
+| Tap error at the next edge, full-scale alternating input | tt / ss / ff | | 0.18 / 0.41 / 0.07 mV | | extracted, `run` |
+| Tap kick, peak | tt / ss / ff, near-Nyquist sine | | 58.7 / 53.6 / 63.0 mV | | extracted, `run` |
+| Power, 100 MS/s, near-Nyquist sine | 1.2 V, 27 C | | 0.927 mW | 1 mW | extracted with logic cells as transistors, `run` |
 | of which ladder (REFP current at VDD) | 1.2 V, 27 C | | 0.297 mW | | extracted, `run` |
 | of which gated test-logic leakage | 1.20 V, 25 C | | 0.15 uW | | OpenROAD flow report, `sim logic_flow` |
 | Clock buffer edges, 10 to 90% | tt / ss / ff | | 91 / 123 / 76 ps | | schematic, `sim clock_edges` on commit aa43570 |
@@ -149,12 +152,13 @@ Known limits
 
 - The decision at 12.5 mV takes 2.66 ns with slow transistors at 1.08 V and
   85 C, over the 2.5 ns of the row. The ramp at that crossing still passes,
-  and B still settles within 4.41 ns (slice notes, Slow and hot).
+  and B still settles within 4.48 ns at worst over the step and tolerance
+  settings tried (slice notes, Slow and hot; converter notes, CI time).
 - The SNDR of a near-Nyquist sine stays near 22 dB, because the effective
   sampling instant depends on the tap voltage and there is no
   sample-and-hold. It reaches 24 dB up to about 10 MHz at the slow corner
   (24.20 dB at 9.9 MHz, 23.92 dB at 19.6 MHz, the worse of two seeds; model
-  sweep on commit 65daf8e, `doc/results/sweep.rst`).
+  sweep on commit 65daf8e, in the committed sweep results).
 - The tap kick peaks near 60 mV during a conversion and settles to under
   0.5 mV by the next edge.
 - With TEST low the test logic's first register stage follows B and T, which
