@@ -205,7 +205,12 @@ Every row gave the same verdict as in the run of commit 7487e39, and these figur
 - On the agreement ramp (2 mV a sample, tt) transitions 9, 10 and 11 of the transistor
   converter came one sample (2 mV) lower; the largest difference from the model stays 2.0 mV.
   On the ramp at ff and -40 C the 9-to-10 transition came one sample (6.25 mV) later.
-  Every other ramp gave the same codes.
+  Every other ramp gave the same codes. The agreement deck of that run, rerun with 100 ps
+  and with 20 ps steps (ngspice, one thread each), moved other transitions by one sample
+  as well: at 100 ps transitions 10 and 11 as at 200 ps, and at 20 ps transitions 3, 4 and
+  12 the other way. The largest difference from the model was 2.0 mV at all four steps,
+  so the thresholds carry about a millivolt of the simulator's numerics and the
+  model_agreement row (5 mV) holds at each.
 - The latest settling at ss_1v08_m40 and 85 C fell from 4.4054 to 4.1044 ns on B and from
   3.7865 to 3.4863 ns on T, and at -40 C from 3.9236 to 3.7350 ns and from 2.9518 to
   2.7689 ns (counted sample 14 there, against 3.42 ns or less for the rest). Every other
@@ -233,3 +238,10 @@ settling figure that does not rest on where a ramp sample happens to fall needs 
 that sets the overdrive, as the decision bench does; the restored limits of the plan
 review (D4) should be judged on such a figure. This stands on the open list
 (output_timing_spread).
+
+The design targets were run again, each in its own fresh clone of commit 0bc0194 with an
+empty HOME: ``make sim`` (adc_ramp at tt, both temperature ends and 1.08 V, every row met),
+``make testmode`` (verdict 1, 24 min 40 s), and ``make mc CORNER=ss MC_SAMPLES=4 MC_JOBS=2``
+followed by ``make model CORNER=ss`` (14 min 15 s and 7 min 24 s). ``make sweep`` was not run
+again; it calls the same mismatch function as the model bench, whose figures in the CI run
+of commit 8e0433c equal those of the run before.
