@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise, converter, decks, linearity, mismatch, ngspice, spectrum
-from .blocks import BlockError
+from .blocks import BlockError, tap_voltages_of
 from .encoder import TAPS
 from ..waves import WaveformError, crossings, logic, read_wrdata
 
@@ -157,7 +157,7 @@ def with_mismatch():
     # at once for the first few minutes, to shorten the bench and the fault
     # that runs it three times over (converter notes, CI time).
     ladder_data = characterise.ladder(folder / "blocks", nominal, netlist, ROOT, report)
-    tap_voltages = {index: float(value) for index, value in enumerate(ladder_data[0])}
+    tap_voltages = tap_voltages_of(ladder_data[0])
     with ThreadPoolExecutor(max_workers=1) as pool:
         mismatch_job = pool.submit(characterise.mismatch_run, folder / "mismatch", header, netlist, tap_voltages)
         block = block_data(folder, nominal, corner, ladder_data)

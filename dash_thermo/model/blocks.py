@@ -14,6 +14,12 @@ KICK_STEP = 5e-12
 PRINTED = re.compile(r"^(?P<name>\S+) = (?P<value>\S+)\s*$")
 
 
+def tap_voltages_of(taps):
+    """Ladder levels as the decks take them: {index: volts}, index 0 the
+    bottom of the ladder."""
+    return {index: float(value) for index, value in enumerate(taps)}
+
+
 class BlockError(ValueError):
     """Simulation output that the model can't take its data from."""
 
@@ -62,7 +68,7 @@ class BlockData:
 
     @property
     def tap_voltages(self):
-        return {index: float(value) for index, value in enumerate(self.taps)}
+        return tap_voltages_of(self.taps)
 
     @property
     def windows(self):

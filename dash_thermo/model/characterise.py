@@ -9,7 +9,7 @@ import numpy as np
 from . import converter, decks, ngspice
 from .blocks import (KICK_STEP, BlockData, BlockError, clock_edges, edge_of_cycle, load_table, read_delays,
                      read_instants, read_kicks, read_ladder, read_noise, read_resistors,
-                     read_stage_levels, read_trips, stage_probes)
+                     read_stage_levels, read_trips, stage_probes, tap_voltages_of)
 
 MISMATCH_LAYOUT = decks.Layout(arrays=[list(decks.TAPS), list(decks.TAPS)])
 REPLAY_STRIDE = 2                # the replayed waves step every 10 ps
@@ -56,7 +56,7 @@ def characterise(folder, corner, header, netlist, root, report=print, ladder_dat
     if ladder_data is None:
         ladder_data = ladder(folder, header, netlist, root, report)
     taps, ladder_current, conductance, capacitance, vin_capacitance = ladder_data
-    tap_voltages = {index: float(value) for index, value in enumerate(taps)}
+    tap_voltages = tap_voltages_of(taps)
 
     # SLICES
     schedule = decks.block_schedule()
