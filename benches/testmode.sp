@@ -1,27 +1,39 @@
 dash-thermo test mode, a clean window then one with a planted fall
 
-* Edge n of CLK is at first_edge + n*period. TEST and RST_N change 3 ns
-* after an edge. Window 1 ramps at 6.25 mV a sample (four samples a code).
-* Window 2 steps VIN down on the TEST edge, ramps through codes 0 to 2 and
-* then falls to code 1, so it must end in MISS with only T1 captured.
+* Edge n of CLK is at first_edge + n*period. RST_N and TEST change 3 ns after
+* an edge, and RST_N is released two cycles before TEST rises, as the tester
+* rules of the datasheet say. Window 1 ramps at 6.25 mV a sample (four samples
+* a code). Window 2 opens at edge 102, the edge after SOUT_VALID of window 1
+* falls (edge 101). VIN steps down on the TEST edge, holds code 0 for the
+* eight samples that the tester rules ask, steps through codes 1 and 2 (two
+* samples each) and falls to code 1 at sample 115, the first failing sample,
+* so the window must end in MISS with only T1 captured. VIN stays at code 1,
+* and TEST falls at edge 120: the judging script leaves out four samples at
+* either TEST edge, so it still reads the failing sample and the one after
+* it. The rule that VIN stays above tap 15 before TEST falls is for a passing
+* ramp; after a fall the captured word no longer changes. The shift-out ends
+* 19 edges after TEST falls and the run stops three cycles later, at edge 142.
+* Before, window 2 opened at edge 104 and planted its fall after an
+* eleven-sample ramp, and the bench ran 158 cycles (converter notes, CI time).
 .param period=10n first_edge=5n
 .param lsb={(vrefp - vrefn)/16}
 .param v_low={vrefn + lsb/8}
 .param v_high={v_low + 63*lsb/4}
-.param v_fall={vrefn + 1.5*lsb}
+.param v_code1={vrefn + 1.5*lsb}
+.param v_code2={vrefn + 2.5*lsb}
 .func edge(n) {first_edge + n*period}
 
 * TESTER
-vrst rst_n 0 pwl(0 0 {edge(1) + 3n} 0 {edge(1) + 3.1n} {vdd})
+vrst rst_n 0 pwl(0 0 {edge(0) + 3n} 0 {edge(0) + 3.1n} {vdd})
 vtest test 0 pwl(0 0 {edge(2) + 3n} 0 {edge(2) + 3.1n} {vdd}
 + {edge(82) + 3n} {vdd} {edge(82) + 3.1n} 0
-+ {edge(104) + 3n} 0 {edge(104) + 3.1n} {vdd}
-+ {edge(136) + 3n} {vdd} {edge(136) + 3.1n} 0)
++ {edge(102) + 3n} 0 {edge(102) + 3.1n} {vdd}
++ {edge(120) + 3n} {vdd} {edge(120) + 3.1n} 0)
 vin vin_src 0 pwl(0 {v_low} {edge(11)} {v_low} {edge(74)} {v_high}
-+ {edge(104) + 3n} {v_high} {edge(104) + 3.1n} {v_low}
-+ {edge(113)} {v_low} {edge(124)} {v_low + 11*lsb/4}
-+ {edge(124) + 5n} {v_low + 11*lsb/4} {edge(124) + 5.1n} {v_fall}
-+ {edge(128) + 5n} {v_fall} {edge(128) + 5.1n} {v_high})
++ {edge(102) + 3n} {v_high} {edge(102) + 3.1n} {v_low}
++ {edge(110) + 5n} {v_low} {edge(110) + 5.1n} {v_code1}
++ {edge(112) + 5n} {v_code1} {edge(112) + 5.1n} {v_code2}
++ {edge(114) + 5n} {v_code2} {edge(114) + 5.1n} {v_code1})
 
 .include $ROOT/benches/common/converter.spice
 
@@ -40,7 +52,7 @@ alogic [drst_n dtest dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 d
 aout [dsout_valid dsout dmiss dpass] [sout_valid sout miss pass] level
 .model level dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
-.tran 50p {edge(158) + 1n} 0 200p
+.tran 50p {edge(142) + 1n} 0 200p
 
 .control
 set wr_singlescale

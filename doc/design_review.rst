@@ -415,3 +415,40 @@ worked with a run.
      - The power bench simulates those registers as kit-cell transistors. The logic stays
        over its 10 uW budget in normal mode.
      - power; logic_normal_power (open list)
+
+Review of the drawn design
+--------------------------
+
+The drawn and extracted design was reviewed by working cases through it, with findings D1 to
+D10 and E1 to E5. A row is added here when its fix is in; the comparator at the top taps
+(D1, D2, E1 to E3), the model's mismatch input (D9, E4), the array's lines (D3) and the
+remaining repairs are the next pieces of work, and the rows that they bear on stand on the
+open list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D7
+     - minor
+     - The test-mode bench released RST_N one cycle before raising TEST, where the tester rule
+       asks for two. The decision time is measured from the slice's clk, which the datasheet
+       does not say.
+     - The bench releases RST_N at edge 0 and raises TEST at edge 2. The decision printed
+       from the CLK pin is not done yet.
+     - test_mode
+   * - E5
+     - serious
+     - The rows still to be added (offset at ss, a larger mismatch input, duty cycle, source
+       window) would add 60 to 130 CPU minutes to a CI already near 45 minutes of wall time
+       on eight cores.
+     - A table of each bench's minutes (converter notes, Where the minutes go). The
+       planted-fall window of the test-mode bench now plants its fall at sample 115 and the
+       bench runs 142 cycles against 158 (converter notes, Test-mode window). The aim of 150
+       CPU minutes is not met.
+     - test_mode; ci_wall_time (open list)

@@ -247,3 +247,64 @@ empty HOME: ``make sim`` (adc_ramp at tt, both temperature ends and 1.08 V, ever
 followed by ``make model CORNER=ss`` (14 min 15 s and 7 min 24 s). ``make sweep`` was not run
 again; it calls the same mismatch function as the model bench, whose figures in the CI run
 of commit 8e0433c equal those of the run before.
+
+Where the minutes go
+~~~~~~~~~~~~~~~~~~~~
+
+Each run's wall minutes in the CI run of commit c3d6cbb, read from the file times of its
+run folder. Up to twelve processes shared the eight cores in the rows phase, so these are
+about a third more than CPU minutes; the model bench prints its own CPU minutes (12.3 to
+12.8 a seed, two decks side by side).
+
+============ ===== =============== ============ =========================================
+Bench        Runs  Minutes, summed Longest run  What sets it
+============ ===== =============== ============ =========================================
+testmode     3     97.0            33.6         158 cycles with the logic, three corners
+adc_ramp     8     68.2            9.3          68 cycles, three corners at both
+                                                temperature ends and the ff crossing
+model        3     33.9            11.7         block data and thirty mismatch slices
+                                                at ss, three seeds
+agreement    1     33.3            33.3         block data at tt, then 204 cycles
+offset       60    31.1            0.6          thirty draws at taps 1 and 15
+decision     10    15.3            1.7          70 ns at a 20 ps step, ten settings
+power        1     11.2            11.2         34 cycles with 19 kit-cell registers
+kickback     3     8.1             2.8          16 cycles
+alternating  3     5.3             1.9          12 cycles
+logic_flow   1     3.0             3.0          synthesis, place and route, timing
+============ ===== =============== ============ =========================================
+
+The planted faults took 6.3 minutes (one adc_ramp at tt) and 8.1 minutes (three model runs
+at ss on the patched slice) after the rows, and the slice's configuration about 8 minutes
+beside them on two cores. The rows phase ran nine or more jobs until minute 34, then only
+the ff crossing of adc_ramp, which signoff starts after every locked row's runs, until
+minute 37. CI is bound by CPU: at about 300 CPU minutes on eight cores it cannot end before
+about 38 minutes, whatever the order.
+
+The test-mode bench costs 1.7 times adc_ramp's time a cycle. Truncated to 24 cycles at
+ss_1v08_m40 (ngspice, one thread), the deck took 11,958 time points and 223 s; without the
+bridges and the logic, 6,704 points and 147 s. The cost is not in the events: the same
+11,958 points (11,960 for the first) came with the adc_bridge on the clock alone, on every
+input but the clock,
+with one threshold in place of two, with 1 ns DAC edges, and with no logic behind the
+bridges, and an 8-cycle deck with one adc_bridge on the VDD node took 3,970 points against
+2,262 with none. Any XSPICE event instance in this ngspice (version 45) shortens the analog
+steps in the active part of each cycle: the 8-cycle deck had 1.4 to 2.3 times the points in
+each half nanosecond after the clock edges, and the same number in the quiet part. The one
+option tried, noopalter, left it at 3,974 points, so the logic's window is what can be cut.
+
+Test-mode window
+~~~~~~~~~~~~~~~~
+
+Window 2 of the test-mode bench, the planted fall, used to open at edge 104, hold code 0
+for nine samples, ramp through codes 0 to 2 over eleven samples, fall to code 1 at edge 125,
+return to the top and hold it eight cycles before TEST fell at edge 136; the bench ran 158
+cycles. It now opens at edge 102, the edge after SOUT_VALID of window 1 falls, holds code 0
+for the eight samples that the tester rules ask, steps through codes 1 and 2 (two samples
+each) and falls to code 1 at sample 115. TEST falls at edge 120, so that the judging script,
+which leaves out four samples at either TEST edge, still reads the failing sample and the
+next. The shift-out ends at edge 139 and the bench at edge 142: 142 cycles. RST_N is now
+released at edge 0, two cycles before TEST rises, as the tester rules say; it was released
+one cycle before. ``signoff sim`` of the new deck at ss_1v08_m40 (four other single-thread
+ngspice runs on the machine) gave verdict 1 in 20 min 35 s: window 1 PASS with word 32767,
+window 2 MISS with word 1, both as the script expected from B and T, SOUT_VALID high over
+edges 86 to 101 and 124 to 139.
