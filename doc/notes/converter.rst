@@ -308,3 +308,13 @@ one cycle before. ``signoff sim`` of the new deck at ss_1v08_m40 (four other sin
 ngspice runs on the machine) gave verdict 1 in 20 min 35 s: window 1 PASS with word 32767,
 window 2 MISS with word 1, both as the script expected from B and T, SOUT_VALID high over
 edges 86 to 101 and 124 to 139.
+
+The CI run of commit 8c8f41b, with this bench, exited 0 in 44 min 41 s on eight cores (fresh
+clone, empty HOME, only the shared documents beside it), with 305 CPU minutes of ``make
+test``. The test-mode runs took 27.9, 29.1 and 30.4 minutes at ff, tt and ss, against 30.5 to
+33.6 in the run of commit c3d6cbb; the rows took 2,132 s against 2,236 s and the planted
+faults 526 s against 493 s. Every value of signoff's figure table equals that of the run of
+commit c3d6cbb, and every verdict is the same. The rows phase again ended with the ff
+crossing of adc_ramp alone (minutes 29.6 to 35.5). CI kept to the 45 minutes by 19 s, which
+is less than the spread between the runs of the same design (43 min 8 s to 45 min 59 s), so
+ci_wall_time stays on the open list.

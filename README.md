@@ -46,7 +46,7 @@ the output timing (converter notes, CI time).
 | DNL and INL within 0.75 LSB, share of 200 draws, slow corner | 0.95 | 1.00, 0.99 and 0.99 (seeds 1 to 3) | met | model, `run` |
 | Model against transistors, transitions on a 2 mV a sample ramp, typical | 5 mV | 2.0 mV | met | model and extracted, `run` |
 | Power at 1.2 V, 27 C, 100 MS/s, near-Nyquist sine | 1 mW | 0.927 mW (VDD 0.630, ladder 0.297), with 0.15 uW of gated-logic leakage from the flow | met | extracted with logic cells as transistors, `run` |
-| Test mode, PASS window and planted-fall window | verdict 1 | 1 at tt, ss and ff | met | extracted slice, schematic leaves and RTL through d_cosim, `run` |
+| Test mode, PASS window and planted-fall window | verdict 1 | 1 at tt, ss and ff | met | extracted slice, schematic leaves and RTL through d_cosim, CI of commit 8c8f41b (the bench with the fall planted at sample 115) |
 | Test-logic route violations, setup and hold slack at the slow and fast Liberty corners, 5% derate | 0, 0 ns, 0 ns | 0, 4.7337 ns, 0.1048 ns | met | OpenROAD flow, `sim logic_flow` on commit abab504 |
 | Test-logic bench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | met | RTL (Verilator lint, Icarus), `run` |
 | SNDR of a 49.7 MHz sine reached by 95% of 200 draws, slow corner (stretch) | 24 dB | 22.27, 22.24 and 22.14 dB | unmet, stretch | model, `run` |
@@ -113,12 +113,16 @@ with 291 CPU minutes of `make test`: SIGNOFF OPEN for dash_thermo, whose one
 failing row (decision_ss_hot) is on the open list, and SIGNOFF PASS for
 dash_thermo_slice. The converter's rows took 2,108 s and its three planted
 faults 455 s. A second CI run, of commit c3d6cbb, gave every figure the same
-in 45 min 59 s (311 CPU minutes), so CI stands at the 45 minutes that it
-must keep to and over the 30 that it aims at (open list, ci_wall_time). The
-CI run of commit 7487e39
-took 62 min 52 s, before the converter decks got a 200 ps maximum step and
-the model bench ran its mismatch deck beside its nominal slices (converter
-notes, CI time).
+in 45 min 59 s (311 CPU minutes). Commit 8c8f41b planted the test-mode
+bench's fall earlier (142 cycles against 158), and its CI run, in a fresh
+clone in the same way, exited 0 in 44 min 41 s with 305 CPU minutes: the same
+verdicts and every value of signoff's figure table the same as in the run of
+commit c3d6cbb, rows 2,132 s and faults 526 s. CI is bound by CPU, about 300
+minutes on eight cores, so it kept to the 45 minutes by 19 s in that run and
+stays over the 30 that it aims at (open list, ci_wall_time;
+converter notes, CI time). The CI run of commit 7487e39 took 62 min 52 s,
+before the converter decks got a 200 ps maximum step and the model bench ran
+its mismatch deck beside its nominal slices.
 
 Getting started
 ---------------
