@@ -318,3 +318,6 @@ commit c3d6cbb, and every verdict is the same. The rows phase again ended with t
 crossing of adc_ramp alone (minutes 29.6 to 35.5). CI kept to the 45 minutes by 19 s, which
 is less than the spread between the runs of the same design (43 min 8 s to 45 min 59 s), so
 ci_wall_time stays on the open list.
+``make testmode CORNER=ff`` in a fresh clone of commit d31e46f with an empty HOME built the
+netlists, the layout and the d_cosim library and gave verdict 1 (window 1 PASS with word
+32767, window 2 MISS with word 1) in 20 min 14 s.
