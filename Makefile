@@ -63,20 +63,19 @@ python-deps:
 pytest: python-deps
 	$(PYTHON) -m pytest -q tests
 
-# The slice's run goes alongside the converter's on two cores of its own.
-# signoff splits its cores evenly among the planted faults, which it runs
-# last. On eight cores, nine give each of the three faults three, so the
-# model fault's three seeds run side by side; eight would give them two.
-# Each model run also runs its mismatch deck beside its nominal slices for
-# a few minutes (converter notes, CI time).
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+# One ngspice run a core. The slice's configuration runs first and the
+# converter's after it, both on every core, because two side by side would
+# start more runs than there are cores and stretch each run towards its
+# time-out on a two-core machine. signoff splits its cores evenly among the
+# planted faults, which it runs last.
+SIGNOFF_JOBS ?= $(shell nproc)
 SLICE_LOG := build/signoff_slice.log
 
 signoff: netlists cosim
 	@mkdir -p build
-	status=0; signoff run $(SLICE_CONFIG) -j 2 > $(SLICE_LOG) 2>&1 & slice=$$!; \
+	status=0; signoff run $(SLICE_CONFIG) -j $(SIGNOFF_JOBS) > $(SLICE_LOG) 2>&1 || status=$$?; \
 	  signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=$$?; \
-	  wait $$slice || status=$$?; cat $(SLICE_LOG); exit $$status
+	  cat $(SLICE_LOG); exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

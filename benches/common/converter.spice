@@ -48,5 +48,6 @@ ct15 t15 0 10f
 * caps its step at the 50 ps print step, and the quiet part of each cycle
 * costs about a third of the time points. At tt with 85 C, adc_ramp gave the
 * same codes and its B and T times within 7 ps in 301 and 322 s against
-* 404 s (converter notes, CI time). The decision deck keeps its own 20 ps.
+* 404 s (converter notes, CI time). The decision deck prints at 20 ps with the
+* same 200 ps maximum step.
 .option method=gear reltol=1e-4
