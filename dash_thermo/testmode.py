@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .ramp import codes_at
-from .waves import WaveformError, bench_arguments, crossings, load_run, logic
+from .waves import WaveformError, bench_arguments, crossings, logic, read_wrdata, run_file, supply
 
 WORD_BITS = 15
 GUARD_SAMPLES = 4   # inside the tester's eight-cycle holds at either TEST edge
@@ -27,6 +27,14 @@ class Observed:
     passed: int
     missed: int
     word: int
+
+
+@dataclass
+class Window:
+    instants: np.ndarray
+    codes: list
+    words: list
+    observed: Observed
 
 
 def reference_check(codes, words):
@@ -102,6 +110,62 @@ def judge(expected, observed, want_pass):
             and observed.missed == int(not want_pass) and observed.word == expected.word)
 
 
+def read_session(table, args):
+    """Counted samples and the logic's answers of every TEST window in one run."""
+    vdd = supply(args.vdd)
+    waves = read_wrdata(run_file(table))
+    edges = crossings(waves.time, waves[args.clock], vdd / 2, rising=True)
+    falling = crossings(waves.time, waves[args.clock], vdd / 2, rising=False)
+    if edges.size < 2:
+        raise WaveformError(f"{table}: {edges.size} clock edges")
+    period = float(np.median(np.diff(edges)))
+    pairs = windows(waves.time, waves[args.test], vdd)
+
+    session = []
+    for number, (rise, fall) in enumerate(pairs, start=1):
+        inside = edges[(edges > rise + GUARD_SAMPLES * period)
+                       & (edges < fall - GUARD_SAMPLES * period)]
+        instants = inside + args.valid_ns * 1e-9
+        codes = codes_at(waves, args.bits.split(","), instants, vdd)
+        therm = [logic(waves.at(name, instants), vdd) for name in args.thermometer.split(",")]
+        word, (passed, missed), end = shift_out(waves, edges, falling, vdd, fall, args.valid,
+                                                args.sout, args.pass_pin, args.miss_pin)
+        if number < len(pairs) and end > pairs[number][0]:
+            raise WaveformError(f"window {number + 1} opened before shift-out {number} ended")
+        session.append(Window(instants, codes, thermometer_words(therm),
+                              Observed(passed, missed, word)))
+    return session
+
+
+def shown(value):
+    return "x" if value is None else str(value)
+
+
+def compare(session, other):
+    """Lines naming every counted sample or answer in which two runs differ."""
+    if len(session) != len(other):
+        return [f"{len(session)} TEST windows against {len(other)}"]
+    differences = []
+    for number, (window, theirs) in enumerate(zip(session, other), start=1):
+        if len(window.codes) != len(theirs.codes):
+            differences.append(f"window {number}: {len(window.codes)} samples "
+                               f"against {len(theirs.codes)}")
+            continue
+        for index in range(len(window.codes)):
+            code, word = window.codes[index], window.words[index]
+            other_code, other_word = theirs.codes[index], theirs.words[index]
+            if code != other_code or word != other_word:
+                differences.append(
+                    f"window {number} sample {index} at {window.instants[index] * 1e9:.2f} ns: "
+                    f"B {shown(code)} against {shown(other_code)}, "
+                    f"T {shown(word)} against {shown(other_word)}")
+        for name in ("passed", "missed", "word"):
+            mine, their = getattr(window.observed, name), getattr(theirs.observed, name)
+            if mine != their:
+                differences.append(f"window {number}: {name} {shown(mine)} against {shown(their)}")
+    return differences
+
+
 def main(argv=None):
     parser = bench_arguments(__doc__)
     parser.add_argument("--test", default="v(test)")
@@ -113,40 +177,47 @@ def main(argv=None):
     parser.add_argument("--miss-pin", default="v(miss)")
     parser.add_argument("--valid-ns", type=float, default=4.5)
     parser.add_argument("--expect", default="pass,miss", help="wanted verdict of each window")
+    parser.add_argument("--compare", metavar="OTHER",
+                        help="list the samples and answers in which OTHER differs, and judge nothing")
     args = parser.parse_args(argv)
 
-    wanted = [item == "pass" for item in args.expect.split(",")]
     try:
-        vdd, waves, edges = load_run(args)
-        falling = crossings(waves.time, waves[args.clock], vdd / 2, rising=False)
-        period = float(np.median(np.diff(edges)))
-        pairs = windows(waves.time, waves[args.test], vdd)
-        if len(pairs) != len(wanted):
-            raise WaveformError(f"{len(pairs)} TEST windows, {len(wanted)} expected")
-
-        results = []
-        for number, ((rise, fall), want_pass) in enumerate(zip(pairs, wanted), start=1):
-            inside = edges[(edges > rise + GUARD_SAMPLES * period)
-                           & (edges < fall - GUARD_SAMPLES * period)]
-            instants = inside + args.valid_ns * 1e-9
-            codes = codes_at(waves, args.bits.split(","), instants, vdd)
-            therm = [logic(waves.at(name, instants), vdd) for name in args.thermometer.split(",")]
-            expected = reference_check(codes, thermometer_words(therm))
-            word, (passed, missed), end = shift_out(waves, edges, falling, vdd, fall, args.valid,
-                                                    args.sout, args.pass_pin, args.miss_pin)
-            if number < len(pairs) and end > pairs[number][0]:
-                raise WaveformError(f"window {number + 1} opened before shift-out {number} ended")
-            observed = Observed(passed, missed, word)
-            results.append(judge(expected, observed, want_pass))
-            print(f"window{number}_samples = {inside.size}")
-            print(f"window{number}_expected_pass = {int(expected.passed)}")
-            print(f"window{number}_pass = {passed}")
-            print(f"window{number}_miss = {missed}")
-            print(f"window{number}_expected_word = {expected.word}")
-            print(f"window{number}_word = {word}")
+        session = read_session(args.table, args)
+        other = read_session(args.compare, args) if args.compare else None
     except WaveformError as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1
+
+    # COMPARISON OF TWO RUNS
+    if other is not None:
+        differences = compare(session, other)
+        for number, window in enumerate(session, start=1):
+            print(f"window{number}_samples = {len(window.codes)}")
+        for line in differences:
+            print(line)
+        print(f"differences = {len(differences)}")
+        return 1 if differences else 0
+
+    # JUDGING ONE RUN
+    wanted = [item == "pass" for item in args.expect.split(",")]
+    if len(session) != len(wanted):
+        print(f"testmode: {len(session)} TEST windows, {len(wanted)} expected", file=sys.stderr)
+        return 1
+    results = []
+    for number, (window, want_pass) in enumerate(zip(session, wanted), start=1):
+        try:
+            expected = reference_check(window.codes, window.words)
+        except WaveformError as error:
+            print(f"testmode: {error}", file=sys.stderr)
+            return 1
+        observed = window.observed
+        results.append(judge(expected, observed, want_pass))
+        print(f"window{number}_samples = {len(window.codes)}")
+        print(f"window{number}_expected_pass = {int(expected.passed)}")
+        print(f"window{number}_pass = {observed.passed}")
+        print(f"window{number}_miss = {observed.missed}")
+        print(f"window{number}_expected_word = {expected.word}")
+        print(f"window{number}_word = {observed.word}")
 
     print(f"verdict = {int(all(results))}")
     return 0

@@ -51,10 +51,13 @@ def test_shifted_word_is_t15_first():
         testmode.word_from_bits([1] * 14 + [None])
 
 
-def session(sout_words=(word(15), word(3)), verdicts=((1, 0), (0, 1)), valid_cycles=15):
+def session(sout_words=(word(15), word(3)), verdicts=((1, 0), (0, 1)), valid_cycles=15,
+            replaced=()):
     """Two windows as the bench drives them, with the logic's answers given."""
     codes = [0] * 11 + [index // 4 for index in range(64)] + [15] * 30
     codes += [0] * 8 + [index // 4 for index in range(24)] + [3] * 4 + [15] * 30
+    for index, code in replaced:
+        codes[index] = code
     last = len(codes)
     time = np.arange(0, edge(last), STEP)
     columns = {"v(clk_pin)": clock_wave(time)}
@@ -118,3 +121,41 @@ def test_missing_column_fails(tmp_path, vdd, capsys):
     del columns["v(sout)"]
     write_table(tmp_path / "t.dat", time, columns)
     assert testmode.main([str(tmp_path / "t.dat")]) == 1
+
+
+# COMPARISON OF TWO RUNS
+def compare(tmp_path, capsys, other, *extra):
+    write_table(tmp_path / "a.dat", *session())
+    write_table(tmp_path / "b.dat", *session(**other))
+    status = testmode.main([str(tmp_path / "a.dat"), "--compare", str(tmp_path / "b.dat"), *extra])
+    return status, capsys.readouterr().out
+
+
+def test_same_runs_compare_equal(tmp_path, vdd, capsys):
+    status, out = compare(tmp_path, capsys, {})
+    assert status == 0
+    assert "window1_samples = 72" in out
+    assert "window2_samples = 36" in out
+    assert "differences = 0" in out
+
+
+def test_one_differing_sample_is_reported(tmp_path, vdd, capsys):
+    status, out = compare(tmp_path, capsys, {"replaced": [(40, 6)]})
+    assert status == 1
+    assert "window 1 sample 33 at 409.55 ns: B 7 against 6, T 127 against 63" in out
+    assert "differences = 1" in out
+
+
+def test_differing_shifted_word_is_reported(tmp_path, vdd, capsys):
+    status, out = compare(tmp_path, capsys, {"sout_words": (word(15), word(2))})
+    assert status == 1
+    assert "window 2: word 7 against 3" in out
+    assert "differences = 1" in out
+
+
+def test_missing_or_garbled_other_run_fails(tmp_path, vdd, capsys):
+    write_table(tmp_path / "a.dat", *session())
+    (tmp_path / "garbled.dat").write_text("time v(clk_pin)\n0 0\n1e-9 oops\n")
+    for other in ("absent.dat", "garbled.dat"):
+        assert testmode.main([str(tmp_path / "a.dat"), "--compare", str(tmp_path / other)]) == 1
+        assert "testmode:" in capsys.readouterr().err
