@@ -54,9 +54,15 @@ aout [dsout_valid dsout dmiss dpass] [sout_valid sout miss pass] level
 
 .tran 50p {edge(142) + 1n} 0 200p
 
+* ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE instance, which
+* nearly doubles the time points, so xtrtol restores the 7 that the other
+* converter decks run with. signoff sim at all three corners gave the same B, T,
+* PASS, MISS and words at every counted sample as without it (converter notes,
+* Test-mode time step).
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
 save v(clk_pin) v(test) v(b0) v(b1) v(b2) v(b3) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 + v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(sout) v(sout_valid) v(pass) v(miss)
 run

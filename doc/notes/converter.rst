@@ -321,3 +321,74 @@ ci_wall_time stays on the open list.
 ``make testmode CORNER=ff`` in a fresh clone of commit d31e46f with an empty HOME built the
 netlists, the layout and the d_cosim library and gave verdict 1 (window 1 PASS with word
 32767, window 2 MISS with word 1) in 20 min 14 s.
+
+Test-mode time step
+~~~~~~~~~~~~~~~~~~~
+
+The extra time points of the test-mode bench come from ngspice itself. When a deck holds an
+XSPICE instance, ngspice 45 lowers the truncation error tolerance trtol from its default of 7
+to 1 at the start of the analysis and prints "Reducing trtol to 1 for xspice 'A' devices".
+The control-language variable xtrtol sets the value used instead. The 8-cycle copy of the
+deck at ss_1v08_m40 (ngspice, one thread, other jobs on the machine) gave:
+
+============================================ =========== ============
+Deck                                         Time points CPU seconds
+============================================ =========== ============
+As committed (trtol 1, reltol 1e-4)          3,967       80.9
+Without the bridges and the logic            2,262       53.4
+``set xtrtol=7``                             2,287       55.4
+reltol 1e-3                                  2,028       47.6 to 48.8
+``set xtrtol=7`` and reltol 1e-3             1,033       28.6
+============================================ =========== ============
+
+Both ways of setting reltol for this deck alone, ``.option reltol=1e-3`` after the include
+of ``converter.spice`` or ``option reltol=1e-3`` in the control block before ``run``, left
+1e-3 in force, as the ``option`` listing after the run printed.
+
+We then ran ``signoff sim signoff/dash_thermo.toml testmode --corner CORNER -j 1`` at every
+corner, three runs side by side. Each run was compared with the run of the unchanged deck
+(reltol 1e-4, trtol 1) by ``python3 -m dash_thermo.testmode REF.dat --compare OTHER.dat``,
+over the 72 counted samples of window 1 and the 10 of window 2, PASS, MISS and both shifted
+words. CPU seconds are user time from GNU time. The unchanged decks ran with a load average
+near eleven on the eight cores and the others near four to seven, so the time points are
+the figure to compare.
+
+=========== ================ ========================== ==========================
+Corner      reltol 1e-4,     reltol 1e-3:               xtrtol 7:
+            trtol 1          CPU s, points, differences CPU s, points, differences
+=========== ================ ========================== ==========================
+tt_1v20_27  1,293 s, 51,760  592 s, 25,420, none        677 s, 28,235, none
+ss_1v08_m40 1,330 s, 52,586  631 s, 25,764, one sample  743 s, 28,892, none
+ff_1v32_85  1,187 s, 50,691  569 s, 25,750, none        648 s, 28,519, none
+=========== ================ ========================== ==========================
+
+Every run gave verdict 1, with window 1 PASS and word 32767 and window 2 MISS and word 1.
+Both decks at ss were run again side by side at a load of about four. They took 1,267 and
+807 CPU seconds, and each wrote a table identical to its first run.
+
+At reltol 1e-3 the ss run read code 6 at counted sample 30 of window 1 (edge 37), where
+the reference read 7, so the 6-to-7 transition came one sample early. The deck therefore
+keeps reltol 1e-4 (design review, G5).
+
+The deck now sets xtrtol to 7. The adc_bridge, d_cosim and dac_bridge instances stay in the
+loop with their delays, and only the analog step control returns to the one that adc_ramp
+and the other converter decks use. Over all three corners the mid-supply crossings of B and
+T moved by 2.6 to 4.6 ps in the median. The largest move was 167 ps at ss, on the decision
+at edge 25 near tap 4: B settled 3.74 ns after the edge with xtrtol 7 and 3.90 ns without.
+
+These cycles are needed by no tester rule. None was cut, and none of the shortened decks
+was run. At about 5 CPU seconds a cycle with xtrtol 7 (the points are spread evenly over
+the 142 cycles), they would save about 65 CPU seconds a corner:
+
+- The ramp of window 1 can start at edge 7, not 11. VIN then crosses tap 1 8.2 cycles after
+  TEST rises (4 cycles).
+- After that shift, TEST can fall at edge 75, not 82, 8.8 cycles after VIN crosses tap 15
+  (3 cycles).
+- TEST can rise for window 2 at edge 101, 2.9 ns after SOUT_VALID falls (1 cycle).
+- Window 2 steps through codes 1 and 2 at two samples each. One sample each still plants
+  a fall after a rise, and the ramp rate of the tester rules is that of a passing ramp
+  (2 cycles).
+- TEST can fall at edge 119, where the script still reads the failing sample but not the
+  one after it (1 cycle).
+- The script reads SOUT_VALID low at the falling clock edge after edge 139, so the run can
+  stop at edge 140, not 1 ns after edge 142 (2 cycles).
