@@ -1,3 +1,7 @@
+import os
+import re
+import sys
+
 import numpy as np
 import pytest
 
@@ -30,6 +34,41 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(tmp_path, "deck", "title\n.end\n")
+
+
+def fake_simulator(folder, seconds, status=0):
+    """An ngspice stand-in that spends seconds of its own CPU and exits with status."""
+    folder.mkdir(exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text(f"#!{sys.executable}\nimport time, sys\nwhile time.process_time() < {seconds}:\n"
+                      f"    pass\nprint('No. of Data Rows : 1')\nsys.exit({status})\n")
+    script.chmod(0o755)
+    return str(folder)
+
+
+def cpu_printed(output, name):
+    match = re.search(rf"^{name}: ([0-9.]+) s of ngspice CPU$", output, re.MULTILINE)
+    assert match, output
+    return float(match.group(1))
+
+
+@pytest.mark.parametrize("order", [("busy", "idle"), ("idle", "busy")])
+def test_each_run_prints_its_own_cpu(tmp_path, monkeypatch, capsys, order):
+    spent = {"busy": 0.5, "idle": 0.0}
+    path = os.environ["PATH"]
+    for name in order:
+        monkeypatch.setenv("PATH", fake_simulator(tmp_path / name, spent[name]) + os.pathsep + path)
+        ngspice.run(tmp_path / f"run_{name}", name, "title\n.end\n")
+    output = capsys.readouterr().out
+    assert 0.5 <= cpu_printed(output, "busy") < 2.0
+    assert cpu_printed(output, "idle") < 0.4
+
+
+def test_failed_run_still_fails_after_its_cpu(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", fake_simulator(tmp_path / "broken", 0.0, status=3) + os.pathsep + os.environ["PATH"])
+    with pytest.raises(ngspice.SimulationError, match="exited with 3"):
+        ngspice.run(tmp_path / "run", "slices", "title\n.end\n")
+    assert cpu_printed(capsys.readouterr().out, "slices") < 0.4
 
 
 # HEADERS AND NETLISTS

@@ -1,5 +1,6 @@
 """Running ngspice on a deck and refusing any run that went wrong."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -18,6 +19,17 @@ def check_log(text, name):
             raise SimulationError(f"{name}:{number}: {line.strip()}")
 
 
+def wait_for(process):
+    """Exit status and CPU seconds of one child.
+
+    The model bench runs two decks at once, so the children's total from
+    getrusage can't be split between them. wait4 gives each its own.
+    """
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run(folder, name, deck, outputs=()):
     """Write name.sp in folder, run it with ngspice in batch mode, and return
     its log. Every file in outputs must exist afterwards."""
@@ -32,10 +44,11 @@ def run(folder, name, deck, outputs=()):
     notes = folder / f"{name}.err"
     with log.open("w") as out, notes.open("w") as err:
         try:
-            status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                                    stderr=err).returncode
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err)
         except FileNotFoundError:
             raise SimulationError("ngspice is not installed") from None
+        status, seconds = wait_for(process)
+    print(f"{name}: {seconds:.1f} s of ngspice CPU", flush=True)
     text = log.read_text(errors="replace")
     if status != 0:
         raise SimulationError(f"{log}: ngspice exited with {status}")
