@@ -24,6 +24,9 @@ SLOPE_STEPS = 8
 OVERDRIVES = (30e-3, 3e-3, 0.3e-3, 0.1e-3)
 INTEGRATORS = ("a", "b", "c")    # static trip, trip at +SLOPE, trip at -SLOPE
 
+PRINT_STEP = 50e-12
+MAX_STEP = 200e-12               # as in the converter decks
+
 MISMATCH_SUFFIX = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.IGNORECASE)
 
 
@@ -257,7 +260,7 @@ def slice_deck(layout, schedule, tap_voltages, vdd, table, probes=(), replay=Non
     vectors += list(probes)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     lines += continued("save", vectors)
-    lines.append(f"tran 20p {stop_time(schedule):.6e} 0 100p")
+    lines.append(f"tran {PRINT_STEP:.4e} {stop_time(schedule):.6e} 0 {MAX_STEP:.4e}")
     lines += continued(f"wrdata {table}", vectors)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
