@@ -218,10 +218,26 @@ def test_slewing_search_at_its_bracket_fails():
         blocks.read_instants(waves, 1, schedule)
 
 
-def test_slice_that_never_flips_has_no_trip():
+def test_trip_points_of_each_slice():
     schedule = decks.trip_schedule()
-    waves = flat_waves({"v(t1)": 1.08, "v(xa1)": 0.0}, decks.stop_time(schedule))
-    with pytest.raises(blocks.BlockError):
+    waves = flat_waves({"v(t1)": 1.08, "v(xa1)": -8.1e-3, "v(t2)": 0.0, "v(xa2)": -21.2e-3},
+                       decks.stop_time(schedule))
+    assert blocks.read_trips(waves, 2, schedule, 1.08) == pytest.approx([-8.1e-3, -21.2e-3])
+
+
+@pytest.mark.parametrize("level, sign", [(1.08, -1), (0.0, 1)])
+def test_slice_that_never_flips_has_no_trip(level, sign):
+    schedule = decks.trip_schedule()
+    end = sign * decks.SEARCH_SPAN * (1 - 2.0 ** -decks.SEARCH_STEPS)
+    waves = flat_waves({"v(t1)": level, "v(xa1)": end}, decks.stop_time(schedule))
+    with pytest.raises(blocks.BlockError, match="no trip point"):
+        blocks.read_trips(waves, 1, schedule, 1.08)
+
+
+def test_trip_search_with_t_between_the_rails_fails():
+    schedule = decks.trip_schedule()
+    waves = flat_waves({"v(t1)": 0.54, "v(xa1)": -8.1e-3}, decks.stop_time(schedule))
+    with pytest.raises(blocks.BlockError, match="between the rails"):
         blocks.read_trips(waves, 1, schedule, 1.08)
 
 

@@ -191,17 +191,16 @@ def integrator_after(waves, index, name, schedule, phase):
 
 
 def read_trips(waves, count, schedule, vdd):
-    """Static trip point of each slice, less its tap, after checking that
-    it decides low at the bottom of the bracket and high at the top."""
-    bits = decisions(waves, count, schedule, vdd)
-    low, high = decks.phase_cycles(schedule, "bracket")
+    """Static trip point of each slice, less its tap. A search that ended
+    at an end of its bracket decided one way throughout and has none."""
+    decisions(waves, count, schedule, vdd)
+    limit = decks.search_limit(decks.SEARCH_SPAN, decks.SEARCH_STEPS)
     trips = np.empty(count)
     for index in range(count):
-        if bits[index, low] != 0 or bits[index, high] != 1:
-            raise BlockError(f"slice {index + 1} decides {bits[index, low]} at "
-                             f"-{decks.SEARCH_SPAN * 1e3:g} mV and {bits[index, high]} at "
-                             f"+{decks.SEARCH_SPAN * 1e3:g} mV, so it has no trip point in the bracket")
         trips[index] = integrator_after(waves, index + 1, "a", schedule, "static")
+        if abs(trips[index]) >= limit:
+            raise BlockError(f"slice {index + 1}: the trip search ended at {trips[index] * 1e3:+.2f} mV, "
+                             f"so it has no trip point within +-{decks.SEARCH_SPAN * 1e3:g} mV")
     return trips
 
 
@@ -221,7 +220,7 @@ def edge_of_cycle(edges, number):
 def read_instants(waves, count, schedule):
     """Effective sampling instant after the CLK pin edge, from the searches
     at +SLOPE and -SLOPE: t = (v0(-s) - v0(+s)) / (2 s)."""
-    limit = decks.SLOPE_SPAN * (1 - 2.0 ** -decks.SLOPE_STEPS) - 1e-6
+    limit = decks.search_limit(decks.SLOPE_SPAN, decks.SLOPE_STEPS)
     instants = np.empty(count)
     for index in range(count):
         rising = integrator_after(waves, index + 1, "b", schedule, "rising")

@@ -62,11 +62,14 @@ def search_cycles(integrator, span, steps, gains, slope=0.0, phase="static"):
 
 
 def trip_schedule():
-    """Lead-in, both ends of the bracket, then the static bisection."""
-    cycles = [Cycle("lead"), Cycle("lead"),
-              Cycle("bracket", offset=-SEARCH_SPAN), Cycle("bracket", offset=SEARCH_SPAN)]
-    cycles += search_cycles(0, SEARCH_SPAN, SEARCH_STEPS, (1, 0, 0))
-    return cycles
+    """One lead-in cycle, then the static bisection from the tap."""
+    return [Cycle("lead")] + search_cycles(0, SEARCH_SPAN, SEARCH_STEPS, (1, 0, 0))
+
+
+def search_limit(span, steps):
+    """How far a bisection can end from its start: within its last step
+    of the bracket's end only where every decision went one way."""
+    return span * (1 - 2.0 ** -steps) - 1e-6
 
 
 def block_schedule():
