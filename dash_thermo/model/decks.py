@@ -17,7 +17,7 @@ UPDATE_WIDTH = 1e-9
 UPDATE_EDGE = 50e-12
 
 SEARCH_SPAN = 60e-3              # bracket of the trip search, either side of the tap
-SEARCH_STEPS = 11
+SEARCH_STEPS = 10                # last step 0.06 mV, under the 0.2 mV hysteresis at tap 1
 SLOPE = 20e-3 / 1e-9             # V/s of the slewing searches
 SLOPE_SPAN = 40e-3
 SLOPE_STEPS = 8
