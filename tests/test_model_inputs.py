@@ -241,6 +241,19 @@ def test_trip_search_with_t_between_the_rails_fails():
         blocks.read_trips(waves, 1, schedule, 1.08)
 
 
+def test_decks_save_only_what_is_read():
+    taps = {index: 0.65 + 0.025 * index for index in range(17)}
+    schedule = decks.trip_schedule()
+    plain = decks.slice_deck(decks.Layout(), schedule, taps, 1.08, "trips.dat")
+    saved = plain.split(".control")[1]
+    assert "v(t15)" in saved and "v(xa15)" in saved
+    assert "i(vsvin" not in saved and "v(xb" not in saved and "v(clk" not in saved
+    full = decks.slice_deck(decks.Layout(), decks.block_schedule(), taps, 1.08, "slices.dat",
+                            blocks.block_probes(15))
+    for vector in ("v(clk0)", "v(xc15)", "i(vstap15)", "v(xs15.xcomparator_fp)"):
+        assert vector in full
+
+
 def test_block_data_file_must_exist(tmp_path):
     with pytest.raises(blocks.BlockError):
         blocks.BlockData.load(tmp_path / "blocks.npz")

@@ -278,9 +278,15 @@ def read_stage_levels(waves, count, schedule, edges, instants, clock_delay):
     return levels
 
 
-def stage_probes(count):
-    return ([f"v(xs{index}.xcomparator_fn)" for index in range(1, count + 1)]
-            + [f"v(xs{index}.xcomparator_fp)" for index in range(1, count + 1)])
+def block_probes(count):
+    """What the block data read beyond T and the static search: the slices'
+    clk, the slewing searches, the kick currents and the input stage."""
+    slices = range(1, count + 1)
+    probes = ["v(clk0)"]
+    probes += [f"v(x{name}{index})" for index in slices for name in ("b", "c")]
+    probes += [f"i({source}{index})" for index in slices for source in ("vsvin", "vstap")]
+    probes += [f"v(xs{index}.xcomparator_{node})" for node in ("fn", "fp") for index in slices]
+    return probes
 
 
 def load_table(path):

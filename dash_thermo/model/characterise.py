@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from . import converter, decks, ngspice
-from .blocks import (KICK_STEP, BlockData, BlockError, clock_edges, edge_of_cycle, load_table, read_delays,
-                     read_instants, read_kicks, read_ladder, read_noise, read_resistors,
-                     read_stage_levels, read_trips, stage_probes, tap_voltages_of)
+from .blocks import (KICK_STEP, BlockData, BlockError, block_probes, clock_edges, edge_of_cycle, load_table,
+                     read_delays, read_instants, read_kicks, read_ladder, read_noise, read_resistors,
+                     read_stage_levels, read_trips, tap_voltages_of)
 
 MISMATCH_LAYOUT = decks.Layout(arrays=[list(decks.TAPS), list(decks.TAPS)])
 REPLAY_STRIDE = 2                # the replayed waves step every 10 ps
@@ -61,7 +61,7 @@ def characterise(folder, corner, header, netlist, root, report=print, ladder_dat
     # SLICES
     schedule = decks.block_schedule()
     count = len(decks.TAPS)
-    deck = decks.slice_deck(decks.Layout(), schedule, tap_voltages, vdd, "slices.dat", stage_probes(count))
+    deck = decks.slice_deck(decks.Layout(), schedule, tap_voltages, vdd, "slices.dat", block_probes(count))
     ngspice.run(folder, "slices", decks.assemble("dash-thermo slices on stiff sources", header, netlist, deck),
                 outputs=["slices.dat"])
     waves = load_table(folder / "slices.dat")

@@ -206,6 +206,7 @@ def slice_deck(layout, schedule, tap_voltages, vdd, table, probes=(), replay=Non
     from a behavioural source that adds the search integrators and the
     schedule's offsets to the tap voltage.
 
+    The table holds T and the static search of every slice, and probes.
     replay, when given, is (tap waves, VIN waves, step, delay): one period
     of a disturbance for each slice, added to its tap and to its VIN from
     the slices' clk edge on."""
@@ -255,11 +256,7 @@ def slice_deck(layout, schedule, tap_voltages, vdd, table, probes=(), replay=Non
                       f"ct{j} t{j} VSS 10f", f"ctb{j} tb{j} VSS 10f"]
         lines.append("")
 
-    count = slice_index
-    vectors = ["v(clk_pin0)", "v(clk0)"]
-    for j in range(1, count + 1):
-        vectors += [f"v(t{j})"] + [f"v(x{name}{j})" for name in INTEGRATORS]
-        vectors += [f"i(vsvin{j})", f"i(vstap{j})"]
+    vectors = [f"v({node}{j})" for j in range(1, slice_index + 1) for node in ("t", "xa")]
     vectors += list(probes)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     lines += continued("save", vectors)
