@@ -60,12 +60,13 @@ V_k, ladder network         Fifteen slices in reset on their ladder, REFP and RE
                             whose inverse gives the conductance and capacitance matrices.
 Input capacitance           The same deck with 1 V AC on VIN.
 o_k                         Fifteen slices, each on its own tap, with every tap from a DC
-                            source and every VIN from a behavioural source. Each slice
-                            converts at -60 and +60 mV first (no figure unless the two
-                            decide differently), then bisects eleven times to 0.03 mV. A
-                            capacitor for each slice holds the search, and a current into it
-                            after each decision moves VIN by the next step, so one transient
-                            searches all fifteen slices.
+                            source and every VIN from a behavioural source. After one
+                            lead-in cycle each slice bisects ten times from its tap within
+                            +-60 mV, with a last step of 0.06 mV. A search that ends at
+                            either end of that bracket gives no figure. A capacitor for each
+                            slice holds the search, and a current into it after each
+                            decision moves VIN by the next step, so one transient searches
+                            all fifteen slices.
 t_k                         The same search with a slope of +20 mV/ns and then -20 mV/ns
                             through the pin edge: t_k = (v0(-s) - v0(+s)) / (2 s).
 Decision delay              After the search, overdrives of 30, 3, 0.3 and 0.1 mV of either
@@ -257,3 +258,103 @@ resized, took 31 minutes. With 2,000 draws a corner, the yield is 0.9985 and 0.9
 sigma at every corner. At 1.5 times it falls to 0.946 and 0.937 at ss. SNDR falls with input
 frequency at every corner and reaches 24 dB in both seeds only up to 9.9 MHz at ss, 29.4 MHz
 at tt and 39.2 MHz at ff, on the sweep's grid of input frequencies.
+
+Characterisation cost
+~~~~~~~~~~~~~~~~~~~~~
+
+Three transients take nearly all of the model bench's CPU time: the fifteen slices on the block
+schedule, the kick replay and the thirty-slice mismatch deck. The ladder takes about 17 s, and
+the resistor and input-stage noise decks take under a second. Each run prints the CPU time of
+every deck, taken from the operating system when its ngspice exits (``slices: 250.0 s of
+ngspice CPU`` in the command log). The analysis time that ngspice's own ``rusage`` prints is
+elapsed time (437.7 s for a deck that used 348.5 s of CPU), so it cannot price a deck on a
+shared machine.
+
+The slice decks now run as follows, and the figures of the rows stay within the spread between
+seeds:
+
+- The maximum step is 200 ps and the print step 50 ps, as in the converter decks. They were
+  100 ps and 20 ps.
+- The trip search starts after one lead-in cycle, where it had two.
+- The search no longer converts at -60 and +60 mV before it bisects. A search that never
+  changes direction ends within its last step of the bracket's end, and read_trips refuses
+  it there, as read_instants already did for the slewing searches. In scratch runs of the
+  seed 2 decks with and without the two cycles, every trip point, instant, kick current and
+  mismatch trip point was the same, and one kick offset moved by 0.12 mV.
+- The bisection takes ten steps, so its last step is 0.06 mV where it was 0.03 mV. That is a
+  third of the 0.2 mV hysteresis at tap 1 at ss and below the 0.1 mV that reltol 1e-4 allows
+  on the input. The trip points moved by one step of 0.03 mV, and the 200 ps step alone moved
+  a trip point by 0.06 mV (stiff sources) and 0.29 mV (mismatch deck, tap 15).
+- Each table holds only what its readers take. This saved no measurable CPU, and the mismatch
+  table shrank from 8.7 to 2.9 MB.
+
+The block schedule is now 52 cycles and the trip schedule 11, where they were 56 and 15. Every
+row below is ``signoff sim signoff/dash_thermo.toml model --corner ss_1v08_m40 --samples 2
+-j 1`` on one commit, timed with ``/usr/bin/time``, with two such runs side by side among
+other jobs on the machine. CPU time on this machine varies by about 10% between runs of the
+same deck, so the accepted time points (seed 1) are given as well.
+
+=========== ================================== ============ ============================
+Commit      Change                             CPU, both    Time points of slices /
+                                               seeds (s)    replay / mismatch
+=========== ================================== ============ ============================
+c4f60b6     decks as before                    1,303        13,903 / 3,933 / 3,949
+7003c57     200 ps maximum step                1,142        12,295 / 3,500 / 3,498
+9280a09     one lead-in cycle, no bracket      1,012        11,683 / 2,885 / 2,885
+b7cd3b4     ten bisection steps                950          11,443 / 2,647 / 2,643
+73f8476     saved vectors                      969          11,443 / 2,647 / 2,643
+=========== ================================== ============ ============================
+
+Each deck's CPU time at ss in seconds, seed 1 / seed 2:
+
+============= ================= =================
+Deck          Before (c4f60b6)  After (73f8476)
+============= ================= =================
+ladder        18.7 / 17.7       16.5 / 16.5
+slices        323.6 / 332.9     271.5 / 250.0
+replay        97.3 / 96.7       60.5 / 63.5
+mismatch      202.5 / 204.3     146.5 / 136.4
+resistors     0.1 / 0.2         0.2 / 0.2
+noise         0.4 / 0.5         0.4 / 0.5
+cpu_minutes   10.75 / 10.91     8.29 / 7.81
+============= ================= =================
+
+These printed figures moved between the two runs (seed 1 / seed 2 where the seeds differ):
+
+- dnl_inl_yield stayed at 1.000 and 0.990, sndr_db went from 22.27 / 22.24 to
+  22.26 / 22.25 dB, and sndr_median_db moved by 0.01 dB at most.
+- Trip points at taps 1 / 15 went from -8.111 / -21.238 to -8.140 / -21.268 mV.
+- systematic_worst_mv went from 9.11 to 9.43 and kick_window_check_mv from 1.66 to 1.64. The
+  kick offsets of the replay moved by up to 0.35 mV with the step alone. The replay of the
+  old decks with a 50 ps maximum step moved them by as much, so this is the simulator's own
+  spread.
+- Nominal DNL and INL went from -0.094 and -0.194 to -0.097 and -0.207 LSB, and the offset
+  error from -3.01 to -2.98 mV.
+- The fitted sigma at taps 1 / 8 / 15 went from 2.72 / 1.95 / 4.47 to 2.71 / 1.95 / 4.42 mV
+  (seed 1) and from 2.61 / 2.02 / 4.53 to 2.61 / 2.03 / 4.47 mV (seed 2). The largest move,
+  0.065 mV at tap 15, is about the 0.06 mV between the two seeds there.
+- decision_delay_max_ns went from 2.718 to 2.764 ns. The overdrives are set from the trip
+  point found, so the delay at 0.1 mV follows the search's last step. In scratch runs the
+  200 ps step alone moved the delays at 0.1 mV by up to 79 ps, and the ten-step search by
+  up to 61 ps. dead_zone_max_uv stays under 1 nV (0.000077 uV).
+- noise_estimate_tap15_mv went from 0.3264 to 0.3262 mV.
+
+At tt, ``signoff sim signoff/dash_thermo.toml agreement --corner tt_1v20_27 -j 1`` on commit
+73f8476 took 22.7 CPU minutes (1,022 s of them for the converter and 332 s for the block
+decks) and gave transition_error_mv = 2.0, so model_agreement is met as before. The block
+decks of commit c4f60b6, run at tt in a scratch folder and compared with the same transistor
+ramp, took 403 s. Their model also gave 2.0 mV on the ramp, and 2.72 mV on the exact
+thresholds against 2.65 mV now. The thresholds moved by 0.09 mV at most.
+
+The planted pair fault, run as ``signoff sim`` of the model bench at ss on the patched slice
+(seeds 1 and 2, commit 73f8476), still misses dnl_inl_yield with 0.945 and 0.900, as in CI.
+It took 1,055 CPU seconds for the two seeds.
+
+Two more settings were tried on the seed 2 decks (ngspice alone, one thread each) and not
+taken:
+
+- A 500 ps maximum step cut the time points of the slices by 5% and of the replay by 4%,
+  and moved a kick offset by 0.23 mV. The edges and the decisions set most of the step,
+  as in the converter decks, so the decks keep 200 ps.
+- Replaying the waves every 20 ps instead of 10 ps gave 0.4% more time points and the same
+  kick offsets within 0.1 uV. The source's table lookup costs little, so the stride stays.
