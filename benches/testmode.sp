@@ -1,20 +1,12 @@
 dash-thermo test mode, a clean window then one with a planted fall
 
 * Edge n of CLK is at first_edge + n*period. RST_N and TEST change 3 ns after
-* an edge, and RST_N is released two cycles before TEST rises, as the tester
-* rules of the datasheet say. Window 1 ramps at 6.25 mV a sample (four samples
-* a code). Window 2 opens at edge 102, the edge after SOUT_VALID of window 1
-* falls (edge 101). VIN steps down on the TEST edge, holds code 0 for the
-* eight samples that the tester rules ask, steps through codes 1 and 2 (two
-* samples each) and falls to code 1 at sample 115, the first failing sample,
-* so the window must end in MISS with only T1 captured. VIN stays at code 1,
-* and TEST falls at edge 120: the judging script leaves out four samples at
-* either TEST edge, so it still reads the failing sample and the one after
-* it. The rule that VIN stays above tap 15 before TEST falls is for a passing
-* ramp; after a fall the captured word no longer changes. The shift-out ends
-* 19 edges after TEST falls and the run stops three cycles later, at edge 142.
-* Before, window 2 opened at edge 104 and planted its fall after an
-* eleven-sample ramp, and the bench ran 158 cycles (converter notes, CI time).
+* an edge, and RST_N is released two cycles before TEST rises. Window 1 ramps
+* at four samples a code. Window 2 opens at edge 102, after SOUT_VALID of
+* window 1 falls, holds code 0 for eight samples, steps through codes 1 and 2
+* and falls to code 1 at sample 115, so it must end in MISS with only T1
+* captured. TEST falls at edge 120, four samples after the fall, because the
+* judging script leaves out four samples at either TEST edge.
 .param period=10n first_edge=5n
 .param lsb={(vrefp - vrefn)/16}
 .param v_low={vrefn + lsb/8}

@@ -4,7 +4,7 @@
 CROSSINGS_CONFIG := signoff/crossings.toml
 CROSSING_CORNERS := ss_1v08_m40 ff_1v08_85 ss_1v08_m40_bcs ff_1v32_85_wcs
 CROSSING_BENCHES := clock_edges encoder decision adc_ramp
-CROSSING_JOBS ?= 2
+CROSSING_JOBS ?= $(shell nproc)
 
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner)/done))
 
