@@ -298,17 +298,17 @@ same deck, so the accepted time points (seed 1) are given as well.
 Commit      Change                             CPU, both    Time points of slices /
                                                seeds (s)    replay / mismatch
 =========== ================================== ============ ============================
-c4f60b6     decks as before                    1,303        13,903 / 3,933 / 3,949
-7003c57     200 ps maximum step                1,142        12,295 / 3,500 / 3,498
-9280a09     one lead-in cycle, no bracket      1,012        11,683 / 2,885 / 2,885
-b7cd3b4     ten bisection steps                950          11,443 / 2,647 / 2,643
-73f8476     saved vectors                      969          11,443 / 2,647 / 2,643
+bb322f2     decks as before                    1,303        13,903 / 3,933 / 3,949
+fa33b11     200 ps maximum step                1,142        12,295 / 3,500 / 3,498
+1b6e510     one lead-in cycle, no bracket      1,012        11,683 / 2,885 / 2,885
+aa7feb6     ten bisection steps                950          11,443 / 2,647 / 2,643
+48f3a31     saved vectors                      969          11,443 / 2,647 / 2,643
 =========== ================================== ============ ============================
 
 Each deck's CPU time at ss in seconds, seed 1 / seed 2:
 
 ============= ================= =================
-Deck          Before (c4f60b6)  After (73f8476)
+Deck          Before (bb322f2)  After (48f3a31)
 ============= ================= =================
 ladder        18.7 / 17.7       16.5 / 16.5
 slices        323.6 / 332.9     271.5 / 250.0
@@ -340,14 +340,14 @@ These printed figures moved between the two runs (seed 1 / seed 2 where the seed
 - noise_estimate_tap15_mv went from 0.3264 to 0.3262 mV.
 
 At tt, ``signoff sim signoff/dash_thermo.toml agreement --corner tt_1v20_27 -j 1`` on commit
-73f8476 took 22.7 CPU minutes (1,022 s of them for the converter and 332 s for the block
+48f3a31 took 22.7 CPU minutes (1,022 s of them for the converter and 332 s for the block
 decks) and gave transition_error_mv = 2.0, so model_agreement is met as before. The block
-decks of commit c4f60b6, run at tt in a scratch folder and compared with the same transistor
+decks of commit bb322f2, run at tt in a scratch folder and compared with the same transistor
 ramp, took 403 s. Their model also gave 2.0 mV on the ramp, and 2.72 mV on the exact
 thresholds against 2.65 mV now. The thresholds moved by 0.09 mV at most.
 
 The planted pair fault, run as ``signoff sim`` of the model bench at ss on the patched slice
-(seeds 1 and 2, commit 73f8476), still misses dnl_inl_yield with 0.945 and 0.900, as in CI.
+(seeds 1 and 2, commit 48f3a31), still misses dnl_inl_yield with 0.945 and 0.900, as in CI.
 It took 1,055 CPU seconds for the two seeds.
 
 Two more settings were tried on the seed 2 decks (ngspice alone, one thread each) and not
