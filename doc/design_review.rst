@@ -452,3 +452,68 @@ open list.
        bench runs 142 cycles against 158 (converter notes, Test-mode window). The aim of 150
        CPU minutes is not met.
      - test_mode; ci_wall_time (open list)
+
+Review of CI's cost
+-------------------
+
+CI was read against a machine with two cores, where it must still end within its 120
+minutes, and the plan's budget for CI was then read again with single-device runs. G6 and G7
+bear on the second stage of the comparator and are kept with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - serious
+     - ``make test`` spent 305 to 376 CPU minutes on eight cores. On two cores that is 150
+       to 190 minutes of wall time against CI's 120. ``make signoff`` started nproc + 1
+       converter jobs beside the slice's two, so on two cores each single-thread ngspice run
+       would get about 40% of a core and a test-mode run would pass its 60-minute time-out.
+     - Both sign-off runs take ``-j $(nproc)``, the slice's first and the converter's after
+       it, so no more ngspice runs start than there are cores. Each bench was priced by one
+       run under GNU time and the cost cut where it is spent: the test-mode deck's trtol
+       (xtrtol 7), the model's slice decks and the decision deck's step (converter notes,
+       Two cores). The two-core CI run of commit 832e8ec took 110 min 55 s
+       and 213 CPU minutes, against 110 minutes and 200; the budget is not met.
+     - CI's printed wall time and CPU minutes, pinned to two cores (README, Sign-off);
+       ci_wall_time (open list)
+   * - G2
+     - minor
+     - The test-mode deck opened with eighteen lines of comment, part of it the history of
+       an earlier window.
+     - The deck's comment gives the stimulus alone, and the history stays in the converter
+       notes (Test-mode window).
+     - —
+   * - G3
+     - serious
+     - The first budget table left out the planted faults and the slice's configuration,
+       and two of its levers were already spent or out of reach (the mismatch deck already
+       ran beside the nominal slices, and halving the offset search's steps would leave a
+       step no finer than the hysteresis at ss).
+     - Every group is priced with the rows that the next work requires, each lever counts
+       only after a run has priced it, and a row of the project's own that does not fit
+       goes to ``make crossings`` and the open list (converter notes, Budget for the rows
+       to come). The offset search keeps its eleven steps.
+     - the budget table; ci_wall_time (open list)
+   * - G4
+     - serious
+     - Running the planted-fall window at one corner only would ease the locked test_mode
+       row, and it is the only transistor-level capture of a changing word.
+     - Both windows run at every corner. No cycle was cut; the cost came out of the step
+       control instead.
+     - test_mode
+   * - G5
+     - serious
+     - A ramp at reltol 1e-3 can move by one sample, and one sample decided the ff low-supply
+       ramp.
+     - Every deck keeps reltol 1e-4. The test-mode deck at 1e-3 read one sample differently
+       at ss (window 1, edge 37), so it was not adopted. The xtrtol setting that was adopted
+       gave the same codes, verdicts and words at every counted sample at all three
+       corners, by the comparison mode of the test-mode script.
+     - test_mode; the recorded comparison (converter notes, Test-mode time step)

@@ -290,7 +290,8 @@ bridges, and an 8-cycle deck with one adc_bridge on the VDD node took 3,970 poin
 2,262 with none. Any XSPICE event instance in this ngspice (version 45) shortens the analog
 steps in the active part of each cycle: the 8-cycle deck had 1.4 to 2.3 times the points in
 each half nanosecond after the clock edges, and the same number in the quiet part. The one
-option tried, noopalter, left it at 3,974 points, so the logic's window is what can be cut.
+option tried, noopalter, left it at 3,974 points. The cause, ngspice's lower trtol for
+decks with XSPICE instances, was found later (Test-mode time step).
 
 Test-mode window
 ~~~~~~~~~~~~~~~~
@@ -392,3 +393,151 @@ the 142 cycles), they would save about 65 CPU seconds a corner:
   one after it (1 cycle).
 - The script reads SOUT_VALID low at the falling clock edge after edge 139, so the run can
   stop at edge 140, not 1 ns after edge 142 (2 cycles).
+
+Two cores
+~~~~~~~~~
+
+A machine that runs CI may have two cores, where CI must still end within 120 minutes, so
+``make test`` is held to 200 CPU minutes. Each bench was priced by one ``signoff sim`` at one
+corner under GNU time (``/usr/bin/time -f "%e %U %S"``, ``-j 1``, one thread a run), with six
+to twelve other single-thread jobs on the eight cores. A call of ``signoff sim`` runs every
+setting of the bench's rows at that corner, so the price of a run is the call's CPU time
+over its runs. The last column is each bench's minutes in the two-core CI run below, read
+from the file times of its run folders; with one run a core, these are CPU minutes.
+
+============= ========= ====== ============= =========== ====== ===========================
+Bench         Corner    Runs   CPU a run,    CPU a run,  Runs   Two-core CI, summed
+                        priced before (s)    now (s)     in CI  (minutes)
+============= ========= ====== ============= =========== ====== ===========================
+testmode      tt/ss/ff  3      1,187-1,330   702-768     3      35.5
+adc_ramp      tt        4      375           375         9      42.2 and 8.3 for the fault's rerun
+agreement     tt        1      1,510         1,356       1      21.0
+model         ss        2      650           480-510     6      27.5 and 26.4 for the fault's
+offset        tt        4      22            22          60     23.1
+decision      tt        6      69            38          10     5.2
+power         tt        1      507           507         1      9.7
+kickback      tt        1      127           127         3      6.7
+alternating   tt, ss    1 each 97, 106       97, 106     3      3.6
+logic_flow    none      1      --            --          1      2.4
+encoder       tt        1      41            41          0      no row
+slice config  all       1      --            220         1      about 3
+============= ========= ====== ============= =========== ====== ===========================
+
+One adc_ramp run and three model runs belong to the planted faults. The model prints its
+own CPU minutes (two decks run side by side in it), which the last column gives for its
+runs: 8.9 to 9.3 a seed, and 8.4 to 9.2 on the patched slice. The fault's ramp rerun shared
+the two cores with the last rows, so its 8.3 minutes are wall time.
+
+Each lever was priced by a run before it counted:
+
+=================================== ==================== ===================== ==========
+Lever                               Price                What moved            Taken
+=================================== ==================== ===================== ==========
+Test-mode deck with xtrtol 7        702 to 768 s a       nothing at the 82     yes
+(Test-mode time step)               corner against       counted samples of
+                                    1,187 to 1,330 s     each corner
+Test-mode deck at reltol 1e-3       569 to 631 s         one sample at ss      no (G5)
+Model slice decks (model notes,     8.0 against 10.8     trip points by 0.03   yes
+Characterisation cost)              CPU minutes a seed   to 0.3 mV; every row
+                                                         the same
+Decision deck with a 200 ps         38 against 69 s      delays by 4 ps at     yes
+maximum step                        a run                most
+Offset deck with a 200 ps maximum   18 against 22 s      single draws by up    no
+step                                a draw               to 0.15 mV
+Encoder fault on an encoder-bench   about 2 CPU minutes  a new row at every    no
+row in place of ramp_typical        saved                corner costs most of
+                                                         what the rerun saves
+Test-mode cycles that no tester     about 65 s a corner  not run               no
+rule needs (Test-mode time step)
+=================================== ==================== ===================== ==========
+
+The offset deck keeps its step and its eleven bisection steps, because its row reads an
+offset and is met by 0.2 mV at tap 15. The decision deck reads a time, but its delays moved
+by less than a hundredth of the 0.3 ns between the row and its limit.
+
+Both ``signoff run`` calls of ``make signoff`` now take ``-j $(nproc)``, the slice's first
+and the converter's after it, so no more single-thread ngspice runs start than there are
+cores. Before, the converter's run took nproc + 1 jobs beside the slice's two, which on two
+cores would have left each run about 40% of a core. With one run a core each bench's
+time-out holds its run's CPU time: the longest are the agreement bench (21 minutes against
+60), a test-mode corner (12.5 against 60), adc_ramp (5.8 against 20) and a model run (about
+8.5 against 30). The model bench still runs its mismatch deck beside its slices, so it
+briefly holds two runs where it was given one core. ``make crossings`` and ``make mc`` take
+nproc jobs as well.
+
+``bash .ci/run`` in a fresh clone of commit 832e8ec, with an empty HOME and only the shared
+documents beside it, pinned to two cores (``taskset -c 0,1``, where ``nproc`` gave 2), passed in 110 min 55 s,
+and ``make test`` used 213 CPU minutes. No target failed and the CPU line was read, so the
+script's status was 0; the exit code itself was not kept. No run timed out. The slice's
+configuration took about 2.5 minutes, the converter's rows 5,315 s and its planted faults
+1,182 s, which signoff started while the last rows of the project's own were running. The
+design-target runs below and two checks of single benches (test mode at ff, the model at
+ss) ran on the other six cores during the first 52 minutes. Every verdict is the one of the CI run of commit 8c8f41b: SIGNOFF OPEN for
+dash_thermo with decision_ss_hot its one failing row, the three planted faults caught, and
+SIGNOFF PASS for dash_thermo_slice. Against the figures that the README gives for the CI
+runs of commits 8e0433c and 8c8f41b, these moved:
+
+- The decision delays, by 4 ps or less (the decision deck's 200 ps step): 1.779 / 1.409 ns
+  at tt, 2.174 / 2.153 ns at ss, 1.594 / 1.165 ns at ff, and 2.660 / 2.595 ns in
+  decision_ss_hot.
+- The stretch sndr row, 22.259, 22.253 and 22.160 dB against 22.27, 22.24 and 22.14 dB, and
+  the pair fault's third seed, 0.925 against 0.920 (the model's slice decks).
+
+Power, the tap kick, the tap settling, the offset sigma, the output timing, the agreement and
+every ramp gave the same figures.
+
+The run misses the 110 minutes that CI must keep to on two cores by 55 s and the 200 CPU
+minutes by 13, so ci_wall_time stays on the open list. About 166 of the 213 minutes belong to
+locked rows, 33 to the planted faults, 11 to the project's own rows and 4 to the slice's
+configuration and the build.
+
+The design targets were run during that CI run, each in its own fresh clone of commit 832e8ec
+with an empty HOME and only the shared documents beside it, on cores that the CI run did not
+use: ``make sim`` (adc_ramp at tt, both temperature ends and 1.08 V, every row met, 10
+minutes on three cores), ``make testmode CORNER=ff`` (verdict 1, window 1 PASS with word
+32767 and window 2 MISS with word 1, 11 minutes), and ``make mc CORNER=ss MC_SAMPLES=4
+MC_JOBS=3`` (7 min 31 s, four draws a tap) followed by ``make model CORNER=ss`` (4 min 52 s,
+linearity within 0.75 LSB on all four draws).
+
+Budget for the rows to come
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows that the comparator's second stage, the source window and the model's mismatch
+input still require, priced at the runs above:
+
+=========================================== ========= =========== ===========================
+Row                                         Runs      CPU minutes How it fits
+=========================================== ========= =========== ===========================
+Offset sigma at ss_1v08_m40, taps 1 and 15, 60        26          the offset deck as it is
+30 draws
+Decision at 10 and 200 ohm, every corner    5         8           one deck a setting, with
+and both crossings                                                taps 1 and 15, both signs
+                                                                  and both sources as
+                                                                  cycles (13 as twenty runs)
+Ramp at 10 and 200 ohm, ss_1v08_m40 and ff  4         18          over codes 0 to 3 and 12
+at 1.08 V and 85 C                                                to 15 with their lead-in
+                                                                  (30 as full ramps)
+Alternating input at 45% and 55% duty, ss   2         4           the alternating deck with
+                                                                  its duty a parameter
+A larger model mismatch input at the end    6         14          thirty more slices cost
+taps                                                              about 2.4 CPU minutes a
+                                                                  model run, three of the
+                                                                  six runs being the pair
+                                                                  fault's
+=========================================== ========= =========== ===========================
+
+Today's rows and faults already take 213 CPU minutes on two cores, so none of these rows
+fits in CI yet. Each goes to ``make crossings`` when it is written, with its results recorded,
+failures too, and stands on the open list with its reason, until CI has room for it. No
+locked row, and no row that CI holds today, moves out of CI.
+
+The levers left, priced from the runs above but not run yet:
+
+- The planted pair fault reruns the model bench three times (26 CPU minutes). signoff gives
+  each of the three faults one core of two, so the fault runs its seeds one after another.
+- The agreement bench could read the transistor ramp only within 6 mV of each transition
+  that the model predicts, at 2 mV a sample, about 120 cycles against 204 (about 7 CPU
+  minutes).
+- KLU cut adc_ramp by 7% in the trials of CI time (281 against 301 s, the same codes), about
+  9 CPU minutes over the converter decks, where its operating points hold at every corner.
+- The test-mode cycles that no tester rule needs (about 3 CPU minutes).

@@ -30,36 +30,40 @@ input behind a 1.5 kohm rppd so that the kick of the input pair is common
 mode, drawn in Magic and simulated from its extracted layout in every
 converter bench. The clock buffer was resized in this round (encoder notes,
 Resized clock buffer). Each figure names the run that made it: `run` stands
-for the `signoff run signoff/dash_thermo.toml` of `bash .ci/run` in a fresh
-clone of commit 8e0433c (Sign-off, below), and `sim` for `signoff sim
-signoff/dash_thermo.toml`. That commit gave the converter decks a 200 ps
-maximum step; the figures that moved with it against the CI run of commit
-7487e39 and the earlier run of the working tree of commit 2ee82a4, from
-which the plots were drawn, are power, the tap kick, the tap settling and
-the output timing (converter notes, CI time).
+for the `signoff run signoff/dash_thermo.toml` of `bash .ci/run` pinned to
+two cores in a fresh clone of commit 832e8ec (Sign-off, below), and `sim` for
+`signoff sim signoff/dash_thermo.toml`. Against the CI run of commit 8e0433c,
+whose figures the datasheet gives, only the decision delays (by 4 ps at
+most, from the decision deck's 200 ps step), the stretch SNDR and the pair
+fault's third seed (from the model's slice decks) moved (converter notes,
+Two cores). Commit 8e0433c gave the converter decks a 200 ps maximum step;
+the figures that moved with it against the CI run of commit 7487e39 and the
+earlier run of the working tree of commit 2ee82a4, from which the plots were
+drawn, are power, the tap kick, the tap settling and the output timing
+(converter notes, CI time).
 
 | Figure | Limit | Measured | Status | Source and run |
 |---|---|---|---|---|
 | Ramp at four samples a code, typical, and every corner at -40 and 85 C: ramp_faults | 0 | 0 everywhere | met | extracted, `run` |
-| Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.78 / 1.40 ns (tt), 2.17 / 2.15 ns (ss), 1.60 / 1.16 ns (ff) | met | extracted, `run` |
+| Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.78 / 1.41 ns (tt), 2.17 / 2.15 ns (ss), 1.59 / 1.17 ns (ff) | met | extracted, `run` |
 | Offset sigma, 30 draws, typical, taps 1 and 15 | 4 mV | 2.81 mV at tap 1, 3.80 mV at tap 15 | met | schematic, `run` |
 | DNL and INL within 0.75 LSB, share of 200 draws, slow corner | 0.95 | 1.00, 0.99 and 0.99 (seeds 1 to 3) | met | model, `run` |
 | Model against transistors, transitions on a 2 mV a sample ramp, typical | 5 mV | 2.0 mV | met | model and extracted, `run` |
 | Power at 1.2 V, 27 C, 100 MS/s, near-Nyquist sine | 1 mW | 0.927 mW (VDD 0.630, ladder 0.297), with 0.15 uW of gated-logic leakage from the flow | met | extracted with logic cells as transistors, `run` |
-| Test mode, PASS window and planted-fall window | verdict 1 | 1 at tt, ss and ff | met | extracted slice, schematic leaves and RTL through d_cosim, CI of commit 8c8f41b (the bench with the fall planted at sample 115) |
+| Test mode, PASS window and planted-fall window | verdict 1 | 1 at tt, ss and ff | met | extracted slice, schematic leaves and RTL through d_cosim, `run` |
 | Test-logic route violations, setup and hold slack at the slow and fast Liberty corners, 5% derate | 0, 0 ns, 0 ns | 0, 4.7337 ns, 0.1048 ns | met | OpenROAD flow, `sim logic_flow` on commit abab504 |
 | Test-logic bench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | met | RTL (Verilator lint, Icarus), `run` |
-| SNDR of a 49.7 MHz sine reached by 95% of 200 draws, slow corner (stretch) | 24 dB | 22.27, 22.24 and 22.14 dB | unmet, stretch | model, `run` |
+| SNDR of a 49.7 MHz sine reached by 95% of 200 draws, slow corner (stretch) | 24 dB | 22.26, 22.25 and 22.16 dB | unmet, stretch | model, `run` |
 | Ladder kick, peak on any tap (stretch) | 6 mV | 58.7 mV (tt), 53.6 mV (ss), 63.0 mV (ff) | unmet, stretch | extracted, `run` |
 | Ramp with ff transistors at 1.08 V and 85 C (project row) | 0 | 0 | met | extracted, `run` |
 | Decision with ff transistors at 1.08 V and 85 C (project row) | 2.5 ns | 1.77 / 1.64 ns | met | extracted, `run` |
-| Decision with ss transistors at 1.08 V and 85 C (project row decision_ss_hot) | 2.5 ns | 2.66 / 2.59 ns | unmet, open list | extracted, `run` |
+| Decision with ss transistors at 1.08 V and 85 C (project row decision_ss_hot) | 2.5 ns | 2.66 / 2.60 ns | unmet, open list | extracted, `run` |
 | Tap settling before the next edge, full-scale alternating input (project row) | 1 mV | 0.18 mV (tt), 0.41 mV (ss), 0.07 mV (ff) | met | extracted, `run` |
 | B and T against the logic's input delays (project rows output_timing_*) | see the test logic notes | B settles by 4.1044 ns and changes from 1.2864 ns, T by 3.4863 and from 1.0650 ns; the settling figures rest on one sample at tap 1's trip point and read 4.01 to 4.48 ns and 3.06 to 3.86 ns over the step and tolerance settings tried | met in `run`, open list output_timing_spread | extracted, `run` |
 | Gated-logic leakage added to the power figure (project row) | 0.15 uW | 0.135 uW | met | OpenROAD flow, typical Liberty, same `sim` |
 | Slice DRC, LVS, extraction, decision time and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, CI |
 | Planted faults: encoder select (ramp_typical), logic (logic_bench) | caught | caught | met | `run` |
-| Planted fault in the slice that moves a model figure: input pair split over its instances (dnl_inl_yield) | caught | yield 0.945 / 0.900 / 0.920 (seeds 1 to 3) | met | model on the patched extracted slice, `run` |
+| Planted fault in the slice that moves a model figure: input pair split over its instances (dnl_inl_yield) | caught | yield 0.945 / 0.900 / 0.925 (seeds 1 to 3) | met | model on the patched extracted slice, `run` |
 | Planted layout fault (lvs of the slice) | caught | caught | met | `signoff run signoff/dash_thermo_slice.toml`, CI |
 
 Other figures:
@@ -104,25 +108,27 @@ and adds the leaf cells, the drawn slice, the benches and the planted faults.
 `signoff/dash_thermo_slice.toml` is the drawn slice's own configuration, of
 kind analog: DRC with the kit's KLayout deck, LVS with Magic and netgen,
 capacitance extraction, the planted layout fault and the decision_time row on
-the extracted slice. `make test` runs both, the slice's on two cores beside
-the converter's.
+the extracted slice. `make test` runs both on every core, the slice's first,
+so that no more single-thread ngspice runs start than there are cores.
 
-`bash .ci/run` in a fresh clone of commit 8e0433c, with an empty HOME and
-only the shared documents beside it, exited 0 in 43 min 8 s on eight cores,
-with 291 CPU minutes of `make test`: SIGNOFF OPEN for dash_thermo, whose one
-failing row (decision_ss_hot) is on the open list, and SIGNOFF PASS for
-dash_thermo_slice. The converter's rows took 2,108 s and its three planted
-faults 455 s. A second CI run, of commit c3d6cbb, gave every figure the same
-in 45 min 59 s (311 CPU minutes). Commit 8c8f41b planted the test-mode
-bench's fall earlier (142 cycles against 158), and its CI run, in a fresh
-clone in the same way, exited 0 in 44 min 41 s with 305 CPU minutes: the same
-verdicts and every value of signoff's figure table the same as in the run of
-commit c3d6cbb, rows 2,132 s and faults 526 s. CI is bound by CPU, about 300
-minutes on eight cores, so it kept to the 45 minutes by 19 s in that run and
-stays over the 30 that it aims at (open list, ci_wall_time;
-converter notes, CI time). The CI run of commit 7487e39 took 62 min 52 s,
-before the converter decks got a 200 ps maximum step and the model bench ran
-its mismatch deck beside its nominal slices.
+`bash .ci/run` in a fresh clone of commit 832e8ec, with an empty HOME and
+only the shared documents beside it, pinned to two cores (`taskset -c 0,1`,
+where `nproc` gives 2), passed in 110 min 55 s with 213 CPU minutes of
+`make test`, and no run timed out: SIGNOFF OPEN for dash_thermo, whose one
+failing row (decision_ss_hot) is on the open list, with its three planted
+faults caught, and SIGNOFF PASS for dash_thermo_slice. A machine that runs
+CI may have two cores, where CI must end within 120 minutes, so `make test`
+is held to 200 CPU minutes and the two-core run to 110 minutes. That run
+misses both, by 55 s and by 13 CPU minutes (open list, ci_wall_time;
+converter notes, Two cores). The aim on eight cores stays 30 minutes.
+
+The cost came down from 305 to 376 CPU minutes in the CI runs of commits
+8c8f41b and af47fec on eight cores: the test-mode deck undoes the lower
+truncation tolerance that ngspice sets for decks with XSPICE instances, the
+model's slice decks take fewer cycles and a 200 ps step, and the decision
+deck takes a 200 ps step in the quiet part of each cycle. The earlier CI
+runs on eight cores, of commits 8e0433c, c3d6cbb and 8c8f41b, took 43 to 46
+minutes (converter notes, CI time).
 
 Getting started
 ---------------
