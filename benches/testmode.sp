@@ -5,8 +5,9 @@ dash-thermo test mode, a clean window then one with a planted fall
 * at four samples a code. Window 2 opens at edge 102, after SOUT_VALID of
 * window 1 falls, holds code 0 for eight samples, steps through codes 1 and 2
 * and falls to code 1 at sample 115, so it must end in MISS with only T1
-* captured. TEST falls at edge 120, four samples after the fall, because the
-* judging script leaves out four samples at either TEST edge.
+* captured. TEST falls at edge 120, so that the judging script, which leaves
+* out four samples at either TEST edge, still reads the failing sample and the
+* one after it.
 .param period=10n first_edge=5n
 .param lsb={(vrefp - vrefn)/16}
 .param v_low={vrefn + lsb/8}
