@@ -122,8 +122,8 @@ is held to 200 CPU minutes and the two-core run to 110 minutes. That run
 misses both, by 55 s and by 13 CPU minutes (open list, ci_wall_time;
 converter notes, Two cores). The aim on eight cores stays 30 minutes.
 
-The cost came down from 305 to 376 CPU minutes in the CI runs of commits
-8c8f41b and af47fec on eight cores: the test-mode deck undoes the lower
+The CI runs of commits 8c8f41b and af47fec spent 305 and 376 CPU minutes on
+eight cores. The cost came down because the test-mode deck undoes the lower
 truncation tolerance that ngspice sets for decks with XSPICE instances, the
 model's slice decks take fewer cycles and a 200 ps step, and the decision
 deck takes a 200 ps step in the quiet part of each cycle. The earlier CI
