@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .ramp import codes_at
-from .waves import WaveformError, bench_arguments, crossings, logic, read_wrdata, run_file, supply
+from .waves import WaveformError, bench_arguments, crossings, load_run, logic
 
 WORD_BITS = 15
 GUARD_SAMPLES = 4   # inside the tester's eight-cycle holds at either TEST edge
@@ -112,9 +112,7 @@ def judge(expected, observed, want_pass):
 
 def read_session(table, args):
     """Counted samples and the logic's answers of every TEST window in one run."""
-    vdd = supply(args.vdd)
-    waves = read_wrdata(run_file(table))
-    edges = crossings(waves.time, waves[args.clock], vdd / 2, rising=True)
+    vdd, waves, edges = load_run(args, table)
     falling = crossings(waves.time, waves[args.clock], vdd / 2, rising=False)
     if edges.size < 2:
         raise WaveformError(f"{table}: {edges.size} clock edges")

@@ -118,9 +118,10 @@ def bench_arguments(description):
     return parser
 
 
-def load_run(args):
-    """Supply, table and rising clock edges of one bench run."""
+def load_run(args, table=None):
+    """Supply, table and rising clock edges of one bench run, args.table
+    unless another table is named."""
     vdd = supply(args.vdd)
-    waves = read_wrdata(run_file(args.table))
+    waves = read_wrdata(run_file(table or args.table))
     edges = crossings(waves.time, waves[args.clock], vdd / 2, rising=True)
     return vdd, waves, edges
