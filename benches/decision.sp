@@ -55,7 +55,7 @@ save v(xdut.clk) v(t_dut)
 * The 20 ps print step no longer caps the step, so the quiet part of each
 * cycle runs at up to 200 ps. Six settings at tt took 227 s against 416 s
 * with the cap, and every delay moved by 4 ps or less (converter notes,
-* Where the minutes go).
+* Two cores).
 tran 20p 60n 0 200p
 let vhalf = supply / 2
 set half = "$&vhalf"
