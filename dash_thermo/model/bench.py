@@ -140,8 +140,8 @@ def generator_for(seed, purpose):
 
 # MODEL BENCH
 def with_mismatch():
-    """Block data from the nominal header, then the thirty-slice mismatch run
-    with the header as given and the sigma fitted to it."""
+    """Block data from the nominal header, then the mismatch run with the
+    header as given and each tap's sigma taken from it."""
     folder = run_folder()
     corner = setting("SIGNOFF_CORNER")
     header = header_text()
@@ -152,29 +152,41 @@ def with_mismatch():
     nominal = decks.nominal_header(header, required=True)
     netlist = setting("SIGNOFF_NETLIST")
 
-    # The mismatch run needs only the ladder's taps, so it runs beside the
-    # nominal slices, each in its own folder and its own ngspice: two runs
-    # at once for the first few minutes, to shorten the bench and the fault
-    # that runs it three times over (converter notes, CI time).
+    # The mismatch run needs only the ladder. Its decks and the block data
+    # share two workers, each deck in its own folder and its own ngspice.
     ladder_data = characterise.ladder(folder / "blocks", nominal, netlist, ROOT, report)
     tap_voltages = tap_voltages_of(ladder_data[0])
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        mismatch_job = pool.submit(characterise.mismatch_run, folder / "mismatch", header, netlist, tap_voltages)
-        block = block_data(folder, nominal, corner, ladder_data)
-        taps, trips = mismatch_job.result()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        block_job = pool.submit(block_data, folder, nominal, corner, ladder_data)
+        taps, trips = characterise.mismatch_run(folder / "mismatch", header, netlist, tap_voltages,
+                                                ladder_data[2], pool)
+        block = block_job.result()
     check_resistor_noise(block)
     model, systematic = converter.comparators(block)
-    offsets = trips - block.trips[taps - 1]
-    sigmas = mismatch.fit_sigma(taps, offsets)(np.arange(1, TAPS + 1))
-    np.savetxt(folder / "mismatch_offsets.csv", np.column_stack([taps, offsets * 1e3]), delimiter=",",
-               header="tap,offset_mv", comments="", fmt=["%d", "%.4f"])
-    return folder, block, model, systematic, offsets, sigmas
+    sigmas = mismatch.tap_sigmas(taps, trips)
+    np.savetxt(folder / "mismatch_trips.csv", np.column_stack([taps, trips * 1e3]), delimiter=",",
+               header="tap,trip_mv", comments="", fmt=["%d", "%.4f"])
+    return folder, block, model, systematic, (taps, trips), sigmas
+
+
+def show_mismatch(run, sigmas):
+    """The mismatch run, each tap's sigma, and the model's sigma at the end
+    taps against the sample sigma of their own thirty draws."""
+    taps, trips = run
+    show("mismatch_slices", int(taps.size))
+    for tap in range(1, TAPS + 1):
+        show(f"offset_sigma_tap{tap}_mv", float(sigmas[tap - 1]) * 1e3)
+    for tap in mismatch.END_TAPS:
+        direct = mismatch.sample_sigma(taps, trips, tap)
+        show(f"draws_tap{tap}", int(np.sum(taps == tap)))
+        show(f"direct_sigma_tap{tap}_mv", direct * 1e3)
+        show("sigma_ratio", float(sigmas[tap - 1]) / direct)
 
 
 def model_bench():
     seed = int(setting("SIGNOFF_SEED"))
     vrefn, vrefp = references()
-    _, block, model, systematic, offsets, sigmas = with_mismatch()
+    _, block, model, systematic, run, sigmas = with_mismatch()
 
     draws = mismatch.draw_offsets(sigmas, DRAWS, generator_for(seed, 1))
     result = draw_linearity(model, draws, vrefn, vrefp)
@@ -185,11 +197,7 @@ def model_bench():
     show("nominal_dnl_lsb", float(nominal.worst_dnl))
     show("nominal_inl_lsb", float(nominal.worst_inl))
     show("offset_error_mv", float(nominal.offset) * 1e3)
-    show("mismatch_slices", int(offsets.size))
-    show("mismatch_rms_mv", float(np.sqrt(np.mean(offsets ** 2))) * 1e3)
-    show("offset_sigma_tap1_mv", float(sigmas[0]) * 1e3)
-    show("offset_sigma_tap8_mv", float(sigmas[7]) * 1e3)
-    show("offset_sigma_tap15_mv", float(sigmas[-1]) * 1e3)
+    show_mismatch(run, sigmas)
     show("draws", DRAWS)
     show("dnl_worst_lsb", float(np.nanmax(np.abs(result.dnl))))
     show("inl_worst_lsb", float(np.nanmax(np.abs(result.inl))))
@@ -353,7 +361,7 @@ def sweep_bench():
     seed = int(setting("SIGNOFF_SEED"))
     corner = setting("SIGNOFF_CORNER")
     vrefn, vrefp = references()
-    folder, block, model, systematic, offsets, sigmas = with_mismatch()
+    folder, block, model, systematic, _, sigmas = with_mismatch()
 
     rows = []
     for scale in SIGMA_SCALES:

@@ -190,11 +190,11 @@ def integrator_after(waves, index, name, schedule, phase):
     return float(waves.at(f"v(x{name}{index})", [moment])[0])
 
 
-def read_trips(waves, count, schedule, vdd):
+def read_trips(waves, count, schedule, vdd, steps=decks.SEARCH_STEPS):
     """Static trip point of each slice, less its tap. A search that ended
     at an end of its bracket decided one way throughout and has none."""
     decisions(waves, count, schedule, vdd)
-    limit = decks.search_limit(decks.SEARCH_SPAN, decks.SEARCH_STEPS)
+    limit = decks.search_limit(decks.SEARCH_SPAN, steps)
     trips = np.empty(count)
     for index in range(count):
         trips[index] = integrator_after(waves, index + 1, "a", schedule, "static")

@@ -6,12 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import converter, decks, ngspice
+from . import converter, decks, mismatch, ngspice
 from .blocks import (KICK_STEP, BlockData, BlockError, block_probes, clock_edges, edge_of_cycle, load_table,
                      read_delays, read_instants, read_kicks, read_ladder, read_noise, read_resistors,
                      read_stage_levels, read_trips, tap_voltages_of)
 
-MISMATCH_LAYOUT = decks.Layout(arrays=[list(decks.TAPS), list(decks.TAPS)])
 REPLAY_STRIDE = 2                # the replayed waves step every 10 ps
 
 
@@ -121,16 +120,45 @@ def characterise(folder, corner, header, netlist, root, report=print, ladder_dat
                      resistor_noise=resistor_noise)
 
 
-def mismatch_run(folder, header, netlist, tap_voltages):
-    """Trip points of thirty slices with mismatch, two arrays of fifteen, each
-    slice on its own tap: the taps and the trips."""
+def mismatch_layout(taps, size=len(decks.TAPS)):
+    """The draws dealt in turn over arrays of at most fifteen slices, each
+    behind its own clock buffer, so that every buffer carries about the
+    converter's load."""
+    count = -(-len(taps) // size)
+    return decks.Layout(arrays=[list(taps[start::count]) for start in range(count)])
+
+
+def thevenin(conductance):
+    """Each tap's resistance to the ladder's ends, from its conductance matrix."""
+    resistance = np.linalg.inv(conductance)
+    return {tap: float(resistance[tap - 1, tap - 1]) for tap in decks.TAPS}
+
+
+def mismatch_part(folder, header, netlist, tap_voltages, sources, part):
     vdd = decks.supply_of(header)
-    schedule = decks.trip_schedule()
-    layout = MISMATCH_LAYOUT
-    deck = decks.slice_deck(layout, schedule, tap_voltages, vdd, "mismatch.dat")
+    schedule = decks.mismatch_schedule()
+    deck = decks.slice_deck(part, schedule, tap_voltages, vdd, "mismatch.dat", sources=sources)
     ngspice.run(folder, "mismatch", decks.assemble("dash-thermo slices with mismatch", header,
                                                    Path(netlist).resolve(), deck),
                 outputs=["mismatch.dat"])
     waves = load_table(Path(folder) / "mismatch.dat")
-    return np.array(layout.taps), read_trips(waves, len(layout.taps), schedule, vdd)
+    return read_trips(waves, len(part.taps), schedule, vdd, decks.MISMATCH_STEPS)
 
+
+def mismatch_run(folder, header, netlist, tap_voltages, conductance, pool, arrays_per_deck=2):
+    """Trip points of the mismatch run's slices, each on its tap through the
+    ladder's Thevenin resistance and on VIN through its share of the source:
+    the taps and the trips.
+
+    Every slice decides at its own moment and one transient steps through
+    all of those moments, so the run is cut into decks of two arrays, which
+    the pool's workers take in turn, each deck on its own seed."""
+    layout = mismatch_layout(mismatch.mismatch_taps())
+    sources = (thevenin(conductance), decks.VIN_SHARE)
+    parts = [decks.Layout(arrays=layout.arrays[start:start + arrays_per_deck])
+             for start in range(0, len(layout.arrays), arrays_per_deck)]
+    jobs = [pool.submit(mismatch_part, Path(folder) / f"part{number}", decks.reseeded(header, number), netlist,
+                        tap_voltages, sources, part)
+            for number, part in enumerate(parts, start=1)]
+    taps = [tap for part in parts for tap in part.taps]
+    return np.array(taps), np.concatenate([job.result() for job in jobs])

@@ -18,6 +18,9 @@ UPDATE_EDGE = 50e-12
 
 SEARCH_SPAN = 60e-3              # bracket of the trip search, either side of the tap
 SEARCH_STEPS = 10                # last step 0.06 mV, under the 0.2 mV hysteresis at tap 1
+MISMATCH_STEPS = 6               # last step 0.94 mV, small against a spread of 2 to 10 mV
+MISMATCH_PRESET = -80e-3         # below every trip point, before each trial of the mismatch run
+VIN_SHARE = 1.5e3                # one slice's share of the 100 ohm VIN source
 SLOPE = 20e-3 / 1e-9             # V/s of the slewing searches
 SLOPE_SPAN = 40e-3
 SLOPE_STEPS = 8
@@ -28,6 +31,8 @@ PRINT_STEP = 50e-12
 MAX_STEP = 200e-12               # as in the converter decks
 
 MISMATCH_SUFFIX = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.IGNORECASE)
+SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*(\d+)\s*$", re.IGNORECASE | re.MULTILINE)
+SEED_STRIDE = 1000
 
 
 class DeckError(ValueError):
@@ -64,6 +69,17 @@ def search_cycles(integrator, span, steps, gains, slope=0.0, phase="static"):
 def trip_schedule():
     """One lead-in cycle, then the static bisection from the tap."""
     return [Cycle("lead")] + search_cycles(0, SEARCH_SPAN, SEARCH_STEPS, (1, 0, 0))
+
+
+def mismatch_schedule():
+    """One lead-in cycle, then the static bisection with a conversion far
+    below the tap before each trial, so that every trial follows a low
+    decision, as on a rising ramp. Without it the bisection sticks once the
+    comparator's hysteresis exceeds its step."""
+    cycles = [Cycle("lead")]
+    for cycle in search_cycles(0, SEARCH_SPAN, MISMATCH_STEPS, (1, 0, 0)):
+        cycles += [Cycle("preset", offset=MISMATCH_PRESET), cycle]
+    return cycles
 
 
 def search_limit(span, steps):
@@ -170,6 +186,18 @@ def nominal_header(text, required=True):
     return "\n".join(lines) + "\n"
 
 
+def reseeded(header, part):
+    """The header with the seed of one deck of a run cut into several.
+    ngspice draws mismatch in the order of the device lines, so decks of
+    the same shape on one seed would repeat each other's draws. Part 1
+    keeps the sample's own seed."""
+    match = SEED_LINE.search(header)
+    if not match:
+        raise DeckError("the header sets no seed")
+    seed = int(match.group(1)) + SEED_STRIDE * (part - 1)
+    return header[:match.start()] + f".option seed={seed}" + header[match.end():]
+
+
 def supply_of(text):
     match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
     if not match:
@@ -201,10 +229,12 @@ def replay_source(name, node, wave, step, delay, per_line=6):
     return lines
 
 
-def slice_deck(layout, schedule, tap_voltages, vdd, table, probes=(), replay=None):
+def slice_deck(layout, schedule, tap_voltages, vdd, table, probes=(), replay=None, sources=None):
     """Slices on stiff sources: each tap from its own DC source and each VIN
     from a behavioural source that adds the search integrators and the
-    schedule's offsets to the tap voltage.
+    schedule's offsets to the tap voltage. sources, when given, is
+    ({tap: ohms}, ohms): the ladder's Thevenin resistance at each tap and
+    VIN's source, in place of the stiff ones.
 
     The table holds T and the static search of every slice, and probes.
     replay, when given, is (tap waves, VIN waves, step, delay): one period
@@ -234,7 +264,9 @@ def slice_deck(layout, schedule, tap_voltages, vdd, table, probes=(), replay=Non
             slice_index += 1
             j = slice_index
             volts = tap_voltages[tap]
-            lines += [f"vtap{j} tap_src{j} tap_base{j} {volts:.9f}", f"vstap{j} tap_src{j} tap{j} 0"]
+            lines.append(f"vtap{j} tap_src{j} tap_base{j} {volts:.9f}")
+            lines.append(f"vstap{j} tap_src{j} tap{j} 0" if sources is None
+                         else f"rtap{j} tap_src{j} tap{j} {sources[0][tap]:.3f}")
             lines += pwl(f"voffset{j}", f"offset{j}", "0", offset_points(schedule, tap, tap_voltages))
             terms = " + ".join(f"v(gain_{name})*v(x{name}{j})" for name in INTEGRATORS)
             if replay is None:
@@ -246,7 +278,8 @@ def slice_deck(layout, schedule, tap_voltages, vdd, table, probes=(), replay=Non
                 lines += replay_source(f"breplay{j}", f"replay{j}", vin_waves[j - 1], step, delay)
                 disturbance = f" + v(replay{j})"
             lines += [f"bvin{j} vin_src{j} 0 v = {volts:.9f} + {terms} + v(offset{j}){disturbance}",
-                      f"vsvin{j} vin_src{j} vin{j} 0"]
+                      f"vsvin{j} vin_src{j} vin{j} 0" if sources is None
+                      else f"rvin{j} vin_src{j} vin{j} {sources[1]:.3f}"]
             for name in INTEGRATORS:
                 # Each step moves the integrator against the decision: T high lowers VIN.
                 lines += [f"cx{name}{j} x{name}{j} 0 1p",

@@ -77,10 +77,14 @@ Kick currents               VIN of every slice at tap 1, then tap 2 and so on to
                             from VIN is kept every 5 ps from clk at the slices.
 s_k                         See Kick offset below.
 Noise                       .noise of the input stage, see Noise below.
-Random offset               Thirty slices, two arrays of fifteen behind their own clock
-                            buffer, each slice on its own tap, through the trip search with
-                            the header's mismatch. m_k of a slice is its trip point less the
-                            nominal one at its tap.
+Random offset               158 slices with the header's mismatch: thirty at taps 1 and 15,
+                            twenty at each of taps 11 to 14 and two at each of taps 2 to 10.
+                            They are dealt over arrays of fourteen or fifteen behind their own
+                            clock buffer. Each tap is fed through the ladder's Thevenin
+                            resistance at that tap and each VIN through 1.5 kohm, one
+                            slice's share of the 100 ohm source. The trip search bisects six
+                            times within +-60 mV (last step 0.94 mV), and every trial follows
+                            a conversion 80 mV below the tap.
 =========================== ================================================================
 
 Kick offset
@@ -120,13 +124,26 @@ waves over a window from half to one and a half t_k after clk.
 Mismatch
 --------
 
-The thirty random offsets are fitted by maximum likelihood to a zero-mean normal whose sigma
-follows log sigma(k) = a + b u + c u^2 with u = (k - 8) / 7, because the spread is flat over the
-low taps and grows toward tap 15. The 200 draws of the yield row take fifteen independent
-offsets from that sigma, with a seed made from the run's sample number. The offsets of make mc
-come from a lone slice behind 1.5 kohm whose own kick sets each tap's mean, so make model
-removes each tap's mean and keeps the spread. Its draws use one seed at every tap, so each
-of its converters is one slice placed at all fifteen taps.
+At the slow corner the spread is flat up to about tap 10 and climbs over the last five taps,
+where the first stage's difference has faded before the second stage fires (slice notes,
+Design failures). Each tap's mean is removed, since the block data give the systematic part,
+and each residual is scaled by sqrt(n / (n - 1)) for the tap's n draws. Taps 1 to 10 take
+one line, log sigma(k) = a + b (k - 1), fitted by maximum likelihood. Taps 11 to 15 each take
+their own sample sigma. The 200 draws of the yield row take fifteen independent offsets from
+those sigmas, with a seed made from the run's sample number.
+
+A trial that follows a high decision meets a threshold lower by the hysteresis (up to 3 mV at
+ss, tap 15), so a plain bisection stops following the input once its step is smaller than
+that, and its offsets cluster on the steps. Every trial therefore follows a conversion far
+below the tap, and the search finds the trip point from below, as a rising ramp meets it.
+
+The project's mismatch_input row holds the model's sigma at taps 1 and 15 to at least 0.8
+times the sample sigma of the thirty draws at each. At tap 15 the model takes those draws
+themselves, so that ratio is 1. At tap 1 it checks the line.
+
+The offsets of make mc come from a lone slice behind 1.5 kohm whose own kick sets each tap's
+mean, so make model removes each tap's mean and keeps the spread. Its draws use one seed at
+every tap, so each of its converters is one slice placed at all fifteen taps.
 
 Noise
 -----
@@ -173,9 +190,10 @@ Benches
 ====================== ==================================================================
 Bench                  What it runs and prints
 ====================== ==================================================================
-model                  Block data at the corner, the thirty-slice mismatch run, 200 draws:
-                       dnl_inl_yield and sndr_db, with the block figures, the fitted sigma
-                       at taps 1, 8 and 15 and cpu_minutes. Rows dnl_inl_yield and sndr.
+model                  Block data at the corner, the mismatch run, 200 draws: dnl_inl_yield
+                       and sndr_db, with the block figures, each tap's sigma, the sample
+                       sigma of the thirty draws at taps 1 and 15 with sigma_ratio, and
+                       cpu_minutes. Rows dnl_inl_yield, sndr and mismatch_input.
 agreement              The whole transistor converter (benches/agreement.sp, VIN and CLK
                        through 100 ohm, 100 ps edges, four lead-in samples) on a ramp of
                        2 mV a sample from REFN + 1 mV, 200 samples, B read 9 ns after each
@@ -184,12 +202,34 @@ agreement              The whole transistor converter (benches/agreement.sp, VIN
                        transition levels. Row model_agreement.
 model_offsets          Block data, then the offsets of build/mc/offsets_CORNER.csv through the
                        model. make model.
-model_sweep            Block data, mismatch run and fit, then 2,000 draws: yield against a
+model_sweep            Block data, mismatch run and sigmas, then 2,000 draws: yield against a
                        sigma scale and SNDR against input frequency. make sweep.
 ====================== ==================================================================
 
 Results
 -------
+
+``signoff sim signoff/dash_thermo.toml model --corner ss_1v08_m40 -j 3`` with the mismatch
+run of 158 slices on the extracted slice gave, for seeds 1 to 3:
+
+=============================== ================================ ==================================
+Figure                          Limit                            Measured
+=============================== ================================ ==================================
+dnl_inl_yield                   at least 0.95                    0.935, 0.920, 0.915, missed
+sigma_ratio, taps 1 / 15        at least 0.8                     0.99 / 1, 0.99 / 1, 1.02 / 1
+Sigma at taps 1 / 13 / 14 / 15  --                               2.10 / 4.71 / 4.99 / 9.18 mV,
+                                                                 2.43 / 4.72 / 4.67 / 7.71 mV,
+                                                                 2.84 / 4.18 / 6.95 / 8.58 mV
+Worst DNL / INL of 200 draws    --                               1.05 / 1.27, 1.38 / 1.43,
+                                                                 1.00 / 1.05 LSB
+sndr_db (stretch)               at least 24 dB                   21.76, 21.97, 21.80 dB
+CPU, one model run              --                               29.1, 30.2, 29.3 minutes, of
+                                                                 which about 18 the mismatch run
+=============================== ================================ ==================================
+
+The three runs took 31 min 39 s of wall time side by side, on a machine loaded with twelve to
+fifteen other single-thread runs. The earlier figures below come from the thirty-slice input,
+which held about half the spread at the top taps (slice notes, Design failures).
 
 The figures below come from ``signoff sim signoff/dash_thermo.toml`` on commit 77ca353 with
 the extracted slice, ``model --corner ss_1v08_m40 --samples 2 -j 2`` and ``agreement --corner
@@ -263,7 +303,8 @@ Characterisation cost
 ~~~~~~~~~~~~~~~~~~~~~
 
 Three transients take nearly all of the model bench's CPU time: the fifteen slices on the block
-schedule, the kick replay and the thirty-slice mismatch deck. The ladder takes about 17 s, and
+schedule, the kick replay and the mismatch run. The mismatch run's six decks of two arrays
+take about 215 s each (100 s for the last, of one array), about 6.7 s a slice. The ladder takes about 17 s, and
 the resistor and input-stage noise decks take under a second. Each run prints the CPU time of
 every deck, taken from the operating system when its ngspice exits (``slices: 250.0 s of
 ngspice CPU`` in the command log). The analysis time that ngspice's own ``rusage`` prints is

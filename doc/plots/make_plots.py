@@ -89,11 +89,11 @@ def model_draws(folder):
     """The bench's own 200 draws of its first sample, rebuilt from its files."""
     block = BlockData.load(folder / "blocks.npz")
     model, _ = converter.comparators(block)
-    table = np.loadtxt(folder / "mismatch_offsets.csv", delimiter=",", skiprows=1)
-    taps, offsets = table[:, 0], table[:, 1] * 1e-3
-    sigmas = mismatch.fit_sigma(taps, offsets)(np.arange(1, TAPS + 1))
+    table = np.loadtxt(folder / "mismatch_trips.csv", delimiter=",", skiprows=1)
+    taps, trips = table[:, 0].astype(int), table[:, 1] * 1e-3
+    sigmas = mismatch.tap_sigmas(taps, trips)
     draws = mismatch.draw_offsets(sigmas, bench.DRAWS, bench.generator_for(MODEL_SEED, 1))
-    return block, model, offsets, draws
+    return block, model, (taps, trips, sigmas), draws
 
 
 def linearity_plot(model, draws, out):
@@ -118,13 +118,19 @@ def linearity_plot(model, draws, out):
     save(fig, out)
 
 
-def histogram_plot(offsets, model, draws, out):
+def histogram_plot(run, model, draws, out):
+    taps, trips, sigmas = run
     result = bench.draw_linearity(model, draws, VREFN, VREFP)
     worst = np.maximum(np.nanmax(np.abs(result.dnl), axis=-1), np.nanmax(np.abs(result.inl), axis=-1))
     fig, (left, right) = plt.subplots(1, 2, figsize=(7, 3))
-    left.hist(offsets * 1e3, bins=12)
-    left.set_xlabel("offset of 30 slices (mV)")
-    left.set_ylabel("slices")
+    means = {tap: trips[taps == tap].mean() for tap in np.unique(taps)}
+    offsets = trips - np.array([means[tap] for tap in taps])
+    left.plot(taps, offsets * 1e3, ".", ms=3, alpha=0.5)
+    every = np.arange(1, TAPS + 1)
+    left.plot(every, sigmas * 1e3, "r-", lw=0.8)
+    left.plot(every, -sigmas * 1e3, "r-", lw=0.8)
+    left.set_xlabel("tap")
+    left.set_ylabel("trip less tap mean (mV)")
     right.hist(worst, bins=20)
     right.axvline(LIMIT_LSB, color="r", lw=0.8)
     right.set_xlabel("worst DNL or INL of a draw (LSB)")
@@ -171,9 +177,9 @@ def main():
     run = Path(sys.argv[1])
     ramp_plot(run / "spec/adc_ramp/tt_1v20_27/adc_ramp.dat", HERE / "ramp_tt.png")
     transitions_plot(run / "spec/agreement/tt_1v20_27/command.log", HERE / "transitions_tt.png")
-    block, model, offsets, draws = model_draws(run / MODEL_RUN)
+    block, model, mismatch_run, draws = model_draws(run / MODEL_RUN)
     linearity_plot(model, draws, HERE / "linearity_ss.png")
-    histogram_plot(offsets, model, draws, HERE / "histograms_ss.png")
+    histogram_plot(mismatch_run, model, draws, HERE / "histograms_ss.png")
     spectrum_plot(model, HERE / "spectrum_ss.png")
     delay_plot(block, HERE / "decision_ss.png")
 
