@@ -452,6 +452,12 @@ open list.
        bench runs 142 cycles against 158 (converter notes, Test-mode window). The aim of 150
        CPU minutes is not met.
      - test_mode; ci_wall_time (open list)
+   * - D9
+     - serious
+     - Thirty slices and a smooth fit gave half the top taps' spread at ss.
+     - 158 slices, twenty or thirty at each top tap, source impedances, preset trials; the
+       yield is now shown missed.
+     - dnl_inl_yield; mismatch_input
 
 Review of CI's cost
 -------------------

@@ -215,6 +215,45 @@ We kept the named topology throughout. Attempts 1 to 3 changed sizes only.
 5. Commit b87ad90: tail 0.8u / 1u, switches 12u / 0.3u and an SR latch of 3u / 1.5u for the
    slow and hot crossing. The power row failed, so the commit was reverted (Slow and hot).
 
+Attempts 6 to 8 went after the spread at the top taps at ss (Open faults). Each changed the
+schematic only, in a working copy of commit 93e2a6d, and none is drawn. The figures are from
+``signoff sim signoff/dash_thermo.toml ... --schematic`` on that copy: the offset bench at
+ss_1v08_m40 with 20 draws at taps 1, 13 and 15 and at tt with 30 draws at taps 1 and 15, the
+decision bench at ss (-40 and 85 C) and at ff with 1.08 V and 85 C, and the power bench at tt.
+Today's schematic gives 1.83 / 3.91 / 8.30 mV at ss, 1.84 / 1.67 ns at ss -40 C, 2.23 / 2.00
+ns at ss 85 C and 0.756 mW on the same benches and seeds.
+
+6. Second stage reordered: the latch pMOS (4u / 0.13u) on top at VDD, the steering pMOS
+   (12u / 0.2u, three fingers) below them driving outp and outn, MLT, MRXN and MRXP removed,
+   control pMOS 4u / 0.3u and tail 0.8u / 1u. Offset 1.89 / 2.76 / 4.52 mV at ss and 2.13 /
+   2.32 mV at tt, decision 1.78 / 1.68 ns at ss -40 C, 2.23 / 2.03 ns at ss 85 C and 1.59 /
+   1.46 ns at ff 1.08 V 85 C, power 0.804 mW. Tap 15 still misses at ss: a pMOS 0.2 um long has
+   abs(Vtp) = 0.49 V at ss and -40 C, so a stage started by that threshold fires near 0.5 V
+   whatever its width, and the switches, near weak inversion there, reach the input with a gain
+   of 1.17 (about 4.2 mV alone).
+7. Second stage started by time: its pMOS tail on clkb delayed by two inverters (about 0.5 ns
+   at ss from a 0.3u / 1.15u pMOS), a 3u / 0.3u pMOS latch held low by nMOS gated by fn and fp
+   (1.4u / 0.7u), and switches of 12u / 0.3u, each driven by an inverter from the opposite
+   output. It fires with fn and fp at 0.72 to 0.78 V at ss -40 C and above 0.8 V at both hot
+   crossings. Offset 3.04 / 3.61 / 4.53 mV at ss and 3.63 / 3.89 mV at tt, decision 1.51 /
+   1.37 ns at ss -40 C, 1.96 / 1.71 ns at ss 85 C and 1.51 / 1.37 ns at ff 1.08 V 85 C, power
+   0.956 mW. The fixed start leaves the first stage little gain at tap 1, where the latch pMOS
+   reach the input with a gain of about 0.5, and the power is 200 uW over today's schematic.
+8. A larger control pair in today's second stage: control pMOS 6u / 0.3u (two fingers), which
+   hold fn - fp once the pair leaves saturation, and switches of 8u / 0.5u, each driven by an
+   inverter from the opposite output (the NOR's four devices rewired). Offset 1.70 / 1.78 /
+   2.81 mV at ss and 2.06 / 2.03 mV at tt, decision 2.03 / 2.18 ns at ss -40 C, 2.58 / 2.56 ns
+   at ss 85 C and 1.70 / 1.60 ns at ff 1.08 V 85 C, power 0.900 mW. It meets the offset at both
+   corners, but the second stage fires later than today's (1.36 ns at ss, tap 15), the slow and
+   hot decision moves further past 2.5 ns, and the control pair adds about 25 fF to fn and fp
+   and 144 uW to the schematic's power, so the drawn converter would likely pass 1 mW.
+
+A bisection at ss and tap 15 (20 draws) found the small control pair to be the main cause:
+xn and xp left unreset gave 8.20 mV, a 2u latch tail 10.99 mV, 8u control pMOS 3.88 mV,
+switches driven from the inverted opposite outputs 5.83 mV, and all four together 2.67 mV
+with hysteresis up to 5.8 mV. The next trial joins attempt 8's control pair to attempt 6's
+second stage and switch drive, with the power closed before it is drawn.
+
 Attempt 4 started from the lone slice at tap 15 with the sizes of attempt 3, in a scratch deck
 of our own (the offset bench's circuit, schematic). With VIN on a 1 ohm source the trip point
 was +0.0 mV with ff transistors at 1.08 V and 85 C, and -0.8 mV at 1.32 V, so the comparator
@@ -317,37 +356,54 @@ Design failures
 - Slow and hot left out of the crossings (attempt 4). The crossing list named slow and cold
   only, and the decision at ss and 85 C is 0.2 ns over the limit. Attempt 5 met it and failed
   the power row. The case is now a row of our own in CI (decision_ss_hot), on the open list.
+- The model's mismatch input (design review, D9). Thirty slices, two a tap, on stiff sources,
+  gave a log-quadratic sigma of 4.47 mV at tap 15 at ss, where the slices spread by 8 to 9 mV,
+  and their search, a plain bisection, stuck once the hysteresis exceeded its step. The yield
+  row then read 1.00, 0.99 and 0.99, and the comparator's fault at the top taps stayed hidden.
+  Fix: the mismatch run of the model notes (Mismatch), with twenty or thirty draws at each of
+  taps 11 to 15 behind the converter's source impedances, a conversion below the tap before
+  every trial and each top tap's own sigma, and the project's mismatch_input row. The yield row
+  is now missed (Open faults).
+- One seed for decks of one shape (the new mismatch run). One deck of 158 slices ran past the
+  bench's 30 minutes, because one transient steps through every slice's decision, so the run
+  was cut into decks of two arrays. ngspice draws mismatch in the order of the device lines,
+  and every deck on the sample's seed repeated the others' draws: the same slot gave +0.94 mV
+  at tap 14 in five decks, and the run held thirty independent slices (yield 1.00, 0.935 and
+  0.970). Fix: each deck takes its own seed, the sample's plus 1000 for each deck after the
+  first.
 
 Open faults
 -----------
 
-Every row of the slice is met on the extracted slice. The stretch row for the tap kick is
-not (57 to 62 mV against 6 mV), and transitions of the ramp lie up to 2 samples from ideal at
-ss_1v08_m40 and -40 C against the aim of one (open list, ladder_bow).
+Every row of the slice is met on the extracted slice, but the comparator's spread at the top
+taps at ss_1v08_m40 makes the model miss dnl_inl_yield (open list). The stretch row for the tap
+kick is not met either (57 to 62 mV against 6 mV), and transitions of the ramp lie up to 2
+samples from ideal at ss_1v08_m40 and -40 C against the aim of one (open list, ladder_bow).
 
-`make mc CORNER=ss MC_SAMPLES=4` (extracted slice of commit 3c38a63, four fixed seeds at every
-tap, run in a scratch copy of that commit) shows how the spread grows toward the top of the
-ladder at the slow corner. Four draws a tap give only a rough sigma, and the same seeds are
-used at every tap.
+The model bench's mismatch run (model notes, Mismatch) gives these sigmas at ss_1v08_m40 on
+the extracted slice, from ``signoff sim signoff/dash_thermo.toml model --corner ss_1v08_m40
+-j 3`` on the mismatch input of 158 slices. Taps 1 to 10 are the model's fitted line, the
+others each tap's own draws.
 
-===== ========= ========= ===== ========= ========= ===== ========= =========
-Tap   mean (mV) sigma     Tap   mean (mV) sigma     Tap   mean (mV) sigma
-===== ========= ========= ===== ========= ========= ===== ========= =========
-1     -1.4      1.3       6     -4.1      1.4       11    -5.0      2.0
-2     -2.0      1.3       7     -4.4      1.4       12    -4.9      2.4
-3     -2.6      1.3       8     -4.6      1.4       13    -4.8      3.0
-4     -3.1      1.3       9     -4.8      1.6       14    -4.6      4.0
-5     -3.6      1.3       10    -4.9      1.7       15    -4.2      5.6
-===== ========= ========= ===== ========= ========= ===== ========= =========
+========================= ================= ================= =================
+Tap                       seed 1            seed 2            seed 3
+========================= ================= ================= =================
+1 / 10 (line)             2.10 / 2.82 mV    2.43 / 1.77 mV    2.84 / 2.14 mV
+11 (20 draws)             3.59 mV           3.89 mV           2.98 mV
+12 (20 draws)             3.35 mV           4.30 mV           3.22 mV
+13 (20 draws)             4.71 mV           4.72 mV           4.18 mV
+14 (20 draws)             4.99 mV           4.67 mV           6.95 mV
+15 (30 draws)             9.18 mV           7.71 mV           8.58 mV
+dnl_inl_yield             0.935             0.920             0.915
+========================= ================= ================= =================
 
-Every draw decided, and the hysteresis stayed under 2.6 mV. With the comparator of commit
-f0fa271 the same run gave a mean of -37.7 mV and a spread of 15.2 mV at tap 15.
-
-The headroom at tap 15 with VDD at 1.08 V, which attempt 3 left as the likely cause of its
-failures, is still small: the second stage fires near VDD - abs(Vtp) while the pair's common
-source sits about one nMOS threshold below the tap. With the kick now common mode it costs
-offset only. The switches' and steering devices' gains rise from about 0.1 at tap 1 to 0.3 at
-tap 15 (Offset sum).
+At tap 15 and ss the first stage's difference peaks near 0.75 ns after clk and has faded to a
+few millivolts when the second stage fires, with fn and fp near 0.45 V and the pair's common
+source just below them, so the pair is in triode. The second stage fires that late because
+the falling fn drags xn below VSS through the steering device's gate capacitance, and the
+steering device must then lift xn past the latch pMOS threshold through the clocked tail at
+1.08 V. The switches, the steering devices and the latch then reach the input almost
+undivided (Attempts 6 to 8).
 
 Warnings from the ladder segments
 ---------------------------------

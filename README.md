@@ -47,13 +47,14 @@ drawn, are power, the tap kick, the tap settling and the output timing
 | Ramp at four samples a code, typical, and every corner at -40 and 85 C: ramp_faults | 0 | 0 everywhere | met | extracted, `run` |
 | Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.78 / 1.41 ns (tt), 2.17 / 2.15 ns (ss), 1.59 / 1.17 ns (ff) | met | extracted, `run` |
 | Offset sigma, 30 draws, typical, taps 1 and 15 | 4 mV | 2.81 mV at tap 1, 3.80 mV at tap 15 | met | schematic, `run` |
-| DNL and INL within 0.75 LSB, share of 200 draws, slow corner | 0.95 | 1.00, 0.99 and 0.99 (seeds 1 to 3) | met | model, `run` |
+| DNL and INL within 0.75 LSB, share of 200 draws, slow corner | 0.95 | 0.935, 0.920 and 0.915 (seeds 1 to 3) | unmet, open list | model on a mismatch run of 158 extracted slices, `sim model --corner ss_1v08_m40` |
+| Model's offset sigma at taps 1 and 15 over the sample sigma of their thirty draws, slow corner (project row mismatch_input) | 0.8 | 0.99 to 1.02 | met | same `sim` |
 | Model against transistors, transitions on a 2 mV a sample ramp, typical | 5 mV | 2.0 mV | met | model and extracted, `run` |
 | Power at 1.2 V, 27 C, 100 MS/s, near-Nyquist sine | 1 mW | 0.927 mW (VDD 0.630, ladder 0.297), with 0.15 uW of gated-logic leakage from the flow | met | extracted with logic cells as transistors, `run` |
 | Test mode, PASS window and planted-fall window | verdict 1 | 1 at tt, ss and ff | met | extracted slice, schematic leaves and RTL through d_cosim, `run` |
 | Test-logic route violations, setup and hold slack at the slow and fast Liberty corners, 5% derate | 0, 0 ns, 0 ns | 0, 4.7337 ns, 0.1048 ns | met | OpenROAD flow, `sim logic_flow` on commit abab504 |
 | Test-logic bench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | met | RTL (Verilator lint, Icarus), `run` |
-| SNDR of a 49.7 MHz sine reached by 95% of 200 draws, slow corner (stretch) | 24 dB | 22.26, 22.25 and 22.16 dB | unmet, stretch | model, `run` |
+| SNDR of a 49.7 MHz sine reached by 95% of 200 draws, slow corner (stretch) | 24 dB | 21.76, 21.97 and 21.80 dB | unmet, stretch | model, same `sim` |
 | Ladder kick, peak on any tap (stretch) | 6 mV | 58.7 mV (tt), 53.6 mV (ss), 63.0 mV (ff) | unmet, stretch | extracted, `run` |
 | Ramp with ff transistors at 1.08 V and 85 C (project row) | 0 | 0 | met | extracted, `run` |
 | Decision with ff transistors at 1.08 V and 85 C (project row) | 2.5 ns | 1.77 / 1.64 ns | met | extracted, `run` |
@@ -63,7 +64,7 @@ drawn, are power, the tap kick, the tap settling and the output timing
 | Gated-logic leakage added to the power figure (project row) | 0.15 uW | 0.135 uW | met | OpenROAD flow, typical Liberty, same `sim` |
 | Slice DRC, LVS, extraction, decision time and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, CI |
 | Planted faults: encoder select (ramp_typical), logic (logic_bench) | caught | caught | met | `run` |
-| Planted fault in the slice that moves a model figure: input pair split over its instances (dnl_inl_yield) | caught | yield 0.945 / 0.900 / 0.925 (seeds 1 to 3) | met | model on the patched extracted slice, `run` |
+| Planted fault in the slice that moves a model figure: input pair split over its instances (dnl_inl_yield) | caught | yield 0.945 / 0.900 / 0.925 (seeds 1 to 3) on the thirty-slice mismatch input; while the row is missed on the correct slice, the catch does not tell the two apart | met | model on the patched extracted slice, `run` |
 | Planted layout fault (lvs of the slice) | caught | caught | met | `signoff run signoff/dash_thermo_slice.toml`, CI |
 
 Other figures:

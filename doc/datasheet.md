@@ -67,11 +67,11 @@ Characteristics
 | DNL, no mismatch | ss_1v08_m40 | -0.09 LSB | | | model, `run` |
 | INL, no mismatch | ss_1v08_m40 | -0.19 LSB | | | model, `run` |
 | Offset error (first transition less ideal), no mismatch | ss_1v08_m40 | | -3.0 mV | | model, `run` |
-| Draws with every DNL and INL within 0.75 LSB, of 200 | ss_1v08_m40, seeds 1 to 3 | 0.99 | 1.00 | | model, `run` |
+| Draws with every DNL and INL within 0.75 LSB, of 200 | ss_1v08_m40, seeds 1 to 3 | 0.915 | 0.92 | | model, `sim model` on a mismatch run of 158 extracted slices; the specification's 0.95 is missed |
 | Transition levels, model against transistors | tt, 2 mV a sample | | | 2.0 mV apart | model and extracted, `run` |
-| SNDR, 49.7 MHz full-scale sine, reached by 95% of draws | ss_1v08_m40 | 22.14 dB | 22.27 dB | | model, `run` |
+| SNDR, 49.7 MHz full-scale sine, reached by 95% of draws | ss_1v08_m40 | 21.76 dB | 21.80 dB | | model, same `sim` |
 | Comparator offset sigma, 30 draws | tt, tap 1 / tap 15 | | 2.81 / 3.80 mV | | schematic, `run` |
-| Comparator offset sigma, fitted to 30 slices | ss, taps 1 / 8 / 15, seed 1 | | 2.72 / 1.95 / 4.47 mV | | extracted, `run` (model bench) |
+| Comparator offset sigma, mismatch run | ss, taps 1 / 13 / 14 / 15, seeds 1 to 3 | | 2.1 to 2.8 / 4.2 to 4.7 / 4.7 to 7.0 / 7.7 to 9.2 mV | | extracted, same `sim` (model bench) |
 | Input-referred noise | every tap, ss | | | 0.33 mV rms | estimate from .noise, `run` |
 | Decision time, 12.5 mV overdrive, taps 1 and 15 | tt / ss / ff | | 1.78 / 2.17 / 1.60 ns | 2.17 ns | extracted, `run` |
 | Decision time, 12.5 mV overdrive | ss at 85 C | | | 2.66 ns | extracted, `run` (over the 2.5 ns limit) |
@@ -150,6 +150,11 @@ into an array 313.6 um long. The input pair is a common-centroid row.
 Known limits
 ------------
 
+- The DNL and INL yield at the slow corner is 0.915 to 0.935 against the
+  0.95 of the specification. At ss, 1.08 V and -40 C the comparator's offset
+  sigma climbs from about 2.5 mV up to tap 10 to 7.7 to 9.2 mV at tap 15,
+  because the first stage's difference has faded before the second stage
+  fires at the top taps (slice notes, Open faults).
 - The decision at 12.5 mV takes 2.66 ns with slow transistors at 1.08 V and
   85 C, over the 2.5 ns of the row. The ramp at that crossing still passes,
   and B still settles within 4.48 ns at worst over the step and tolerance
