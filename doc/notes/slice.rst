@@ -246,7 +246,9 @@ ns at ss 85 C and 0.756 mW on the same benches and seeds.
    at ss 85 C and 1.70 / 1.60 ns at ff 1.08 V 85 C, power 0.900 mW. It meets the offset at both
    corners, but the second stage fires later than today's (1.36 ns at ss, tap 15), the slow and
    hot decision moves further past 2.5 ns, and the control pair adds about 25 fF to fn and fp
-   and 144 uW to the schematic's power, so the drawn converter would likely pass 1 mW.
+   and 144 uW to the schematic's power, so the drawn converter would likely pass 1 mW. Its
+   offset at ss and tap 15 ran again from the same working copy (20 draws) and gave the same
+   2.81 mV.
 
 A bisection at ss and tap 15 (20 draws) found the small control pair to be the main cause:
 xn and xp left unreset gave 8.20 mV, a 2u latch tail 10.99 mV, 8u control pMOS 3.88 mV,
