@@ -152,11 +152,12 @@ def with_mismatch():
     nominal = decks.nominal_header(header, required=True)
     netlist = setting("SIGNOFF_NETLIST")
 
-    # The mismatch run needs only the ladder. Its decks and the block data
-    # share two workers, each deck in its own folder and its own ngspice.
+    # One worker takes the block data and then the mismatch run's decks, each
+    # in its own folder, so that the bench holds one core as signoff counts
+    # it. Two workers starved the other benches of CI past their time-outs.
     ladder_data = characterise.ladder(folder / "blocks", nominal, netlist, ROOT, report)
     tap_voltages = tap_voltages_of(ladder_data[0])
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=1) as pool:
         block_job = pool.submit(block_data, folder, nominal, corner, ladder_data)
         taps, trips = characterise.mismatch_run(folder / "mismatch", header, netlist, tap_voltages,
                                                 ladder_data[2], pool)

@@ -465,8 +465,15 @@ Worst DNL, worst INL      --                      0.91 / 1.17 / 1.36 LSB, 0.99 /
                                                   LSB
 ========================= ======================= =========================================
 
-The yield row is missed at every seed, so the fault is caught. The fitted spread doubles at
+The yield row was missed at every seed, so the fault was caught. The fitted spread doubles at
 tap 1 but moves little at tap 15. The fit rests on two slices a tap there, and at ss the first
 stage's difference has faded before the second stage fires, so the later stages carry more of
 the offset (plan review, Review of the drawn design, D1). Each patched run took about 17 CPU minutes, against 8.7 for
 the correct slice, with seven ngspice jobs on the eight cores.
+
+On the mismatch input of 158 slices the correct slice misses the yield row too (Open faults),
+so that row can't tell the patched slice apart, and the fault's three model runs would add
+about 80 minutes to the end of CI. Until the comparator is mended the fault is aimed at the
+offset row instead: ``signoff sim signoff/dash_thermo.toml offset --corner tt_1v20_27 -j 6``
+on a patched copy of commit eb12f68 gave 5.41 / 5.82 mV at taps 1 / 15 (30 draws), against
+2.81 / 3.80 mV for the correct slice, so the 4 mV row catches it.

@@ -64,7 +64,7 @@ drawn, are power, the tap kick, the tap settling and the output timing
 | Gated-logic leakage added to the power figure (project row) | 0.15 uW | 0.135 uW | met | OpenROAD flow, typical Liberty, same `sim` |
 | Slice DRC, LVS, extraction, decision time and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, CI |
 | Planted faults: encoder select (ramp_typical), logic (logic_bench) | caught | caught | met | `run` |
-| Planted fault in the slice that moves a model figure: input pair split over its instances (dnl_inl_yield) | caught | yield 0.945 / 0.900 / 0.925 (seeds 1 to 3) on the thirty-slice mismatch input; while the row is missed on the correct slice, the catch does not tell the two apart | met | model on the patched extracted slice, `run` |
+| Planted fault in the slice that LVS can't see: input pair split over its instances (offset_sigma, while dnl_inl_yield is missed on the correct slice) | caught | 5.41 / 5.82 mV at taps 1 / 15 against 2.81 / 3.80 mV | met | offset bench on the patched extracted slice, `sim offset --corner tt_1v20_27` |
 | Planted layout fault (lvs of the slice) | caught | caught | met | `signoff run signoff/dash_thermo_slice.toml`, CI |
 
 Other figures:
