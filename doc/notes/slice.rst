@@ -215,7 +215,7 @@ We kept the named topology throughout. Attempts 1 to 3 changed sizes only.
 5. Commit b87ad90: tail 0.8u / 1u, switches 12u / 0.3u and an SR latch of 3u / 1.5u for the
    slow and hot crossing. The power row failed, so the commit was reverted (Slow and hot).
 
-Attempts 6 to 8 went after the spread at the top taps at ss (Open faults). Each changed the
+Attempts 6 to 9 went after the spread at the top taps at ss (Open faults). Each changed the
 schematic only, in a working copy of commit 93e2a6d, and none is drawn. The figures are from
 ``signoff sim signoff/dash_thermo.toml ... --schematic`` on that copy: the offset bench at
 ss_1v08_m40 with 20 draws at taps 1, 13 and 15 and at tt with 30 draws at taps 1 and 15, the
@@ -253,8 +253,22 @@ ns at ss 85 C and 0.756 mW on the same benches and seeds.
 A bisection at ss and tap 15 (20 draws) found the small control pair to be the main cause:
 xn and xp left unreset gave 8.20 mV, a 2u latch tail 10.99 mV, 8u control pMOS 3.88 mV,
 switches driven from the inverted opposite outputs 5.83 mV, and all four together 2.67 mV
-with hysteresis up to 5.8 mV. The next trial joins attempt 8's control pair to attempt 6's
-second stage and switch drive, with the power closed before it is drawn.
+with hysteresis up to 5.8 mV.
+
+9. Attempt 6's second stage (latch pMOS 4u / 0.13u on top, steering pMOS 12u / 0.2u in three
+   fingers, tail 0.8u / 1u) with attempt 8's control pair of 6u / 0.3u in two fingers, switches
+   of 8u / 0.3u, and the NOR resized to trip near half the supply (pMOS 3u / 0.13u in series,
+   nMOS 0.7u / 0.13u). Offset 1.76 / 2.07 / 2.93 mV at ss and 2.07 / 2.11 mV at tt, decision
+   1.88 / 1.79 ns at ss -40 C, 2.34 / 2.18 ns at ss 85 C, 1.65 / 1.29 ns at tt, 1.52 / 1.17 ns
+   at ff and 1.68 / 1.57 ns at ff 1.08 V 85 C, power 0.838 mW. With attempt 8's per-side
+   inverters in place of the NOR it gave 2.47 mV at ss but 1.033 mW: the winner's f node then
+   falls to VSS after the decision, and at the next reset the winner's steering pMOS conducts
+   against MROP or MRON until that node recovers. At ss, -40 C and tap 15 the second stage
+   fires 0.91 ns after clk with fn and fp near 0.5 V, still below the pair's saturation edge,
+   but the control pair has held fn - fp at 13 and 32 mV of its 26 and 37 mV peaks, against
+   2 to 3 mV today. The power is about 0.01 mW over what leaves room for the drawn converter's
+   wiring (about 0.17 mW today), and the slow and hot decision is 0.11 to 0.18 ns slower than
+   today's schematic, so both would need closing before the slice is drawn.
 
 Attempt 4 started from the lone slice at tap 15 with the sizes of attempt 3, in a scratch deck
 of our own (the offset bench's circuit, schematic). With VIN on a 1 ohm source the trip point
@@ -405,7 +419,7 @@ source just below them, so the pair is in triode. The second stage fires that la
 the falling fn drags xn below VSS through the steering device's gate capacitance, and the
 steering device must then lift xn past the latch pMOS threshold through the clocked tail at
 1.08 V. The switches, the steering devices and the latch then reach the input almost
-undivided (Attempts 6 to 8).
+undivided (Attempts 6 to 9).
 
 Warnings from the ladder segments
 ---------------------------------

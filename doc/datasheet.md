@@ -105,7 +105,7 @@ At the slow corner the model's DNL and INL without mismatch stay within
 
 ![DNL and INL at the slow corner](plots/linearity_ss.png)
 
-![Offsets of the thirty mismatch slices and worst DNL or INL of each draw](plots/histograms_ss.png)
+![Trip points of the mismatch run less each tap's mean, with the model's sigma, and worst DNL or INL of each draw](plots/histograms_ss.png)
 
 The near-Nyquist sine shows the cost of sampling without a sample-and-hold.
 The effective sampling instant moves from about 1.4 ns after the CLK edge at
