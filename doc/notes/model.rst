@@ -290,6 +290,11 @@ drawn slice that its bench simulates. The offset search gave sigmas of 1.3 mV at
 tap 15. The model then gave DNL within 0.11 LSB, INL within 0.27 LSB and SNDR from 22.54 to
 23.01 dB, and all four draws passed, in 9.9 CPU minutes.
 
+The sweep below, and the committed doc/results/sweep.rst and sweep.csv, used the thirty-slice
+input, whose spread at the top taps was about half the real one, so their yields against the
+sigma scale read high. ``make sweep`` has not run on the mismatch run of 158 slices, where each
+of its runs costs about 30 CPU minutes.
+
 ``make sweep`` ran in a fresh clone of commit 65daf8e with an empty HOME in 45 minutes of
 wall time (two runs at a time, beside other jobs on the machine), and every run finished. Its
 results file names that commit. The sweep of commit 77ca353, before the clock buffer was

@@ -149,7 +149,8 @@ CORNER=ss` runs the offset search on 30 fixed seeds at every tap, writes
 build/flow, and `make logic-png` draws its routed layout. `make model
 CORNER=ss` runs the offsets of `make mc` through the behavioural model and
 prints DNL, INL and SNDR, and `make sweep` runs the model's long sweeps at
-every corner into `doc/results/sweep.rst` and `sweep.csv` (model notes).
+every corner into `doc/results/sweep.rst` and `sweep.csv` (model notes; the
+committed results predate the model's present mismatch input and read high).
 `make crossings` runs the block benches at the crossings of the supply,
 temperature and passive ranges (`signoff/crossings.toml`, outside CI). The
 short corner names are tt, ss and ff. One bench at one corner runs with
