@@ -163,7 +163,8 @@ Known limits
   sampling instant depends on the tap voltage and there is no
   sample-and-hold. It reaches 24 dB up to about 10 MHz at the slow corner
   (24.20 dB at 9.9 MHz, 23.92 dB at 19.6 MHz, the worse of two seeds; model
-  sweep on commit 65daf8e, in the committed sweep results).
+  sweep on commit 65daf8e, in the committed sweep results, which used the
+  earlier mismatch input with about half the top taps' spread).
 - The tap kick peaks near 60 mV during a conversion and settles to under
   0.5 mV by the next edge.
 - With TEST low the test logic's first register stage follows B and T, which
