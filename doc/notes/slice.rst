@@ -268,7 +268,8 @@ with hysteresis up to 5.8 mV.
    but the control pair has held fn - fp at 13 and 32 mV of its 26 and 37 mV peaks, against
    2 to 3 mV today. The power is about 0.01 mW over what leaves room for the drawn converter's
    wiring (about 0.17 mW today), and the slow and hot decision is 0.11 to 0.18 ns slower than
-   today's schematic, so both would need closing before the slice is drawn.
+   today's schematic, so both would need closing before the slice is drawn. Its offset at ss
+   and tap 15 ran again from the same working copy (20 draws) and gave the same 2.93 mV.
 
 Attempt 4 started from the lone slice at tap 15 with the sizes of attempt 3, in a scratch deck
 of our own (the offset bench's circuit, schematic). With VIN on a 1 ohm source the trip point
