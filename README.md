@@ -28,33 +28,27 @@ Results
 The comparator is the steered double-tail of the slice notes, with its tap
 input behind a 1.5 kohm rppd so that the kick of the input pair is common
 mode, drawn in Magic and simulated from its extracted layout in every
-converter bench. The clock buffer was resized in this round (encoder notes,
-Resized clock buffer). Each figure names the run that made it: `run` stands
-for the `signoff run signoff/dash_thermo.toml` of `bash .ci/run` pinned to
-two cores in a fresh clone of commit 832e8ec (Sign-off, below), and `sim` for
-`signoff sim signoff/dash_thermo.toml`. Against the CI run of commit 8e0433c,
-whose figures the datasheet gives, only the decision delays (by 4 ps at
-most, from the decision deck's 200 ps step), the stretch SNDR and the pair
-fault's third seed (from the model's slice decks) moved (converter notes,
-Two cores). Commit 8e0433c gave the converter decks a 200 ps maximum step;
-the figures that moved with it against the CI run of commit 7487e39 and the
-earlier run of the working tree of commit 2ee82a4, from which the plots were
-drawn, are power, the tap kick, the tap settling and the output timing
-(converter notes, CI time).
+converter bench. Each figure names the run that made it: `run` stands for the
+`signoff run signoff/dash_thermo.toml` of `bash .ci/run` on eight cores in a
+fresh clone of commit a80b524 (Sign-off, below), and `sim` for `signoff sim
+signoff/dash_thermo.toml`. Against the two-core CI run of commit 832e8ec,
+only the model's figures moved, because the model now takes a mismatch run
+of 158 slices that follows each tap's spread at the slow corner (model notes,
+Mismatch). Every other figure of the table is the same in both runs.
 
 | Figure | Limit | Measured | Status | Source and run |
 |---|---|---|---|---|
 | Ramp at four samples a code, typical, and every corner at -40 and 85 C: ramp_faults | 0 | 0 everywhere | met | extracted, `run` |
 | Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.78 / 1.41 ns (tt), 2.17 / 2.15 ns (ss), 1.59 / 1.17 ns (ff) | met | extracted, `run` |
 | Offset sigma, 30 draws, typical, taps 1 and 15 | 4 mV | 2.81 mV at tap 1, 3.80 mV at tap 15 | met | schematic, `run` |
-| DNL and INL within 0.75 LSB, share of 200 draws, slow corner | 0.95 | 0.935, 0.920 and 0.915 (seeds 1 to 3) | unmet, open list | model on a mismatch run of 158 extracted slices, `sim model --corner ss_1v08_m40` |
-| Model's offset sigma at taps 1 and 15 over the sample sigma of their thirty draws, slow corner (project row mismatch_input) | 0.8 | 0.99 to 1.02 | met | same `sim` |
+| DNL and INL within 0.75 LSB, share of 200 draws, slow corner | 0.95 | 0.935, 0.920 and 0.915 (seeds 1 to 3) | unmet, open list | model on a mismatch run of 158 extracted slices, `run` |
+| Model's offset sigma at taps 1 and 15 over the sample sigma of their thirty draws, slow corner (project row mismatch_input) | 0.8 | 0.99 to 1.02 | met | model, `run` |
 | Model against transistors, transitions on a 2 mV a sample ramp, typical | 5 mV | 2.0 mV | met | model and extracted, `run` |
 | Power at 1.2 V, 27 C, 100 MS/s, near-Nyquist sine | 1 mW | 0.927 mW (VDD 0.630, ladder 0.297), with 0.15 uW of gated-logic leakage from the flow | met | extracted with logic cells as transistors, `run` |
 | Test mode, PASS window and planted-fall window | verdict 1 | 1 at tt, ss and ff | met | extracted slice, schematic leaves and RTL through d_cosim, `run` |
 | Test-logic route violations, setup and hold slack at the slow and fast Liberty corners, 5% derate | 0, 0 ns, 0 ns | 0, 4.7337 ns, 0.1048 ns | met | OpenROAD flow, `sim logic_flow` on commit abab504 |
 | Test-logic bench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | met | RTL (Verilator lint, Icarus), `run` |
-| SNDR of a 49.7 MHz sine reached by 95% of 200 draws, slow corner (stretch) | 24 dB | 21.76, 21.97 and 21.80 dB | unmet, stretch | model, same `sim` |
+| SNDR of a 49.7 MHz sine reached by 95% of 200 draws, slow corner (stretch) | 24 dB | 21.76, 21.97 and 21.80 dB | unmet, stretch | model, `run` |
 | Ladder kick, peak on any tap (stretch) | 6 mV | 58.7 mV (tt), 53.6 mV (ss), 63.0 mV (ff) | unmet, stretch | extracted, `run` |
 | Ramp with ff transistors at 1.08 V and 85 C (project row) | 0 | 0 | met | extracted, `run` |
 | Decision with ff transistors at 1.08 V and 85 C (project row) | 2.5 ns | 1.77 / 1.64 ns | met | extracted, `run` |

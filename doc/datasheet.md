@@ -16,11 +16,11 @@ and logic cells from their schematics), the schematic, and the behavioural
 Python model, whose parameters come from block simulations at the same
 corner. `run` stands for the `signoff run signoff/dash_thermo.toml` of CI
 in a fresh clone of commit 8e0433c, and `sim` for one bench of that
-configuration (README, Results). The plots were drawn from the earlier run
-of the working tree of commit 2ee82a4. That run and the CI run of commit
-7487e39 gave the same figures as `run` but for power, the tap kick, the tap
-error at the next edge and the output timing, which moved when the converter
-benches took a 200 ps maximum step (converter notes, CI time).
+configuration (README, Results). The model's figures and the plots come
+from the CI run of commit a80b524, which took the model's present mismatch
+input and gave every other figure of this sheet as `run` did. The typical
+ramp plot was drawn from the earlier run of the working tree of commit
+2ee82a4, whose codes are the same.
 
 Ports
 -----
@@ -67,11 +67,11 @@ Characteristics
 | DNL, no mismatch | ss_1v08_m40 | -0.09 LSB | | | model, `run` |
 | INL, no mismatch | ss_1v08_m40 | -0.19 LSB | | | model, `run` |
 | Offset error (first transition less ideal), no mismatch | ss_1v08_m40 | | -3.0 mV | | model, `run` |
-| Draws with every DNL and INL within 0.75 LSB, of 200 | ss_1v08_m40, seeds 1 to 3 | 0.915 | 0.92 | | model, `sim model` on a mismatch run of 158 extracted slices; the specification's 0.95 is missed |
+| Draws with every DNL and INL within 0.75 LSB, of 200 | ss_1v08_m40, seeds 1 to 3 | 0.915 | 0.92 | | model on a mismatch run of 158 extracted slices, CI run of commit a80b524; the specification's 0.95 is missed |
 | Transition levels, model against transistors | tt, 2 mV a sample | | | 2.0 mV apart | model and extracted, `run` |
-| SNDR, 49.7 MHz full-scale sine, reached by 95% of draws | ss_1v08_m40 | 21.76 dB | 21.80 dB | | model, same `sim` |
+| SNDR, 49.7 MHz full-scale sine, reached by 95% of draws | ss_1v08_m40 | 21.76 dB | 21.80 dB | | model, CI run of commit a80b524 |
 | Comparator offset sigma, 30 draws | tt, tap 1 / tap 15 | | 2.81 / 3.80 mV | | schematic, `run` |
-| Comparator offset sigma, mismatch run | ss, taps 1 / 13 / 14 / 15, seeds 1 to 3 | | 2.1 to 2.8 / 4.2 to 4.7 / 4.7 to 7.0 / 7.7 to 9.2 mV | | extracted, same `sim` (model bench) |
+| Comparator offset sigma, mismatch run | ss, taps 1 / 13 / 14 / 15, seeds 1 to 3 | | 2.1 to 2.8 / 4.2 to 4.7 / 4.7 to 7.0 / 7.7 to 9.2 mV | | extracted, CI run of commit a80b524 (model bench) |
 | Input-referred noise | every tap, ss | | | 0.33 mV rms | estimate from .noise, `run` |
 | Decision time, 12.5 mV overdrive, taps 1 and 15 | tt / ss / ff | | 1.78 / 2.17 / 1.60 ns | 2.17 ns | extracted, `run` |
 | Decision time, 12.5 mV overdrive | ss at 85 C | | | 2.66 ns | extracted, `run` (over the 2.5 ns limit) |
