@@ -106,7 +106,18 @@ capacitance extraction, the planted layout fault and the decision_time row on
 the extracted slice. `make test` runs both on every core, the slice's first,
 so that no more single-thread ngspice runs start than there are cores.
 
-`bash .ci/run` in a fresh clone of commit 832e8ec, with an empty HOME and
+`bash .ci/run` in a fresh clone of commit a80b524, with an empty HOME and
+only the shared documents beside it, on eight cores, passed in 66 min 15 s
+with 364 CPU minutes of `make test`: SIGNOFF OPEN for dash_thermo, whose two
+failing rows (dnl_inl_yield and decision_ss_hot) are on the open list, with
+its three planted faults caught, and SIGNOFF PASS for dash_thermo_slice. The
+model bench's mismatch run of 158 slices costs about 18 CPU minutes a seed,
+so `make test` is far over the 200 CPU minutes that a two-core machine
+allows, and that run was not repeated on two cores (open list,
+ci_wall_time). The commits after a80b524 change documents, plots and the
+open list only.
+
+Before that input, `bash .ci/run` in a fresh clone of commit 832e8ec, with an empty HOME and
 only the shared documents beside it, pinned to two cores (`taskset -c 0,1`,
 where `nproc` gives 2), passed in 110 min 55 s with 213 CPU minutes of
 `make test`, and no run timed out: SIGNOFF OPEN for dash_thermo, whose one
