@@ -309,7 +309,10 @@ Characterisation cost
 
 Three transients take nearly all of the model bench's CPU time: the fifteen slices on the block
 schedule, the kick replay and the mismatch run. The mismatch run's six decks of two arrays
-take about 215 s each (100 s for the last, of one array), about 6.7 s a slice. The ladder takes about 17 s, and
+take about 215 s each (100 s for the last, of one array), about 6.7 s a slice. They run one
+after another on the bench's one worker, after the block data. With two workers a sample the
+bench held two ngspice runs where signoff counts one, and in the CI run of commit eb12f68 the
+power run, starved of its core, passed its 20-minute time-out. The ladder takes about 17 s, and
 the resistor and input-stage noise decks take under a second. Each run prints the CPU time of
 every deck, taken from the operating system when its ngspice exits (``slices: 250.0 s of
 ngspice CPU`` in the command log). The analysis time that ngspice's own ``rusage`` prints is
