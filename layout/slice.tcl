@@ -23,7 +23,7 @@ set rows {
   {switches nmos above above below {1.4 1.4 2.025 2.025}} {
     {xmswn   4.0 0.3  2 {sn sw tail}}
     {xmdumn1 1.5 0.13 1 {clk tap clk} {above below below}}
-    {xmtail  0.6 1.0  1 {tail clk VSS} {below below below}}
+    {xmtail  0.85 1.0 1 {tail clk VSS} {below below below}}
     {xmdumn2 1.5 0.13 1 {clk tap clk} {above below below}}
     {xmswp   4.0 0.3  2 {sp sw tail}}
   }
@@ -39,23 +39,22 @@ set rows {
     {xminn4 2.5 0.5 1 {fp tap_in sp}}
     {xd2    2.5 0.5 1 {VSS VSS VSS} {below below below}}
   }
-  {first_load pmos below below above {0.3 1.1 0.6 0.6 1.1 0.3}} {
+  {first_load pmos below below above {0.3 1.2 0.5 0.5 1.2 0.3}} {
     {xmrstn 1.0 0.13 1 {fn clk VDD} {above below above}}
-    {xmctn  0.5 0.3  1 {fn fp VDD}}
-    {xmstn  4.0 0.13 2 {xn fn lt} {below above above}}
+    {xmctn  3.0 0.3  2 {VDD fp fn} {above above below}}
+    {xmstn  6.0 0.2  2 {outp fn xn} {below above above}}
     {xmeq   0.5 0.13 1 {sp clk sn} {above above above}}
-    {xmstp  4.0 0.13 2 {xp fp lt} {below above above}}
-    {xmctp  0.5 0.3  1 {fp fn VDD}}
+    {xmstp  6.0 0.2  2 {outn fp xp} {below above above}}
+    {xmctp  3.0 0.3  2 {VDD fn fp} {above above below}}
     {xmrstp 1.0 0.13 1 {fp clk VDD} {above below above}}
   }
-  {second_load pmos above above below {0.3 0.45 0.7 0.3 0.3 0.7 0.45 0.3}} {
+  {second_load pmos above above below {0.3 0.45 0.7 0.6 0.7 0.45 0.3}} {
     {xmqbp1 2.0 0.13 1 {xqb outp VDD} {above below below}}
     {xmqbp2 2.0 0.13 1 {qb q xqb}}
-    {xmswdp1 1.0 0.13 1 {swq outp VDD} {above below below}}
-    {xmlpp  2.0 0.13 1 {outp outn xn}}
-    {xmlt   3.0 0.13 2 {lt clkb VDD} {above below below}}
-    {xmlpn  2.0 0.13 1 {outn outp xp}}
-    {xmswdp2 1.0 0.13 1 {sw outn swq}}
+    {xmswdp1 3.0 0.13 1 {swq outp VDD} {above below below}}
+    {xmlpp  2.0 0.13 2 {VDD outn xn}}
+    {xmlpn  2.0 0.13 2 {VDD outp xp}}
+    {xmswdp2 3.0 0.13 1 {sw outn swq}}
     {xmqp2  2.0 0.13 1 {q qb xq}}
     {xmqp1  2.0 0.13 1 {xq outn VDD} {above below below}}
   }
@@ -64,10 +63,8 @@ set rows {
     {xmqbn2 1.0 0.13 1 {qb q VSS}}
     {xmlnp  1.0 0.3  1 {outp outn VSS}}
     {xmrop  0.3 0.13 1 {outp clkb VSS}}
-    {xmrxn  0.3 0.13 1 {xn clkb VSS}}
-    {xmswdn1 0.5 0.13 1 {sw outp VSS}}
-    {xmswdn2 0.5 0.13 1 {sw outn VSS}}
-    {xmrxp  0.3 0.13 1 {xp clkb VSS}}
+    {xmswdn1 0.7 0.13 1 {sw outp VSS}}
+    {xmswdn2 0.7 0.13 1 {sw outn VSS}}
     {xmron  0.3 0.13 1 {outn clkb VSS}}
     {xmlnn  1.0 0.3  1 {outn outp VSS}}
     {xmqn2  1.0 0.13 1 {q qb VSS}}
@@ -78,7 +75,7 @@ set rows {
 # NETS
 # Order of spines from left to right and of tracks within a channel group.
 # Each net of a pair sits at the mirror place of its partner.
-set net_order {vin sn fn xn outp qb xqb VDD clk swq VSS sw clkb tap lt tail xq q outn xp fp sp tap_in}
+set net_order {vin sn fn xn outp qb xqb VDD clk swq VSS sw clkb tap tail xq q outn xp fp sp tap_in}
 set pairs {vin tap_in sn sp fn fp xn xp outp outn qb q xqb xq}
 
 # Nets that run along the array on full-width tracks. The input has one such
@@ -95,7 +92,7 @@ set array_lines {vin}
 set shared_channels {2 3}
 
 # Substrate and well ties, by channel (0 below the first row)
-set ties {0 ptap 1 ptap 4 ntap 5 ptap}
+set ties {0 ptap 1 ptap 3 ntap 4 ntap 5 ptap}
 
 # Tap capacitor from tap to VSS over the slice, {w l} in um of the tap_cap
 # leaf's cap_cmim, which LVS holds to the schematic, or {} for none
@@ -627,6 +624,11 @@ proc draw_slice {name} {
             set bend [expr {$tty + $dir * 0.55}]
             vline metal1 $tx $tty $bend 0.2
             hline metal1 [expr {min($tx, $jog) - 0.1}] [expr {max($tx, $jog) + 0.1}] $bend 0.2
+            # A track close above the bend leaves a notch between the bend
+            # and the via's pad, which Metal1 fills
+            if {$dir * ($ty - $bend) - 0.25 < 0.18} {
+              rect metal1 [expr {$jog - 0.15}] $bend [expr {$jog + 0.15}] $ty
+            }
             set tx $jog
             set tty $bend
             lappend xs $tx

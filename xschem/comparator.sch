@@ -10,9 +10,10 @@ T {SWITCH DRIVER} 2440 -760 0 0 0.3 0.3 {}
 T {reset to VDD while clk is low,
 1u / 0.13u restores fn and fp
 well inside the 5 ns phase} -40 -700 0 0 0.2 0.2 {}
-T {control pair, 0.5u / 0.3u: small gates
-on fn and fp keep the first stage fast;
-they pull the losing side back to VDD} 280 -700 0 0 0.2 0.2 {}
+T {control pair, 6u / 0.3u in two fingers: it
+holds fn - fp once the input pair leaves
+saturation at the top taps, and pulls the
+losing side back to VDD} 280 -700 0 0 0.2 0.2 {}
 T {input pair, four 2.5u / 0.5u instances
 a side (5 um2), 1.74 mV Vt sigma a side} 60 -400 0 0 0.2 0.2 {}
 T {RISO, 1.5 kohm rppd 0.5u / 2.6u:
@@ -30,34 +31,34 @@ so that neither side starts ahead} 600 -140 0 0 0.2 0.2 {}
 T {switches, 8u / 0.3u in two fingers, gates
 at VDD until an output rises: wide enough to
 stay in triode at tap 15 while the pair integrates} 120 30 0 0 0.2 0.2 {}
-T {tail, 0.6u / 1u: weak, so that the
+T {tail, 0.85u / 1u: weak, so that the
 pair integrates near weak inversion} 620 110 0 0 0.2 0.2 {}
-T {latch tail, 6u / 0.13u, three fingers} 1900 -540 0 0 0.2 0.2 {}
-T {steering, 8u / 0.13u, two fingers: the second
-stage fires once fn or fp is one threshold below
-VDD, before the pair leaves saturation at tap 15} 1640 -520 0 0 0.2 0.2 {}
-T {xn and xp reset to VSS, so no side
-leads into the next decision} 2180 -300 0 0 0.2 0.2 {}
-T {latch pMOS 2u / 0.13u, latch nMOS 1u / 0.3u} 1640 -10 0 0 0.2 0.2 {}
+T {latch pMOS 4u / 0.13u in two fingers, at VDD, so
+that one pMOS only stands above each steering device} 1680 -560 0 0 0.2 0.2 {}
+T {steering, 12u / 0.2u in two fingers: the second stage
+fires once fn or fp is one threshold below VDD, while
+the control pair still holds the first stage's difference} 1640 -320 0 0 0.2 0.2 {}
+T {latch nMOS 1u / 0.3u} 1640 -10 0 0 0.2 0.2 {}
 T {outp and outn held low in reset, 0.3u} 1640 20 0 0 0.2 0.2 {}
 T {NOR of the outputs: both switches open once
 the second stage has decided, so no static
 current flows and fn and fp stop falling} 2440 -280 0 0 0.2 0.2 {}
-T {OFFSET SUM, sigma referred to the input, tt, taps 1 / 8 / 15} -200 300 0 0 0.3 0.3 {}
+T {OFFSET SUM, sigma referred to the input, tt taps 1 / 8 / 15 and ss taps 1 / 15} -200 300 0 0 0.3 0.3 {}
 T {Kit terms per instance: Vt 3.9 mV um (nMOS) and 2.2 mV um (pMOS), mobility 0.5% um, dW 4 nm, dL 2 nm.
-Gains to the input come from a 10 mV source in series with one gate, lone slice behind 1.5 kohm, tt.
+Gains to the input come from a 10 mV source in series with the gates of one side, lone slice behind 1.5 kohm, nominal models.
 
-input pair, Vt: 3.49 mV per instance, gain 0.26, four a side           2.61 / 2.61 / 2.61 mV
-input pair, mobility, dW, dL at Id/gm near 70 mV                        0.22, 0.08, 0.20 mV
-switches MSWN, MSWP: 3.6 mV for the pair, gain 0.01 / 0.05 / 0.30      0.04 / 0.17 / 1.05 mV
-steering MSTN, MSTP: 3.05 mV for the pair, gain 0.11 / 0.13 / 0.30     0.34 / 0.40 / 0.90 mV
-latch pMOS MLPP, MLPN: 6.1 mV for the pair, gain 0.03 / 0.04 / 0.06    0.16 / 0.24 / 0.36 mV
-latch nMOS MLNP, MLNN: 10.1 mV for the pair, gain 0.01 / 0.01 / 0.02   0.07 / 0.10 / 0.20 mV
-control MCTN, MCTP: 8.0 mV for the pair, gain 0.02 / 0.02 / 0.02       0.12 / 0.12 / 0.16 mV
-reset, equaliser, dummy, RISO and driver devices are off, saturated or carry no current while the pair integrates
+                                                          tt, taps 1 / 8 / 15        ss, taps 1 / 15
+input pair, Vt: 2.47 mV for the pair, gain 1.00             2.46 / 2.46 / 2.47 mV      2.47 / 2.47 mV
+input pair, mobility, dW, dL at Id/gm near 70 mV            0.22, 0.08, 0.20 mV
+switches MSWN, MSWP: 3.56 mV, gain 0.01 / 0.04 / 0.19       0.04 / 0.15 / 0.68 mV      0.06 / 2.32 mV (gain 0.02 / 0.65)
+steering MSTN, MSTP: 2.01 mV, gain 0.04 / 0.07 / 0.19       0.08 / 0.14 / 0.38 mV      0.03 / 1.12 mV (gain 0.01 / 0.56)
+latch pMOS MLPP, MLPN: 4.32 mV, gain 0.01 / 0.01 / 0.02     0.03 / 0.05 / 0.11 mV      0.02 / 0.43 mV (gain 0.00 / 0.10)
+latch nMOS MLNP, MLNN: 10.1 mV, gain 0.01 / 0.02 / 0.03     0.12 / 0.17 / 0.32 mV      0.05 / 0.30 mV (gain 0.00 / 0.03)
+control MCTN, MCTP: 2.32 mV, gain 0.12 / 0.13 / 0.14        0.29 / 0.29 / 0.32 mV      0.27 / 0.42 mV (gain 0.12 / 0.18)
+reset, equaliser, dummy, RISO, output reset and NOR devices are off, saturated or carry no current while the pair integrates
 
-total                                                                   2.66 / 2.68 / 3.00 mV
-second stage alone (steering and latch)                                  0.38 / 0.48 / 0.99 mV} -200 350 0 0 0.2 0.2 {}
+total                                                       2.50 / 2.51 / 2.65 mV      2.50 / 3.64 mV
+second stage alone (switches to control)                    0.33 / 0.40 / 0.90 mV      0.29 / 2.66 mV} -200 350 0 0 0.2 0.2 {}
 N -40 -620 2900 -620 {lab=VDD}
 N 120 -550 120 -620 {lab=VDD}
 N 120 -520 170 -520 {lab=VDD}
@@ -71,9 +72,6 @@ N 830 -520 830 -620 {lab=VDD}
 N 1080 -550 1080 -620 {lab=VDD}
 N 1080 -520 1030 -520 {lab=VDD}
 N 1030 -520 1030 -620 {lab=VDD}
-N 1820 -550 1820 -620 {lab=VDD}
-N 1820 -520 1870 -520 {lab=VDD}
-N 1870 -520 1870 -620 {lab=VDD}
 N 2520 -550 2520 -620 {lab=VDD}
 N 40 -420 520 -420 {lab=fn}
 N 120 -490 120 -420 {lab=fn}
@@ -91,17 +89,13 @@ N 280 -520 240 -520 {lab=fp}
 N 240 -520 240 -470 {lab=fp}
 N 240 -470 680 -470 {lab=fp}
 N 680 -470 680 -420 {lab=fp}
-N 680 -420 1180 -420 {lab=fp}
+N 680 -420 1080 -420 {lab=fp}
 N 880 -490 880 -420 {lab=fp}
 N 1080 -490 1080 -420 {lab=fp}
 N 720 -330 720 -420 {lab=fp}
 N 840 -330 840 -420 {lab=fp}
 N 960 -330 960 -420 {lab=fp}
 N 1080 -330 1080 -420 {lab=fp}
-N 1180 -420 1180 -580 {lab=fp}
-N 1180 -580 2260 -580 {lab=fp}
-N 2260 -580 2260 -380 {lab=fp}
-N 2260 -380 2060 -380 {lab=fp}
 N -200 -240 400 -240 {lab=vin}
 N 40 -300 40 -240 {lab=vin}
 N 160 -300 160 -240 {lab=vin}
@@ -135,19 +129,15 @@ N 280 -30 280 20 {lab=tail}
 N 860 -30 860 20 {lab=tail}
 N 280 20 860 20 {lab=tail}
 N 560 50 560 20 {lab=tail}
-N 1820 -490 1820 -440 {lab=lt}
-N 1620 -440 2020 -440 {lab=lt}
-N 1620 -440 1620 -410 {lab=lt}
-N 2020 -440 2020 -410 {lab=lt}
-N 1620 -350 1620 -270 {lab=xn}
-N 1520 -350 1620 -350 {lab=xn}
-N 2020 -350 2020 -270 {lab=xp}
-N 2020 -350 2120 -350 {lab=xp}
-N 1620 -210 1620 -130 {lab=outp}
-N 2020 -210 2020 -130 {lab=outn}
-N 1580 -240 1580 -100 {lab=outn}
-N 2060 -240 2060 -100 {lab=outp}
+N 1620 -350 1620 -130 {lab=outp}
+N 2020 -350 2020 -130 {lab=outn}
+N 1580 -150 1580 -100 {lab=outn}
+N 2060 -170 2060 -100 {lab=outp}
 N 1620 -170 2060 -170 {lab=outp}
+N 1620 -550 1620 -620 {lab=VDD}
+N 2020 -550 2020 -620 {lab=VDD}
+N 1620 -490 1620 -410 {lab=xn}
+N 2020 -490 2020 -410 {lab=xp}
 N 2060 -170 2800 -170 {lab=outp}
 N 1580 -150 2020 -150 {lab=outn}
 N 2020 -150 2700 -150 {lab=outn}
@@ -161,8 +151,8 @@ N 2520 -390 2620 -390 {lab=sw}
 N 2620 -390 2620 -370 {lab=sw}
 N 2620 -390 2720 -390 {lab=sw}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -520 0 0 {name=MRSTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -520 0 0 {name=MCTN l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -520 0 1 {name=MCTP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -520 0 0 {name=MCTN l=0.3u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -520 0 1 {name=MCTP l=0.3u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -520 0 1 {name=MRSTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -300 0 0 {name=MINP1 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -300 0 0 {name=MINP2 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -175,22 +165,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -300 0 0 {name=MINN4 l=0.5u w=2.5u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -170 0 0 {name=MEQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -60 0 0 {name=MSWN l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MSWP l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 80 0 0 {name=MTAIL l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -520 0 0 {name=MLT l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -380 0 0 {name=MSTN l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -380 0 1 {name=MSTP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -320 0 0 {name=MRXN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -320 0 1 {name=MRXP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -240 0 0 {name=MLPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -240 0 1 {name=MLPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 80 0 0 {name=MTAIL l=1u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -380 0 0 {name=MSTN l=0.2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -380 0 1 {name=MSTP l=0.2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -520 0 0 {name=MLPP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -520 0 1 {name=MLPN l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=MLNP l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -100 0 1 {name=MLNN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -40 0 0 {name=MROP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -40 0 1 {name=MRON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -520 0 0 {name=MSWDP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -440 0 0 {name=MSWDP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -340 0 0 {name=MSWDN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -340 0 1 {name=MSWDN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -520 0 0 {name=MSWDP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -440 0 0 {name=MSWDP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -340 0 0 {name=MSWDN1 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -340 0 1 {name=MSWDN2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 -520 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 1120 -520 0 1 {name=l2 lab=clk}
 C {lab_pin.sym} 80 -300 0 1 {name=l3 lab=VSS}
@@ -210,20 +197,9 @@ C {lab_pin.sym} 860 -60 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 520 80 0 0 {name=l23 lab=clk}
 C {lab_pin.sym} 560 110 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 560 80 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} 1780 -520 0 0 {name=l31 lab=clkb}
 C {lab_pin.sym} 1620 -380 0 1 {name=l32 lab=VDD}
 C {lab_pin.sym} 2020 -380 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 1480 -320 0 0 {name=l34 lab=clkb}
-C {lab_pin.sym} 1520 -290 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 1520 -320 0 1 {name=l36 lab=VSS}
-C {lab_pin.sym} 2160 -320 0 1 {name=l37 lab=clkb}
-C {lab_pin.sym} 2120 -290 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 2120 -320 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1620 -240 0 1 {name=l40 lab=VDD}
-C {lab_pin.sym} 2020 -240 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 1620 -70 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 1620 -100 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 2020 -70 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} 2020 -100 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 1680 -40 0 0 {name=l46 lab=clkb}
 C {lab_pin.sym} 1720 -10 0 1 {name=l47 lab=VSS}
@@ -249,9 +225,8 @@ C {lab_wire.sym} 1000 -420 0 0 {name=l66 lab=fp}
 C {lab_wire.sym} 150 -200 0 0 {name=l67 lab=sn}
 C {lab_wire.sym} 760 -200 0 0 {name=l68 lab=sp}
 C {lab_wire.sym} 400 20 0 0 {name=l69 lab=tail}
-C {lab_wire.sym} 1720 -440 0 0 {name=l70 lab=lt}
-C {lab_wire.sym} 1620 -300 0 0 {name=l71 lab=xn}
-C {lab_wire.sym} 2020 -300 0 0 {name=l72 lab=xp}
+C {lab_wire.sym} 1620 -450 0 0 {name=l71 lab=xn}
+C {lab_wire.sym} 2020 -450 0 0 {name=l72 lab=xp}
 C {lab_wire.sym} 2520 -480 0 0 {name=l73 lab=swq}
 C {ipin.sym} -200 -240 0 0 {name=p1 lab=vin}
 C {ipin.sym} -200 -120 0 0 {name=p2 lab=tap}
@@ -267,3 +242,10 @@ C {lab_pin.sym} -120 10 0 1 {name=l14 lab=clk}
 C {lab_pin.sym} -120 70 0 1 {name=l15 lab=clk}
 C {lab_pin.sym} -120 40 0 1 {name=l16 lab=VSS}
 C {lab_wire.sym} 300 -120 0 0 {name=l74 lab=tap_in}
+C {lab_pin.sym} 1580 -520 0 0 {name=l31 lab=outn}
+C {lab_pin.sym} 1620 -520 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 2060 -520 0 1 {name=l35 lab=outp}
+C {lab_pin.sym} 2020 -520 0 0 {name=l36 lab=VDD}
+C {lab_pin.sym} 2060 -380 0 1 {name=l37 lab=fp}
+C {lab_pin.sym} 1620 -70 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 2020 -70 0 0 {name=l44 lab=VSS}
