@@ -241,6 +241,28 @@ def test_trip_search_with_t_between_the_rails_fails():
         blocks.read_trips(waves, 1, schedule, 1.08)
 
 
+def t_between_the_rails_in_one_cycle(schedule, number):
+    read = decks.edge(number) + decks.READ_AT
+    time = np.array([0.0, read - 1e-12, read, read + 1e-12, decks.stop_time(schedule)])
+    return Waves(time, {"v(t1)": np.array([1.08, 1.08, 0.54, 1.08, 1.08]),
+                        "v(xa1)": np.full(5, -8.1e-3)})
+
+
+def test_delay_cycle_still_resolving_when_read_is_accepted():
+    schedule = decks.block_schedule()
+    number = decks.phase_cycles(schedule, "delay")[-1]
+    waves = t_between_the_rails_in_one_cycle(schedule, number)
+    assert blocks.read_trips(waves, 1, schedule, 1.08) == pytest.approx([-8.1e-3])
+
+
+def test_search_cycle_between_the_rails_in_the_block_schedule_fails():
+    schedule = decks.block_schedule()
+    number = decks.phase_cycles(schedule, "static")[-1]
+    waves = t_between_the_rails_in_one_cycle(schedule, number)
+    with pytest.raises(blocks.BlockError, match="between the rails"):
+        blocks.read_trips(waves, 1, schedule, 1.08)
+
+
 def test_decks_save_only_what_is_read():
     taps = {index: 0.65 + 0.025 * index for index in range(17)}
     schedule = decks.trip_schedule()

@@ -174,10 +174,13 @@ def read_noise(path):
 def decisions(waves, count, schedule, vdd):
     """T of every slice at the read instant of every cycle, 1 or 0."""
     instants = np.array([decks.edge(number) + decks.READ_AT for number in range(len(schedule))])
+    # A delay cycle at 0.1 or 0.3 mV may still be resolving when T is read.
+    # read_delays takes those cycles, so only the others must be settled.
+    settled = np.array([cycle.phase != "delay" for cycle in schedule], dtype=bool)
     bits = np.empty((count, len(schedule)), dtype=int)
     for index in range(count):
         values = waves.at(f"v(t{index + 1})", instants)
-        if np.any((values > 0.3 * vdd) & (values < 0.7 * vdd)):
+        if np.any((values > 0.3 * vdd) & (values < 0.7 * vdd) & settled):
             raise BlockError(f"slice {index + 1}: T between the rails when read")
         bits[index] = values > vdd / 2
     return bits
