@@ -196,9 +196,9 @@ cover column names the bench, row or test that now covers each case.
        by fn and fp, and the switches are driven from a NOR of the outputs,
        so that they stay in triode until a side has decided (slice notes,
        Operation).
-     - offset_sigma at taps 1 and 15 (2.81 and 3.80 mV on the extracted
-       slice, commit 3c38a63, after the input network of K1 and wider
-       switches); decision_time; power; make mc at every tap
+     - offset_sigma at taps 1 and 15 (1.97 and 2.00 mV on the extracted
+       slice, make signoff in the tree of commit f2f6310); decision_time;
+       power; make mc at every tap
    * - F2
      - serious
      - The kick of all fifteen slices adds up through the ladder, so the
@@ -286,16 +286,19 @@ cover column names the bench, row or test that now covers each case.
      - serious
      - The steering nodes xn and xp were never reset, so the comparator
        leaned toward its last decision by up to 29 mV for 0.5 ns.
-     - xn and xp are reset and equalised while clk is low. The offset
-       search approaches the trip point from below and from above.
+     - xn and xp are held at VDD through the latch pMOS while clk is low.
+       The offset search approaches the trip point from below and from
+       above.
      - offset bench (hysteresis_mv)
    * - F13
      - serious
      - The trial's slices drew 243 to 297 fC a cycle, mostly the wide
        switch and control gates toggled every cycle.
      - Smaller switches and control devices. The switches later grew back
-       to 8u / 0.3u for the offset at tap 15 (slice notes, Attempts).
-     - power (0.901 mW at tt on the extracted slice, commit 3c38a63)
+       to 8u / 0.3u for the offset at tap 15, and the control devices to
+       6u / 0.3u for the spread at ss (slice notes, Attempts).
+     - power (0.993 mW at tt on the extracted slice, make signoff in the
+       tree of commit f2f6310)
    * - F14
      - serious
      - The kick at the second stage's split moved VIN by 18 to 35 mV,
@@ -420,10 +423,10 @@ Review of the drawn design
 --------------------------
 
 The drawn and extracted design was reviewed by working cases through it, with findings D1 to
-D10 and E1 to E5. A row is added here when its fix is in; the comparator at the top taps
-(D1, D2, E1 to E3), the model's mismatch input (D9, E4), the array's lines (D3) and the
-remaining repairs are the next pieces of work, and the rows that they bear on stand on the
-open list.
+D10 and E1 to E5. A row is added here when its fix is in. The kick and the VIN source window
+(D2, E1, E3), the second stage's numeric start target (E2), the model's check against a
+larger make mc (E4), the array's lines (D3) and the remaining repairs are the next pieces of
+work, and the rows that they bear on stand on the open list.
 
 .. list-table::
    :header-rows: 1
@@ -452,11 +455,11 @@ open list.
        bench runs 142 cycles against 158 (converter notes, Test-mode window). The aim of 150
        CPU minutes is not met.
      - test_mode; ci_wall_time (open list)
-   * - D9
+   * - D1, D9
      - serious
-     - Thirty slices and a smooth fit gave half the top taps' spread at ss.
-     - 158 slices, twenty or thirty at each top tap, source impedances, preset trials; the
-       yield is now shown missed.
+     - At ss the top taps spread by 9 mV, twice the model's input, as the second stage fired
+       late.
+     - No clocked tail in the pMOS stack, 6u control pair, 158-slice mismatch input.
      - dnl_inl_yield; mismatch_input
 
 Review of CI's cost

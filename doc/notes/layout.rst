@@ -5,8 +5,8 @@ The slice is drawn by layout/slice.tcl in Magic with the kit's device generators
 layout/array.tcl tiles fifteen slices and the end cell into the slice array. Both are short
 scripts of placements and wires: a device table, rows placed by function, and one track per
 net in each routing channel. ``make layout`` writes the GDS and the LVS netlists into
-build/layout. The drawn comparator is the steered one with its tap isolation resistor RISO
-(commit 3c38a63), with the 14 um x 10 um tap capacitor.
+build/layout. The drawn comparator is attempt 10 of the slice notes (Attempts), with its tap isolation
+resistor RISO and the 14 um x 10 um tap capacitor.
 
 .. image:: ../plots/slice_layout.png
    :width: 240
@@ -14,7 +14,7 @@ build/layout. The drawn comparator is the steered one with its tap isolation res
 Floorplan
 ---------
 
-The slice is 19.60 um wide and 58.51 um tall, and the array is 313.6 um long, sixteen tiles at
+The slice is 19.60 um wide and 62.16 um tall, and the array is 313.6 um long, sixteen tiles at
 the slice pitch. From the bottom up the slice holds:
 
 ================ ===================================================================
@@ -31,9 +31,9 @@ switches         MSWN and MSWP (two fingers of 4 um), the ladder-side dummy MDUM
 pair             the input pair, one row of ten: dummy, ABBA BAAB, dummy
 first_load       reset MRSTN/P, control MCTN/P, steering MSTN/P, equaliser MEQ (nwell
                  from here up)
-second_load      latch pMOS MLPP/N, latch tail MLT, NOR pMOS MSWDP1/2, SR latch pMOS
-second_stage     latch nMOS MLNP/N, output reset MROP/N, steering-node reset MRXN/P,
-                 NOR nMOS MSWDN1/2, SR latch nMOS
+second_load      latch pMOS MLPP/N, NOR pMOS MSWDP1/2, SR latch pMOS
+second_stage     latch nMOS MLNP/N, output reset MROP/N, NOR nMOS MSWDN1/2, SR latch
+                 nMOS
 Tap capacitor    cap_cmim 14 um x 10 um on Metal5 and TopMetal1, from y = 6 um to 16 um,
                  over the switch row
 ================ ===================================================================
@@ -43,9 +43,11 @@ from the device pads to the tracks, and Metal4 spines join the tracks of a net a
 channels. In most channels the lower half takes the nets of the row below and the upper half
 those of the row above, so that no stub from one side crosses a stub from the other. Two
 channels are shared: the one between the pair and the first-stage loads holds only fn and fp,
-and both rows reach the same two tracks, and the one between the two pMOS rows shares xn, xp,
-lt and VDD. fn and fp therefore have no spine at all. The steering pMOS sit in the
-first-stage row for this reason, their gates facing the pair.
+and both rows reach the same two tracks, and the one between the two pMOS rows shares xn, xp
+and VDD. The steering pMOS sit in the first-stage row, their gates facing the pair, and their
+sources reach the latch pMOS above through xn and xp in the shared channel. The control pMOS
+face that channel too, because their gate and drain stubs collided with the pair's drains
+below, so fn and fp climb to it on short spines.
 
 Where a device's gate contact and one of its source or drain stubs face the same channel (a
 long gate), the gate runs under the tracks in Metal1 and its via steps sideways to the first
@@ -53,8 +55,9 @@ place clear of every Metal2 stub that crosses its track. The script checks the s
 Metal2 it draws in a channel and stops on a conflict, so the device gaps in the row table are
 set where every channel is clear.
 
-Substrate ties run across the cell in three channels and an N+ well tie in one, each joined to
-its supply track by a via stack in the left margin. VSS, VDD, clk, clkb and the vin line run
+Substrate ties run across the cell in three channels and N+ well ties in two, each joined to
+its supply track by a via stack in the left margin. The well ties sit on either side of the
+second pMOS row, so that every pMOS diffusion lies within 20 um of one (LU.a). VSS, VDD, clk, clkb and the vin line run
 the full width, so that the tiles join them by abutment. T and TB are the Metal4 spines of q and
 qb.
 
@@ -62,12 +65,9 @@ The tap capacitor's bottom plate reaches the VSS spine on the left edge through 
 and its top plate comes down in TopMetal1 to a Metal5 island over the tap spine. Its size is
 set by ``tap_cap`` in the script and must follow the tap_cap leaf, which LVS checks.
 
-Two devices are drawn otherwise than their schematic, which LVS accepts because it compares
-the total width of parallel devices. The dummy MDUMN (3 um / 0.13 um) is drawn as two devices
-of 1.5 um, one either side of the tail, so that the switch row stays mirrored about the
-cell's axis. The latch tail MLT (three fingers of 2 um) is drawn as two fingers of 3 um, which
-keep lt on the outer strips and the device symmetric about the axis. Three fingers would give
-the strips lt, VDD, lt, VDD from left to right.
+The dummy MDUMN (3 um / 0.13 um) is drawn otherwise than its schematic, as two devices of
+1.5 um, one either side of the tail, so that the switch row stays mirrored about the cell's
+axis. LVS accepts it because it compares the total width of parallel devices.
 
 Matching
 --------
@@ -85,39 +85,27 @@ Matching
   so that it crosses the same tracks as its mirror image.
 - The supply spines climb the cell edges, VSS on the left and VDD on the right. A trial with
   both supplies on both edges changed no figure below by more than 0.06 fF, so it was not
-  kept. fn still carries 0.14 fF more than fp, because in their shared channel fn's track lies
-  on the pair's side and fp's on the well's, so fn couples more to VSS and fp more to VDD.
+  kept. fp carries 0.23 fF more than fn, which we have not traced.
 
-Extracted wiring capacitance (``signoff extract signoff/dash_thermo_slice.toml slice``,
-commit 3c38a63, summed over build/extracted/slice.spice):
+Extracted wiring capacitance (``signoff extract signoff/dash_thermo_slice.toml slice`` on the
+slice of attempt 10, summed over build/extracted/slice.spice):
 
 ========= ========= ========= ========= ========= ========= ========= =========
 fn        fp        sn        sp        xn        xp        outp      outn
 ========= ========= ========= ========= ========= ========= ========= =========
-6.81 fF   6.72 fF   13.52 fF  13.62 fF  9.14 fF   8.77 fF   12.33 fF  13.36 fF
+11.37 fF  11.60 fF  15.35 fF  15.36 fF  5.30 fF   5.33 fF   16.27 fF  16.50 fF
 ========= ========= ========= ========= ========= ========= ========= =========
 
-T and TB carry 12.03 fF and 11.96 fF, vin 10.33 fF, tap_in 7.80 fF, clk 14.78 fF and the
-ladder's tap 11.05 fF of wiring beside its 210 fF capacitor. vin carries 2.5 fF more than
-tap_in because it runs the full width of the cell as the array's line.
-
-fn and fp couple to each other by 2.26 fF, most of it inside the first-stage rows rather than
-between the tracks. Raising the extra space between the two tracks from 0.35 um to 0.8 um, or
-the clearance between rows and tracks from 0.45 um to 0.6 um, changed it by under 0.1 fF
-(commit 92b18fa). outn carries 1.05 fF more than outp, 0.22 fF of it from the NOR's gate stack
-(MSWDP2's drain is sw) and the rest to the supplies and clkb, because outn's tracks lie next
-to the ties in the two channels above the second-stage pMOS row and outp's next to the
-devices. Reversing the track order there balances the totals but slows the decisions (see
-Design failures), so the order was kept. T couples 3.70 fF to clkb and TB 0.65 fF, because
-the q spine runs beside the clkb spine in the top channels while the qb spine has only the clk
-spine, which ends lower, beside it. A trial with the clkb spine on the axis (not committed) gave
-1.81 fF against 2.15 fF but left ss_1v08_m40, tap 15, at 2.42 ns, so it was not kept.
+T and TB carry 9.80 fF and 10.54 fF, vin 10.37 fF, tap_in 7.92 fF, clk 15.91 fF, clkb
+5.47 fF, sw 12.64 fF and the ladder's tap 11.14 fF of wiring beside its 210 fF capacitor. vin
+carries 2.5 fF more than tap_in because it runs the full width of the cell as the array's line.
+fn and fp couple to each other by 2.00 fF, and T couples 0.98 fF to clkb and TB 0.07 fF.
 
 Checks
 ------
 
 ``make layout-rules`` runs the project's own script (dash_thermo/layout_rules.py), and the rest
-are signoff's checks, on the layout and comparator of commit 3c38a63.
+are signoff's checks, on the layout and comparator of attempt 10.
 
 =============================================== ============================================
 Command                                         Result
@@ -138,21 +126,19 @@ make layout-rules                               LU.b 6.87 um largest distance (l
 =============================================== ============================================
 
 Decision time at 12.5 mV, the worse sign, with every slice of the converter extracted
-(`signoff run signoff/dash_thermo.toml` in the working tree of commit 3c38a63):
+(``make signoff`` on eight cores in the tree of commit f2f6310):
 
 =============== ============= ==============
 Corner          Tap 1         Tap 15
 =============== ============= ==============
-tt_1v20_27      1.80 ns       1.43 ns
-ss_1v08_m40     2.21 ns       2.20 ns
-ff_1v32_85      1.61 ns       1.18 ns
+tt_1v20_27      1.79 ns       1.50 ns
+ss_1v08_m40     2.08 ns       2.13 ns
+ff_1v32_85      1.64 ns       1.31 ns
 =============== ============= ==============
 
-decision_time is met at every corner and both taps, with 0.29 ns to spare at ss_1v08_m40,
-tap 1. On the schematic of the slightly different attempt with a 0.5u tail the ss figures
-were 2.15 and 1.91 ns, and the same attempt drawn gave 2.48 and 2.45 ns, so the drawn wiring
-adds 0.3 to 0.5 ns (slice notes, Attempts). With the sizes of commit f0fa271 the extracted
-figures were 1.61 / 1.49 ns (tt), 2.11 / 2.40 ns (ss) and 1.33 / 1.13 ns (ff).
+decision_time is met at every corner and both taps, with 0.37 ns to spare at ss_1v08_m40,
+tap 15. The schematic of attempt 10 decided in 1.88 and 1.78 ns at ss, and the same attempt
+drawn in 2.16 and 2.20 ns, so the drawn wiring adds 0.3 to 0.4 ns (slice notes, Attempts).
 
 Design failures
 ---------------
@@ -207,6 +193,13 @@ Design failures
   (V1.a, M2.d, M3.d). The heads now take only Via2 and a 0.6 um Metal2 and Metal3 strip.
 - **A rerun drew over the last cell.** Magic loaded the saved slice.mag and placed every
   device a second time. Each cell is now deleted before it is drawn.
+- **A well tie out of reach.** The taller pMOS rows of attempt 10 put the first-stage loads
+  more than 20 um from the one N+ tie above the second pMOS row (LU.a, seven places). Fix: a
+  second N+ tie in the channel between the two pMOS rows.
+- **A notch at a stepped gate.** Where a long gate's via stepped sideways and its track lay
+  close above the bend, the Metal1 bend and the via's pad left a 0.1 um notch (M1.b, at the
+  NOR's pull-down gate in attempt 10). Fix: Metal1 fills the space between the bend and the
+  pad wherever it is under 0.18 um.
 - **EXTBlock.** Magic's GDS has no EXTBlock over the rppd, and its pSD was not always inside
   the resistor's cell (in the end cell it was merged into the parent). layout/add_extblock.py
   draws EXTBlock from the resistor body and its heads, grown by 0.18 um, as Magic's own output

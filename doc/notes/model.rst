@@ -125,8 +125,7 @@ Mismatch
 --------
 
 At the slow corner the spread is flat up to about tap 10 and climbs over the last five taps,
-where the first stage's difference has faded before the second stage fires (slice notes,
-Design failures). Each tap's mean is removed, since the block data give the systematic part,
+where the pair leaves saturation before the second stage fires (slice notes, Offset sum). Each tap's mean is removed, since the block data give the systematic part,
 and each residual is scaled by sqrt(n / (n - 1)) for the tap's n draws. Taps 1 to 10 take
 one line, log sigma(k) = a + b (k - 1), fitted by maximum likelihood. Taps 11 to 15 each take
 their own sample sigma. The 200 draws of the yield row take fifteen independent offsets from
@@ -209,61 +208,41 @@ model_sweep            Block data, mismatch run and sigmas, then 2,000 draws: yi
 Results
 -------
 
-``signoff sim signoff/dash_thermo.toml model --corner ss_1v08_m40 -j 3`` with the mismatch
-run of 158 slices on the extracted slice gave, for seeds 1 to 3:
+``make signoff`` on eight cores in the tree of commit f2f6310 ran the model bench at
+ss_1v08_m40 (seeds 1 to 3) and the agreement bench at tt_1v20_27 on the extracted slice. CPU
+time is that of the command and its ngspice runs, printed as cpu_minutes.
 
 =============================== ================================ ==================================
 Figure                          Limit                            Measured
 =============================== ================================ ==================================
-dnl_inl_yield                   at least 0.95                    0.935, 0.920, 0.915, missed
-sigma_ratio, taps 1 / 15        at least 0.8                     0.99 / 1, 0.99 / 1, 1.02 / 1
-Sigma at taps 1 / 13 / 14 / 15  --                               2.10 / 4.71 / 4.99 / 9.18 mV,
-                                                                 2.43 / 4.72 / 4.67 / 7.71 mV,
-                                                                 2.84 / 4.18 / 6.95 / 8.58 mV
-Worst DNL / INL of 200 draws    --                               1.05 / 1.27, 1.38 / 1.43,
-                                                                 1.00 / 1.05 LSB
-sndr_db (stretch)               at least 24 dB                   21.76, 21.97, 21.80 dB
-CPU, one model run              --                               29.1, 30.2, 29.3 minutes, of
-                                                                 which about 18 the mismatch run
+dnl_inl_yield                   at least 0.95                    1.00, 0.99, 1.00
+sigma_ratio, taps 1 / 15        at least 0.8                     0.94 / 1, 1.01 / 1, 1.00 / 1
+Sigma at taps 1 / 13 / 14 / 15  --                               2.89 / 2.58 / 3.78 / 4.53 mV,
+                                                                 3.01 / 3.72 / 3.30 / 3.88 mV,
+                                                                 2.92 / 3.87 / 2.88 / 3.66 mV
+Worst DNL / INL of 200 draws    --                               0.62 / 0.63, 0.81 / 0.79,
+                                                                 0.64 / 0.57 LSB
+sndr_db (stretch)               at least 24 dB                   23.55, 23.45, 23.68 dB, unmet
+transition_error_mv, tt         at most 5 mV                     2.0 mV (worst at transition 14)
+Noise estimate, rms             budget 0.7 mV                    0.20 / 0.28 mV at taps 1 / 15
+                                                                 (ss), 0.23 / 0.28 mV (tt)
+Nominal DNL and INL, ss         --                               -0.11 and -0.21 LSB, offset
+                                                                 error -4.8 mV
+Sampling instant after the      --                               1.19 / 0.84 ns at taps 1 / 15
+CLK pin edge                                                     (ss), 1.05 / 0.74 ns (tt)
+Trip point, stiff sources       --                               -6.6 / -17.5 mV at taps 1 / 15
+                                                                 (ss), -7.1 / -14.6 mV (tt)
+Largest kick offset             --                               19.5 mV (ss), 19.7 mV (tt)
+Dead zone                       --                               up to 0.3 mV (ss), 0.1 mV (tt)
+CPU, one model run              --                               16.3, 15.7, 16.2 minutes, of
+                                                                 which about 11 the mismatch run
+CPU, agreement run              --                               18.1 minutes, of which 13.5 for
+                                                                 the 204-sample converter
 =============================== ================================ ==================================
 
-The three runs took 31 min 39 s of wall time side by side, on a machine loaded with twelve to
-fifteen other single-thread runs. The earlier figures below come from the thirty-slice input,
-which held about half the spread at the top taps (slice notes, Design failures).
-
-The figures below come from ``signoff sim signoff/dash_thermo.toml`` on commit 77ca353 with
-the extracted slice, ``model --corner ss_1v08_m40 --samples 2 -j 2`` and ``agreement --corner
-tt_1v20_27 -j 1``, unless a row names another run. CPU time is that of the command and its
-ngspice runs, printed as cpu_minutes, on a machine shared with other runs.
-
-=============================== ================================ ==================================
-Figure                          Limit                            Measured
-=============================== ================================ ==================================
-dnl_inl_yield, ss_1v08_m40      at least 0.95                    1.000 (seed 1), 0.990 (seed 2)
-sndr_db, ss_1v08_m40 (stretch)  at least 24 dB                   22.05 dB (seed 1), 22.11 dB
-                                                                 (seed 2), unmet
-transition_error_mv, tt         at most 5 mV                     2.0 mV (worst at transition 3)
-Noise estimate, rms             budget 0.7 mV                    0.18 / 0.33 mV at taps 1 / 15
-                                                                 (ss), 0.23 / 0.30 mV (tt)
-Offset sigma fitted, ss         --                               2.84 / 1.94 / 4.86 mV at taps
-                                                                 1 / 8 / 15 (seed 1), 2.56 /
-                                                                 2.02 / 4.61 mV (seed 2)
-Nominal DNL and INL, ss         --                               -0.10 and -0.22 LSB, offset
-                                                                 error -3.0 mV
-Sampling instant after the      --                               1.43 / 0.84 ns at taps 1 / 15
-CLK pin edge                                                     (ss), 1.16 / 0.77 ns (tt)
-Trip point, stiff sources       --                               -8.1 / -20.5 mV at taps 1 / 15
-                                                                 (ss), -8.8 / -17.0 mV (tt)
-Kick offset                     --                               +3.1 / +5.6 / +18.0 mV at taps
-                                                                 1 / 8 / 15 (ss), +4.9 / +6.9 /
-                                                                 +19.5 mV (tt)
-Dead zone                       --                               under 1 nV at every tap
-CPU, one model run              --                               8.7 minutes (wall 8 min 44 s for
-                                                                 the two runs side by side)
-CPU, agreement run              --                               23.2 minutes, of which about 16
-                                                                 for the 204-sample converter
-                                                                 (wall 23 min 39 s)
-=============================== ================================ ==================================
+The dead zone comes from the slowest decisions. At ss 32 of the block data's overdrives of
+0.1 and 0.3 mV had not decided when clk fell (17 at tt), so the model keeps the previous bit
+within 0.3 mV of those thresholds. The yield row counts it.
 
 At tt the stiff-source trip points and the kick offsets nearly cancel, and the model's fifteen
 transition levels on the ramp lie within 0 to 2 mV of the transistors' (both on the ramp's
@@ -276,10 +255,11 @@ mean of the replayed waves over a window from half to one and a half t_k lies wi
 the replayed offsets at every tap.
 
 The SNDR row is missed because there is no sample-and-hold. Each comparator samples at its own
-instant, and the spread of 0.59 ns from tap 1 to tap 15 at ss turns the 63 mV/ns of a full-scale
-49.7 MHz sine into errors of more than one LSB. With every instant set to their mean the nominal
-model gives 25.1 dB, against 22.6 dB with its own instants (the ss block data of the run above,
-read with a few lines of our own). The figure stands on the open list (sndr).
+instant, and the spread of 0.35 ns from tap 1 to tap 15 at ss in the run above turns the
+63 mV/ns of a full-scale 49.7 MHz sine into errors of up to 22 mV. With the ss block data of
+commit 77ca353, whose instants spread by 0.59 ns, setting every instant to their mean took the
+nominal model from 22.6 to 25.1 dB (read with a few lines of our own). The figure stands on the
+open list (sndr).
 
 ``make model CORNER=ss`` on commit 77ca353, after ``make mc CORNER=ss MC_SAMPLES=4 MC_JOBS=3``,
 gave DNL within 0.12 LSB, INL within 0.28 LSB and SNDR from 22.31 to 22.84 dB for the four
@@ -291,9 +271,8 @@ tap 15. The model then gave DNL within 0.11 LSB, INL within 0.27 LSB and SNDR fr
 23.01 dB, and all four draws passed, in 9.9 CPU minutes.
 
 The sweep below, and the committed doc/results/sweep.rst and sweep.csv, used the thirty-slice
-input, whose spread at the top taps was about half the real one, so their yields against the
-sigma scale read high. ``make sweep`` has not run on the mismatch run of 158 slices, where each
-of its runs costs about 30 CPU minutes.
+input and the comparator before attempt 10 of the slice notes. ``make sweep`` has not run on
+the present comparator and its mismatch run of 158 slices.
 
 ``make sweep`` ran in a fresh clone of commit 65daf8e with an empty HOME in 45 minutes of
 wall time (two runs at a time, beside other jobs on the machine), and every run finished. Its
@@ -309,7 +288,8 @@ Characterisation cost
 
 Three transients take nearly all of the model bench's CPU time: the fifteen slices on the block
 schedule, the kick replay and the mismatch run. The mismatch run's six decks of two arrays
-take about 215 s each (100 s for the last, of one array), about 6.7 s a slice. They run one
+take 118 to 139 s each (about 52 s for the last, of one array), about 4.3 s a slice, in the
+run of the Results. They run one
 after another on the bench's one worker, after the block data. With two workers a sample the
 bench held two ngspice runs where signoff counts one, and in the CI run of commit eb12f68 the
 power run, starved of its core, passed its 20-minute time-out. The ladder takes about 17 s, and

@@ -11,24 +11,27 @@ Operation
 ---------
 
 While clk is low the reset pMOS (MRSTN, MRSTP) hold fn and fp at VDD and the equaliser MEQ
-joins the two source nodes sn and sp. The second stage is off: its tail MLT sees clkb high,
-MROP and MRON hold outp and outn low, and MRXN and MRXP hold the steering nodes xn and xp at
-VSS. Both outputs low give a high NOR output sw, so the switches MSWN and MSWP under the input
-pair are on.
+joins the two source nodes sn and sp. The second stage is off: MROP and MRON hold outp and outn
+low on clkb, the steering pMOS MSTN and MSTP see fn and fp at VDD, and the latch pMOS MLPP and
+MLPN hold the steering nodes xn and xp at VDD. Both outputs low give a high NOR output sw, so
+the switches MSWN and MSWP under the input pair are on.
 
 When clk rises the weak tail MTAIL draws current through the input pair, and fn and fp fall at
-rates set by VIN and the tap. The second stage is enabled by clkb. Its steering pMOS MSTN and
-MSTP start to conduct once fn or fp is one pMOS threshold below VDD, so the side whose f node
-falls first feeds its output through the latch pMOS (MLPP, MLPN), and the cross-coupled latch
-regenerates. The first output to rise pulls sw low through the NOR (MSWDP1, MSWDP2, MSWDN1,
-MSWDN2) and opens both switches. Static current then stops, fn and fp stop falling, and the
-control pMOS (MCTN, MCTP) pull the losing side back to VDD. The SR latch holds T and TB through
-the next reset.
+rates set by VIN and the tap. The control pMOS (MCTN, MCTP) are cross-coupled on fn and fp,
+so the side that falls first turns on the device that feeds the other side from VDD. This
+holds fn - fp once the pair leaves saturation at the top taps. The steering pMOS conduct once fn or fp is one pMOS
+threshold below VDD, and the side whose f node falls first charges its output through its
+latch pMOS. The cross-coupled latch (MLPP, MLPN, MLNP, MLNN) then regenerates. The first output
+to rise pulls sw low through the NOR (MSWDP1, MSWDP2, MSWDN1, MSWDN2) and opens both switches.
+Static current then stops, fn and fp stop falling, and the control pMOS pull the losing side
+back to VDD. The SR latch holds T and TB through the next reset.
 
-The second stage fires near VDD - abs(Vtp), above the level where the pair leaves saturation
-at the top taps (about VCM - Vt, near 0.6 V at tap 15). This is the pMOS-steered second stage
-of design review F1, with its faults F12 and F13 addressed in the topology: xn and xp are reset
-every cycle, and the control devices are smaller than in the trial.
+The second stage has no clocked tail. Its steering pMOS are off while fn and fp sit at VDD, so
+the output resets are all that it needs, and each steering device hangs from VDD through one
+latch pMOS only. It therefore fires while the control pair still holds the first stage's
+difference at the top taps at 1.08 V and -40 C (Attempts 6 to 11). This is the pMOS-steered
+second stage of design review F1, with the clocked tail taken out of the series path as the
+review of the drawn design (D1) proposed.
 
 ========== ======================= ===========================================================
 Device     Size (W / L)            Function
@@ -37,28 +40,26 @@ MINP1-4    4 x 2.5 um / 0.5 um     input device on VIN, 5 um2 in four instances
 MINN1-4    4 x 2.5 um / 0.5 um     input device on the tap, behind RISO
 RISO       rppd 0.5 um / 2.6 um    1.5 kohm from the tap to the pair, the per-slice share of
                                    VIN's source
-MTAIL      0.6 um / 1 um           first-stage tail on clk, weak, so that the pair integrates
+MTAIL      0.85 um / 1 um          first-stage tail on clk, weak, so that the pair integrates
                                    near weak inversion
 MSWN, MSWP 8 um / 0.3 um, 2 fing.  switch under each side, gate on sw
 MEQ        0.5 um / 0.13 um        pMOS equaliser of sn and sp during reset
 MRSTN/P    1 um / 0.13 um          reset of fn and fp
-MCTN/P     0.5 um / 0.3 um         control pMOS, cross-coupled on fn and fp
-MLT        6 um / 0.13 um, 3 fing. second-stage tail on clkb
-MSTN/P     8 um / 0.13 um, 2 fing. steering pMOS, gates on fn and fp
-MLPP/N     2 um / 0.13 um          latch pMOS
+MCTN/P     6 um / 0.3 um, 2 fing.  control pMOS, cross-coupled on fn and fp
+MLPP/N     4 um / 0.13 um, 2 fing. latch pMOS at VDD, gates on the outputs
+MSTN/P     12 um / 0.2 um, 2 fing. steering pMOS, gates on fn and fp, drains on the outputs
 MLNP/N     1 um / 0.3 um           latch nMOS
 MROP/N     0.3 um / 0.13 um        output reset on clkb
-MRXN/P     0.3 um / 0.13 um        reset of xn and xp on clkb
-MSWDP1/2   1 um / 0.13 um          NOR pull-up, outp and outn in series
-MSWDN1/2   0.5 um / 0.13 um        NOR pull-down
+MSWDP1/2   3 um / 0.13 um          NOR pull-up, outp and outn in series, so that the NOR trips
+                                   near half the supply
+MSWDN1/2   0.7 um / 0.13 um        NOR pull-down
 MDUMN      3 um / 0.13 um          dummy on the ladder side of RISO, source and drain on clk
 SR latch   2 um pMOS, 1 um nMOS    NOR latch, all L 0.13 um
 CTAP       14 um x 10 um cap_cmim  tap capacitor, 210 fF, drawn over the slice
 ========== ======================= ===========================================================
 
-The sizes were found with wire loads of 6 fF on fn and fp, 4 fF on outp and outn, 2 fF on vin
-and tap and 1 fF on tail in the schematic. Those loads were removed once the slice was drawn,
-and every converter bench now simulates the extracted slice (layout notes).
+The sizes were found on the schematic and then checked on the extracted slice, which every
+converter bench simulates (layout notes).
 
 Input network
 -------------
@@ -82,25 +83,28 @@ Offset sum
 ----------
 
 The sum is written beside the devices in the comparator schematic. The gain of each device
-group was found with a 10 mV source in series with one gate, in a lone-slice deck of our own
-(the offset bench's circuit with a scratch copy of the comparator, VIN behind 1.5 kohm, tt),
-by bisecting the trip point. These gains are from that scratch deck, not from a project bench.
+group was found with a 10 mV source in series with the gates of one side, in a lone-slice deck
+of our own (the offset bench's circuit with a scratch copy of the comparator, VIN behind
+1.5 kohm, nominal models), by the offset bench's bisection. These gains are from that scratch
+deck, not from a project bench. A 5 mV source gave the same gains within 0.005 at tt, tap 15,
+and 0.69 against 0.65 for the switches at ss, tap 15.
 
-=============================== ========== ========== ==========
-sigma at the input, tt          tap 1      tap 8      tap 15
-=============================== ========== ========== ==========
-input pair (all four terms)     2.63 mV    2.63 mV    2.63 mV
-switches MSWN, MSWP             0.04 mV    0.17 mV    1.05 mV
-steering MSTN, MSTP             0.34 mV    0.40 mV    0.90 mV
-latch pMOS and nMOS             0.17 mV    0.26 mV    0.41 mV
-control pMOS                    0.12 mV    0.12 mV    0.16 mV
-total                           2.66 mV    2.68 mV    3.00 mV
-=============================== ========== ========== ==========
+=============================== ======== ======== ======== ======== ========
+sigma at the input              tt       tt       tt       ss       ss
+                                tap 1    tap 8    tap 15   tap 1    tap 15
+=============================== ======== ======== ======== ======== ========
+input pair (all four terms)     2.48 mV  2.48 mV  2.49 mV  2.49 mV  2.49 mV
+switches MSWN, MSWP             0.04 mV  0.15 mV  0.68 mV  0.06 mV  2.32 mV
+steering MSTN, MSTP             0.08 mV  0.14 mV  0.38 mV  0.03 mV  1.12 mV
+latch pMOS and nMOS             0.13 mV  0.18 mV  0.34 mV  0.05 mV  0.52 mV
+control pMOS                    0.29 mV  0.29 mV  0.32 mV  0.27 mV  0.42 mV
+total                           2.50 mV  2.51 mV  2.65 mV  2.50 mV  3.64 mV
+=============================== ======== ======== ======== ======== ========
 
-The switches (8u / 0.3u) reach the input with a gain of 0.30 at tap 15, against 0.56 for the
-2u / 0.3u switches of commit f0fa271, and their own mismatch halves with the fourfold area.
-The second stage adds 1.0 mV at tap 15, its full share. The sum takes each gain from a 10 mV
-step, which we have not checked against smaller steps.
+At ss and tap 15 the pair still leaves saturation before the second stage fires, so the
+switches reach the input with a gain of 0.65 and the steering pMOS with 0.56, and the second
+stage adds 2.7 mV there against 0.9 mV at tt. The sum at ss, tap 15 agrees with the extracted
+slice's 3.58 mV over 20 draws (Attempts, attempt 11).
 
 Testbenches
 -----------
@@ -136,56 +140,58 @@ benches/kickback.sp         The whole converter on a near-Nyquist full-scale sin
 Results
 -------
 
-The figures below come from `signoff run signoff/dash_thermo.toml` in the working tree of
-commit 3c38a63, on the extracted slice, unless a row names another run.
+The figures below come from ``make signoff`` on eight cores in the tree of commit f2f6310, on
+the extracted slice, unless a row names another run.
 
 =============================== =================================================================
 Bench and corner                Figure
 =============================== =================================================================
-decision, tt_1v20_27            delay_ns 1.80 ns at tap 1, 1.43 ns at tap 15
-decision, ss_1v08_m40           delay_ns 2.21 ns at tap 1, 2.20 ns at tap 15
-decision, ff_1v32_85            delay_ns 1.61 ns at tap 1, 1.18 ns at tap 15; at 1.08 V and 85 C
-                                1.79 ns and 1.66 ns
-offset, tt_1v20_27, 30 draws    sigma of offset_mv 2.81 mV at tap 1 (mean -1.4 mV) and 3.80 mV at
-                                tap 15 (mean -2.7 mV), every draw decided
-alternating                     0.47 mV at ss_1v08_m40 (tap 8), 0.20 mV at tt, 0.08 mV at ff
-power, tt_1v20_27               power_mw 0.901 mW (VDD 0.604 mW, ladder 0.297 mW)
-adc_ramp, every corner and      ramp_faults 0 everywhere, transition_error_samples 1 except 2 at
-temperature end                 ss_1v08_m40 and -40 C; B settled 4.27 ns after the edge at ss and
-                                85 C, 3.78 ns at -40 C
+decision, tt_1v20_27            delay_ns 1.79 ns at tap 1, 1.50 ns at tap 15
+decision, ss_1v08_m40           delay_ns 2.08 ns at tap 1, 2.13 ns at tap 15; at 85 C 2.66 ns and
+                                2.61 ns (decision_ss_hot, open list)
+decision, ff_1v32_85            delay_ns 1.64 ns at tap 1, 1.31 ns at tap 15; at 1.08 V and 85 C
+                                1.86 ns and 1.82 ns
+offset, tt_1v20_27, 30 draws    sigma of offset_mv 1.97 mV at tap 1 (mean -0.5 mV) and 2.00 mV at
+                                tap 15 (mean -1.7 mV), hysteresis at most 0.15 mV, every draw
+                                decided
+offset, ss_1v08_m40, 20 draws   1.97 / 2.40 / 3.58 mV at taps 1 / 13 / 15 (``signoff sim ...
+                                offset --corner ss_1v08_m40 --samples 20``, same tree)
+alternating                     0.43 mV at ss_1v08_m40 (tap 7), 0.16 mV at tt, 0.05 mV at ff
+power, tt_1v20_27               power_mw 0.993 mW (VDD 0.696 mW, ladder 0.297 mW)
+adc_ramp, every corner and      ramp_faults 0 everywhere, transition_error_samples 1 at 85 C and 2
+temperature end                 at -40 C and at tt, 27 C; B settled 4.39 ns after the edge at ss
+                                and -40 C, 4.35 ns at 85 C
 adc_ramp, ff at 1.08 V, 85 C    ramp_faults 0, transition_error_samples 1
-kickback                        peak_mv 57.4 mV (tt), 52.4 mV (ss), 61.9 mV (ff), VIN peak 105,
-                                80 and 134 mV
+kickback                        peak_mv 41.8 mV (tt), 40.6 mV (ss), 43.5 mV (ff), VIN peak 90, 64
+                                and 109 mV
+model, ss_1v08_m40              dnl_inl_yield 1.00 / 0.99 / 1.00 (seeds 1 to 3), model notes
 =============================== =================================================================
 
-The kick on the taps is twice that of commit f0fa271, because the VIN-side dummy is gone and
-the tap capacitor is smaller. Its peak is the stretch row's figure. It has settled to under
-1 mV by the next rising edge at every corner, which the alternating bench holds.
+The tap kick is the stretch row's figure. It has settled to under 1 mV by the next rising edge
+at every corner, which the alternating bench holds.
 
 Lone slice and converter
 ------------------------
 
 The offset bench runs one slice on the ladder with VIN behind 1.5 kohm, while the converter
 loads VIN with fifteen slices behind 100 ohm. Their nominal trip points were compared at taps
-1, 8 and 15 on the extracted slice of commit 3c38a63 at tt_1v20_27: the lone slice from
-`signoff sim signoff/dash_thermo.toml offset --samples 0 --at tap=1,8,15`, the converter from
-`trip --at tap=1,8,15`, a 0.5 mV a sample ramp on the whole converter.
+1, 8 and 15 on the extracted slice at tt_1v20_27, in the tree of commit f2f6310: the lone slice
+from ``signoff sim signoff/dash_thermo.toml offset --samples 0 --at tap=1,8,15``, the converter
+from ``trip --at tap=1,8,15``, a 0.5 mV a sample ramp on the whole converter.
 
 ===== ================== ================== ===========
 Tap   lone slice (mV)    converter (mV)     difference
 ===== ================== ================== ===========
-1     -1.49              -1.5               0.0
-8     -4.27              -7.0               +2.7
-15    -3.25              -0.5               -2.8
+1     -0.44              -4.0               -3.6
+8     -3.05              -6.5               -3.5
+15    -1.64              +3.0               +4.6
 ===== ================== ================== ===========
 
 The converter's figures are on its 0.5 mV grid, and each trip ramp flipped T once. The two
-environments agree within 3 mV. The converter's mid-scale tap trips lower than the lone
-slice's because the tap sides of all fifteen slices draw on the ladder together. A 5u / 0.13u
-dummy in place of the 3u one took tap 8 to -2 mV and taps 1 and 15 to -1 and +1.5 mV at tt
-(trip, extracted, scratch copy of commit 3c38a63), and -4 mV at tap 8 at ss. It was not kept,
-because the ramps already meet their rows with the 3u dummy and we had no time left to rerun
-them on it.
+environments agree within 5 mV. With the comparator of attempt 4 (commit 3c38a63) they agreed
+within 3 mV, and a 5u / 0.13u ladder-side dummy in place of the 3u one took the converter's tap
+8 from -7 to -2 mV and taps 1 and 15 to -1 and +1.5 mV at tt (trip, extracted, scratch copy of
+that commit). It was not kept, because the ramps meet their rows with the 3u dummy.
 
 Attempts
 --------
@@ -211,17 +217,17 @@ We kept the named topology throughout. Attempts 1 to 3 changed sizes only.
    switches 8u / 0.3u, tail 0.6u / 1u and a 210 fF tap capacitor. Every row of the slice is
    met at the corners (Results), but the decision takes 2.70 ns at tap 1 and 2.63 ns at tap 15
    with ss transistors at 1.08 V and 85 C, 2.66 and 2.59 ns with the resized clock buffer
-   (Slow and hot). These are the sizes now drawn.
+   (Slow and hot). These sizes were drawn until attempt 10.
 5. Commit b87ad90: tail 0.8u / 1u, switches 12u / 0.3u and an SR latch of 3u / 1.5u for the
    slow and hot crossing. The power row failed, so the commit was reverted (Slow and hot).
 
-Attempts 6 to 9 went after the spread at the top taps at ss (Open faults). Each changed the
-schematic only, in a working copy of commit 93e2a6d, and none is drawn. The figures are from
+Attempts 6 to 11 went after the spread at the top taps at ss. Attempts 6 to 9 changed the
+schematic only, in a working copy of commit 93e2a6d. The figures are from
 ``signoff sim signoff/dash_thermo.toml ... --schematic`` on that copy: the offset bench at
 ss_1v08_m40 with 20 draws at taps 1, 13 and 15 and at tt with 30 draws at taps 1 and 15, the
 decision bench at ss (-40 and 85 C) and at ff with 1.08 V and 85 C, and the power bench at tt.
-Today's schematic gives 1.83 / 3.91 / 8.30 mV at ss, 1.84 / 1.67 ns at ss -40 C, 2.23 / 2.00
-ns at ss 85 C and 0.756 mW on the same benches and seeds.
+The schematic of attempt 4 gives 1.83 / 3.91 / 8.30 mV at ss, 1.84 / 1.67 ns at ss -40 C,
+2.23 / 2.00 ns at ss 85 C and 0.756 mW on the same benches and seeds.
 
 6. Second stage reordered: the latch pMOS (4u / 0.13u) on top at VDD, the steering pMOS
    (12u / 0.2u, three fingers) below them driving outp and outn, MLT, MRXN and MRXP removed,
@@ -238,13 +244,13 @@ ns at ss 85 C and 0.756 mW on the same benches and seeds.
    crossings. Offset 3.04 / 3.61 / 4.53 mV at ss and 3.63 / 3.89 mV at tt, decision 1.51 /
    1.37 ns at ss -40 C, 1.96 / 1.71 ns at ss 85 C and 1.51 / 1.37 ns at ff 1.08 V 85 C, power
    0.956 mW. The fixed start leaves the first stage little gain at tap 1, where the latch pMOS
-   reach the input with a gain of about 0.5, and the power is 200 uW over today's schematic.
-8. A larger control pair in today's second stage: control pMOS 6u / 0.3u (two fingers), which
+   reach the input with a gain of about 0.5, and the power is 200 uW over attempt 4's schematic.
+8. A larger control pair in attempt 4's second stage: control pMOS 6u / 0.3u (two fingers), which
    hold fn - fp once the pair leaves saturation, and switches of 8u / 0.5u, each driven by an
    inverter from the opposite output (the NOR's four devices rewired). Offset 1.70 / 1.78 /
    2.81 mV at ss and 2.06 / 2.03 mV at tt, decision 2.03 / 2.18 ns at ss -40 C, 2.58 / 2.56 ns
    at ss 85 C and 1.70 / 1.60 ns at ff 1.08 V 85 C, power 0.900 mW. It meets the offset at both
-   corners, but the second stage fires later than today's (1.36 ns at ss, tap 15), the slow and
+   corners, but the second stage fires later than attempt 4's (1.36 ns at ss, tap 15), the slow and
    hot decision moves further past 2.5 ns, and the control pair adds about 25 fF to fn and fp
    and 144 uW to the schematic's power, so the drawn converter would likely pass 1 mW. Its
    offset at ss and tap 15 ran again from the same working copy (20 draws) and gave the same
@@ -266,10 +272,27 @@ with hysteresis up to 5.8 mV.
    against MROP or MRON until that node recovers. At ss, -40 C and tap 15 the second stage
    fires 0.91 ns after clk with fn and fp near 0.5 V, still below the pair's saturation edge,
    but the control pair has held fn - fp at 13 and 32 mV of its 26 and 37 mV peaks, against
-   2 to 3 mV today. The power is about 0.01 mW over what leaves room for the drawn converter's
-   wiring (about 0.17 mW today), and the slow and hot decision is 0.11 to 0.18 ns slower than
-   today's schematic, so both would need closing before the slice is drawn. Its offset at ss
-   and tap 15 ran again from the same working copy (20 draws) and gave the same 2.93 mV.
+   2 to 3 mV in attempt 4. From the 0.17 mW that attempt 4's wiring added, the drawn power was
+   expected about 0.01 mW over the limit, and the slow and hot decision is 0.11 to 0.18 ns
+   slower than attempt 4's schematic. Its offset at ss and tap 15 ran again from the same
+   working copy (20 draws) and gave the same 2.93 mV.
+10. Attempt 9 drawn, with the steering pMOS in two fingers of 6 um, because the layout script
+    draws one or two fingers. The schematic gives 1.75 / 2.07 / 3.15 mV at ss, 1.88 / 1.78 ns
+    at ss -40 C, 2.35 / 2.17 ns at ss 85 C and 0.836 mW on the same benches and seeds, in the
+    working tree of commit df69df2. The extracted slice gives 1.97 / 2.38 / 3.56 mV at ss (20
+    draws), 2.16 / 2.20 ns at ss -40 C, 2.76 / 2.70 ns at ss 85 C and 0.990 mW from ``signoff
+    sim`` of the offset, decision and power benches in the same tree. ``make signoff`` in that
+    tree, stopped after the converter benches, gave an offset sigma of 1.97 / 1.99 mV at taps 1
+    / 15 at tt (30 draws), and ``signoff sim signoff/dash_thermo.toml model --corner
+    ss_1v08_m40`` a yield of 0.99 to 1.00, but on the slow and hot ramp the latest settling
+    missed both output timing rows (T 3.84 ns against 3.80 ns, B 4.47 ns against 4.45 ns), each
+    set by one sample near a trip point.
+11. Attempt 10 with the first-stage tail at 0.85u / 1u. These are the sizes now drawn. On the
+    extracted slice the decision at ss and 85 C takes 2.66 / 2.61 ns, and the slow and hot ramp
+    settles by 3.66 ns (T) and 4.35 ns (B), for 0.993 mW at tt. A 0.9u tail decided in 2.58 /
+    2.53 ns but left B at 4.54 ns on another near-trip sample, for 0.9986 mW. The figures are
+    from ``signoff sim`` of the decision, adc_ramp and power benches in working copies of the
+    same tree, and the Results from the whole sign-off.
 
 Attempt 4 started from the lone slice at tap 15 with the sizes of attempt 3, in a scratch deck
 of our own (the offset bench's circuit, schematic). With VIN on a 1 ohm source the trip point
@@ -336,16 +359,18 @@ about 20 fF more on sw, which the NOR driver swings every cycle in every slice, 
 stronger tail draws more during the integration. The decision at ss and 1.08 V is met at
 -40 C (2.02 ns) and at 85 C (2.41 ns) there, and every other row held.
 
-We therefore kept the sizes of attempt 4. Every size tried that meets 2.5 ns at ss and 85 C
-misses either the offset row at tap 15 or the power row, so the crossing stays on the open
-list (decision_ss_hot) with 2.66 ns at tap 1 as its best figure within both rows.
+We therefore kept the sizes of attempt 4 then. Every size tried that met 2.5 ns at ss and
+85 C missed either the offset row at tap 15 or the power row.
 
 We first read the 0.8 ns between the schematic and the extracted slice as wiring on fn and
-fp. That reading does not hold: the extraction puts only 6.8 fF on those nets. The plan
-review (Review of the drawn design, D1) traces the slow decision to the second stage instead.
-The clocked tail, the steering device and the latch pMOS stand three high, so at 1.08 V the
-second stage fires about 0.65 V below VDD, when the first stage's difference has already
-faded. A shorter pMOS stack, or steering devices that turn on sooner, is the way left to try.
+fp. That reading did not hold, because the extraction put only 6.8 fF on those nets. The plan
+review (Review of the drawn design, D1) traced the slow decision to the second stage instead.
+The clocked tail, the steering device and the latch pMOS stood three high, so at 1.08 V the
+second stage fired about 0.65 V below VDD, when the first stage's difference had already
+faded. Attempt 10 takes the clocked tail out of the stack, but its 6u control pair, which
+holds the difference at the top taps, also loads fn and fp. On the extracted slice it decides
+in 2.76 ns at tap 1 and 2.70 ns at tap 15 with slow transistors at 1.08 V and 85 C, so the
+crossing stays on the open list (decision_ss_hot).
 
 Design failures
 ---------------
@@ -380,7 +405,8 @@ Design failures
   Fix: the mismatch run of the model notes (Mismatch), with twenty or thirty draws at each of
   taps 11 to 15 behind the converter's source impedances, a conversion below the tap before
   every trial and each top tap's own sigma, and the project's mismatch_input row. The yield row
-  is now missed (Open faults).
+  then showed the miss that the second stage caused (the second stage at the top taps,
+  below).
 - One seed for decks of one shape (the new mismatch run). One deck of 158 slices ran past the
   bench's 30 minutes, because one transient steps through every slice's decision, so the run
   was cut into decks of two arrays. ngspice draws mismatch in the order of the device lines,
@@ -388,39 +414,51 @@ Design failures
   at tap 14 in five decks, and the run held thirty independent slices (yield 1.00, 0.935 and
   0.970). Fix: each deck takes its own seed, the sample's plus 1000 for each deck after the
   first.
+- The second stage at the top taps (attempts 1 to 9). At tap 15 and ss the first stage's
+  difference peaked near 0.75 ns after clk and had faded to a few millivolts when the second
+  stage fired, with fn and fp near 0.45 V and the pair's common source just below them, so the
+  pair was in triode. The falling fn dragged xn below VSS through the steering device's gate
+  capacitance, and the steering device then had to lift xn past the latch pMOS threshold
+  through the clocked tail at 1.08 V. The switches, the steering devices and the latch reached
+  the input almost undivided, the spread reached 7.7 to 9.2 mV at tap 15 and the yield 0.915
+  to 0.935. Fix: the second stage of attempt 10, with no clocked tail and a 6u control pair
+  (Operation).
+- A clocked tail in the second stage (attempt 10). An nMOS on clk (2u / 0.13u) under the
+  latch nMOS was drawn on attempt 10's slice. On the extracted slice the power came to
+  1.029 mW against 0.990 mW, the offset sigma at ss and taps 1 / 13 / 15 to 2.91 / 3.29 /
+  3.80 mV against 1.97 / 2.38 / 3.56 mV (20 draws), and each decision at ss was 35 to 40 ps
+  later (``signoff sim`` of the power, offset and decision benches). We did not trace the
+  39 uW further. Fix: no second tail (Operation).
 
-Open faults
------------
+Open items
+----------
 
-Every row of the slice is met on the extracted slice, but the comparator's spread at the top
-taps at ss_1v08_m40 makes the model miss dnl_inl_yield (open list). The stretch row for the tap
-kick is not met either (57 to 62 mV against 6 mV), and transitions of the ramp lie up to 2
-samples from ideal at ss_1v08_m40 and -40 C against the aim of one (open list, ladder_bow).
+Every row of the slice is met on the extracted slice but the slow and hot decision
+(decision_ss_hot, open list). The stretch row for the tap kick is not met (41 to 44 mV against
+6 mV), and transitions of the ramp lie up to 2 samples from ideal at -40 C and at tt, 27 C,
+against the aim of one (open list, ladder_bow).
+
+Spread at the slow corner
+-------------------------
 
 The model bench's mismatch run (model notes, Mismatch) gives these sigmas at ss_1v08_m40 on
-the extracted slice, from ``signoff sim signoff/dash_thermo.toml model --corner ss_1v08_m40
--j 3`` on the mismatch input of 158 slices. Taps 1 to 10 are the model's fitted line, the
-others each tap's own draws.
+the extracted slice, in the run of the Results, on the mismatch input of 158 slices. Taps 1 to
+10 are the model's fitted line, the others each tap's own draws.
 
 ========================= ================= ================= =================
 Tap                       seed 1            seed 2            seed 3
 ========================= ================= ================= =================
-1 / 10 (line)             2.10 / 2.82 mV    2.43 / 1.77 mV    2.84 / 2.14 mV
-11 (20 draws)             3.59 mV           3.89 mV           2.98 mV
-12 (20 draws)             3.35 mV           4.30 mV           3.22 mV
-13 (20 draws)             4.71 mV           4.72 mV           4.18 mV
-14 (20 draws)             4.99 mV           4.67 mV           6.95 mV
-15 (30 draws)             9.18 mV           7.71 mV           8.58 mV
-dnl_inl_yield             0.935             0.920             0.915
+1 / 10 (line)             2.89 / 1.75 mV    3.01 / 3.05 mV    2.92 / 1.23 mV
+11 (20 draws)             1.95 mV           1.52 mV           3.03 mV
+12 (20 draws)             2.15 mV           2.47 mV           2.88 mV
+13 (20 draws)             2.58 mV           3.72 mV           3.87 mV
+14 (20 draws)             3.78 mV           3.30 mV           2.88 mV
+15 (30 draws)             4.53 mV           3.88 mV           3.66 mV
+dnl_inl_yield             1.00              0.99              1.00
 ========================= ================= ================= =================
 
-At tap 15 and ss the first stage's difference peaks near 0.75 ns after clk and has faded to a
-few millivolts when the second stage fires, with fn and fp near 0.45 V and the pair's common
-source just below them, so the pair is in triode. The second stage fires that late because
-the falling fn drags xn below VSS through the steering device's gate capacitance, and the
-steering device must then lift xn past the latch pMOS threshold through the clocked tail at
-1.08 V. The switches, the steering devices and the latch then reach the input almost
-undivided (Attempts 6 to 9).
+The spread still rises over the top taps, where the pair leaves saturation before the second
+stage fires and the switches and steering pMOS reach the input (Offset sum).
 
 Warnings from the ladder segments
 ---------------------------------
@@ -464,31 +502,26 @@ pair's 2.5 um per device is taken for the width of a whole side and split over i
 instances, so each is drawn 0.625 um wide in the schematic and in the layout. LVS matches
 (``signoff extract signoff/dash_thermo_slice.toml slice`` on the patched copy), the pair keeps
 a quarter of its area, and its threshold mismatch doubles. ``signoff sim
-signoff/dash_thermo.toml model --corner ss_1v08_m40 --samples 3 -j 3`` on a patched copy of
-commit 65daf8e gave:
+signoff/dash_thermo.toml model --corner ss_1v08_m40 -j 3`` on a patched copy of the tree of
+commit 840c86b gave:
 
 ========================= ======================= =========================================
 Figure                    Correct slice           Patched slice, seeds 1 / 2 / 3
 ========================= ======================= =========================================
-dnl_inl_yield             1.00 / 0.99 / 0.99      0.945 / 0.900 / 0.920
-                          (README, Results)
-Fitted sigma, tap 1       2.84 / 2.56 mV (ss,     5.18 / 5.56 / 5.12 mV
-                          seeds 1 / 2, model
-                          notes, Results)
-Fitted sigma, tap 15      4.86 / 4.61 mV          5.55 / 5.81 / 3.75 mV
-Worst DNL, worst INL      --                      0.91 / 1.17 / 1.36 LSB, 0.99 / 1.32 / 1.31
-                                                  LSB
+dnl_inl_yield             1.00 / 0.99 / 1.00      0.86 / 0.68 / 0.895
+Sigma, tap 1 (line)       2.89 / 3.01 / 2.92 mV   5.45 / 6.10 / 5.92 mV
+Sigma, tap 15             4.53 / 3.88 / 3.66 mV   5.25 / 4.95 / 4.53 mV
+Worst DNL, worst INL      0.62 / 0.81 / 0.64 LSB, 1.00 / 2.00 / 1.09 LSB,
+                          0.63 / 0.79 / 0.57 LSB  2.00 / 1.93 / 1.07 LSB
 ========================= ======================= =========================================
 
-The yield row was missed at every seed, so the fault was caught. The fitted spread doubles at
-tap 1 but moves little at tap 15. The fit rests on two slices a tap there, and at ss the first
-stage's difference has faded before the second stage fires, so the later stages carry more of
-the offset (plan review, Review of the drawn design, D1). Each patched run took about 17 CPU minutes, against 8.7 for
-the correct slice, with seven ngspice jobs on the eight cores.
+The correct slice's figures are those of the Results. The yield row is missed at every seed,
+so the fault is caught. The spread doubles at tap 1 and grows by 16 to 28% at tap 15, where the
+second stage carries more of it (Offset sum). Each patched run took 16.7 CPU minutes, against
+about 16 for the correct slice.
 
-On the mismatch input of 158 slices the correct slice misses the yield row too (Open faults),
-so that row can't tell the patched slice apart, and the fault's three model runs would add
-about 80 minutes to the end of CI. Until the comparator is mended the fault is aimed at the
-offset row instead: ``signoff sim signoff/dash_thermo.toml offset --corner tt_1v20_27 -j 6``
-on a patched copy of commit eb12f68 gave 5.41 / 5.82 mV at taps 1 / 15 (30 draws), against
-2.81 / 3.80 mV for the correct slice, so the 4 mV row catches it.
+The first run of the fault on this comparator, in the planted-fault stage of ``make signoff``
+in the tree of commit f2f6310, stopped in the block data: at slice 14 the delay cycle at
+0.3 mV decided as clk fell, T was still rising at the read instant, and the trip-point
+reader refused the whole deck. That reader now leaves the delay cycles to read_delays (commit
+840c86b).

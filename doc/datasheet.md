@@ -14,13 +14,10 @@ Each figure below names its source and its run. The sources are the
 extracted layout of the comparator slice (with the clock buffer, encoder
 and logic cells from their schematics), the schematic, and the behavioural
 Python model, whose parameters come from block simulations at the same
-corner. `run` stands for the `signoff run signoff/dash_thermo.toml` of CI
-in a fresh clone of commit 8e0433c, and `sim` for one bench of that
-configuration (README, Results). The model's figures and the plots come
-from the CI run of commit a80b524, which took the model's present mismatch
-input and gave every other figure of this sheet as `run` did. The typical
-ramp plot was drawn from the earlier run of the working tree of commit
-2ee82a4, whose codes are the same.
+corner. `run` stands for the `signoff run signoff/dash_thermo.toml` of
+`make signoff` on eight cores in the tree of commit f2f6310, and `sim` for
+one bench of that configuration (README, Results). The plots are drawn from
+the same run.
 
 Ports
 -----
@@ -64,25 +61,26 @@ Characteristics
 | Resolution | | | 4 bits | | |
 | Sample rate | | | 100 MS/s | | |
 | Codes on a full-span ramp, four samples a code | tt, ss, ff, each at -40 and 85 C, and ff at 1.08 V, 85 C | | 0 to 15 in order, none missing, none more than one code off | | extracted, `run` |
-| DNL, no mismatch | ss_1v08_m40 | -0.09 LSB | | | model, `run` |
-| INL, no mismatch | ss_1v08_m40 | -0.19 LSB | | | model, `run` |
-| Offset error (first transition less ideal), no mismatch | ss_1v08_m40 | | -3.0 mV | | model, `run` |
-| Draws with every DNL and INL within 0.75 LSB, of 200 | ss_1v08_m40, seeds 1 to 3 | 0.915 | 0.92 | | model on a mismatch run of 158 extracted slices, CI run of commit a80b524; the specification's 0.95 is missed |
+| DNL, no mismatch | ss_1v08_m40 | -0.11 LSB | | | model, `run` |
+| INL, no mismatch | ss_1v08_m40 | -0.21 LSB | | | model, `run` |
+| Offset error (first transition less ideal), no mismatch | ss_1v08_m40 | | -4.8 mV | | model, `run` |
+| Draws with every DNL and INL within 0.75 LSB, of 200 | ss_1v08_m40, seeds 1 to 3 | 0.99 | 1.00 | | model on a mismatch run of 158 extracted slices, `run` |
 | Transition levels, model against transistors | tt, 2 mV a sample | | | 2.0 mV apart | model and extracted, `run` |
-| SNDR, 49.7 MHz full-scale sine, reached by 95% of draws | ss_1v08_m40 | 21.76 dB | 21.80 dB | | model, CI run of commit a80b524 |
-| Comparator offset sigma, 30 draws | tt, tap 1 / tap 15 | | 2.81 / 3.80 mV | | schematic, `run` |
-| Comparator offset sigma, mismatch run | ss, taps 1 / 13 / 14 / 15, seeds 1 to 3 | | 2.1 to 2.8 / 4.2 to 4.7 / 4.7 to 7.0 / 7.7 to 9.2 mV | | extracted, CI run of commit a80b524 (model bench) |
-| Input-referred noise | every tap, ss | | | 0.33 mV rms | estimate from .noise, `run` |
-| Decision time, 12.5 mV overdrive, taps 1 and 15 | tt / ss / ff | | 1.78 / 2.17 / 1.60 ns | 2.17 ns | extracted, `run` |
+| SNDR, 49.7 MHz full-scale sine, reached by 95% of draws | ss_1v08_m40 | 23.45 dB | 23.55 dB | | model, `run` |
+| Comparator offset sigma, 30 draws | tt, tap 1 / tap 15 | | 1.97 / 2.00 mV | | extracted, `run` |
+| Comparator offset sigma, mismatch run | ss, taps 1 / 13 / 14 / 15, seeds 1 to 3 | | 2.9 to 3.0 / 2.6 to 3.9 / 2.9 to 3.8 / 3.7 to 4.5 mV | | extracted, `run` (model bench) |
+| Input-referred noise | every tap, ss | | | 0.28 mV rms | estimate from .noise, `run` |
+| Decision time, 12.5 mV overdrive, taps 1 and 15 | tt / ss / ff | | 1.79 / 2.13 / 1.64 ns | 2.13 ns | extracted, `run` |
 | Decision time, 12.5 mV overdrive | ss at 85 C | | | 2.66 ns | extracted, `run` (over the 2.5 ns limit) |
-| Effective sampling instant after the CLK edge | ss, tap 1 / tap 15 | | 1.34 / 0.78 ns | | model block data, `run` |
-| B settled after the CLK edge | every corner and temperature end | | | 4.10 ns | extracted, `run`; 4.01 to 4.48 ns over the step and tolerance settings tried, from one sample at tap 1's trip point (converter notes, CI time) |
-| B and T held after the CLK edge | every corner and temperature end | 1.29 / 1.07 ns | | | extracted, `run` |
-| Tap error at the next edge, full-scale alternating input | tt / ss / ff | | 0.18 / 0.41 / 0.07 mV | | extracted, `run` |
-| Tap kick, peak | tt / ss / ff, near-Nyquist sine | | 58.7 / 53.6 / 63.0 mV | | extracted, `run` |
-| Power, 100 MS/s, near-Nyquist sine | 1.2 V, 27 C | | 0.927 mW | 1 mW | extracted with logic cells as transistors, `run` |
+| Effective sampling instant after the CLK edge | ss, tap 1 / tap 15 | | 1.19 / 0.84 ns | | model block data, `run` |
+| B settled after the CLK edge | every corner and temperature end | | | 4.39 ns | extracted, `run`; set by one sample near a trip point (converter notes, CI time) |
+| B and T held after the CLK edge | every corner and temperature end | 1.38 / 1.16 ns | | | extracted, `run` |
+| Tap error at the next edge, full-scale alternating input | tt / ss / ff | | 0.16 / 0.43 / 0.05 mV | | extracted, `run` |
+| Tap kick, peak | tt / ss / ff, near-Nyquist sine | | 41.8 / 40.6 / 43.5 mV | | extracted, `run` |
+| Power, 100 MS/s, near-Nyquist sine | 1.2 V, 27 C | | 0.993 mW | 1 mW | extracted with logic cells as transistors, `run` |
 | of which ladder (REFP current at VDD) | 1.2 V, 27 C | | 0.297 mW | | extracted, `run` |
 | of which gated test-logic leakage | 1.20 V, 25 C | | 0.15 uW | | OpenROAD flow report, `sim logic_flow` |
+| Comparator dead zone, undecided when clk falls | ss / tt | | 0.3 / 0.1 mV | | model block data, `run`; the SR latch keeps the previous bit |
 | Clock buffer edges, 10 to 90% | tt / ss / ff | | 91 / 123 / 76 ps | | schematic, `sim clock_edges` on commit aa43570 |
 | Test logic slack after routing, 5% derate | slow and fast Liberty | setup 4.73 ns, hold 0.10 ns | | | OpenROAD flow, `sim logic_flow` |
 
@@ -108,7 +106,7 @@ At the slow corner the model's DNL and INL without mismatch stay within
 ![Trip points of the mismatch run less each tap's mean, with the model's sigma, and worst DNL or INL of each draw](plots/histograms_ss.png)
 
 The near-Nyquist sine shows the cost of sampling without a sample-and-hold.
-The effective sampling instant moves from about 1.4 ns after the CLK edge at
+The effective sampling instant moves from about 1.2 ns after the CLK edge at
 tap 1 to 0.8 ns at tap 15 at the slow corner, so a steep input is compared
 with each tap at a different time.
 
@@ -142,7 +140,7 @@ Layout
 ------
 
 The comparator slice with its SR latch, ladder segment and tap capacitor is
-19.60 um wide and 58.51 um tall, and fifteen slices and the end cell tile
+19.60 um wide and 62.16 um tall, and fifteen slices and the end cell tile
 into an array 313.6 um long. The input pair is a common-centroid row.
 
 ![Slice layout](plots/slice_layout.png)
@@ -150,23 +148,15 @@ into an array 313.6 um long. The input pair is a common-centroid row.
 Known limits
 ------------
 
-- The DNL and INL yield at the slow corner is 0.915 to 0.935 against the
-  0.95 of the specification. At ss, 1.08 V and -40 C the comparator's offset
-  sigma climbs from about 2.5 mV up to tap 10 to 7.7 to 9.2 mV at tap 15,
-  because the first stage's difference has faded before the second stage
-  fires at the top taps (slice notes, Open faults).
 - The decision at 12.5 mV takes 2.66 ns with slow transistors at 1.08 V and
   85 C, over the 2.5 ns of the row. The ramp at that crossing still passes,
-  and B still settles within 4.48 ns at worst over the step and tolerance
-  settings tried (slice notes, Slow and hot; converter notes, CI time).
-- The SNDR of a near-Nyquist sine stays near 22 dB, because the effective
+  and B settles within 4.35 ns there (slice notes, Slow and hot).
+- The SNDR of a near-Nyquist sine stays near 23.5 dB, because the effective
   sampling instant depends on the tap voltage and there is no
-  sample-and-hold. It reaches 24 dB up to about 10 MHz at the slow corner
-  (24.20 dB at 9.9 MHz, 23.92 dB at 19.6 MHz, the worse of two seeds; model
-  sweep on commit 65daf8e, in the committed sweep results, which used the
-  earlier mismatch input with about half the top taps' spread).
-- The tap kick peaks near 60 mV during a conversion and settles to under
-  0.5 mV by the next edge.
+  sample-and-hold. The committed sweep of SNDR against input frequency
+  predates the present comparator.
+- The tap kick peaks near 42 mV during a conversion and settles to under
+  1 mV by the next edge.
 - With TEST low the test logic's first register stage follows B and T, which
   the power figure includes.
 - Every open item is listed in `signoff/pending`.
