@@ -109,16 +109,22 @@ capacitance extraction, the planted layout fault and the decision_time row on
 the extracted slice. `make test` runs both on every core, the slice's first,
 so that no more single-thread ngspice runs start than there are cores.
 
-`bash .ci/run` in a fresh clone of commit a80b524, with an empty HOME and
-only the shared documents beside it, on eight cores, passed in 66 min 15 s
-with 364 CPU minutes of `make test`: SIGNOFF OPEN for dash_thermo, whose two
-failing rows (dnl_inl_yield and decision_ss_hot) are on the open list, with
-its three planted faults caught, and SIGNOFF PASS for dash_thermo_slice. The
-model bench's mismatch run of 158 slices costs about 18 CPU minutes a seed,
-so `make test` is far over the 200 CPU minutes that a two-core machine
-allows, and that run was not repeated on two cores (open list,
-ci_wall_time). The commits after a80b524 change documents, plots and the
-open list only.
+`bash .ci/run` in a fresh clone of commit eb4a998, with an empty HOME and
+only the shared documents beside it, on eight cores, passed in 58 min 40 s
+with 223 CPU minutes of `make test`: SIGNOFF OPEN for dash_thermo, whose one
+failing row (decision_ss_hot) is on the open list, with its three planted
+faults caught, and SIGNOFF PASS for dash_thermo_slice. Every figure of
+Results came out the same as in `run`, the pair fault's yield included (0.86,
+0.68 and 0.895). `make test` is over the 200 CPU minutes that a two-core
+machine allows, and the run was not repeated on two cores (open list,
+ci_wall_time). The commit after eb4a998 changes this README and the open list
+only.
+
+In fresh clones of commit eb4a998 with an empty HOME, `make sim` gave ramp_faults 0
+on all four of its typical-transistor ramps, `make testmode CORNER=ss` gave
+verdict 1, and `make mc CORNER=ss MC_SAMPLES=4 MC_JOBS=2` followed by `make
+model CORNER=ss` passed all four draws (largest sigma 4.10 mV at tap 15, DNL
+within 0.12 LSB, INL within 0.26 LSB, SNDR 23.90 to 24.40 dB).
 
 Before that input, `bash .ci/run` in a fresh clone of commit 832e8ec, with an empty HOME and
 only the shared documents beside it, pinned to two cores (`taskset -c 0,1`,
