@@ -19,7 +19,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/netlist/lvs/%.spice)
 
-.PHONY: all netlists sim testmode test pytest signoff pending python-deps
+.PHONY: all netlists sim testmode test pytest signoff pending python-deps comparator-structure
 
 all: netlists cosim
 
@@ -77,8 +77,13 @@ signoff: netlists cosim
 	  signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=$$?; \
 	  cat $(SLICE_LOG); exit $$status
 
+# The comparator keeps a clocked tail under each stage, as a double-tail
+# comparator must (slice notes, Operation).
+comparator-structure: build/netlist/comparator.spice
+	$(PYTHON) -m dash_thermo.comparator_structure $<
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-test: pytest signoff pending
+test: pytest comparator-structure signoff pending

@@ -18,14 +18,17 @@ cd $out
 # Nets are {drain gate source} for one finger and {outer gate middle} for two.
 # Devices with all nets on VSS are dummies. The input pair is one
 # common-centroid row, ABBA BAAB, which the mirror maps onto itself with A
-# and B exchanged.
+# and B exchanged. The second tail is drawn as two halves at the ends of the
+# switch row, beside the clk track, so that the row keeps its mirror.
 set rows {
-  {switches nmos above above below {1.4 1.4 2.025 2.025}} {
+  {switches nmos above above below {0.6 1.4 1.4 2.025 2.025 0.6}} {
+    {xmlt1   0.3 0.13 1 {tl clk VSS} {below below below}}
     {xmswn   4.0 0.3  2 {sn sw tail}}
     {xmdumn1 1.5 0.13 1 {clk tap clk} {above below below}}
     {xmtail  0.85 1.0 1 {tail clk VSS} {below below below}}
     {xmdumn2 1.5 0.13 1 {clk tap clk} {above below below}}
     {xmswp   4.0 0.3  2 {sp sw tail}}
+    {xmlt2   0.3 0.13 1 {tl clk VSS} {below below below}}
   }
   {pair nmos below above below} {
     {xd1    2.5 0.5 1 {VSS VSS VSS} {below below below}}
@@ -61,12 +64,12 @@ set rows {
   {second_stage nmos above below above} {
     {xmqbn1 1.0 0.13 1 {qb outp VSS}}
     {xmqbn2 1.0 0.13 1 {qb q VSS}}
-    {xmlnp  1.0 0.3  1 {outp outn VSS}}
+    {xmlnp  1.0 0.3  1 {outp outn tl}}
     {xmrop  0.3 0.13 1 {outp clkb VSS}}
     {xmswdn1 0.7 0.13 1 {sw outp VSS}}
     {xmswdn2 0.7 0.13 1 {sw outn VSS}}
     {xmron  0.3 0.13 1 {outn clkb VSS}}
-    {xmlnn  1.0 0.3  1 {outn outp VSS}}
+    {xmlnn  1.0 0.3  1 {outn outp tl}}
     {xmqn2  1.0 0.13 1 {q qb VSS}}
     {xmqn1  1.0 0.13 1 {q outn VSS}}
   }
@@ -75,7 +78,7 @@ set rows {
 # NETS
 # Order of spines from left to right and of tracks within a channel group.
 # Each net of a pair sits at the mirror place of its partner.
-set net_order {vin sn fn xn outp qb xqb VDD clk swq VSS sw clkb tap tail xq q outn xp fp sp tap_in}
+set net_order {vin sn fn xn outp qb xqb VDD clk swq VSS sw clkb tap tail tl xq q outn xp fp sp tap_in}
 set pairs {vin tap_in sn sp fn fp xn xp outp outn qb q xqb xq}
 
 # Nets that run along the array on full-width tracks. The input has one such
@@ -86,6 +89,10 @@ set global_nets {VSS VDD clk clkb}
 # The supplies climb the cell's edges, VSS on the left and VDD on the right,
 # clear of the comparator's spines.
 set supply_spines {VSS VDD}
+
+# The second tail's node climbs beside the VSS spine, clear of the
+# comparator's switching spines
+set edge_spines {tl}
 set array_lines {vin}
 
 # Channels whose nets of both rows share tracks, where few nets meet
@@ -356,7 +363,7 @@ proc draw_tap_cap {size axis x_vss x_tap band_top height} {
 
 # SLICE
 proc draw_slice {name} {
-  global rows ties shared_channels pair_space tie_space global_nets supply_spines array_lines tap_cap ports margin device_gap pitch track_width \
+  global rows ties shared_channels pair_space tie_space global_nets supply_spines edge_spines array_lines tap_cap ports margin device_gap pitch track_width \
          spine_pitch row_clearance nwell_overlap gate_via_rise band_top
   set ::current $name
 
@@ -490,7 +497,7 @@ proc draw_slice {name} {
   foreach net [order_nets [array names track_ys]] {
     if {[llength $track_ys($net)] > 1 || $net in {tap tap_in}} {
       lappend spine_nets $net
-      if {$net ni $supply_spines} { lappend centre_nets $net }
+      if {$net ni $supply_spines && $net ni $edge_spines} { lappend centre_nets $net }
     }
   }
 
@@ -516,6 +523,7 @@ proc draw_slice {name} {
     set x [expr {$x + $spine_pitch}]
   }
   set spine(VSS) [expr {$margin / 2.0}]
+  foreach net $edge_spines { set spine($net) [expr {$margin / 2.0 + $spine_pitch}] }
   set spine(VDD) [expr {$width - $margin / 2.0}]
 
   # Devices. Each terminal is kept as {channel net x y direction}, with the

@@ -16,11 +16,11 @@ T {64u / 28u, edges under 100 ps at typical
 on fifteen slices (about 27 fF each with
 their piece of the line)} 980 -470 0 0 0.2 0.2 {}
 T {CLKB PATH, THREE INVERSIONS} 380 450 0 0 0.3 0.3 {}
-T {One stage shorter than the clk path, so clkb leads clk by 24 to 51 ps
-and the second stage is enabled before the first evaluates.
-8u / 4u drives the final clkb stage at a fanout of four.} 380 490 0 0 0.2 0.2 {}
-T {32u / 14u for fifteen slices
-with their piece of the clkb line} 900 450 0 0 0.2 0.2 {}
+T {One stage shorter than the clk path, so clkb leads clk by 39 to 74 ps
+and the output resets let go before the first stage evaluates.
+4u / 2u drives the final clkb stage at a fanout of four.} 380 490 0 0 0.2 0.2 {}
+T {16u / 7u: clkb carries about a sixth of the clk load
+(the output resets and their piece of the clkb line)} 900 450 0 0 0.2 0.2 {}
 T {Estimated wire loads, left out of LVS. 2 to 3 fF of local wire
 between stages and 5 fF from each output to the middle of the array.
 The lines along the array are drawn in the slice and extracted with it.} 980 -20 0 0 0.2 0.2 {}
@@ -121,10 +121,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 700 -270 0 0 {name=MP3 l=0.13u w=20u ng=10 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -130 0 0 {name=MN3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -270 0 0 {name=MP4 l=0.13u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -130 0 0 {name=MN4 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 180 0 0 {name=MP5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MN5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 180 0 0 {name=MP6 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 320 0 0 {name=MN6 l=0.13u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 180 0 0 {name=MP5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 180 0 0 {name=MP6 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 320 0 0 {name=MN6 l=0.13u w=7u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} 220 55 0 0 {name=C1 m=1 value=2f device="wire load" lvs_ignore=open}
 C {capa.sym} 550 -170 0 0 {name=C2 m=1 value=2f device="wire load" lvs_ignore=open}
 C {capa.sym} 850 -170 0 0 {name=C3 m=1 value=3f device="wire load" lvs_ignore=open}

@@ -39,6 +39,10 @@ T {steering, 12u / 0.2u in two fingers: the second stage
 fires once fn or fp is one threshold below VDD, while
 the control pair still holds the first stage's difference} 1640 -320 0 0 0.2 0.2 {}
 T {latch nMOS 1u / 0.3u} 1640 -10 0 0 0.2 0.2 {}
+T {second tail, 0.6u / 0.13u on clk, off in reset:
+the latch nMOS pull the losing output down
+through it. Small, because each clk gate costs
+power in fifteen slices} 1860 100 0 0 0.2 0.2 {}
 T {outp and outn held low in reset, 0.3u} 1640 20 0 0 0.2 0.2 {}
 T {NOR of the outputs: both switches open once
 the second stage has decided, so no static
@@ -48,17 +52,18 @@ T {Kit terms per instance: Vt 3.9 mV um (nMOS) and 2.2 mV um (pMOS), mobility 0.
 Gains to the input come from a 10 mV source in series with the gates of one side, lone slice behind 1.5 kohm, nominal models.
 
                                                           tt, taps 1 / 8 / 15        ss, taps 1 / 15
-input pair, Vt: 2.47 mV for the pair, gain 1.00             2.46 / 2.46 / 2.47 mV      2.47 / 2.47 mV
+input pair, Vt: 2.47 mV for the pair, gain 1.00             2.47 / 2.47 / 2.47 mV      2.47 / 2.47 mV
 input pair, mobility, dW, dL at Id/gm near 70 mV            0.22, 0.08, 0.20 mV
-switches MSWN, MSWP: 3.56 mV, gain 0.01 / 0.04 / 0.19       0.04 / 0.15 / 0.68 mV      0.06 / 2.32 mV (gain 0.02 / 0.65)
-steering MSTN, MSTP: 2.01 mV, gain 0.04 / 0.07 / 0.19       0.08 / 0.14 / 0.38 mV      0.03 / 1.12 mV (gain 0.01 / 0.56)
-latch pMOS MLPP, MLPN: 4.32 mV, gain 0.01 / 0.01 / 0.02     0.03 / 0.05 / 0.11 mV      0.02 / 0.43 mV (gain 0.00 / 0.10)
-latch nMOS MLNP, MLNN: 10.1 mV, gain 0.01 / 0.02 / 0.03     0.12 / 0.17 / 0.32 mV      0.05 / 0.30 mV (gain 0.00 / 0.03)
-control MCTN, MCTP: 2.32 mV, gain 0.12 / 0.13 / 0.14        0.29 / 0.29 / 0.32 mV      0.27 / 0.42 mV (gain 0.12 / 0.18)
-reset, equaliser, dummy, RISO, output reset and NOR devices are off, saturated or carry no current while the pair integrates
+switches MSWN, MSWP: 3.56 mV, gain 0.01 / 0.04 / 0.19       0.05 / 0.16 / 0.69 mV      0.06 / 2.33 mV (gain 0.02 / 0.65)
+steering MSTN, MSTP: 2.01 mV, gain 0.04 / 0.07 / 0.19       0.09 / 0.14 / 0.37 mV      0.03 / 1.12 mV (gain 0.01 / 0.56)
+latch pMOS MLPP, MLPN: 4.32 mV, gain 0.00 / 0.01 / 0.03     0.02 / 0.04 / 0.13 mV      0.02 / 0.45 mV (gain 0.00 / 0.10)
+latch nMOS MLNP, MLNN: 10.1 mV, gain 0.01 / 0.01 / 0.03     0.12 / 0.15 / 0.30 mV      0.05 / 0.32 mV (gain 0.00 / 0.03)
+control MCTN, MCTP: 2.32 mV, gain 0.12 / 0.13 / 0.13        0.28 / 0.29 / 0.31 mV      0.27 / 0.41 mV (gain 0.11 / 0.18)
+reset, equaliser, dummy, RISO, output reset and NOR devices are off, saturated or carry no current while the pair integrates,
+and each tail carries both sides' current
 
-total                                                       2.50 / 2.51 / 2.65 mV      2.50 / 3.64 mV
-second stage alone (switches to control)                    0.33 / 0.40 / 0.90 mV      0.29 / 2.66 mV} -200 350 0 0 0.2 0.2 {}
+total                                                       2.51 / 2.52 / 2.65 mV      2.51 / 3.65 mV
+second stage alone (switches to control)                    0.33 / 0.39 / 0.90 mV      0.28 / 2.68 mV} -200 350 0 0 0.2 0.2 {}
 N -40 -620 2900 -620 {lab=VDD}
 N 120 -550 120 -620 {lab=VDD}
 N 120 -520 170 -520 {lab=VDD}
@@ -150,6 +155,10 @@ N 2520 -410 2520 -370 {lab=sw}
 N 2520 -390 2620 -390 {lab=sw}
 N 2620 -390 2620 -370 {lab=sw}
 N 2620 -390 2720 -390 {lab=sw}
+N 1620 -70 1620 80 {lab=tl}
+N 1620 80 2020 80 {lab=tl}
+N 2020 -70 2020 80 {lab=tl}
+N 1820 80 1820 90 {lab=tl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -520 0 0 {name=MRSTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -520 0 0 {name=MCTN l=0.3u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -520 0 1 {name=MCTP l=0.3u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -247,5 +256,8 @@ C {lab_pin.sym} 1620 -520 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 2060 -520 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 2020 -520 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} 2060 -380 0 1 {name=l37 lab=fp}
-C {lab_pin.sym} 1620 -70 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 2020 -70 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 120 0 0 {name=MLT l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 120 0 0 {name=l75 lab=clk}
+C {lab_pin.sym} 1820 120 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 1820 150 0 1 {name=l77 lab=VSS}
+C {lab_wire.sym} 1720 80 0 0 {name=l78 lab=tl}
