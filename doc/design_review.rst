@@ -394,7 +394,7 @@ worked with a run.
        draws clk and clkb on a 0.3 um track (6.7 ohm a slice). Fed from the slice 1 end the
        lines gave 24 ps of skew at tt, above the 20 ps budget.
      - The buffer feeds both lines at slice 8, where the array places the clk and clkb ports.
-       6.5 ps at tt.
+       8.3 ps at tt.
      - clock_edges (on demand); clock_buffer (open list)
    * - H2
      - minor
@@ -461,6 +461,12 @@ work, and the rows that they bear on stand on the open list.
        late.
      - No clocked tail in the pMOS stack, 6u control pair, 158-slice mismatch input.
      - dnl_inl_yield; mismatch_input
+   * - D11
+     - minor
+     - The mended comparator had no clocked tail under its second stage, so it was no longer
+       double-tail.
+     - nMOS tail on clk under the latch nMOS, clkb path halved for its power.
+     - comparator-structure; power
 
 Review of CI's cost
 -------------------

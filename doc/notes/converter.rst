@@ -239,7 +239,9 @@ are met only as one draw of a sample at the trip point, whichever step the bench
 settling figure that does not rest on where a ramp sample happens to fall needs a bench
 that sets the overdrive, as the decision bench does; the restored limits of the plan
 review (D4) should be judged on such a figure. This stands on the open list
-(output_timing_spread).
+(output_timing_spread). In ``make signoff`` of commit 653d372 both rows are missed on the slow
+and hot ramp, at 4.6802 and 3.9126 ns, on the sample 3.125 mV below tap 14 (slice notes,
+Attempts 15 to 17).
 
 The design targets were run again, each in its own fresh clone of commit 0bc0194 with an
 empty HOME: ``make sim`` (adc_ramp at tt, both temperature ends and 1.08 V, every row met),

@@ -200,12 +200,17 @@ Attempt                                        edge tt edge ss delay ss skew tt 
 1. last stages 1.5 times wider (old bench)     138 ps  197 ps  0.312 ns         198 uW
 2. drawn line, centre feed, old sizes          152 ps  213 ps  0.314 ns 6.3 ps  163 uW
 3. as 2, final stages and front stages doubled 91 ps   123 ps  0.273 ns 6.5 ps  196 uW
+4. as 3, clkb path halved, second tail drawn   92 ps   124 ps  0.277 ns 8.3 ps  178 uW
 ============================================== ======= ======= ======== ======= ===========
 
-The third is the buffer now drawn: 8u / 4u at the pin, 10u / 4u, 20u / 8u and 64u / 28u on the
-clk path, 8u / 4u and 32u / 14u on the clkb path. At ff_1v32_85 its edges are 76 ps, with
-0.140 ns of delay. It meets the edge, delay and skew budgets at every corner, and it misses
-the power budget of 100 uW. The power row holds the whole converter to 1 mW, and the power
-bench gives 0.915 mW at tt with this buffer (``signoff sim signoff/dash_thermo.toml power``),
-against 0.901 mW before. The converter benches still join every slice to one clk net, with no
-line resistance, so their sampling instants carry none of the 6.5 ps.
+The fourth is the buffer now drawn: 8u / 4u at the pin, 10u / 4u, 20u / 8u and 64u / 28u on
+the clk path, 4u / 2u and 16u / 7u on the clkb path. The clkb path was halved to pay for the
+comparator's second tail (slice notes, Attempts 12 to 14), because clkb carries about a sixth of
+the clk load. clkb leads clk by 50 ps at tt, 74 ps at ss and 39 ps at ff. At ff_1v32_85 the
+edges are 78 ps, with 0.142 ns of delay. The buffer meets the edge, delay and skew budgets at
+every corner, and it misses the power budget of 100 uW. The power row holds the whole converter
+to 1 mW, and the power bench gave 0.915 mW at tt with the third buffer (``signoff sim
+signoff/dash_thermo.toml power``), against 0.901 mW before. Row 4 is from ``signoff sim
+signoff/dash_thermo.toml clock_edges`` in the tree of commit 653d372. The converter benches
+still join every slice to one clk net, with no line resistance, so their sampling instants carry
+none of the 8.3 ps.

@@ -5,8 +5,8 @@ The slice is drawn by layout/slice.tcl in Magic with the kit's device generators
 layout/array.tcl tiles fifteen slices and the end cell into the slice array. Both are short
 scripts of placements and wires: a device table, rows placed by function, and one track per
 net in each routing channel. ``make layout`` writes the GDS and the LVS netlists into
-build/layout. The drawn comparator is attempt 10 of the slice notes (Attempts), with its tap isolation
-resistor RISO and the 14 um x 10 um tap capacitor.
+build/layout. The drawn comparator is attempt 14 of the slice notes (Attempts), with its tap
+isolation resistor RISO and the 14 um x 10 um tap capacitor.
 
 .. image:: ../plots/slice_layout.png
    :width: 240
@@ -14,7 +14,7 @@ resistor RISO and the 14 um x 10 um tap capacitor.
 Floorplan
 ---------
 
-The slice is 19.60 um wide and 62.16 um tall, and the array is 313.6 um long, sixteen tiles at
+The slice is 19.60 um wide and 63.46 um tall, and the array is 313.6 um long, sixteen tiles at
 the slice pitch. From the bottom up the slice holds:
 
 ================ ===================================================================
@@ -27,12 +27,13 @@ Ladder segment   rppd, w 4 um, l 1.27 um, bar 0, drawn upright. tap_lo enters on
                  segment's heads. Its left head joins the tap line above it, and its
                  right head sits under the tap_in spine.
 switches         MSWN and MSWP (two fingers of 4 um), the ladder-side dummy MDUMN in two
-                 halves either side of the tail MTAIL
+                 halves either side of the tail MTAIL, and the second tail MLT in two
+                 halves at the row's ends
 pair             the input pair, one row of ten: dummy, ABBA BAAB, dummy
 first_load       reset MRSTN/P, control MCTN/P, steering MSTN/P, equaliser MEQ (nwell
                  from here up)
 second_load      latch pMOS MLPP/N, NOR pMOS MSWDP1/2, SR latch pMOS
-second_stage     latch nMOS MLNP/N, output reset MROP/N, NOR nMOS MSWDN1/2, SR latch
+second_stage     latch nMOS MLNP/N on tl, output reset MROP/N, NOR nMOS MSWDN1/2, SR latch
                  nMOS
 Tap capacitor    cap_cmim 14 um x 10 um on Metal5 and TopMetal1, from y = 6 um to 16 um,
                  over the switch row
@@ -67,7 +68,11 @@ set by ``tap_cap`` in the script and must follow the tap_cap leaf, which LVS che
 
 The dummy MDUMN (3 um / 0.13 um) is drawn otherwise than its schematic, as two devices of
 1.5 um, one either side of the tail, so that the switch row stays mirrored about the cell's
-axis. LVS accepts it because it compares the total width of parallel devices.
+axis. LVS accepts it because it compares the total width of parallel devices. The second
+tail MLT (0.6 um / 0.13 um) is drawn the same way, as two devices of 0.3 um at the ends of the
+switch row, where the clk track already runs. Its node tl climbs on a Metal4 spine beside the
+VSS spine at the left edge, clear of the switching spines in the middle of the cell. A spine in
+the middle put 1.2 fF more on sw (slice notes, attempt 12).
 
 Matching
 --------
@@ -87,25 +92,26 @@ Matching
   both supplies on both edges changed no figure below by more than 0.06 fF, so it was not
   kept. fp carries 0.23 fF more than fn, which we have not traced.
 
-Extracted wiring capacitance (``signoff extract signoff/dash_thermo_slice.toml slice`` on the
-slice of attempt 10, summed over build/extracted/slice.spice):
+Extracted wiring capacitance (the extraction of the slice of attempt 14 in ``make signoff``,
+tree of commit 653d372, summed over its netlist):
 
 ========= ========= ========= ========= ========= ========= ========= =========
 fn        fp        sn        sp        xn        xp        outp      outn
 ========= ========= ========= ========= ========= ========= ========= =========
-11.37 fF  11.60 fF  15.35 fF  15.36 fF  5.30 fF   5.33 fF   16.27 fF  16.50 fF
+11.40 fF  11.60 fF  15.35 fF  15.31 fF  5.30 fF   5.33 fF   16.39 fF  16.74 fF
 ========= ========= ========= ========= ========= ========= ========= =========
 
-T and TB carry 9.80 fF and 10.54 fF, vin 10.37 fF, tap_in 7.92 fF, clk 15.91 fF, clkb
-5.47 fF, sw 12.64 fF and the ladder's tap 11.14 fF of wiring beside its 210 fF capacitor. vin
-carries 2.5 fF more than tap_in because it runs the full width of the cell as the array's line.
-fn and fp couple to each other by 2.00 fF, and T couples 0.98 fF to clkb and TB 0.07 fF.
+T and TB carry 9.95 fF and 10.65 fF, vin 10.46 fF, tap_in 8.00 fF, clk 17.53 fF, clkb
+5.92 fF, sw 12.59 fF, tl 14.30 fF and the ladder's tap 11.27 fF of wiring beside its 210 fF
+capacitor. vin carries 2.5 fF more than tap_in because it runs the full width of the cell as
+the array's line. fn and fp couple to each other by 2.00 fF, and T and TB couple 0.06 and
+0.07 fF to clkb.
 
 Checks
 ------
 
 ``make layout-rules`` runs the project's own script (dash_thermo/layout_rules.py), and the rest
-are signoff's checks, on the layout and comparator of attempt 10.
+are signoff's checks, on the layout and comparator of attempt 14.
 
 =============================================== ============================================
 Command                                         Result
@@ -126,17 +132,17 @@ make layout-rules                               LU.b 6.87 um largest distance (l
 =============================================== ============================================
 
 Decision time at 12.5 mV, the worse sign, with every slice of the converter extracted
-(``make signoff`` on eight cores in the tree of commit f2f6310):
+(``make signoff`` on eight cores in the tree of commit 653d372):
 
 =============== ============= ==============
 Corner          Tap 1         Tap 15
 =============== ============= ==============
-tt_1v20_27      1.79 ns       1.50 ns
-ss_1v08_m40     2.08 ns       2.13 ns
+tt_1v20_27      1.79 ns       1.51 ns
+ss_1v08_m40     2.09 ns       2.16 ns
 ff_1v32_85      1.64 ns       1.31 ns
 =============== ============= ==============
 
-decision_time is met at every corner and both taps, with 0.37 ns to spare at ss_1v08_m40,
+decision_time is met at every corner and both taps, with 0.34 ns to spare at ss_1v08_m40,
 tap 15. The schematic of attempt 10 decided in 1.88 and 1.78 ns at ss, and the same attempt
 drawn in 2.16 and 2.20 ns, so the drawn wiring adds 0.3 to 0.4 ns (slice notes, Attempts).
 

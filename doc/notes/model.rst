@@ -147,7 +147,7 @@ every tap, so each of its converters is one slice placed at all fifteen taps.
 Noise
 -----
 
-The noise deck holds the slice with clk high, so the tail conducts, and clkb high, so the second
+The noise deck holds the slice with clk high, so both tails conduct, and clkb high, so the second
 stage stays in reset and sw keeps the switches on. fn and fp are held at their mean at t_k in
 the last search cycle of the transient, VIN and the tap at the tap voltage. The output is the
 difference of the currents into fn and fp, which ngspice refers to VIN. The input-referred
@@ -208,55 +208,57 @@ model_sweep            Block data, mismatch run and sigmas, then 2,000 draws: yi
 Results
 -------
 
-``make signoff`` on eight cores in the tree of commit f2f6310 ran the model bench at
+``make signoff`` on eight cores in the tree of commit 653d372 ran the model bench at
 ss_1v08_m40 (seeds 1 to 3) and the agreement bench at tt_1v20_27 on the extracted slice. CPU
-time is that of the command and its ngspice runs, printed as cpu_minutes.
+time is that of the command and its ngspice runs, printed as cpu_minutes. In that run other
+simulations shared the machine's cores, which stretched each run's CPU time.
 
 =============================== ================================ ==================================
 Figure                          Limit                            Measured
 =============================== ================================ ==================================
-dnl_inl_yield                   at least 0.95                    1.00, 0.99, 1.00
-sigma_ratio, taps 1 / 15        at least 0.8                     0.94 / 1, 1.01 / 1, 1.00 / 1
-Sigma at taps 1 / 13 / 14 / 15  --                               2.89 / 2.58 / 3.78 / 4.53 mV,
-                                                                 3.01 / 3.72 / 3.30 / 3.88 mV,
-                                                                 2.92 / 3.87 / 2.88 / 3.66 mV
-Worst DNL / INL of 200 draws    --                               0.62 / 0.63, 0.81 / 0.79,
-                                                                 0.64 / 0.57 LSB
-sndr_db (stretch)               at least 24 dB                   23.55, 23.45, 23.68 dB, unmet
-transition_error_mv, tt         at most 5 mV                     2.0 mV (worst at transition 14)
+dnl_inl_yield                   at least 0.95                    1.00, 1.00, 1.00
+sigma_ratio, taps 1 / 15        at least 0.8                     0.96 / 1, 1.00 / 1, 1.04 / 1
+Sigma at taps 1 / 13 / 14 / 15  --                               2.40 / 2.95 / 3.31 / 3.45 mV,
+                                                                 2.15 / 2.97 / 2.86 / 3.36 mV,
+                                                                 1.77 / 2.73 / 2.81 / 3.93 mV
+Worst DNL / INL of 200 draws    --                               0.53 / 0.57, 0.69 / 0.69,
+                                                                 0.70 / 0.64 LSB
+sndr_db (stretch)               at least 24 dB                   23.72, 23.76, 23.73 dB, unmet
+transition_error_mv, tt         at most 5 mV                     2.0 mV (worst at transition 1)
 Noise estimate, rms             budget 0.7 mV                    0.20 / 0.28 mV at taps 1 / 15
                                                                  (ss), 0.23 / 0.28 mV (tt)
 Nominal DNL and INL, ss         --                               -0.11 and -0.21 LSB, offset
-                                                                 error -4.8 mV
-Sampling instant after the      --                               1.19 / 0.84 ns at taps 1 / 15
+                                                                 error -4.7 mV
+Sampling instant after the      --                               1.19 / 0.83 ns at taps 1 / 15
 CLK pin edge                                                     (ss), 1.05 / 0.74 ns (tt)
-Trip point, stiff sources       --                               -6.6 / -17.5 mV at taps 1 / 15
-                                                                 (ss), -7.1 / -14.6 mV (tt)
-Largest kick offset             --                               19.5 mV (ss), 19.7 mV (tt)
+Trip point, stiff sources       --                               -6.6 / -17.2 mV at taps 1 / 15
+                                                                 (ss), -7.1 / -14.5 mV (tt)
+Largest kick offset             --                               19.3 mV (ss), 19.9 mV (tt)
 Dead zone                       --                               up to 0.3 mV (ss), 0.1 mV (tt)
-CPU, one model run              --                               16.3, 15.7, 16.2 minutes, of
-                                                                 which about 11 the mismatch run
-CPU, agreement run              --                               18.1 minutes, of which 13.5 for
-                                                                 the 204-sample converter
+CPU, one model run              --                               39.5, 42.0, 41.3 minutes beside
+                                                                 other runs (16 minutes alone in
+                                                                 the run of commit f2f6310)
+CPU, agreement run              --                               42.3 minutes beside other runs
+                                                                 (18.1 alone before)
 =============================== ================================ ==================================
 
 The dead zone comes from the slowest decisions. At ss 32 of the block data's overdrives of
-0.1 and 0.3 mV had not decided when clk fell (17 at tt), so the model keeps the previous bit
+0.1 and 0.3 mV had not decided when clk fell (21 at tt), so the model keeps the previous bit
 within 0.3 mV of those thresholds. The yield row counts it.
 
 At tt the stiff-source trip points and the kick offsets nearly cancel, and the model's fifteen
 transition levels on the ramp lie within 0 to 2 mV of the transistors' (both on the ramp's
-2 mV grid, and within 2.3 mV when the model's exact thresholds are compared). Our first
+2 mV grid, and within 2.0 mV when the model's exact thresholds are compared). Our first
 agreement run, with the code of commit 8f469f7, read the kick as the mean over a window from clk
 to twice t_k and drove the input node without the slope of its current. It missed by 8.0 mV,
 with a tilt of about 1 mV a tap. The replay without that slope gave 4.0 mV against the same
 transistor ramp (scratch run at tt), and the replay with it gives the 2.0 mV above. At ss the
-mean of the replayed waves over a window from half to one and a half t_k lies within 1.1 mV of
+mean of the replayed waves over a window from half to one and a half t_k lies within 1.7 mV of
 the replayed offsets at every tap.
 
 The SNDR row is missed because there is no sample-and-hold. Each comparator samples at its own
-instant, and the spread of 0.35 ns from tap 1 to tap 15 at ss in the run above turns the
-63 mV/ns of a full-scale 49.7 MHz sine into errors of up to 22 mV. With the ss block data of
+instant, and the spread of 0.36 ns from tap 1 to tap 15 at ss in the run above turns the
+63 mV/ns of a full-scale 49.7 MHz sine into errors of up to 23 mV. With the ss block data of
 commit 77ca353, whose instants spread by 0.59 ns, setting every instant to their mean took the
 nominal model from 22.6 to 25.1 dB (read with a few lines of our own). The figure stands on the
 open list (sndr).
@@ -289,7 +291,7 @@ Characterisation cost
 Three transients take nearly all of the model bench's CPU time: the fifteen slices on the block
 schedule, the kick replay and the mismatch run. The mismatch run's six decks of two arrays
 take 118 to 139 s each (about 52 s for the last, of one array), about 4.3 s a slice, in the
-run of the Results. They run one
+make signoff run of commit f2f6310, which had the cores to itself. They run one
 after another on the bench's one worker, after the block data. With two workers a sample the
 bench held two ngspice runs where signoff counts one, and in the CI run of commit eb12f68 the
 power run, starved of its core, passed its 20-minute time-out. The ladder takes about 17 s, and

@@ -11,27 +11,30 @@ Operation
 ---------
 
 While clk is low the reset pMOS (MRSTN, MRSTP) hold fn and fp at VDD and the equaliser MEQ
-joins the two source nodes sn and sp. The second stage is off: MROP and MRON hold outp and outn
-low on clkb, the steering pMOS MSTN and MSTP see fn and fp at VDD, and the latch pMOS MLPP and
-MLPN hold the steering nodes xn and xp at VDD. Both outputs low give a high NOR output sw, so
-the switches MSWN and MSWP under the input pair are on.
+joins the two source nodes sn and sp. The second stage is off: its tail MLT is off, MROP and
+MRON hold outp and outn low on clkb, the steering pMOS MSTN and MSTP see fn and fp at VDD, and
+the latch pMOS MLPP and MLPN hold the steering nodes xn and xp at VDD. Both outputs low give a
+high NOR output sw, so the switches MSWN and MSWP under the input pair are on.
 
 When clk rises the weak tail MTAIL draws current through the input pair, and fn and fp fall at
-rates set by VIN and the tap. The control pMOS (MCTN, MCTP) are cross-coupled on fn and fp,
-so the side that falls first turns on the device that feeds the other side from VDD. This
-holds fn - fp once the pair leaves saturation at the top taps. The steering pMOS conduct once fn or fp is one pMOS
-threshold below VDD, and the side whose f node falls first charges its output through its
-latch pMOS. The cross-coupled latch (MLPP, MLPN, MLNP, MLNN) then regenerates. The first output
-to rise pulls sw low through the NOR (MSWDP1, MSWDP2, MSWDN1, MSWDN2) and opens both switches.
-Static current then stops, fn and fp stop falling, and the control pMOS pull the losing side
-back to VDD. The SR latch holds T and TB through the next reset.
+rates set by VIN and the tap. The second tail MLT turns on with it. The control pMOS (MCTN,
+MCTP) are cross-coupled on fn and fp, so the side that falls first turns on the device that
+feeds the other side from VDD. This holds fn - fp once the pair leaves saturation at the top
+taps. The steering pMOS conduct once fn or fp is one pMOS threshold below VDD, and the side
+whose f node falls first charges its output through its latch pMOS. The cross-coupled latch
+(MLPP, MLPN, MLNP, MLNN) then regenerates, its nMOS pulling the losing output down through MLT.
+The first output to rise pulls sw low through the NOR (MSWDP1, MSWDP2, MSWDN1, MSWDN2) and
+opens both switches. Static current then stops, fn and fp stop falling, and the control pMOS
+pull the losing side back to VDD. The SR latch holds T and TB through the next reset.
 
-The second stage has no clocked tail. Its steering pMOS are off while fn and fp sit at VDD, so
-the output resets are all that it needs, and each steering device hangs from VDD through one
-latch pMOS only. It therefore fires while the control pair still holds the first stage's
-difference at the top taps at 1.08 V and -40 C (Attempts 6 to 11). This is the pMOS-steered
-second stage of design review F1, with the clocked tail taken out of the series path as the
-review of the drawn design (D1) proposed.
+Each stage has its own clocked tail, MTAIL under the input pair and MLT under the latch nMOS,
+whose sources share the node tl. The second tail sits on the nMOS side of the latch, so each
+steering pMOS still hangs from VDD through one latch pMOS only. The second stage therefore fires
+while the control pair still holds the first stage's difference at the top taps at 1.08 V and
+-40 C (Attempts 6 to 11). This is the pMOS-steered second stage of design review F1, clocked at
+its nMOS side as the review of the drawn design (D1) proposed. MLT carries the current of both
+sides, so its own mismatch moves neither side against the other. It is 0.6 um wide, because its
+gate adds to the clk load in fifteen slices (Attempts 12 to 14).
 
 ========== ======================= ===========================================================
 Device     Size (W / L)            Function
@@ -48,7 +51,8 @@ MRSTN/P    1 um / 0.13 um          reset of fn and fp
 MCTN/P     6 um / 0.3 um, 2 fing.  control pMOS, cross-coupled on fn and fp
 MLPP/N     4 um / 0.13 um, 2 fing. latch pMOS at VDD, gates on the outputs
 MSTN/P     12 um / 0.2 um, 2 fing. steering pMOS, gates on fn and fp, drains on the outputs
-MLNP/N     1 um / 0.3 um           latch nMOS
+MLNP/N     1 um / 0.3 um           latch nMOS, sources on tl
+MLT        0.6 um / 0.13 um        second tail on clk, from tl to VSS, drawn as two halves
 MROP/N     0.3 um / 0.13 um        output reset on clkb
 MSWDP1/2   3 um / 0.13 um          NOR pull-up, outp and outn in series, so that the NOR trips
                                    near half the supply
@@ -83,28 +87,29 @@ Offset sum
 ----------
 
 The sum is written beside the devices in the comparator schematic. The gain of each device
-group was found with a 10 mV source in series with the gates of one side, in a lone-slice deck
-of our own (the offset bench's circuit with a scratch copy of the comparator, VIN behind
-1.5 kohm, nominal models), by the offset bench's bisection. These gains are from that scratch
-deck, not from a project bench. A 5 mV source gave the same gains within 0.005 at tt, tap 15,
-and 0.69 against 0.65 for the switches at ss, tap 15.
+group was found with a 10 mV source in series with the gates of one side, by the offset bench's
+bisection on a lone slice behind 1.5 kohm with nominal models (``signoff sim
+signoff/dash_thermo.toml offset --schematic --samples 0`` on scratch copies of the slice's
+schematic netlist, each holding one source, in a working copy holding the comparator of commit
+653d372). The scratch netlists are not project files. The bisection's step of 0.05 mV limits
+each gain to about 0.005.
 
 =============================== ======== ======== ======== ======== ========
 sigma at the input              tt       tt       tt       ss       ss
                                 tap 1    tap 8    tap 15   tap 1    tap 15
 =============================== ======== ======== ======== ======== ========
-input pair (all four terms)     2.48 mV  2.48 mV  2.49 mV  2.49 mV  2.49 mV
-switches MSWN, MSWP             0.04 mV  0.15 mV  0.68 mV  0.06 mV  2.32 mV
-steering MSTN, MSTP             0.08 mV  0.14 mV  0.38 mV  0.03 mV  1.12 mV
-latch pMOS and nMOS             0.13 mV  0.18 mV  0.34 mV  0.05 mV  0.52 mV
-control pMOS                    0.29 mV  0.29 mV  0.32 mV  0.27 mV  0.42 mV
-total                           2.50 mV  2.51 mV  2.65 mV  2.50 mV  3.64 mV
+input pair (all four terms)     2.49 mV  2.49 mV  2.49 mV  2.49 mV  2.49 mV
+switches MSWN, MSWP             0.05 mV  0.16 mV  0.69 mV  0.06 mV  2.33 mV
+steering MSTN, MSTP             0.09 mV  0.14 mV  0.37 mV  0.03 mV  1.12 mV
+latch pMOS and nMOS             0.12 mV  0.16 mV  0.33 mV  0.05 mV  0.55 mV
+control pMOS                    0.28 mV  0.29 mV  0.31 mV  0.27 mV  0.41 mV
+total                           2.51 mV  2.52 mV  2.65 mV  2.51 mV  3.65 mV
 =============================== ======== ======== ======== ======== ========
 
 At ss and tap 15 the pair still leaves saturation before the second stage fires, so the
 switches reach the input with a gain of 0.65 and the steering pMOS with 0.56, and the second
-stage adds 2.7 mV there against 0.9 mV at tt. The sum at ss, tap 15 agrees with the extracted
-slice's 3.58 mV over 20 draws (Attempts, attempt 11).
+stage adds 2.7 mV there against 0.9 mV at tt. The extracted slice gives 5.56 mV over 20 draws
+there (Results).
 
 Testbenches
 -----------
@@ -140,32 +145,37 @@ benches/kickback.sp         The whole converter on a near-Nyquist full-scale sin
 Results
 -------
 
-The figures below come from ``make signoff`` on eight cores in the tree of commit f2f6310, on
+The figures below come from ``make signoff`` on eight cores in the tree of commit 653d372, on
 the extracted slice, unless a row names another run.
 
 =============================== =================================================================
 Bench and corner                Figure
 =============================== =================================================================
-decision, tt_1v20_27            delay_ns 1.79 ns at tap 1, 1.50 ns at tap 15
-decision, ss_1v08_m40           delay_ns 2.08 ns at tap 1, 2.13 ns at tap 15; at 85 C 2.66 ns and
-                                2.61 ns (decision_ss_hot, open list)
+decision, tt_1v20_27            delay_ns 1.79 ns at tap 1, 1.51 ns at tap 15
+decision, ss_1v08_m40           delay_ns 2.09 ns at tap 1, 2.16 ns at tap 15; at 85 C 2.67 ns and
+                                2.63 ns (decision_ss_hot, open list)
 decision, ff_1v32_85            delay_ns 1.64 ns at tap 1, 1.31 ns at tap 15; at 1.08 V and 85 C
-                                1.86 ns and 1.82 ns
-offset, tt_1v20_27, 30 draws    sigma of offset_mv 1.97 mV at tap 1 (mean -0.5 mV) and 2.00 mV at
-                                tap 15 (mean -1.7 mV), hysteresis at most 0.15 mV, every draw
+                                1.87 ns and 1.83 ns
+offset, tt_1v20_27, 30 draws    sigma of offset_mv 2.30 mV at tap 1 (mean +0.3 mV) and 2.79 mV at
+                                tap 15 (mean -0.9 mV), hysteresis at most 0.29 mV, every draw
                                 decided
-offset, ss_1v08_m40, 20 draws   1.97 / 2.40 / 3.58 mV at taps 1 / 13 / 15 (``signoff sim ...
+offset, ss_1v08_m40, 20 draws   2.43 / 3.80 / 5.56 mV at taps 1 / 13 / 15 (``signoff sim ...
                                 offset --corner ss_1v08_m40 --samples 20``, same tree)
-alternating                     0.43 mV at ss_1v08_m40 (tap 7), 0.16 mV at tt, 0.05 mV at ff
-power, tt_1v20_27               power_mw 0.993 mW (VDD 0.696 mW, ladder 0.297 mW)
-adc_ramp, every corner and      ramp_faults 0 everywhere, transition_error_samples 1 at 85 C and 2
-temperature end                 at -40 C and at tt, 27 C; B settled 4.39 ns after the edge at ss
-                                and -40 C, 4.35 ns at 85 C
+alternating                     0.37 mV at ss_1v08_m40 (tap 7), 0.15 mV at tt, 0.05 mV at ff
+power, tt_1v20_27               power_mw 0.989 mW (VDD 0.692 mW, ladder 0.297 mW)
+adc_ramp, every corner and      ramp_faults 0 everywhere, transition_error_samples 2 at -40 C and 1
+temperature end                 at 85 C and at tt, 27 C; B settled 3.93 ns after the edge at ss
+                                and -40 C, 4.68 ns at 85 C (output timing, open list)
 adc_ramp, ff at 1.08 V, 85 C    ramp_faults 0, transition_error_samples 1
-kickback                        peak_mv 41.8 mV (tt), 40.6 mV (ss), 43.5 mV (ff), VIN peak 90, 64
-                                and 109 mV
-model, ss_1v08_m40              dnl_inl_yield 1.00 / 0.99 / 1.00 (seeds 1 to 3), model notes
+kickback                        peak_mv 41.2 mV (tt), 40.6 mV (ss), 42.4 mV (ff), VIN peak 89, 64
+                                and 107 mV
+model, ss_1v08_m40              dnl_inl_yield 1.00 / 1.00 / 1.00 (seeds 1 to 3), model notes
 =============================== =================================================================
+
+The offset draws differ from those of earlier runs, because the extraction lists the devices in
+a new order (Design failures). The offset sum puts 3.65 mV at ss and tap 15, against the 5.56 mV
+of these 20 draws and the 3.36 to 3.93 mV of the model bench's 30 draws there (Spread at the
+slow corner).
 
 The tap kick is the stretch row's figure. It has settled to under 1 mV by the next rising edge
 at every corner, which the alternating bench holds.
@@ -175,23 +185,23 @@ Lone slice and converter
 
 The offset bench runs one slice on the ladder with VIN behind 1.5 kohm, while the converter
 loads VIN with fifteen slices behind 100 ohm. Their nominal trip points were compared at taps
-1, 8 and 15 on the extracted slice at tt_1v20_27, in the tree of commit f2f6310: the lone slice
+1, 8 and 15 on the extracted slice at tt_1v20_27, in the tree of commit 653d372: the lone slice
 from ``signoff sim signoff/dash_thermo.toml offset --samples 0 --at tap=1,8,15``, the converter
 from ``trip --at tap=1,8,15``, a 0.5 mV a sample ramp on the whole converter.
 
 ===== ================== ================== ===========
 Tap   lone slice (mV)    converter (mV)     difference
 ===== ================== ================== ===========
-1     -0.44              -4.0               -3.6
-8     -3.05              -6.5               -3.5
-15    -1.64              +3.0               +4.6
+1     -0.37              -3.5               -3.1
+8     -2.93              -6.0               -3.1
+15    -1.49              +3.0               +4.5
 ===== ================== ================== ===========
 
 The converter's figures are on its 0.5 mV grid, and each trip ramp flipped T once. The two
 environments agree within 5 mV. With the comparator of attempt 4 (commit 3c38a63) they agreed
 within 3 mV, and a 5u / 0.13u ladder-side dummy in place of the 3u one took the converter's tap
 8 from -7 to -2 mV and taps 1 and 15 to -1 and +1.5 mV at tt (trip, extracted, scratch copy of
-that commit). It was not kept, because the ramps meet their rows with the 3u dummy.
+that commit). It was not kept, because the ramps have no fault with the 3u dummy.
 
 Attempts
 --------
@@ -229,14 +239,14 @@ decision bench at ss (-40 and 85 C) and at ff with 1.08 V and 85 C, and the powe
 The schematic of attempt 4 gives 1.83 / 3.91 / 8.30 mV at ss, 1.84 / 1.67 ns at ss -40 C,
 2.23 / 2.00 ns at ss 85 C and 0.756 mW on the same benches and seeds.
 
-6. Second stage reordered: the latch pMOS (4u / 0.13u) on top at VDD, the steering pMOS
-   (12u / 0.2u, three fingers) below them driving outp and outn, MLT, MRXN and MRXP removed,
-   control pMOS 4u / 0.3u and tail 0.8u / 1u. Offset 1.89 / 2.76 / 4.52 mV at ss and 2.13 /
-   2.32 mV at tt, decision 1.78 / 1.68 ns at ss -40 C, 2.23 / 2.03 ns at ss 85 C and 1.59 /
-   1.46 ns at ff 1.08 V 85 C, power 0.804 mW. Tap 15 still misses at ss: a pMOS 0.2 um long has
-   abs(Vtp) = 0.49 V at ss and -40 C, so a stage started by that threshold fires near 0.5 V
-   whatever its width, and the switches, near weak inversion there, reach the input with a gain
-   of 1.17 (about 4.2 mV alone).
+6. Second stage reordered: the latch pMOS (4u / 0.13u) on top at VDD, the steering pMOS (12u /
+   0.2u, three fingers) below them driving outp and outn, the pMOS latch tail on clkb (then
+   named MLT), MRXN and MRXP removed, control pMOS 4u / 0.3u and tail 0.8u / 1u. Offset 1.89 /
+   2.76 / 4.52 mV at ss and 2.13 / 2.32 mV at tt, decision 1.78 / 1.68 ns at ss -40 C, 2.23 /
+   2.03 ns at ss 85 C and 1.59 / 1.46 ns at ff 1.08 V 85 C, power 0.804 mW. Tap 15 still misses
+   at ss: a pMOS 0.2 um long has abs(Vtp) = 0.49 V at ss and -40 C, so a stage started by that
+   threshold fires near 0.5 V whatever its width, and the switches, near weak inversion there,
+   reach the input with a gain of 1.17 (about 4.2 mV alone).
 7. Second stage started by time: its pMOS tail on clkb delayed by two inverters (about 0.5 ns
    at ss from a 0.3u / 1.15u pMOS), a 3u / 0.3u pMOS latch held low by nMOS gated by fn and fp
    (1.4u / 0.7u), and switches of 12u / 0.3u, each driven by an inverter from the opposite
@@ -287,12 +297,48 @@ with hysteresis up to 5.8 mV.
     ss_1v08_m40`` a yield of 0.99 to 1.00, but on the slow and hot ramp the latest settling
     missed both output timing rows (T 3.84 ns against 3.80 ns, B 4.47 ns against 4.45 ns), each
     set by one sample near a trip point.
-11. Attempt 10 with the first-stage tail at 0.85u / 1u. These are the sizes now drawn. On the
+11. Attempt 10 with the first-stage tail at 0.85u / 1u, the first stage now drawn. On the
     extracted slice the decision at ss and 85 C takes 2.66 / 2.61 ns, and the slow and hot ramp
     settles by 3.66 ns (T) and 4.35 ns (B), for 0.993 mW at tt. A 0.9u tail decided in 2.58 /
     2.53 ns but left B at 4.54 ns on another near-trip sample, for 0.9986 mW. The figures are
     from ``signoff sim`` of the decision, adc_ramp and power benches in working copies of the
     same tree, and the Results from the whole sign-off.
+
+Attempts 12 to 14 gave attempt 11's second stage its clocked tail back, an nMOS on clk under
+the latch nMOS. The figures are from ``signoff sim`` of the power and decision benches on the
+extracted slice in working copies of commit 359b637 with the change, and the power of each
+block from scratch copies of the power bench's deck with each block on its own supply.
+
+12. MLT of 0.6u / 0.13u, drawn as two halves beside the first-stage tail, with tl on a spine
+    at the middle of the slice. Power 1.0079 mW at tt, 14.7 uW over attempt 11: 3.5 uW in the
+    clock buffer, 5.6 uW in the NOR, 3.4 uW in the latch pMOS and 1.6 uW in the first stage.
+    The tail's gate and its clk stubs load clk, and the tl spine ran beside the sw spine for the
+    height of the slice, adding 1.2 fF to sw. On the schematic the tail cost 1.6 uW at 0.5u and
+    8.8 uW at 2u, and the decision at ss and 85 C moved by 5 ps at most between no tail and
+    2u (2.26 / 2.10 ns at taps 1 / 15). On the extracted slice it took 2.68 / 2.64 ns there.
+13. The halves moved to the ends of the switch row, and tl on its own spine beside the VSS
+    spine. sw is back at attempt 11's wiring, clk carries 1.6 fF more. Power 1.0043 mW.
+14. Attempt 13 with the clock buffer's clkb path cut from 8u / 4u and 32u / 14u to 4u / 2u and
+    16u / 7u, since clkb carries about a sixth of the clk load. Power 0.9895 mW, and the
+    decision at ss and 85 C 2.67 / 2.63 ns. These are the sizes now drawn, and the Results
+    come from the whole sign-off.
+
+In the whole sign-off of attempt 14 the slow and hot ramp missed both output timing rows, with
+every code right: B settled 4.6802 ns and T 3.9126 ns after the CLK edge, both on the sample
+3.125 mV below tap 14. The ramp puts a sample 3.125 mV below every tap, and at ss the trip
+points lie a few millivolts below the taps, so one of those samples decides late. Attempts 15
+to 17 ran that ramp (``signoff sim signoff/dash_thermo.toml adc_ramp --corner ss_1v08_m40 --at
+temp=85``) on the extracted slice in clones of commit 653d372:
+
+15. MLT of 2u, for a stronger pull-down of the losing output: B 4.5217 ns, T 3.7595 ns, but 2
+    ramp faults and transitions up to 5 samples from ideal.
+16. Latch nMOS 0.2 um long in place of 0.3 um, for faster regeneration: B 4.8777 ns, T
+    4.1088 ns and 1 ramp fault.
+17. Both: B 4.5629 ns, T 3.8006 ns and 2 ramp faults.
+
+Each moved the trip points by a fraction of a millivolt and another sample landed nearer one,
+so attempt 14's sizes, whose ramps have no fault, are kept and the two rows stand on the open
+list (output_timing_spread).
 
 Attempt 4 started from the lone slice at tap 15 with the sizes of attempt 3, in a scratch deck
 of our own (the offset bench's circuit, schematic). With VIN on a 1 ohm source the trip point
@@ -421,22 +467,28 @@ Design failures
   capacitance, and the steering device then had to lift xn past the latch pMOS threshold
   through the clocked tail at 1.08 V. The switches, the steering devices and the latch reached
   the input almost undivided, the spread reached 7.7 to 9.2 mV at tap 15 and the yield 0.915
-  to 0.935. Fix: the second stage of attempt 10, with no clocked tail and a 6u control pair
-  (Operation).
-- A clocked tail in the second stage (attempt 10). An nMOS on clk (2u / 0.13u) under the
-  latch nMOS was drawn on attempt 10's slice. On the extracted slice the power came to
-  1.029 mW against 0.990 mW, the offset sigma at ss and taps 1 / 13 / 15 to 2.91 / 3.29 /
-  3.80 mV against 1.97 / 2.38 / 3.56 mV (20 draws), and each decision at ss was 35 to 40 ps
-  later (``signoff sim`` of the power, offset and decision benches). We did not trace the
-  39 uW further. Fix: no second tail (Operation).
+  to 0.935. Fix: the second stage of attempt 10, with the clocked tail out of the pMOS stack
+  and a 6u control pair, and since attempt 12 its tail under the latch nMOS (Operation).
+- A second tail dropped on a reading of different draws (attempt 10). An nMOS on clk (2u /
+  0.13u) under the latch nMOS was drawn on attempt 10's slice, and the offset sigma at ss and
+  taps 1 / 13 / 15 came to 2.91 / 3.29 / 3.80 mV against 1.97 / 2.38 / 3.56 mV (20 draws),
+  with 1.029 mW against 0.990 mW. The tail was left out for both, and the comparator lost the
+  second tail of a double-tail comparator, which no check then looked for. The offset reading
+  did not hold. ngspice draws the kit's mismatch in the order of the device lines, and the
+  extraction lists the devices in a new order once one is added, so the two runs compared
+  different draws. On the schematic, where the tail comes last in the comparator, 20 draws at
+  ss gave 1.75 / 3.20 mV at taps 1 / 15 without the tail and 1.76 / 3.16 mV with 0.6u, and
+  the same with 4u. Fix: the second tail of Attempts 12 to 14, with its power traced by
+  block, and ``make comparator-structure``, which fails unless each stage has a clocked tail.
 
 Open items
 ----------
 
 Every row of the slice is met on the extracted slice but the slow and hot decision
-(decision_ss_hot, open list). The stretch row for the tap kick is not met (41 to 44 mV against
-6 mV), and transitions of the ramp lie up to 2 samples from ideal at -40 C and at tt, 27 C,
-against the aim of one (open list, ladder_bow).
+(decision_ss_hot) and the output timing of the slow and hot ramp (output_timing_b_settle and
+output_timing_t_settle, Attempts 15 to 17), all on the open list. The stretch row for the tap
+kick is not met (41 to 43 mV against 6 mV), and transitions of the ramp lie up to 2 samples
+from ideal at -40 C, against the aim of one (open list, ladder_bow).
 
 Spread at the slow corner
 -------------------------
@@ -448,13 +500,13 @@ the extracted slice, in the run of the Results, on the mismatch input of 158 sli
 ========================= ================= ================= =================
 Tap                       seed 1            seed 2            seed 3
 ========================= ================= ================= =================
-1 / 10 (line)             2.89 / 1.75 mV    3.01 / 3.05 mV    2.92 / 1.23 mV
-11 (20 draws)             1.95 mV           1.52 mV           3.03 mV
-12 (20 draws)             2.15 mV           2.47 mV           2.88 mV
-13 (20 draws)             2.58 mV           3.72 mV           3.87 mV
-14 (20 draws)             3.78 mV           3.30 mV           2.88 mV
-15 (30 draws)             4.53 mV           3.88 mV           3.66 mV
-dnl_inl_yield             1.00              0.99              1.00
+1 / 10 (line)             2.40 / 2.21 mV    2.15 / 2.41 mV    1.77 / 3.99 mV
+11 (20 draws)             2.35 mV           2.67 mV           2.78 mV
+12 (20 draws)             2.39 mV           2.15 mV           1.87 mV
+13 (20 draws)             2.95 mV           2.97 mV           2.73 mV
+14 (20 draws)             3.31 mV           2.86 mV           2.81 mV
+15 (30 draws)             3.45 mV           3.36 mV           3.93 mV
+dnl_inl_yield             1.00              1.00              1.00
 ========================= ================= ================= =================
 
 The spread still rises over the top taps, where the pair leaves saturation before the second
@@ -501,9 +553,9 @@ None of those four was kept. The fifth slip is the planted fault (pair_width_spl
 pair's 2.5 um per device is taken for the width of a whole side and split over its four
 instances, so each is drawn 0.625 um wide in the schematic and in the layout. LVS matches
 (``signoff extract signoff/dash_thermo_slice.toml slice`` on the patched copy), the pair keeps
-a quarter of its area, and its threshold mismatch doubles. ``signoff sim
-signoff/dash_thermo.toml model --corner ss_1v08_m40 -j 3`` on a patched copy of the tree of
-commit 840c86b gave:
+a quarter of its area, and its threshold mismatch doubles. On the comparator before the second
+tail, ``signoff sim signoff/dash_thermo.toml model --corner ss_1v08_m40 -j 3`` on a patched
+copy of the tree of commit 840c86b gave:
 
 ========================= ======================= =========================================
 Figure                    Correct slice           Patched slice, seeds 1 / 2 / 3
@@ -515,8 +567,8 @@ Worst DNL, worst INL      0.62 / 0.81 / 0.64 LSB, 1.00 / 2.00 / 1.09 LSB,
                           0.63 / 0.79 / 0.57 LSB  2.00 / 1.93 / 1.07 LSB
 ========================= ======================= =========================================
 
-The correct slice's figures are those of the Results. The yield row is missed at every seed,
-so the fault is caught. The spread doubles at tap 1 and grows by 16 to 28% at tap 15, where the
+The correct slice's figures are those of ``make signoff`` in the tree of commit f2f6310. The
+yield row is missed at every seed, so the fault is caught. The spread doubles at tap 1 and grows by 16 to 28% at tap 15, where the
 second stage carries more of it (Offset sum). Each patched run took 16.7 CPU minutes, against
 about 16 for the correct slice.
 
@@ -525,3 +577,6 @@ in the tree of commit f2f6310, stopped in the block data: at slice 14 the delay 
 0.3 mV decided as clk fell, T was still rising at the read instant, and the trip-point
 reader refused the whole deck. That reader now leaves the delay cycles to read_delays (commit
 840c86b).
+
+With the second tail the fault runs in the planted-fault stage of every ``make signoff`` and
+CI. Its figures on the present comparator are in the README (Results).

@@ -28,50 +28,53 @@ Results
 The comparator is the steered double-tail of the slice notes, with its tap
 input behind a 1.5 kohm rppd so that the kick of the input pair is common
 mode, drawn in Magic and simulated from its extracted layout in every
-converter bench. Its second stage has no clocked tail, so that it fires while
+converter bench. Its second stage is clocked by an nMOS tail under the latch
+nMOS, so that only two pMOS stand above each output and the stage fires while
 the control pair still holds the first stage's difference at the top taps
 (slice notes, Operation). Each figure names the run that made it: `run`
 stands for `signoff run signoff/dash_thermo.toml` of `make signoff` on eight
-cores in the tree of commit f2f6310, and `sim` for `signoff sim
+cores in the tree of commit 653d372, and `sim` for `signoff sim
 signoff/dash_thermo.toml`.
 
 | Figure | Limit | Measured | Status | Source and run |
 |---|---|---|---|---|
 | Ramp at four samples a code, typical, and every corner at -40 and 85 C: ramp_faults | 0 | 0 everywhere | met | extracted, `run` |
-| Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.79 / 1.50 ns (tt), 2.08 / 2.13 ns (ss), 1.64 / 1.31 ns (ff) | met | extracted, `run` |
-| Offset sigma, 30 draws, typical, taps 1 and 15 | 4 mV | 1.97 mV at tap 1, 2.00 mV at tap 15 | met | extracted, `run` |
-| DNL and INL within 0.75 LSB, share of 200 draws, slow corner | 0.95 | 1.00, 0.99 and 1.00 (seeds 1 to 3) | met | model on a mismatch run of 158 extracted slices, `run` |
-| Model's offset sigma at taps 1 and 15 over the sample sigma of their thirty draws, slow corner (project row mismatch_input) | 0.8 | 0.94 to 1.01 | met | model, `run` |
+| Decision time at 12.5 mV, taps 1 and 15, in the whole converter | 2.5 ns | 1.79 / 1.51 ns (tt), 2.09 / 2.16 ns (ss), 1.64 / 1.31 ns (ff) | met | extracted, `run` |
+| Offset sigma, 30 draws, typical, taps 1 and 15 | 4 mV | 2.30 mV at tap 1, 2.79 mV at tap 15 | met | extracted, `run` |
+| DNL and INL within 0.75 LSB, share of 200 draws, slow corner | 0.95 | 1.00, 1.00 and 1.00 (seeds 1 to 3) | met | model on a mismatch run of 158 extracted slices, `run` |
+| Model's offset sigma at taps 1 and 15 over the sample sigma of their thirty draws, slow corner (project row mismatch_input) | 0.8 | 0.96 to 1.04 | met | model, `run` |
 | Model against transistors, transitions on a 2 mV a sample ramp, typical | 5 mV | 2.0 mV | met | model and extracted, `run` |
-| Power at 1.2 V, 27 C, 100 MS/s, near-Nyquist sine | 1 mW | 0.993 mW (VDD 0.696, ladder 0.297), with 0.15 uW of gated-logic leakage from the flow | met | extracted with logic cells as transistors, `run` |
+| Power at 1.2 V, 27 C, 100 MS/s, near-Nyquist sine | 1 mW | 0.989 mW (VDD 0.692, ladder 0.297), with 0.15 uW of gated-logic leakage from the flow | met | extracted with logic cells as transistors, `run` |
 | Test mode, PASS window and planted-fall window | verdict 1 | 1 at tt, ss and ff | met | extracted slice, schematic leaves and RTL through d_cosim, `run` |
 | Test-logic route violations, setup and hold slack at the slow and fast Liberty corners, 5% derate | 0, 0 ns, 0 ns | 0, 4.7337 ns, 0.1048 ns | met | OpenROAD flow, `sim logic_flow` on commit abab504 |
 | Test-logic bench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | met | RTL (Verilator lint, Icarus), `run` |
-| SNDR of a 49.7 MHz sine reached by 95% of 200 draws, slow corner (stretch) | 24 dB | 23.55, 23.45 and 23.68 dB | unmet, stretch | model, `run` |
-| Ladder kick, peak on any tap (stretch) | 6 mV | 41.8 mV (tt), 40.6 mV (ss), 43.5 mV (ff) | unmet, stretch | extracted, `run` |
+| SNDR of a 49.7 MHz sine reached by 95% of 200 draws, slow corner (stretch) | 24 dB | 23.72, 23.76 and 23.73 dB | unmet, stretch | model, `run` |
+| Ladder kick, peak on any tap (stretch) | 6 mV | 41.2 mV (tt), 40.6 mV (ss), 42.4 mV (ff) | unmet, stretch | extracted, `run` |
 | Ramp with ff transistors at 1.08 V and 85 C (project row) | 0 | 0 | met | extracted, `run` |
-| Decision with ff transistors at 1.08 V and 85 C (project row) | 2.5 ns | 1.86 / 1.82 ns | met | extracted, `run` |
-| Decision with ss transistors at 1.08 V and 85 C (project row decision_ss_hot) | 2.5 ns | 2.66 / 2.61 ns | unmet, open list | extracted, `run` |
-| Tap settling before the next edge, full-scale alternating input (project row) | 1 mV | 0.16 mV (tt), 0.43 mV (ss), 0.05 mV (ff) | met | extracted, `run` |
-| B and T against the logic's input delays (project rows output_timing_*) | see the test logic notes | B settles by 4.3857 ns and changes from 1.3830 ns, T by 3.6621 and from 1.1641 ns; the settling figures rest on single samples near a trip point (open list, output_timing_spread) | met | extracted, `run` |
+| Decision with ff transistors at 1.08 V and 85 C (project row) | 2.5 ns | 1.87 / 1.83 ns | met | extracted, `run` |
+| Decision with ss transistors at 1.08 V and 85 C (project row decision_ss_hot) | 2.5 ns | 2.67 / 2.63 ns | unmet, open list | extracted, `run` |
+| Tap settling before the next edge, full-scale alternating input (project row) | 1 mV | 0.15 mV (tt), 0.37 mV (ss), 0.05 mV (ff) | met | extracted, `run` |
+| B and T against the logic's input delays (project rows output_timing_*) | B settles by 4.45 ns, changes from 1.25 ns; T by 3.80 and from 1.05 ns | B settles by 4.6802 ns and changes from 1.3971 ns, T by 3.9126 and from 1.1531 ns; both settling figures are missed on the slow and hot ramp, on one sample near a trip point, after three recorded attempts (open list, output_timing_b_settle, output_timing_t_settle and output_timing_spread) | settling unmet, open list | extracted, `run` |
 | Gated-logic leakage added to the power figure (project row) | 0.15 uW | 0.135 uW | met | OpenROAD flow, typical Liberty, same `sim` |
 | Slice DRC, LVS, extraction, decision time and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, `make signoff` in the same tree |
 | Planted faults: encoder select (ramp_typical), logic (logic_bench) | caught | caught | met | `run` |
-| Planted fault in the slice that LVS can't see: input pair split over its instances (dnl_inl_yield) | caught | 0.86, 0.68 and 0.895 against 1.00, 0.99 and 1.00 | met | model on the patched extracted slice, `sim model --corner ss_1v08_m40` on commit 840c86b |
+| Planted fault in the slice that LVS can't see: input pair split over its instances (dnl_inl_yield) | caught | 0.935 and 0.900 at seeds 1 and 2, against 1.00 and 1.00 | met | model on the patched extracted slice, planted-fault stage of `run` |
 | Planted layout fault (lvs of the slice) | caught | caught | met | `signoff run signoff/dash_thermo_slice.toml`, `make signoff` in the same tree |
 
 Other figures:
 
 - Transitions of the ramp lie within one sample (6.25 mV) of ideal at 85 C
-  at every corner and at ff with 1.08 V, and within two at -40 C and at tt,
-  27 C (`run`, open list ladder_bow).
-- B settles at most 4.39 ns after the clock edge (ss, -40 C) in `run`, inside
-  the 4.5 ns of the timing budget. The latest settling at each corner is set
-  by one sample near a trip point (converter notes, CI time).
+  at every corner, at tt, 27 C, and at ff with 1.08 V, and within two at
+  -40 C (`run`, open list ladder_bow).
+- B settles at most 3.93 ns after the clock edge at ss and -40 C and 4.68 ns
+  at ss and 85 C in `run`. The latest settling at each corner is set by one
+  sample near a trip point (converter notes, CI time). A sample within a
+  fraction of a millivolt of a threshold can settle later than the 4.5 ns of
+  the timing budget, up to the falling clock edge and past it.
 - The model's noise estimate is at most 0.28 mV rms (ss), against a budget of
   0.7 mV. It is an estimate from .noise at the integration operating point.
 - The effective sampling instant moves from 1.19 ns after the CLK pin edge at
-  tap 1 to 0.84 ns at tap 15 (ss, model block data), which sets the SNDR.
+  tap 1 to 0.83 ns at tap 15 (ss, model block data), which sets the SNDR.
 - At ss an input within 0.3 mV of a threshold can leave its comparator
   undecided when clk falls (model block data, 0.1 mV at tt). Both latch
   outputs then stay low and the SR latch keeps the previous bit.
@@ -108,6 +111,9 @@ kind analog: DRC with the kit's KLayout deck, LVS with Magic and netgen,
 capacitance extraction, the planted layout fault and the decision_time row on
 the extracted slice. `make test` runs both on every core, the slice's first,
 so that no more single-thread ngspice runs start than there are cores.
+`make comparator-structure`, which `make test` also runs, reads the
+comparator's netlist and fails unless each stage is fed through its own
+clocked tail, as a double-tail comparator must be.
 
 `bash .ci/run` in a fresh clone of commit eb4a998, with an empty HOME and
 only the shared documents beside it, on eight cores, passed in 58 min 40 s

@@ -15,7 +15,7 @@ extracted layout of the comparator slice (with the clock buffer, encoder
 and logic cells from their schematics), the schematic, and the behavioural
 Python model, whose parameters come from block simulations at the same
 corner. `run` stands for the `signoff run signoff/dash_thermo.toml` of
-`make signoff` on eight cores in the tree of commit f2f6310, and `sim` for
+`make signoff` on eight cores in the tree of commit 653d372, and `sim` for
 one bench of that configuration (README, Results). The plots are drawn from
 the same run.
 
@@ -28,7 +28,7 @@ Ports
 | REFP, REFN | analog in | 1.05 V, 0.65 V | ladder ends, from reference buffers of at most 10 ohm |
 | VIN | analog in | 0.65 to 1.05 V | converter input, driven from 100 ohm |
 | CLK | in | 100 MHz, 50% duty | sampling at the rising edge |
-| B[3:0] | out | CMOS | binary code, valid 4.5 ns after a rising edge until 0.5 ns after the next |
+| B[3:0] | out | CMOS | binary code, valid 4.5 ns after a rising edge until 0.5 ns after the next; a sample within a fraction of a millivolt of a threshold can settle later, up to the falling clock edge and past it |
 | T[15:1] | internal | CMOS | thermometer word, to the encoder and the test logic |
 | TEST | in | CMOS, asynchronous | production test mode |
 | RST_N | in | CMOS, asynchronous | resets the test logic, active low |
@@ -63,25 +63,25 @@ Characteristics
 | Codes on a full-span ramp, four samples a code | tt, ss, ff, each at -40 and 85 C, and ff at 1.08 V, 85 C | | 0 to 15 in order, none missing, none more than one code off | | extracted, `run` |
 | DNL, no mismatch | ss_1v08_m40 | -0.11 LSB | | | model, `run` |
 | INL, no mismatch | ss_1v08_m40 | -0.21 LSB | | | model, `run` |
-| Offset error (first transition less ideal), no mismatch | ss_1v08_m40 | | -4.8 mV | | model, `run` |
-| Draws with every DNL and INL within 0.75 LSB, of 200 | ss_1v08_m40, seeds 1 to 3 | 0.99 | 1.00 | | model on a mismatch run of 158 extracted slices, `run` |
+| Offset error (first transition less ideal), no mismatch | ss_1v08_m40 | | -4.7 mV | | model, `run` |
+| Draws with every DNL and INL within 0.75 LSB, of 200 | ss_1v08_m40, seeds 1 to 3 | 1.00 | 1.00 | | model on a mismatch run of 158 extracted slices, `run` |
 | Transition levels, model against transistors | tt, 2 mV a sample | | | 2.0 mV apart | model and extracted, `run` |
-| SNDR, 49.7 MHz full-scale sine, reached by 95% of draws | ss_1v08_m40 | 23.45 dB | 23.55 dB | | model, `run` |
-| Comparator offset sigma, 30 draws | tt, tap 1 / tap 15 | | 1.97 / 2.00 mV | | extracted, `run` |
-| Comparator offset sigma, mismatch run | ss, taps 1 / 13 / 14 / 15, seeds 1 to 3 | | 2.9 to 3.0 / 2.6 to 3.9 / 2.9 to 3.8 / 3.7 to 4.5 mV | | extracted, `run` (model bench) |
+| SNDR, 49.7 MHz full-scale sine, reached by 95% of draws | ss_1v08_m40 | 23.72 dB | 23.73 dB | | model, `run` |
+| Comparator offset sigma, 30 draws | tt, tap 1 / tap 15 | | 2.30 / 2.79 mV | | extracted, `run` |
+| Comparator offset sigma, mismatch run | ss, taps 1 / 13 / 14 / 15, seeds 1 to 3 | | 1.8 to 2.4 / 2.7 to 3.0 / 2.8 to 3.3 / 3.4 to 3.9 mV | | extracted, `run` (model bench) |
 | Input-referred noise | every tap, ss | | | 0.28 mV rms | estimate from .noise, `run` |
-| Decision time, 12.5 mV overdrive, taps 1 and 15 | tt / ss / ff | | 1.79 / 2.13 / 1.64 ns | 2.13 ns | extracted, `run` |
-| Decision time, 12.5 mV overdrive | ss at 85 C | | | 2.66 ns | extracted, `run` (over the 2.5 ns limit) |
-| Effective sampling instant after the CLK edge | ss, tap 1 / tap 15 | | 1.19 / 0.84 ns | | model block data, `run` |
-| B settled after the CLK edge | every corner and temperature end | | | 4.39 ns | extracted, `run`; set by one sample near a trip point (converter notes, CI time) |
-| B and T held after the CLK edge | every corner and temperature end | 1.38 / 1.16 ns | | | extracted, `run` |
-| Tap error at the next edge, full-scale alternating input | tt / ss / ff | | 0.16 / 0.43 / 0.05 mV | | extracted, `run` |
-| Tap kick, peak | tt / ss / ff, near-Nyquist sine | | 41.8 / 40.6 / 43.5 mV | | extracted, `run` |
-| Power, 100 MS/s, near-Nyquist sine | 1.2 V, 27 C | | 0.993 mW | 1 mW | extracted with logic cells as transistors, `run` |
+| Decision time, 12.5 mV overdrive, taps 1 and 15 | tt / ss / ff | | 1.79 / 2.16 / 1.64 ns | 2.16 ns | extracted, `run` |
+| Decision time, 12.5 mV overdrive | ss at 85 C | | | 2.67 ns | extracted, `run` (over the 2.5 ns limit) |
+| Effective sampling instant after the CLK edge | ss, tap 1 / tap 15 | | 1.19 / 0.83 ns | | model block data, `run` |
+| B settled after the CLK edge | every corner and temperature end | | | 4.68 ns | extracted, `run`; set by one sample near a trip point (converter notes, CI time), over the 4.45 ns of the output timing row at ss and 85 C (open list). A sample within a fraction of a millivolt of a threshold can settle later than 4.5 ns, up to the falling clock edge and past it |
+| B and T held after the CLK edge | every corner and temperature end | 1.40 / 1.15 ns | | | extracted, `run` |
+| Tap error at the next edge, full-scale alternating input | tt / ss / ff | | 0.15 / 0.37 / 0.05 mV | | extracted, `run` |
+| Tap kick, peak | tt / ss / ff, near-Nyquist sine | | 41.2 / 40.6 / 42.4 mV | | extracted, `run` |
+| Power, 100 MS/s, near-Nyquist sine | 1.2 V, 27 C | | 0.989 mW | 1 mW | extracted with logic cells as transistors, `run` |
 | of which ladder (REFP current at VDD) | 1.2 V, 27 C | | 0.297 mW | | extracted, `run` |
 | of which gated test-logic leakage | 1.20 V, 25 C | | 0.15 uW | | OpenROAD flow report, `sim logic_flow` |
 | Comparator dead zone, undecided when clk falls | ss / tt | | 0.3 / 0.1 mV | | model block data, `run`; the SR latch keeps the previous bit |
-| Clock buffer edges, 10 to 90% | tt / ss / ff | | 91 / 123 / 76 ps | | schematic, `sim clock_edges` on commit aa43570 |
+| Clock buffer edges, 10 to 90% | tt / ss / ff | | 92 / 124 / 78 ps | | schematic, `sim clock_edges` on commit 653d372 |
 | Test logic slack after routing, 5% derate | slow and fast Liberty | setup 4.73 ns, hold 0.10 ns | | | OpenROAD flow, `sim logic_flow` |
 
 Transfer curve and linearity
@@ -140,7 +140,7 @@ Layout
 ------
 
 The comparator slice with its SR latch, ladder segment and tap capacitor is
-19.60 um wide and 62.16 um tall, and fifteen slices and the end cell tile
+19.60 um wide and 63.46 um tall, and fifteen slices and the end cell tile
 into an array 313.6 um long. The input pair is a common-centroid row.
 
 ![Slice layout](plots/slice_layout.png)
@@ -148,10 +148,11 @@ into an array 313.6 um long. The input pair is a common-centroid row.
 Known limits
 ------------
 
-- The decision at 12.5 mV takes 2.66 ns with slow transistors at 1.08 V and
-  85 C, over the 2.5 ns of the row. The ramp at that crossing still passes,
-  and B settles within 4.35 ns there (slice notes, Slow and hot).
-- The SNDR of a near-Nyquist sine stays near 23.5 dB, because the effective
+- The decision at 12.5 mV takes 2.67 ns with slow transistors at 1.08 V and
+  85 C, over the 2.5 ns of the row. The ramp at that crossing still gives
+  every code, but one sample near a trip point settles B 4.68 ns after the
+  edge, over the 4.45 ns of the output timing row (slice notes, Attempts).
+- The SNDR of a near-Nyquist sine stays near 23.7 dB, because the effective
   sampling instant depends on the tap voltage and there is no
   sample-and-hold. The committed sweep of SNDR against input frequency
   predates the present comparator.
