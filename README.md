@@ -126,11 +126,12 @@ machine allows, and the run was not repeated on two cores (open list,
 ci_wall_time). The commit after eb4a998 changes this README and the open list
 only.
 
-In fresh clones of commit eb4a998 with an empty HOME, `make sim` gave ramp_faults 0
+In fresh clones of commit 653d372 with an empty HOME, `make sim` gave ramp_faults 0
 on all four of its typical-transistor ramps, `make testmode CORNER=ss` gave
 verdict 1, and `make mc CORNER=ss MC_SAMPLES=4 MC_JOBS=2` followed by `make
-model CORNER=ss` passed all four draws (largest sigma 4.10 mV at tap 15, DNL
-within 0.12 LSB, INL within 0.26 LSB, SNDR 23.90 to 24.40 dB).
+model CORNER=ss` passed all four draws (every draw decided, largest sigma
+6.92 mV at tap 15, DNL within 0.13 LSB, INL within 0.26 LSB, SNDR 23.61 to
+24.49 dB).
 
 Before that input, `bash .ci/run` in a fresh clone of commit 832e8ec, with an empty HOME and
 only the shared documents beside it, pinned to two cores (`taskset -c 0,1`,
