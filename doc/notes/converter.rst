@@ -543,3 +543,42 @@ The levers left, priced from the runs above but not run yet:
 - KLU cut adc_ramp by 7% in the trials of CI time (281 against 301 s, the same codes), about
   9 CPU minutes over the converter decks, where its operating points hold at every corner.
 - The test-mode cycles that no tester rule needs (about 3 CPU minutes).
+
+Cost of the double-tail slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI of commit c8e9a99 did not end within its 120 minutes: it was stopped in the planted-fault
+stage, after the converter's rows had printed the figures of ``make signoff`` in the tree of
+commit 653d372. The same ``bash .ci/run`` in a fresh clone of that commit on eight cores
+(empty HOME, only the shared documents beside it) took 3,792 s for the converter's rows; its
+fault stage then ran the pair fault's three model runs on the two cores that signoff gives
+each fault, about 76 minutes for the three, which is what took CI past its limit.
+
+Read from the file times of the run folders of that rows stage (one single-thread ngspice run
+a core, so about CPU minutes), each run costs about twice what the table of Two cores gives:
+
+============ ===== =============== ============ ==================================
+Bench        Runs  Minutes, summed Longest run  Against the two-core run of 832e8ec
+============ ===== =============== ============ ==================================
+adc_ramp     8     95              13.5         42.2 for nine runs
+model        3     115             39.5         27.5
+testmode     3     74              25.6         35.5
+agreement    1     43              43.3         21.0
+offset       60    45              1.0          23.1
+power        1     14              14.1         9.7
+decision     10    12              1.4          5.2
+kickback     3     10              3.5          6.7
+alternating  3     9               3.1          3.6
+logic_flow   1     4               3.6          2.4
+============ ===== =============== ============ ==================================
+
+The model's mismatch input grew to 158 slices before this comparator (model notes, Mismatch),
+and every slice now has the second stage's tail and its reset devices. adc_ramp at tt and
+85 C, run alone with ``signoff sim`` in a fresh clone of commit 6491a6c (``-j 1``), took 767 s,
+against 719 s in that CI run, so the rows stage was not slowed by other load. An eight-cycle
+cut of the same deck spent 84% of its 103 s loading the matrix (the PSP device
+evaluations), 9% factoring and 2% solving, and KLU cut the full deck to 706 s but settled on
+another operating point (64 uA from VDD against 0.2 uA), so it is not taken.
+
+The pair fault is aimed at offset_sigma instead (slice notes, Planted fault for the model):
+sixty offset runs, 53.5 CPU minutes, about 27 minutes on its two cores.

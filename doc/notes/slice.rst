@@ -578,5 +578,13 @@ in the tree of commit f2f6310, stopped in the block data: at slice 14 the delay 
 reader refused the whole deck. That reader now leaves the delay cycles to read_delays (commit
 840c86b).
 
-With the second tail the fault runs in the planted-fault stage of every ``make signoff`` and
-CI. Its figures on the present comparator are in the README (Results).
+On the present comparator, with its second tail, the planted-fault stage of ``make signoff``
+in the tree of commit 653d372 gave 0.935 and 0.900 at seeds 1 and 2; seed 3 was not run.
+Those three model runs take about 76 minutes on the two cores that signoff gives each fault,
+and they took the CI run of commit c8e9a99 past its 120 minutes (converter notes, CI time).
+The fault is therefore aimed at offset_sigma. ``signoff sim signoff/dash_thermo.toml offset
+--corner tt_1v20_27 -j 6`` on a patched copy of the tree of commit 6491a6c gave a sigma of
+4.57 mV at tap 1 and 4.70 mV at tap 15 over the thirty draws, against 4 mV and against
+2.30 / 2.79 mV on the correct slice, so the row is missed at both taps. The run took 53.5
+CPU minutes. The margin is smaller than on the yield row: the second stage carries a share of
+the spread that the fault does not touch (Offset sum).

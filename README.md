@@ -58,7 +58,7 @@ signoff/dash_thermo.toml`.
 | Gated-logic leakage added to the power figure (project row) | 0.15 uW | 0.135 uW | met | OpenROAD flow, typical Liberty, same `sim` |
 | Slice DRC, LVS, extraction, decision time and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, `make signoff` in the same tree |
 | Planted faults: encoder select (ramp_typical), logic (logic_bench) | caught | caught | met | `run` |
-| Planted fault in the slice that LVS can't see: input pair split over its instances (dnl_inl_yield) | caught | 0.935 and 0.900 at seeds 1 and 2, against 1.00 and 1.00 | met | model on the patched extracted slice, planted-fault stage of `run` |
+| Planted fault in the slice that LVS can't see: input pair split over its instances (offset_sigma) | caught | 4.57 / 4.70 mV at taps 1 / 15 against 4 mV (2.30 / 2.79 mV on the correct slice) | met | `signoff sim signoff/dash_thermo.toml offset --corner tt_1v20_27 -j 6` on a patched copy of the tree of commit 6491a6c, extracted |
 | Planted layout fault (lvs of the slice) | caught | caught | met | `signoff run signoff/dash_thermo_slice.toml`, `make signoff` in the same tree |
 
 Other figures:
