@@ -549,36 +549,41 @@ Cost of the double-tail slice
 
 CI of commit c8e9a99 did not end within its 120 minutes: it was stopped in the planted-fault
 stage, after the converter's rows had printed the figures of ``make signoff`` in the tree of
-commit 653d372. The same ``bash .ci/run`` in a fresh clone of that commit on eight cores
-(empty HOME, only the shared documents beside it) took 3,792 s for the converter's rows; its
-fault stage then ran the pair fault's three model runs on the two cores that signoff gives
-each fault, about 76 minutes for the three, which is what took CI past its limit.
+commit 653d372. The pair fault was then aimed at dnl_inl_yield, and its three model runs,
+on the two cores that signoff gives each fault, take about 76 minutes after the rows.
 
-Read from the file times of the run folders of that rows stage (one single-thread ngspice run
-a core, so about CPU minutes), each run costs about twice what the table of Two cores gives:
+The pair fault is now aimed at offset_sigma (slice notes, Planted fault for the model). In
+``bash .ci/run`` in a fresh clone of commit 0f0a62c on eight cores (empty HOME, only the
+shared documents beside it, nothing else running) the converter's rows took 4,152 s. Read
+from the file times of their run folders (one single-thread ngspice run a core, eight at a
+time, so about CPU minutes), each run costs about twice what the table of Two cores gives:
 
 ============ ===== =============== ============ ==================================
-Bench        Runs  Minutes, summed Longest run  Against the two-core run of 832e8ec
+Bench        Runs  Minutes, summed Longest run  Two-core run of commit 832e8ec
 ============ ===== =============== ============ ==================================
-adc_ramp     8     95              13.5         42.2 for nine runs
-model        3     115             39.5         27.5
-testmode     3     74              25.6         35.5
-agreement    1     43              43.3         21.0
-offset       60    45              1.0          23.1
-power        1     14              14.1         9.7
-decision     10    12              1.4          5.2
-kickback     3     10              3.5          6.7
-alternating  3     9               3.1          3.6
-logic_flow   1     4               3.6          2.4
+model        3     136.2           46.0         27.5
+adc_ramp     8     95.0            12.9         42.2 for nine runs
+testmode     3     73.6            25.3         35.5
+offset       60    58.1            1.1          23.1
+agreement    1     47.5            47.5         21.0
+power        1     17.5            17.5         9.7
+kickback     3     13.8            4.7          6.7
+decision     10    13.7            1.5          5.2
+alternating  3     9.7             3.5          3.6
+logic_flow   1     3.4             3.4          2.4
 ============ ===== =============== ============ ==================================
 
-The model's mismatch input grew to 158 slices before this comparator (model notes, Mismatch),
-and every slice now has the second stage's tail and its reset devices. adc_ramp at tt and
-85 C, run alone with ``signoff sim`` in a fresh clone of commit 6491a6c (``-j 1``), took 767 s,
-against 719 s in that CI run, so the rows stage was not slowed by other load. An eight-cycle
-cut of the same deck spent 84% of its 103 s loading the matrix (the PSP device
-evaluations), 9% factoring and 2% solving, and KLU cut the full deck to 706 s but settled on
-another operating point (64 uA from VDD against 0.2 uA), so it is not taken.
+The model's mismatch input grew to 158 slices before this comparator (model notes, Mismatch):
+in that run each model run spent about 13 minutes on its nominal block data and 31 on the
+mismatch decks. Every slice now carries the second stage's tail and its reset devices. The
+model's first run started 16 minutes into the rows and its last two 23 minutes in, after the
+runs of the rows that the locked limits list before dnl_inl_yield, and those two set the end
+of the stage. The planted faults then took 1,640 s, set by the pair fault's sixty offset runs
+on its two cores, and the whole run passed in 99 min 22 s with 538 CPU minutes of ``make
+test`` (open list, ci_wall_time).
 
-The pair fault is aimed at offset_sigma instead (slice notes, Planted fault for the model):
-sixty offset runs, 53.5 CPU minutes, about 27 minutes on its two cores.
+adc_ramp at tt and 85 C, run alone with ``signoff sim`` in a fresh clone of commit 6491a6c
+(``-j 1``, one other ngspice run on the machine), took 767 s. An eight-cycle cut of the same
+deck spent 84% of its 103 s loading the matrix (the PSP device evaluations), 9% factoring and
+2% solving. KLU cut the full deck to 706 s but settled on another operating point (64 uA
+from VDD against 0.2 uA), so it is not taken.

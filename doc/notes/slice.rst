@@ -161,7 +161,7 @@ offset, tt_1v20_27, 30 draws    sigma of offset_mv 2.30 mV at tap 1 (mean +0.3 m
                                 decided
 offset, ss_1v08_m40, 20 draws   2.43 / 3.80 / 5.56 mV at taps 1 / 13 / 15 (``signoff sim ...
                                 offset --corner ss_1v08_m40 --samples 20``, same tree)
-alternating                     0.37 mV at ss_1v08_m40 (tap 7), 0.15 mV at tt, 0.05 mV at ff
+alternating                     0.47 mV at ss_1v08_m40 (tap 7), 0.19 mV at tt, 0.07 mV at ff
 power, tt_1v20_27               power_mw 0.989 mW (VDD 0.692 mW, ladder 0.297 mW)
 adc_ramp, every corner and      ramp_faults 0 everywhere, transition_error_samples 2 at -40 C and 1
 temperature end                 at 85 C and at tt, 27 C; B settled 3.93 ns after the edge at ss
@@ -586,5 +586,5 @@ The fault is therefore aimed at offset_sigma. ``signoff sim signoff/dash_thermo.
 --corner tt_1v20_27 -j 6`` on a patched copy of the tree of commit 6491a6c gave a sigma of
 4.57 mV at tap 1 and 4.70 mV at tap 15 over the thirty draws, against 4 mV and against
 2.30 / 2.79 mV on the correct slice, so the row is missed at both taps. The run took 53.5
-CPU minutes. The margin is smaller than on the yield row: the second stage carries a share of
+CPU minutes, and the planted-fault stage of CI of commit 0f0a62c gave the same figures. The margin is smaller than on the yield row: the second stage carries a share of
 the spread that the fault does not touch (Offset sum).

@@ -53,12 +53,12 @@ signoff/dash_thermo.toml`.
 | Ramp with ff transistors at 1.08 V and 85 C (project row) | 0 | 0 | met | extracted, `run` |
 | Decision with ff transistors at 1.08 V and 85 C (project row) | 2.5 ns | 1.87 / 1.83 ns | met | extracted, `run` |
 | Decision with ss transistors at 1.08 V and 85 C (project row decision_ss_hot) | 2.5 ns | 2.67 / 2.63 ns | unmet, open list | extracted, `run` |
-| Tap settling before the next edge, full-scale alternating input (project row) | 1 mV | 0.15 mV (tt), 0.37 mV (ss), 0.05 mV (ff) | met | extracted, `run` |
+| Tap settling before the next edge, full-scale alternating input (project row) | 1 mV | 0.19 mV (tt), 0.47 mV (ss), 0.07 mV (ff) | met | extracted, `run` |
 | B and T against the logic's input delays (project rows output_timing_*) | B settles by 4.45 ns, changes from 1.25 ns; T by 3.80 and from 1.05 ns | B settles by 4.6802 ns and changes from 1.3971 ns, T by 3.9126 and from 1.1531 ns; both settling figures are missed on the slow and hot ramp, on one sample near a trip point, after three recorded attempts (open list, output_timing_b_settle, output_timing_t_settle and output_timing_spread) | settling unmet, open list | extracted, `run` |
 | Gated-logic leakage added to the power figure (project row) | 0.15 uW | 0.135 uW | met | OpenROAD flow, typical Liberty, same `sim` |
 | Slice DRC, LVS, extraction, decision time and the planted layout fault | pass | SIGNOFF PASS | met | `signoff run signoff/dash_thermo_slice.toml`, `make signoff` in the same tree |
 | Planted faults: encoder select (ramp_typical), logic (logic_bench) | caught | caught | met | `run` |
-| Planted fault in the slice that LVS can't see: input pair split over its instances (offset_sigma) | caught | 4.57 / 4.70 mV at taps 1 / 15 against 4 mV (2.30 / 2.79 mV on the correct slice) | met | `signoff sim signoff/dash_thermo.toml offset --corner tt_1v20_27 -j 6` on a patched copy of the tree of commit 6491a6c, extracted |
+| Planted fault in the slice that LVS can't see: input pair split over its instances (offset_sigma) | caught | 4.57 / 4.70 mV at taps 1 / 15 against 4 mV (2.30 / 2.79 mV on the correct slice) | met | offset on the patched extracted slice, planted-fault stage of CI of commit 0f0a62c (the same figures in `signoff sim signoff/dash_thermo.toml offset --corner tt_1v20_27 -j 6` on a patched copy of the tree of commit 6491a6c) |
 | Planted layout fault (lvs of the slice) | caught | caught | met | `signoff run signoff/dash_thermo_slice.toml`, `make signoff` in the same tree |
 
 Other figures:
@@ -115,16 +115,17 @@ so that no more single-thread ngspice runs start than there are cores.
 comparator's netlist and fails unless each stage is fed through its own
 clocked tail, as a double-tail comparator must be.
 
-`bash .ci/run` in a fresh clone of commit eb4a998, with an empty HOME and
-only the shared documents beside it, on eight cores, passed in 58 min 40 s
-with 223 CPU minutes of `make test`: SIGNOFF OPEN for dash_thermo, whose one
-failing row (decision_ss_hot) is on the open list, with its three planted
+`bash .ci/run` in a fresh clone of commit 0f0a62c, with an empty HOME and
+only the shared documents beside it, on eight cores with nothing else
+running, passed in 99 min 22 s with 538 CPU minutes of `make test`: SIGNOFF
+OPEN for dash_thermo, whose three failing rows (decision_ss_hot and the two
+output-timing settling rows) are on the open list, with its three planted
 faults caught, and SIGNOFF PASS for dash_thermo_slice. Every figure of
-Results came out the same as in `run`, the pair fault's yield included (0.86,
-0.68 and 0.895). `make test` is over the 200 CPU minutes that a two-core
-machine allows, and the run was not repeated on two cores (open list,
-ci_wall_time). The commit after eb4a998 changes this README and the open list
-only.
+Results came out the same as in `run`. The converter's rows took 4,152 s and
+the planted faults 1,640 s. `make test` is far over the 200 CPU minutes that a
+two-core machine allows, and CI was not run on two cores (open list,
+ci_wall_time; converter notes, Cost of the double-tail slice). The commit
+after 0f0a62c changes documents and the open list only.
 
 In fresh clones of commit 653d372 with an empty HOME, `make sim` gave ramp_faults 0
 on all four of its typical-transistor ramps, `make testmode CORNER=ss` gave

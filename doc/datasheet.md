@@ -75,7 +75,7 @@ Characteristics
 | Effective sampling instant after the CLK edge | ss, tap 1 / tap 15 | | 1.19 / 0.83 ns | | model block data, `run` |
 | B settled after the CLK edge | every corner and temperature end | | | 4.68 ns | extracted, `run`; set by one sample near a trip point (converter notes, CI time), over the 4.45 ns of the output timing row at ss and 85 C (open list). A sample within a fraction of a millivolt of a threshold can settle later than 4.5 ns, up to the falling clock edge and past it |
 | B and T held after the CLK edge | every corner and temperature end | 1.40 / 1.15 ns | | | extracted, `run` |
-| Tap error at the next edge, full-scale alternating input | tt / ss / ff | | 0.15 / 0.37 / 0.05 mV | | extracted, `run` |
+| Tap error at the next edge, full-scale alternating input | tt / ss / ff | | 0.19 / 0.47 / 0.07 mV | | extracted, `run` |
 | Tap kick, peak | tt / ss / ff, near-Nyquist sine | | 41.2 / 40.6 / 42.4 mV | | extracted, `run` |
 | Power, 100 MS/s, near-Nyquist sine | 1.2 V, 27 C | | 0.989 mW | 1 mW | extracted with logic cells as transistors, `run` |
 | of which ladder (REFP current at VDD) | 1.2 V, 27 C | | 0.297 mW | | extracted, `run` |
